@@ -37,9 +37,9 @@ class Environment:
                                      "SIGNOFF_VDD", "SIGNOFF_CORNER") if not env.get(name)]
         if missing:
             raise SimulationError("missing environment: " + ", ".join(missing))
-        self.header = pathlib.Path(env["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
-        self.folder = pathlib.Path(env["SIGNOFF_DIR"])
+        self.header = pathlib.Path(env["SIGNOFF_HEADER"]).resolve()
+        self.netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).resolve()
+        self.folder = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
         self.vdd = float(env["SIGNOFF_VDD"])
         self.corner = env["SIGNOFF_CORNER"]
         self.temp = float(env.get("SIGNOFF_TEMP", "25"))

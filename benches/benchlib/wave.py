@@ -11,8 +11,8 @@ def crossings(t, v, level, edge="rise"):
     v = numpy.asarray(v, dtype=float) - level
     if t.shape != v.shape or t.size < 2:
         raise MeasurementError("time and value must be equal arrays of two points or more")
-    if numpy.any(numpy.diff(t) <= 0):
-        raise MeasurementError("time must rise")
+    if numpy.any(numpy.diff(t) < 0):
+        raise MeasurementError("time must not fall")
     if edge == "rise":
         index = numpy.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
     elif edge == "fall":

@@ -1,0 +1,25 @@
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all test loop signoff ci plots
+
+all: test
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t .
+
+loop:
+	signoff sim signoff/bervane.toml loop --corner tt
+
+signoff:
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+ci: test
+	mkdir -p build
+	$(MAKE) signoff
+
+plots:
+	$(PYTHON) scripts/plots.py

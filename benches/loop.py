@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import math
+import resource
+import sys
+
+import numpy
+
+from benchlib import spice, wave
+
+FREF = 40e6
+N = 16
+TARGET = N * FREF
+CYCLES = 80
+TAIL = 10
+SHIFT = 1.0e-9          # reference delay after an fb edge
+TRANSISTOR_CYCLES = 10
+KICK_END = 1e-9
+MAX_STEP = 20e-12
+SEARCH_STEPS = 6
+VCTRL_TOLERANCE = 1e-3  # estimated distance from lock when the search stops
+FIT_STEP = 0.03         # vs either side of the lock point for the ring's current
+FITTED_TOLERANCE = 0.2e-3
+SETTLING_STEP = 30e-12
+BANDS = 3
+ICP_CODE = 1            # trim code after reset
+
+
+# SOURCES
+
+def levels(vdd, band, hold=0, icp=ICP_CODE, m4=1, a=0, kick=True):
+    """Preset logic levels, each through 1 kohm."""
+    values = {"pd": 0, "hold": hold, "band0": band & 1, "band1": band >> 1 & 1,
+              "band2": band >> 2 & 1, "icp0": icp & 1, "icp1": icp >> 1 & 1,
+              "m4": m4, "a0": a & 1, "a1": a >> 1 & 1}
+    lines = []
+    for name, value in values.items():
+        lines.append(f"v{name} {name}_src 0 {value * vdd}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    if kick:
+        lines.append(f"vkick kick_src 0 pwl(0 {vdd} {KICK_END} {vdd} {KICK_END + 100e-12} 0)")
+        lines.append("rkick kick_src kick 1k")
+    return "\n".join(lines)
+
+
+def reference(vdd, delay=None):
+    """Reference clock with 100 ps edges through 200 ohm, or held low."""
+    if delay is None:
+        source = "vref ref_src 0 0"
+    else:
+        source = (f"vref ref_src 0 pulse(0 {vdd} {delay} 100p 100p "
+                  f"{0.5 / FREF - 100e-12} {1 / FREF})")
+    return source + "\nrref ref_src ref 200"
+
+
+def core(vdd):
+    return "\n".join([
+        f"vvdd vdd 0 {vdd}",
+        "xcore vdd 0 ref pd hold kick band0 band1 band2 icp0 icp1 m4 a0 a1 fb vctrl vs "
+        "out0 out1 out2 out3 out4 out5 out6 out7 bervane_core"])
+
+
+def transient(stop):
+    return f".tran 5p {stop} 0 {MAX_STEP}\n.options method=trap"
+
+
+# PRESET ON TRANSISTORS
+
+def ring_frequency(env, name, band, vctrl=None, stop=27e-9):
+    """Frequency of phase 0, vmid and vs from the whole core.
+
+    With vctrl None the pump's hold buffer drives vctrl to vmid, as in the band search;
+    otherwise the bench holds vctrl.
+    """
+    if vctrl is None:
+        start = 0.55 * env.vdd
+        control = [levels(env.vdd, band, hold=1), f".ic v(vctrl)={start} v(xcore.c1)={start}"]
+    else:
+        control = [levels(env.vdd, band), f"vctrl_force vctrl_src 0 {vctrl}",
+                   "rctrl_force vctrl_src vctrl 10"]
+    body = "\n".join([core(env.vdd), reference(env.vdd), *control, transient(stop),
+                      ".save v(out0) v(xcore.vmid) v(vs)"])
+    data = spice.run(env, name, body, ["v(out0)", "v(xcore.vmid)", "v(vs)"])
+    start = stop - 15e-9
+    return (wave.frequency(data["time"], data["v(out0)"], env.vdd / 2, start=start),
+            float(data["v(xcore.vmid)"][-1]),
+            wave.mean(data["time"], data["v(vs)"], start, stop))
+
+
+def search_band(env):
+    """Binary search over band at vmid, keeping a bit while the ring is slower than the target."""
+    band = 0
+    for bit in reversed(range(BANDS)):
+        trial = band | 1 << bit
+        frequency, middle, _ = ring_frequency(env, f"band{trial}", trial)
+        if frequency < TARGET:
+            band = trial
+    return band, middle
+
+
+def secant(points, target):
+    """Next control value from the last two (control, frequency) points."""
+    (v0, f0), (v1, f1) = points[-2], points[-1]
+    if f1 == f0:
+        raise wave.MeasurementError("frequency did not move with vctrl")
+    return v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+
+
+def search_vctrl(env, band, start):
+    """vctrl for the target frequency, its slope, and every (vctrl, frequency, vs) point run."""
+    points = [(start, *ring_frequency(env, "vctrl0", band, start)[::2])]
+    step = 0.04 if points[0][1] < TARGET else -0.04
+    points.append((start + step, *ring_frequency(env, "vctrl1", band, start + step)[::2]))
+    for index in range(SEARCH_STEPS):
+        vctrl = secant([p[:2] for p in points], TARGET)
+        points.append((vctrl, *ring_frequency(env, f"vctrl{index + 2}", band, vctrl)[::2]))
+        (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
+        slope = (f1 - f0) / (v1 - v0)
+        if abs((TARGET - f1) / slope) < VCTRL_TOLERANCE:
+            return v1 + (TARGET - f1) / slope, slope, points
+    raise wave.MeasurementError(f"vctrl search did not converge: {points}")
+
+
+# RING FIT
+
+def ring_current(env, band, vs):
+    """Mean supply current of the ring with its buffers and loads at a held vs."""
+    body = "\n".join([
+        f"vvdd vdd 0 {env.vdd}",
+        f"vring vs 0 {vs}",
+        levels(env.vdd, band),
+        "xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
+        *[f"xbuffer{k} vdd 0 p{k} out{k} phase_buffer" for k in range(8)],
+        *[f"xsampler{k} vdd 0 out{k} sampler_load" for k in range(8)],
+        *[f"cw_out{k} out{k} 0 15f" for k in range(8)],
+        "xprescaler vdd 0 out0 mc prescaled prescaler",
+        *[f"xdummy{k} vdd 0 out{k} prescaler_dummy" for k in range(1, 8)],
+        "vmc mc_src 0 0\nrmc mc_src mc 1k",
+        transient(27e-9),
+        ".save i(vring)"])
+    data = spice.run(env, f"current{vs:.4f}", body, ["i(vring)"])
+    return -wave.mean(data["time"], data["i(vring)"], 12e-9, 27e-9)
+
+
+def fit_ring(frequency_points, current_points):
+    """Straight lines of frequency and of current against vs, from (vs, value) points."""
+    lines = []
+    for points in (frequency_points, current_points):
+        points = numpy.asarray(points, dtype=float)
+        if points.ndim != 2 or points.shape[0] < 2 or points.shape[1] != 2:
+            raise wave.MeasurementError("need two or more (vs, value) points")
+        if numpy.any(points[:, 1] <= 0):
+            raise wave.MeasurementError("the ring did not run at every fit point")
+        if numpy.ptp(points[:, 0]) == 0:
+            raise wave.MeasurementError("the fit points share one vs")
+        lines.append(points)
+    centre = lines[0][:, 0].mean()
+    slope, f0 = numpy.polyfit(lines[0][:, 0] - centre, lines[0][:, 1], 1)
+    g, i0 = numpy.polyfit(lines[1][:, 0] - centre, lines[1][:, 1], 1)
+    return {"vs0": centre, "f0": f0, "kf": slope, "i0": i0, "g": g}
+
+
+# SETTLING RUN
+
+def settling_deck(env, band, vctrl, fit, first_edge, stop, forced=False):
+    """Transistor bias, detector, pump, filter and regulator around a fitted ring and divider.
+
+    With forced set, the bench holds vctrl and the reference stays low, to find the fitted
+    ring's own lock point.
+    """
+    phase0 = -first_edge * fit["f0"]
+    if forced:
+        drive = [reference(env.vdd), f"vctrl_force vctrl_src 0 {vctrl}",
+                 "rctrl_force vctrl_src vctrl 10"]
+    else:
+        drive = [reference(env.vdd, first_edge + SHIFT)]
+    return "\n".join([
+        f"vvdd vdd 0 {env.vdd}",
+        *drive,
+        levels(env.vdd, band, kick=False),
+        "xbias vdd 0 pd ib_cp ib_reg vmid bias",
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xcp vdd 0 up upb dn dnb ib_cp icp0 icp1 hold vmid vctrl c1 cp",
+        "xlpf vctrl c1 0 lpf",
+        "xregulator vdd 0 pd ib_reg vctrl band0 band1 band2 vs regulator",
+        "cw_vctrl vctrl 0 15f",
+        "* fitted ring and divider: the phase is counted in ring cycles",
+        f"bring vs 0 i={fit['i0']}+{fit['g']}*(v(vs)-{fit['vs0']})",
+        f"bphase 0 phase i=({fit['f0']}+{fit['kf']}*(v(vs)-{fit['vs0']}))*1e-9",
+        "cphase phase 0 1n",
+        f"bfb fb_src 0 v={env.vdd}*0.5*(1+tanh(40*sin({2 * math.pi / N}*v(phase))))",
+        "rfb fb_src fb 200",
+        "cw_fb fb 0 20f",
+        f".ic v(vctrl)={vctrl} v(c1)={vctrl} v(phase)={phase0}",
+        f".tran 5p {stop} 0 {SETTLING_STEP}\n.options method=trap",
+        ".save v(ref) v(fb) v(vctrl) v(phase)"])
+
+
+def fitted_frequency(env, band, vctrl, fit, name):
+    """Frequency of the fitted ring with the regulator at a held vctrl."""
+    stop = 200e-9
+    data = spice.run(env, name, settling_deck(env, band, vctrl, fit, 5e-9, stop, forced=True),
+                     ["v(phase)"])
+    time, phase = data["time"], data["v(phase)"]
+    start = stop / 2
+    return (phase[-1] - numpy.interp(start, time, phase)) / (time[-1] - start)
+
+
+def fitted_preset(env, band, vctrl, fit, slope):
+    """vctrl at which the fitted ring runs at the target, by Newton steps on the transistor slope."""
+    for index in range(SEARCH_STEPS):
+        error = (TARGET - fitted_frequency(env, band, vctrl, fit, f"preset{index}")) / slope
+        vctrl += error
+        if abs(error) < FITTED_TOLERANCE:
+            return vctrl
+    raise wave.MeasurementError("the fitted ring's lock point was not found")
+
+
+# TRANSISTOR RUN
+
+def loop_deck(env, band, vctrl, delay, stop):
+    return "\n".join([
+        core(env.vdd), reference(env.vdd, delay), levels(env.vdd, band),
+        f".ic v(vctrl)={vctrl} v(xcore.c1)={vctrl}", transient(stop),
+        ".save v(ref) v(fb) v(vctrl) v(out0) i(vvdd)"])
+
+
+def first_feedback_edge(env, band, vctrl):
+    body = loop_deck(env, band, vctrl, None, 40e-9)
+    data = spice.run(env, "prerun", body, ["v(fb)"])
+    edges = wave.crossings(data["time"], data["v(fb)"], env.vdd / 2)
+    if edges.size == 0:
+        raise wave.MeasurementError("no fb edge in the prerun")
+    return edges[0]
+
+
+# FIGURES
+
+def lock_figures(reference, feedback, tail=TAIL, limit=100e-12):
+    """Phase error of each reference cycle, and the settling figures from it."""
+    error = wave.phase_errors(reference, feedback)
+    if error.size < tail + 1:
+        raise wave.MeasurementError(f"only {error.size} reference edges")
+    settled = numpy.abs(error) < limit
+    cycles = error.size
+    for index in range(error.size):
+        if settled[index:].all():
+            cycles = index
+            break
+    return {"lock_error_ps": numpy.abs(error[-tail:]).max() * 1e12,
+            "step_ps": abs(error[0]) * 1e12,
+            "cycles_to_lock": cycles}, error
+
+
+def ring_counts(clock, feedback):
+    """Ring edges between successive fb edges."""
+    feedback = numpy.asarray(feedback, dtype=float)
+    if feedback.size < 2:
+        raise wave.MeasurementError("fewer than two fb edges")
+    return numpy.diff(numpy.searchsorted(clock, feedback))
+
+
+def correction(time, vctrl, edge, error, window=5e-9):
+    """+1 when the pump's first response moves vctrl the way that removes the phase error.
+
+    A late fb (positive error) needs a faster ring, so vctrl must rise. The response is the
+    largest excursion of vctrl in the window after the first reference edge.
+    """
+    time = numpy.asarray(time, dtype=float)
+    vctrl = numpy.asarray(vctrl, dtype=float)
+    before = numpy.interp(edge, time, vctrl)
+    inside = (time >= edge) & (time <= edge + window)
+    if error == 0 or not inside.any():
+        raise wave.MeasurementError("no phase error or no samples after the edge")
+    excursion = vctrl[inside] - before
+    moved = excursion[numpy.argmax(numpy.abs(excursion))]
+    if moved == 0:
+        raise wave.MeasurementError("vctrl did not move")
+    return 1 if (error > 0) == (moved > 0) else -1
+
+
+def main():
+    env = spice.Environment()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    band, middle = search_band(env)
+    vctrl, slope, points = search_vctrl(env, band, middle)
+    vs = points[-1][2]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        levels_vs = [vs - FIT_STEP, vs + FIT_STEP]
+        currents = list(pool.map(lambda level: ring_current(env, band, level), levels_vs))
+    fit = fit_ring([(v, f) for _, f, v in points], list(zip(levels_vs, currents)))
+
+    # settling run: fitted ring, everything else on transistors
+    settling_vctrl = fitted_preset(env, band, vctrl, fit, slope)
+    first = 5e-9
+    data = spice.run(env, "settling",
+                     settling_deck(env, band, settling_vctrl, fit, first,
+                                   first + SHIFT + (CYCLES - 0.5) / FREF),
+                     ["v(ref)", "v(fb)", "v(vctrl)", "v(phase)"])
+    ref = wave.crossings(data["time"], data["v(ref)"], env.vdd / 2)
+    fb = wave.crossings(data["time"], data["v(fb)"], env.vdd / 2)
+    figures, error = lock_figures(ref, fb)
+    numpy.savetxt(env.folder / "settling.txt", numpy.column_stack([ref, error]),
+                  header="reference edge (s), fb minus reference (s)")
+
+    # ten cycles on transistors at the lock frequency, reference shifted as above
+    first = first_feedback_edge(env, band, vctrl)
+    delay = first + SHIFT
+    stop = delay + (TRANSISTOR_CYCLES + 0.5) / FREF
+    data = spice.run(env, "transistors", loop_deck(env, band, vctrl, delay, stop),
+                     ["v(ref)", "v(fb)", "v(vctrl)", "v(out0)", "i(vvdd)"])
+    time = data["time"]
+    ref = wave.crossings(time, data["v(ref)"], env.vdd / 2)
+    fb = wave.crossings(time, data["v(fb)"], env.vdd / 2)
+    clock = wave.crossings(time, data["v(out0)"], env.vdd / 2)
+    counts = ring_counts(clock, fb[fb > first - 1e-12])
+    transistor_error = wave.phase_errors(ref, fb)
+    sign = correction(time, data["v(vctrl)"], ref[0], transistor_error[0])
+    power = env.vdd * abs(wave.mean(time, data["i(vvdd)"], ref[0], ref[-1])) * 1e3
+
+    spice.figure("vmid_v", middle)
+    spice.figure("band", band)
+    spice.figure("vctrl_preset_v", vctrl)
+    spice.figure("kvco_mhz_per_v", slope / 1e6)
+    spice.figure("kn_per_v", slope / TARGET)
+    spice.figure("settling_vctrl_v", settling_vctrl)
+    for name in ("lock_error_ps", "step_ps", "cycles_to_lock"):
+        spice.figure(name, figures[name])
+    spice.figure("transistor_step_ps", transistor_error[0] * 1e12)
+    spice.figure("transistor_error_end_ps", transistor_error[-1] * 1e12)
+    spice.figure("ring_cycles_min", counts.min())
+    spice.figure("ring_cycles_max", counts.max())
+    spice.figure("correction_sign", sign)
+    spice.figure("power_mw", power)
+    spice.figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
+    if counts.min() != N or counts.max() != N:
+        print(f"transistor run counted {sorted(set(counts.tolist()))} ring cycles per fb cycle, not {N}")
+        return 1
+    if sign != 1:
+        print("transistor run corrected with the wrong sign")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

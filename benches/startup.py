@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+import resource
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy
+
+from bands import ring_frequency
+from benchlib import spice
+from benchlib.wave import MeasurementError
+
+POWER_UP = 1.5e-6  # 60 reference cycles at 40 MHz
+RUN = 1e-6  # after kick falls
+WINDOW = 20e-9
+LATCH_KICK = 50e-9  # kick rises here in the latched case
+LEAST_CYCLES = 3
+JOBS = 2
+
+# The ring is still for the first 1.5 us, so the step is left to the error
+# control, which takes about 30 ps steps once the ring runs.
+MAX_STEP = 500e-12
+
+# Ring nodes in the latched pattern: stage k of ring x equals stage k of ring y.
+# Ring x is p0 p5 p2 p7 and ring y is p4 p1 p6 p3.
+LATCHED = {"p0": 1, "p4": 1, "p5": 0, "p1": 0, "p2": 1, "p6": 1, "p7": 0, "p3": 0}
+
+CASES = {"band0": (0, False), "band7": (7, False), "latched": (0, True)}
+
+
+def lowest(results):
+    """Smallest frequency over the cases, with its case; every case must be present."""
+    if not results:
+        raise MeasurementError("no cases")
+    missing = [case for case in CASES if case not in results]
+    if missing:
+        raise MeasurementError("missing cases: " + ", ".join(missing))
+    for case, value in results.items():
+        if not numpy.isfinite(value) or value < 0:
+            raise MeasurementError(f"{case}: frequency {value!r} is not a non-negative number")
+    case = min(results, key=results.get)
+    return results[case], case
+
+
+def deck(vdd, band, latched, vs_guess):
+    kick_rise = LATCH_KICK if latched else 0.0
+    kick_fall = kick_rise + POWER_UP
+    stop = kick_fall + RUN
+    kick = (f"pwl(0 0 {kick_rise} 0 {kick_rise + 100e-12} {vdd} {kick_fall} {vdd} "
+            f"{kick_fall + 100e-12} 0)" if latched else
+            f"pwl(0 {vdd} {kick_fall} {vdd} {kick_fall + 100e-12} 0)")
+    pd = "0" if latched else f"pwl(0 {vdd} 10p {vdd} 110p 0)"
+    lines = [
+        "* SUPPLY AND CONTROLS",
+        f"Vdd vdd 0 {vdd}",
+        f"Vpd pd_source 0 {pd}",
+        "Rpd pd_source pd 1k",
+        f"Vref ref_source 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)",
+        "Rref ref_source ref 1k",
+        f"Vhigh high 0 {vdd}",
+        "Rhold high hold 1k",
+        f"Vkick kick_source 0 {kick}",
+        "Rkick kick_source kick 1k",
+        "Ricp0 high icp0 1k",
+        "Ricp1 0 icp1 1k",
+        "Rm4 high m4 1k",
+        "Ra0 0 a0 1k",
+        "Ra1 0 a1 1k",
+    ]
+    for bit in range(3):
+        lines.append(f"Rband{bit} {'high' if (band >> bit) & 1 else '0'} band{bit} 1k")
+    lines += [
+        "",
+        "* LOOP",
+        "Xcore vdd 0 ref pd hold kick band0 band1 band2 icp0 icp1 m4 a0 a1 fb vctrl vs "
+        "out0 out1 out2 out3 out4 out5 out6 out7 bervane_core",
+        "",
+        ".options klu",
+    ]
+    if latched:
+        # The operating point is solved with the ring held in the latched
+        # pattern and the supplies up, then released at t = 0.
+        lines.append(".ic " + " ".join(f"v(xcore.{node})={level * vs_guess:.3f}"
+                                       for node, level in LATCHED.items()))
+        lines.append(f".tran 100p {stop} 0 {MAX_STEP}")
+    else:
+        lines.append(f".tran 100p {stop} 0 {MAX_STEP} uic")
+    return "\n".join(lines), kick_rise, kick_fall, stop
+
+
+def run_case(env, case):
+    band, latched = CASES[case]
+    body, kick_rise, kick_fall, stop = deck(env.vdd, band, latched, 0.55 * env.vdd)
+    data = spice.run(env, f"startup_{case}", body, ["v(out0)", "v(vs)", "v(vctrl)"])
+    t = data["time"]
+    level = env.vdd / 2
+    frequency = ring_frequency(t, data["v(out0)"], level, stop - WINDOW, stop, least=LEAST_CYCLES)
+    before = None
+    if latched:
+        before = ring_frequency(t, data["v(out0)"], level, kick_rise - 30e-9, kick_rise,
+                                least=LEAST_CYCLES)
+    return frequency, before
+
+
+def main():
+    env = spice.Environment()
+    with ThreadPoolExecutor(JOBS) as pool:
+        results = dict(zip(CASES, pool.map(lambda case: run_case(env, case), CASES)))
+    for case, (frequency, before) in results.items():
+        spice.figure(f"{case}_mhz", frequency / 1e6)
+        if before is not None:
+            spice.figure(f"{case}_before_kick_mhz", before / 1e6)
+    value, _ = lowest({case: result[0] for case, result in results.items()})
+    spice.figure("min_mhz", value / 1e6)
+    spice.figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+.subckt regulator vdd vss pd ib_reg vctrl band0 band1 band2 vs
+
+* POWER-DOWN INVERTER
+Xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
+Xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
+
+* BIAS AND CASCODE GATE
+* The 20 uA bias sink pulls ib_reg through Xbd and Xrb, so ib_reg sits a diode
+* drop and 0.14 V below vdd and serves as the gate of both cascodes.
+Xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt diode, so the cascode gate follows the threshold of Xp2
+Xrb pb ib_reg vss sky130_fd_pr__res_high_po_0p35 l=7 $ about 7 kohm
+Xbm nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies the bias for the tail
+Xbn nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of the tail mirror
+Xcsc ib_reg vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, the cascode gates follow vdd above 3 MHz
+
+* ERROR AMPLIFIER
+Xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ eight units, 160 uA
+Xinr da vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ low threshold and wide, so the tail keeps some headroom at vctrl = 0.65 V
+Xinc vg vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ matched to Xinr
+Xlda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low threshold, so vg can sit within 0.6 V of vdd
+Xldo vg da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to Xlda
+Xrz vg cz vss sky130_fd_pr__res_high_po_1p41 l=1.5 $ about 600 ohm, a zero that keeps 45 degrees of phase margin at light load
+Xcc cz vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF to vdd, the pass gates follow vdd at high frequency
+Cwt tail vss 5f $ wire estimate
+Cwg vg vss 10f $ wire estimate, 80 um met2 across the pass devices
+
+* PASS DEVICES
+Xp1 x vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1080 l=0.5 nf=54 ad=156.6 as=162.4 pd=1096 ps=1136 $ 1.3 mA with 0.26 V across it at ss and vs = 1.22 V
+* The cascode wells are tied to their sources so that no junction couples vdd
+* to vs. The cascode keeps the ring supply clear of ripple above the loop bandwidth.
+Xp2 vs ib_reg x x sky130_fd_pr__pfet_01v8_lvt w=810 l=0.35 nf=27 ad=121.8 as=121.8 pd=848.1 ps=848.1 $ cascode, narrower than Xp1 to keep its capacitance to vs small
+Xr1 xr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ Xp1 over 6.75
+Xr2 vrep ib_reg xr xr sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7 $ Xp2 over 6.75
+Xcd vs vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, output pole near 28 MHz with the ring at ss
+Cwx x vss 100f $ estimate, well of Xp2 and 100 um met2
+Cwxr xr vss 15f $ estimate, well of Xr2
+Cwr vrep vss 10f $ wire estimate
+
+* POWER-DOWN CLAMPS
+Xcg vg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns both pass devices off
+Xcn nb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail off
+Xcs vs pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ discharges the bypass capacitor
+Xcr vrep pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the replica
+
+* BAND DRIVERS ON THE REPLICA SUPPLY
+Xbdp0 enb1 band0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xbdn0 enb1 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xbep0 en1 enb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xben0 en1 enb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xbdp1 enb2 band1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xbdn1 enb2 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xbep1 en2 enb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xben1 en2 enb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xbdp2 enb4 band2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xbdn2 enb4 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xbep2 en4 enb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xben2 en4 enb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+
+* REPLICA LOAD
+* Each leg is a fully-on PMOS and NMOS between switches like the ring's. Its
+* current follows the ring's drive current with vs, band and corner, at one
+* 6.75th of the ring's current, which is the ratio of the pass devices.
+Xqpb rpb vss vrep vrep sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ base leg switch
+Xlpb rmb vss rpb vrep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ base leg, long to scale the current
+Xlnb rmb vrep rnb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ base leg, long to scale the current
+Xqnb rnb vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ base leg switch
+Xqp1 rp1 enb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1-unit leg switch
+Xlp1 rm1 vss rp1 vrep sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1-unit leg, long to scale the current
+Xln1 rm1 vrep rn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1-unit leg, long to scale the current
+Xqn1 rn1 en1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1-unit leg switch
+Xqp2 rp2 enb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2-unit leg switch
+Xlp2 rm2 vss rp2 vrep sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2-unit leg, long to scale the current
+Xln2 rm2 vrep rn2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2-unit leg, long to scale the current
+Xqn2 rn2 en2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2-unit leg switch
+Xqp4 rp4 enb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4-unit leg switch
+Xlp4 rm4 vss rp4 vrep sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4-unit leg, long to scale the current
+Xln4 rm4 vrep rn4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4-unit leg, long to scale the current
+Xqn4 rn4 en4 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4-unit leg switch
+.ends regulator

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had no part in the plan,
+were given only the specification and the plan, and reported only faults that they could
+show with a concrete case. A second reading of the plan and the specification added three
+cases on the control logic (S1 to S3). Each fault below has been worked into the plan, and
+the last column names the bench or test that covers it today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A standard-threshold PMOS ring stalls near vmid at the slow, cold corner, and where
+       it runs its gain is 3 to 40 /V, which puts the bandwidth at 5 to 8 MHz with up to
+       9 dB of peaking.
+     - critical
+     - Ring, latches and leg switches on low-threshold devices, vmid at about 0.55 vdd,
+       control range 0.65 V to vdd - 0.4 V, Kn of 1.1 to 1.8 /V at the lock point.
+     - bands bench, which prints Kn at vmid in every band (kn_b0 to kn_b7) at every
+       corner; rows band_low, band_high, band_overlap.
+   * - R2
+     - From discharged capacitors, vmid through R into 100 pF settles with a time
+       constant of 0.8 to 2.1 µs, so the first band count sees vctrl 0.17 to 0.48 V low
+       and picks a band one to four steps too fast.
+     - critical
+     - In hold the pump is off and a buffer of at least 100 µA drives vmid onto vctrl and
+       directly onto C1; the power-up state lasts 1.5 µs.
+     - hold bench, row hold_settling (vctrl against vmid when the first count starts,
+       1.7 µs after pd release).
+   * - R3
+     - A rejection of -50 dB to 3 MHz and -38 dB above lets the ring path alone add 55 to
+       93 ps peak to peak of ripple jitter near 3 MHz.
+     - critical
+     - Rejection mask of -50 dB to 3 MHz, then -50 + 20 log10(f/3 MHz) dB, capped at
+       -38 dB.
+     - Not built yet: the model sweeps the ripple frequency (row ripple_jitter). The psr
+       bench measures the rejection that the model will use.
+   * - R4
+     - With Kn of 0.85 to 2.0 /V and Icp R moving by +23% and -14% over the corners, the
+       bandwidth reaches 1.12 MHz with 2.26 dB of peaking at ff and 4.05 MHz at ss.
+     - major
+     - Loop gain window G = Icp R Kn of 0.14 to 0.30, Kn of 1.1 to 1.8 /V, and a pump
+       trim.
+     - Not built yet: the model bench (rows bandwidth_low, bandwidth_high, peaking). The
+       loop bench prints Kn at its lock point.
+   * - R5
+     - An agreement figure normalised by the step and taken over the settled tail passes a
+       model with half or twice the loop gain at 10 to 14%.
+     - major
+     - Agreement is the rms difference over the first 20 reference cycles, over the rms of
+       the transistors' response.
+     - Not built yet: the model and row model_agreement.
+   * - R6
+     - From a 10 mV preset error the lock error after 60 cycles is still 425 ps at ss, and
+       60 cycles on about 550 transistors take 20 to 125 minutes.
+     - major
+     - vctrl preset within 2 mV by a transistor frequency search, 80 cycles, a 3-cycle
+       run timed at ss, and the two-run form where one run would exceed 30 minutes.
+     - loop bench, which prints cpu_s and cycles_to_lock; rows lock_typical,
+       lock_all_corners, lock_step.
+   * - R7
+     - With 32-cycle windows and a tolerance of ±1 count, a ring held 1.6% low is reported
+       locked while fb slips a cycle every 1.6 µs.
+     - major
+     - A free-running count of reference minus fb edges must stay within ±1 for lock, and
+       loss of lock is declared at ±2.
+     - Not built yet: logic bench cases with the ring capped 1.5% and 5% low.
+   * - R8
+     - An override to band 0 at N = 16 keeps every window at 29.6 counts and leaves the
+       logic in ACQUIRE for good with every status bit at 0.
+     - major
+     - ACQUIRE times out after 256 cycles, searches once more and then fails
+       calibration; CAL_FAIL holds vctrl at vmid and keeps detection running.
+     - Not built yet: logic bench cases, row logic_unreachable.
+   * - R9
+     - The crossed rings also have a static state with both rings equal, and a noiseless
+       transient from all zero can stay in it.
+     - major
+     - A kick input, held by the logic until the search, forces the differential state,
+       and the latch to main-leg ratio keeps oscillation dominant in bands 0 and 7.
+     - startup bench, row ring_startup (bands 0 and 7 from all zero, and once from the
+       latched state).
+   * - R10
+     - With vctrl at the rail the ring runs 1.2 to 1.4 times its top-of-range frequency,
+       and a divider sized for 1.2 times that can drop edges and hold the loop at the
+       rail.
+     - major
+     - The divider must count correctly at 1.1 times the ring's frequency in band 7 with
+       vctrl at vdd.
+     - divider bench, row divider_margin.
+   * - R11
+     - The regulator's output pole scales with the ring current and the MIM corner; sized
+       at 35 MHz at tt and 640 MHz, it falls to 23.5 MHz at ss and 480 MHz.
+     - major
+     - Bypass capacitor sized at ss for 480 MHz in the lowest-current band; rejection at
+       50 to 100 MHz checked at ff with the higher pole.
+     - psr bench, loaded with the ring's current at 480 and 640 MHz from transistor
+       transients at each corner; rows output_pole, supply_rejection,
+       supply_rejection_mismatch.
+   * - S1
+     - A search entered from LOCKED after a 10 µs reference pause starts counting 8
+       cycles after entry while C1 is still near 0 V, and at N = 12 it ends in band 4
+       instead of band 0; the loop then locks well below vmid with G near 0.31.
+     - major
+     - Every repeat search enters through a precharge state with hold and kick asserted
+       for 60 cycles.
+     - Not built yet: the rule is in the logic description and the case is on the pending
+       list.
+   * - S2
+     - Stepping N from 12 to 16 one step at a time while locked never slips far enough to
+       search again, so the loop stays in the band chosen for 480 MHz, 0.3 V above vmid,
+       with a bandwidth near 1.05 MHz at ss.
+     - major
+     - Every accepted DIV write that changes N goes to the precharge state and a new
+       search from any active state.
+     - Not built yet: the rule is in the logic description and the case is on the pending
+       list.
+   * - S3
+     - The pump trim had no reset value, and the natural value 0 selects 0.75 times the
+       current, which puts the bandwidth at about 1.05 MHz at the low end of the gain
+       window.
+     - major
+     - ICP resets to code 1 (nominal).
+     - The transistor benches run at code 1; the RTL's reset value and its reset test are
+       not built yet and are on the pending list.
+
+The reviewers found no fault in the power (6.7 mW planned against 14 mW), the area, or the
+random jitter budget (8 to 10 ps against 15 ps). Nobody checked the regulator's open-loop
+rejection and replica mismatch at 30 to 100 MHz, the phase buffers' duty cycle and spacing
+under mismatch, the spur budget, or the layout at review time.

@@ -21,5 +21,9 @@ ci: test
 	mkdir -p build
 	$(MAKE) signoff
 
+# The two plots of doc/plots, from the bands and loop benches at tt
 plots:
-	$(PYTHON) scripts/plots.py
+	signoff sim signoff/bervane.toml bands --corner tt
+	signoff sim signoff/bervane.toml loop --corner tt
+	$(PYTHON) scripts/plots.py tuning build/signoff/bervane.sim.bands/spec/bands/tt
+	$(PYTHON) scripts/plots.py lock build/signoff/bervane.sim.loop/spec/loop/tt

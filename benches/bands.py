@@ -114,21 +114,15 @@ def deck(vdd, vmid, vctrl, band, kind):
         "Xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
         "",
         "* BUFFERS, SAMPLERS AND DIVIDER INPUTS",
+        spice.loaded_outputs(),
     ]
-    for k in range(8):
-        lines += [f"Xbuffer{k} vdd 0 p{k} out{k} phase_buffer",
-                  f"Xsampler{k} vdd 0 out{k} sampler_load",
-                  f"Cw_out{k} out{k} 0 15f"]
-    lines.append("Xprescaler vdd 0 out0 mc prescaled prescaler")
-    for k in range(1, 8):
-        lines.append(f"Xdummy{k} vdd 0 out{k} prescaler_dummy")
     lines += ["Cw_prescaled prescaled 0 2f", "", ".options klu", f".tran {step} {stop}"]
     return "\n".join(lines), stop - window, stop
 
 
 def measure(env, vmid, vctrl, band, kind, tag):
     body, start, stop = deck(env.vdd, vmid, vctrl, band, kind)
-    data = spice.run(env, f"band{band}_{tag}", body, ["v(out0)", "v(vs)"])
+    data = spice.run(env, f"band{band}_{tag}", body, ["v(out0)", "v(vs)"], core=False)
     t = data["time"]
     if t[-1] < stop - 1e-12:
         raise MeasurementError(f"run ended at {t[-1]:g} s, before {stop:g} s")

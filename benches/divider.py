@@ -18,11 +18,11 @@ COUNT = 3               # fb periods that must each hold N clock cycles
 TOLERANCE = 0.25        # clock cycles
 SOURCE_OHM = 200
 EDGE_SHARE = 0.25       # each source edge takes a quarter period, like a ring phase
-POINTS = 50             # largest step, as a share of the clock period
+POINTS = 50             # least number of steps in a clock period
 FB_ROUTE = 20e-15       # route from the counters to the detector
 
 KICK_END = 1e-9
-RING_SETTLE = 50e-9      # covers the phase buffers' start, 25 ns at ss and -40 C
+RING_SETTLE = 50e-9     # covers the phase buffers' start, 25 ns at ss and -40 C
 RING_WINDOW = 16e-9
 RING_STEP = 12e-12      # about 50 points a cycle at 1.7 GHz
 SETTLED = 0.005         # largest relative frequency change between the window's halves
@@ -112,11 +112,14 @@ def supplies(env, band, vctrl):
     return "\n".join(lines)
 
 
-def setting(env, n):
-    lines = []
-    for name, bit in zip(("m4", "a0", "a1"), SETTINGS[n]):
-        lines += [f"v{name} {name}_src 0 {env.vdd if bit else 0}", f"r{name} {name}_src {name} 1k"]
-    return "\n".join(lines)
+def setting(n):
+    """Static divider inputs, each tied through 1 kohm to a rail.
+
+    A 0 V source behind the resistor made ngspice stop with "timestep too small"
+    on that source's branch current at 3.5 and 4.4 GHz at ff.
+    """
+    return "\n".join(f"r{name} {name} {'vdd' if bit else 0} 1k"
+                     for name, bit in zip(("m4", "a0", "a1"), SETTINGS[n]))
 
 
 def ring_deck(env):
@@ -128,16 +131,10 @@ def ring_deck(env):
              "xreg vdd 0 pd ib_reg vctrl band0 band1 band2 vs regulator",
              f"vkick kick_src 0 pwl(0 {env.vdd} {KICK_END} {env.vdd} {KICK_END + 100e-12} 0)",
              "rkick kick_src kick 1k",
-             "xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core"]
-    for k in range(8):
-        lines += [f"xbuffer{k} vdd 0 p{k} out{k} phase_buffer",
-                  f"xsampler{k} vdd 0 out{k} sampler_load",
-                  f"cwout{k} out{k} 0 15f"]
-        if k:
-            lines.append(f"xdummy{k} vdd 0 out{k} prescaler_dummy")
-    lines += ["xprescaler vdd 0 out0 mc prescaled prescaler",
-              "xswallow vdd 0 prescaled m4 a0 a1 mc fb swallow",
-              setting(env, LOCK_N),
+             "xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
+             spice.loaded_outputs()]
+    lines += ["xswallow vdd 0 prescaled m4 a0 a1 mc fb swallow",
+              setting(LOCK_N),
               f"cwfb fb 0 {FB_ROUTE}",
               "rref ref 0 1k",
               "xpfd vdd 0 ref fb up upb dn dnb pfd",
@@ -164,7 +161,7 @@ def divider_deck(env, n, frequency, low, high):
              "cwout out0 0 15f",
              "xprescaler vdd_div 0 out0 mc prescaled prescaler",
              "xswallow vdd_div 0 prescaled m4 a0 a1 mc fb swallow",
-             setting(env, n),
+             setting(n),
              f"cwfb fb 0 {FB_ROUTE}",
              "rref ref 0 1k",
              "xpfd vdd 0 ref fb up upb dn dnb pfd",

@@ -18,6 +18,7 @@ TRANSISTOR_CYCLES = 10
 KICK_END = 1e-9
 MAX_STEP = 20e-12
 SEARCH_STEPS = 6
+SETTLED_STOP = 50e-9    # vs settles within 0.1 mV about 40 ns after the kick
 VCTRL_TOLERANCE = 1e-3  # estimated distance from lock when the search stops
 FIT_STEP = 0.03         # vs either side of the lock point for the ring's current
 FITTED_TOLERANCE = 0.2e-3
@@ -43,14 +44,23 @@ def levels(vdd, band, hold=0, icp=ICP_CODE, m4=1, a=0, kick=True):
     return "\n".join(lines)
 
 
-def reference(vdd, delay=None):
-    """Reference clock with 100 ps edges through 200 ohm, or held low."""
+def reference(vdd, delay=None, clear=False):
+    """Reference clock with 100 ps edges through 200 ohm, or held low.
+
+    With clear set, a 2 ns pulse at 0.3 ns comes first, from a second source in series, to
+    clear a dn that the operating point left asserted.
+    """
+    lines = ["rref ref_src ref 200"]
     if delay is None:
-        source = "vref ref_src 0 0"
+        lines.append("vref ref_src 0 0")
+        return "\n".join(lines)
+    clock = f"pulse(0 {vdd} {delay} 100p 100p {0.5 / FREF - 100e-12} {1 / FREF})"
+    if clear:
+        lines.append(f"vclear ref_src ref_clock pwl(0 0 0.3n 0 0.4n {vdd} 2.4n {vdd} 2.5n 0)")
+        lines.append(f"vref ref_clock 0 {clock}")
     else:
-        source = (f"vref ref_src 0 pulse(0 {vdd} {delay} 100p 100p "
-                  f"{0.5 / FREF - 100e-12} {1 / FREF})")
-    return source + "\nrref ref_src ref 200"
+        lines.append(f"vref ref_src 0 {clock}")
+    return "\n".join(lines)
 
 
 def core(vdd):
@@ -67,7 +77,7 @@ def transient(stop):
 # PRESET ON TRANSISTORS
 
 def ring_frequency(env, name, band, vctrl=None, stop=27e-9):
-    """Frequency of phase 0, vmid and vs from the whole core.
+    """Frequency of phase 0, vmid and vs from the whole core, over the last 15 ns.
 
     With vctrl None the pump's hold buffer drives vctrl to vmid, as in the band search;
     otherwise the bench holds vctrl.
@@ -108,12 +118,14 @@ def secant(points, target):
 
 def search_vctrl(env, band, start):
     """vctrl for the target frequency, its slope, and every (vctrl, frequency, vs) point run."""
-    points = [(start, *ring_frequency(env, "vctrl0", band, start)[::2])]
+    def run(name, vctrl):
+        return (vctrl, *ring_frequency(env, name, band, vctrl, SETTLED_STOP)[::2])
+
+    points = [run("vctrl0", start)]
     step = 0.04 if points[0][1] < TARGET else -0.04
-    points.append((start + step, *ring_frequency(env, "vctrl1", band, start + step)[::2]))
+    points.append(run("vctrl1", start + step))
     for index in range(SEARCH_STEPS):
-        vctrl = secant([p[:2] for p in points], TARGET)
-        points.append((vctrl, *ring_frequency(env, f"vctrl{index + 2}", band, vctrl)[::2]))
+        points.append(run(f"vctrl{index + 2}", secant([p[:2] for p in points], TARGET)))
         (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
         slope = (f1 - f0) / (v1 - v0)
         if abs((TARGET - f1) / slope) < VCTRL_TOLERANCE:
@@ -130,11 +142,7 @@ def ring_current(env, band, vs):
         f"vring vs 0 {vs}",
         levels(env.vdd, band),
         "xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
-        *[f"xbuffer{k} vdd 0 p{k} out{k} phase_buffer" for k in range(8)],
-        *[f"xsampler{k} vdd 0 out{k} sampler_load" for k in range(8)],
-        *[f"cw_out{k} out{k} 0 15f" for k in range(8)],
-        "xprescaler vdd 0 out0 mc prescaled prescaler",
-        *[f"xdummy{k} vdd 0 out{k} prescaler_dummy" for k in range(1, 8)],
+        spice.loaded_outputs(),
         "vmc mc_src 0 0\nrmc mc_src mc 1k",
         transient(27e-9),
         ".save i(vring)"])
@@ -218,20 +226,35 @@ def fitted_preset(env, band, vctrl, fit, slope):
 
 # TRANSISTOR RUN
 
-def loop_deck(env, band, vctrl, delay, stop):
+def loop_deck(env, band, vctrl, vs, delay, stop, clear=False):
     return "\n".join([
-        core(env.vdd), reference(env.vdd, delay), levels(env.vdd, band),
-        f".ic v(vctrl)={vctrl} v(xcore.c1)={vctrl}", transient(stop),
-        ".save v(ref) v(fb) v(vctrl) v(out0) i(vvdd)"])
+        core(env.vdd), reference(env.vdd, delay, clear), levels(env.vdd, band),
+        f".ic v(vctrl)={vctrl} v(xcore.c1)={vctrl} v(vs)={vs}",
+        transient(stop),
+        ".save v(ref) v(fb) v(vctrl) v(out0) i(vvdd) v(xcore.up) v(xcore.dn)"])
 
 
-def first_feedback_edge(env, band, vctrl):
-    body = loop_deck(env, band, vctrl, None, 40e-9)
-    data = spice.run(env, "prerun", body, ["v(fb)"])
-    edges = wave.crossings(data["time"], data["v(fb)"], env.vdd / 2)
+def first_feedback_edge(env, band, vctrl, vs):
+    """First fb edge with the reference held low, and whether dn must be cleared first."""
+    body = loop_deck(env, band, vctrl, vs, None, 40e-9)
+    data = spice.run(env, "prerun", body, ["v(fb)", "v(xcore.up)", "v(xcore.dn)"])
+    time = data["time"]
+    edges = wave.crossings(time, data["v(fb)"], env.vdd / 2)
     if edges.size == 0:
         raise wave.MeasurementError("no fb edge in the prerun")
-    return edges[0]
+    return edges[0], stuck_pulses(time, data["v(xcore.up)"], data["v(xcore.dn)"],
+                                  edges[0], env.vdd)
+
+
+def stuck_pulses(time, up, dn, edge, vdd, start=1e-9):
+    """True when dn is asserted before the first fb edge; up asserted there is an error."""
+    time = numpy.asarray(time, dtype=float)
+    before = (time >= start) & (time < edge)
+    if not before.any():
+        raise wave.MeasurementError("no samples before the first fb edge")
+    if numpy.any(numpy.asarray(up)[before] > vdd / 2):
+        raise wave.MeasurementError("up is asserted before any reference edge")
+    return bool(numpy.any(numpy.asarray(dn)[before] > vdd / 2))
 
 
 # FIGURES
@@ -305,17 +328,20 @@ def main():
                   header="reference edge (s), fb minus reference (s)")
 
     # ten cycles on transistors at the lock frequency, reference shifted as above
-    first = first_feedback_edge(env, band, vctrl)
+    first, clear = first_feedback_edge(env, band, vctrl, vs)
     delay = first + SHIFT
     stop = delay + (TRANSISTOR_CYCLES + 0.5) / FREF
-    data = spice.run(env, "transistors", loop_deck(env, band, vctrl, delay, stop),
+    data = spice.run(env, "transistors", loop_deck(env, band, vctrl, vs, delay, stop, clear),
                      ["v(ref)", "v(fb)", "v(vctrl)", "v(out0)", "i(vvdd)"])
     time = data["time"]
     ref = wave.crossings(time, data["v(ref)"], env.vdd / 2)
+    ref = ref[ref > delay - 1e-9]
     fb = wave.crossings(time, data["v(fb)"], env.vdd / 2)
     clock = wave.crossings(time, data["v(out0)"], env.vdd / 2)
     counts = ring_counts(clock, fb[fb > first - 1e-12])
     transistor_error = wave.phase_errors(ref, fb)
+    numpy.savetxt(env.folder / "transistor_error.txt", numpy.column_stack([ref, transistor_error]),
+                  header="reference edge (s), fb minus reference (s)")
     sign = correction(time, data["v(vctrl)"], ref[0], transistor_error[0])
     power = env.vdd * abs(wave.mean(time, data["i(vvdd)"], ref[0], ref[-1])) * 1e3
 
@@ -327,6 +353,7 @@ def main():
     spice.figure("settling_vctrl_v", settling_vctrl)
     for name in ("lock_error_ps", "step_ps", "cycles_to_lock"):
         spice.figure(name, figures[name])
+    spice.figure("cleared_dn", int(clear))
     spice.figure("transistor_step_ps", transistor_error[0] * 1e12)
     spice.figure("transistor_error_end_ps", transistor_error[-1] * 1e12)
     spice.figure("ring_cycles_min", counts.min())

@@ -227,14 +227,9 @@ def ring(env):
     lines = ["vring vs ring_vs 0",
              f"vkick kick_src 0 pwl(0 {env.vdd} {KICK_END} {env.vdd} {KICK_END + 100e-12} 0)",
              "rkick kick_src kick 1k",
-             "xring ring_vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core"]
-    for k in range(8):
-        lines += [f"xbuffer{k} vdd 0 p{k} out{k} phase_buffer",
-                  f"xsampler{k} vdd 0 out{k} sampler_load",
-                  f"cwout{k} out{k} 0 15f"]
-        if k:
-            lines.append(f"xdummy{k} vdd 0 out{k} prescaler_dummy")
-    lines += ["xprescaler vdd 0 out0 mc prescaled prescaler", "vmc mc_src 0 0", "rmc mc_src mc 1k"]
+             "xring ring_vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
+             spice.loaded_outputs()]
+    lines += ["vmc mc_src 0 0", "rmc mc_src mc 1k"]
     return "\n".join(lines)
 
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import resource
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,11 +10,11 @@ from benchlib import spice
 from benchlib.wave import MeasurementError
 
 POWER_UP = 1.5e-6  # 60 reference cycles at 40 MHz
-RUN = 1e-6  # after kick falls
+RUN = 300e-9  # after kick falls; in earlier 1 us runs (tt, ss, ff) the frequency had settled within 100 ns of it
 WINDOW = 20e-9
 LATCH_KICK = 50e-9  # kick rises here in the latched case
 LEAST_CYCLES = 3
-JOBS = 2
+JOBS = int(os.environ.get("BERVANE_JOBS", "3"))  # one ngspice process for each case
 
 # The ring is still for the first 1.5 us, so the step is left to the error
 # control, which takes about 30 ps steps once the ring runs.
@@ -53,33 +54,38 @@ def deck(vdd, band, latched, vs_guess):
         f"Vdd vdd 0 {vdd}",
         f"Vpd pd_source 0 {pd}",
         "Rpd pd_source pd 1k",
-        f"Vref ref_source 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)",
-        "Rref ref_source ref 1k",
         f"Vhigh high 0 {vdd}",
         "Rhold high hold 1k",
         f"Vkick kick_source 0 {kick}",
         "Rkick kick_source kick 1k",
         "Ricp0 high icp0 1k",
         "Ricp1 0 icp1 1k",
-        "Rm4 high m4 1k",
-        "Ra0 0 a0 1k",
-        "Ra1 0 a1 1k",
+        "Rup 0 up 1k",
+        "Rupb high upb 1k",
+        "Rdn 0 dn 1k",
+        "Rdnb high dnb 1k",
+        "Rmc 0 mc 1k",
     ]
     for bit in range(3):
         lines.append(f"Rband{bit} {'high' if (band >> bit) & 1 else '0'} band{bit} 1k")
     lines += [
         "",
-        "* LOOP",
-        "Xcore vdd 0 ref pd hold kick band0 band1 band2 icp0 icp1 m4 a0 a1 fb vctrl vs "
-        "out0 out1 out2 out3 out4 out5 out6 out7 bervane_core",
+        "* BIAS, PUMP IN HOLD, FILTER AND REGULATOR",
+        "Xbias vdd 0 pd ib_cp ib_reg vmid bias",
+        "Xcp vdd 0 up upb dn dnb ib_cp icp0 icp1 hold vmid vctrl c1 cp",
+        "Xlpf vctrl c1 0 lpf",
+        "Xregulator vdd 0 pd ib_reg vctrl band0 band1 band2 vs regulator",
+        "Cw_vctrl vctrl 0 15f",
         "",
-        ".options klu",
+        "* RING, BUFFERS AND DIVIDER INPUTS",
+        "Xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
+        spice.loaded_outputs(),
     ]
+    lines += ["Cw_prescaled prescaled 0 2f", "", ".options klu"]
     if latched:
         # The operating point is solved with the ring held in the latched
         # pattern and the supplies up, then released at t = 0.
-        lines.append(".ic " + " ".join(f"v(xcore.{node})={level * vs_guess:.3f}"
-                                       for node, level in LATCHED.items()))
+        lines.append(".ic " + " ".join(f"v({node})={level * vs_guess:.3f}" for node, level in LATCHED.items()))
         lines.append(f".tran 100p {stop} 0 {MAX_STEP}")
     else:
         lines.append(f".tran 100p {stop} 0 {MAX_STEP} uic")
@@ -89,7 +95,7 @@ def deck(vdd, band, latched, vs_guess):
 def run_case(env, case):
     band, latched = CASES[case]
     body, kick_rise, kick_fall, stop = deck(env.vdd, band, latched, 0.55 * env.vdd)
-    data = spice.run(env, f"startup_{case}", body, ["v(out0)", "v(vs)", "v(vctrl)"])
+    data = spice.run(env, f"startup_{case}", body, ["v(out0)", "v(vs)", "v(vctrl)"], core=False)
     t = data["time"]
     level = env.vdd / 2
     frequency = ring_frequency(t, data["v(out0)"], level, stop - WINDOW, stop, least=LEAST_CYCLES)

@@ -209,10 +209,10 @@ class Decks(unittest.TestCase):
         self.assertGreaterEqual(stop, divider.CLOCK_SETTLE + (divider.SKIP + divider.COUNT + 1) * 16e-9)
 
     def test_setting_levels(self):
-        lines = divider.setting(self.Corner, 13).splitlines()
-        self.assertIn("vm4 m4_src 0 0", lines)
-        self.assertIn("va0 a0_src 0 1.8", lines)
-        self.assertIn("va1 a1_src 0 0", lines)
+        lines = divider.setting(13).splitlines()
+        self.assertEqual(lines, ["rm4 m4 0 1k", "ra0 a0 vdd 1k", "ra1 a1 0 1k"])
+        lines = divider.setting(16).splitlines()
+        self.assertEqual(lines, ["rm4 m4 vdd 1k", "ra0 a0 0 1k", "ra1 a1 0 1k"])
 
 
 if __name__ == "__main__":

@@ -108,3 +108,26 @@ class Correction(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StuckPulses(unittest.TestCase):
+    def setUp(self):
+        self.time = numpy.linspace(0, 30e-9, 301)
+        self.low = numpy.zeros_like(self.time)
+
+    def test_dn_held_from_the_start(self):
+        dn = numpy.where(self.time < 25e-9, 1.8, 0.0)
+        self.assertTrue(loop.stuck_pulses(self.time, self.low, dn, 25e-9, 1.8))
+
+    def test_idle_detector(self):
+        dn = numpy.where(self.time > 25e-9, 1.8, 0.0)
+        self.assertFalse(loop.stuck_pulses(self.time, self.low, dn, 25e-9, 1.8))
+
+    def test_up_held_raises(self):
+        up = numpy.where(self.time < 10e-9, 1.8, 0.0)
+        with self.assertRaises(wave.MeasurementError):
+            loop.stuck_pulses(self.time, up, self.low, 25e-9, 1.8)
+
+    def test_edge_before_any_sample_raises(self):
+        with self.assertRaises(wave.MeasurementError):
+            loop.stuck_pulses(self.time, self.low, self.low, 0.5e-9, 1.8)

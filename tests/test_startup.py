@@ -37,7 +37,7 @@ class Deck(unittest.TestCase):
         body, rise, fall, stop = startup.deck(1.8, 0, False, 0.99)
         self.assertEqual(rise, 0.0)
         self.assertAlmostEqual(fall, 1.5e-6, places=15)
-        self.assertAlmostEqual(stop, 2.5e-6, places=15)
+        self.assertAlmostEqual(stop, 1.8e-6, places=15)
         self.assertIn(" uic", body)
         self.assertNotIn(".ic ", body)
 
@@ -49,8 +49,8 @@ class Deck(unittest.TestCase):
         levels = dict(item.split("=") for item in line.split()[1:])
         # stage k of ring x equals stage k of ring y
         for x, y in (("p0", "p4"), ("p5", "p1"), ("p2", "p6"), ("p7", "p3")):
-            self.assertEqual(levels[f"v(xcore.{x})"], levels[f"v(xcore.{y})"])
-        self.assertNotEqual(levels["v(xcore.p0)"], levels["v(xcore.p5)"])
+            self.assertEqual(levels[f"v({x})"], levels[f"v({y})"])
+        self.assertNotEqual(levels["v(p0)"], levels["v(p5)"])
 
 
 if __name__ == "__main__":

@@ -55,7 +55,22 @@ class Environment:
         return "\n".join(lines)
 
 
-def run(env, name, body, vectors, title=None):
+def loaded_outputs():
+    """Lines for the ring's outputs as bervane_core has them: the eight phase buffers
+    (inputs p0 to p7), a sampler clock load and a 15 fF wire estimate on each output,
+    the prescaler on out0 (its mode input on node mc, its output on node prescaled) and
+    a prescaler dummy on each other output."""
+    lines = []
+    for k in range(8):
+        lines += [f"xbuffer{k} vdd 0 p{k} out{k} phase_buffer",
+                  f"xsampler{k} vdd 0 out{k} sampler_load",
+                  f"cw_out{k} out{k} 0 15f"]
+    lines.append("xprescaler vdd 0 out0 mc prescaled prescaler")
+    lines += [f"xdummy{k} vdd 0 out{k} prescaler_dummy" for k in range(1, 8)]
+    return "\n".join(lines)
+
+
+def run(env, name, body, vectors, title=None, core=True):
     """Run one deck and return its saved vectors as a dict of arrays.
 
     body holds the circuit and analysis lines; vectors names what wrdata writes.
@@ -70,7 +85,7 @@ def run(env, name, body, vectors, title=None):
     deck = folder / "deck.sp"
     deck.write_text("\n".join([
         title or f"* bervane {name}",
-        env.includes(),
+        env.includes(core),
         body,
         ".control",
         "set wr_singlescale",

@@ -4,4 +4,4 @@ The divider bench at ss, 1.71 V and -40 C gave a margin of 1.46 (fmax 1787 MHz a
 
 The cause was the second flip-flop's output q2. It drives three gate pairs (the third flip-flop's modulus gate, the q2b inverter and the output inverter), and with minimum devices its stacked pull-down could not finish in the 274 ps high phase of a 1825 MHz clock at slow and cold. q2 then floated near 0.8 V through the low phase.
 
-We widened that flip-flop's evaluate stack (0.84 um in the output stage, 0.65 um in the stage before it) and its output pull-up to 1.0 um. The other two flip-flops keep minimum devices. With the change N = 13 divides at 1825 MHz at ss and -40 C, and the limit there moves to the phase buffer, whose output stops reaching full swing near 1.9 GHz. The clock load rose from 9.2 to 9.9 fF, and the dummy's copies were widened to match (within 0.6 % of the prescaler's clock charge at tt, ss and ff).
+We widened that flip-flop's evaluate stack (0.84 um in the output stage, 0.65 um in the stage before it) and its output pull-up to 1.0 um. The other two flip-flops keep minimum devices. With the change the bench gives fmax 1825 MHz and a margin of 1.49 at ss and -40 C. The next step (1844 MHz) fails because buffer 0's output peaks at only 1.18 V there, so the limit now lies in the clock path and not in the prescaler. The clock load rose from 9.2 to 9.9 fF, and the dummy's copies were widened to match (within 0.6 % of the prescaler's clock charge at tt, ss and ff).

@@ -1,0 +1,96 @@
+# Bervane
+
+Bervane is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 40 MHz
+reference by N = 12 to 16 and delivers eight phases at 480 to 640 MHz to the samplers of a
+quarter-rate, phase-averaging receiver. The ring oscillator is fed from a replica regulator
+whose reference is the loop-filter voltage, so supply ripple reaches the ring only through the
+regulator's rejection. Every analog block is a hand-written ngspice subcircuit on the kit's
+devices, with res_high_po and cap_mim_m3_1 as the passives.
+
+```
+ ref ─► pfd ─up/dn─► cp ─► lpf ──vctrl──► regulator ──vs──► ring_core ─p0..p7─► 8 × phase_buffer ─► 8 × sampler_load
+         ▲           ▲ hold, icp             ▲ band           ▲ band, kick          │ (out0)
+         │           vmid                                                          ▼
+         └──── fb ◄── swallow (M, A) ◄── mc/out ──► prescaler (4/5, TSPC) ◄────────┘
+ bias (constant gm) ─► cp, regulator, vmid            logic at 40 MHz ─► pd, hold, kick, band, m4, a, icp
+```
+
+This is the first closed loop. Every block is a first-cut transistor circuit, the loop locks
+at every corner, and nothing is drawn yet. The control logic and the model are not built, so
+their outputs (pd, hold, kick, band, m4, a, icp) are preset levels fed through 1 kΩ in the
+benches.
+
+## Results
+
+Every figure below comes from the schematic (no layout exists yet), from the bench named, at
+the corner named, in the run named. tt is 1.8 V and 25 °C, ss is 1.71 V and 125 °C with high
+resistors and capacitors, ff is 1.89 V and -40 °C with low ones. A run named
+"sim" is `signoff sim signoff/bervane.toml BENCH --corner C`; a run named "CI" is the whole
+`signoff run` of `bash .ci/run`.
+
+RESULTS_TABLE
+
+Not run or not built yet: the model (ripple and random jitter, bandwidth, peaking, lock time,
+agreement), the spacing bench (phase spacing and duty cycle over mismatch), the pump bench
+(reference spur), the control logic and its flow, the ring core's layout, and the four planted
+faults. Each is a row of signoff/pending, which CI prints.
+
+## Commands
+
+On a fresh machine with the tools below, from the repository's root:
+
+    bash .ci/run
+
+runs the tests and the whole sign-off, as CI does. The test command that it calls is
+
+    make ci
+
+The main job, the closed loop at the typical corner, is
+
+    make loop
+
+which runs `signoff sim signoff/bervane.toml loop --corner tt` and prints the loop's figures.
+One bench at one corner is `signoff sim signoff/bervane.toml BENCH --corner tt`.
+
+## Tools
+
+- ngspice 45 and the sky130A PDK under $PDK_ROOT (the combined model library is included
+  section by section).
+- Python 3 with NumPy; matplotlib only for `make plots`.
+- `signoff`, the project's sign-off command. It runs every bench at tt, ss and ff and holds
+  each figure to the specification's limits in signoff/bervane.limits.toml. Its last line is
+  the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+  failed is on signoff/pending.
+
+## The loop bench
+
+A whole transistor loop of about 770 devices takes 112 s of CPU for three reference cycles at
+ss, so the 80-cycle run would take about 50 minutes a corner. The loop bench therefore uses
+the two-run form:
+
+1. The band is found by a binary search at vmid, as the logic will do it, with the pump's hold
+   buffer driving vctrl. vctrl is then preset by a secant search on the whole transistor core
+   until it lies within 1 mV of the value that gives 640 MHz at N = 16.
+2. The settling run keeps the bias, detector, pump, filter and regulator on transistors and
+   replaces the ring, buffers and divider by a fitted oscillator and divider: the ring's
+   frequency against vs comes from the search runs above, its current against vs from two
+   runs of the ring with its buffers and loads at held vs. The fitted ring's own lock point is
+   found first, and the reference is then shifted 1 ns after an fb edge. The run lasts 80
+   reference cycles with trap and a step of at most 30 ps. lock_error_ps, step_ps and
+   cycles_to_lock come from this run.
+3. Ten reference cycles on transistors alone start at the preset vctrl with the reference
+   shifted 1 ns after the first fb edge. The bench fails unless every reference cycle holds
+   16 ring cycles and the pump's first response moves vctrl the way that removes the error.
+   power_mw comes from this run.
+
+## Layout of the tree
+
+| path | contents |
+|---|---|
+| circuits/ | one leaf cell a file, and bervane_core, the analog top that benches include |
+| benches/ | the bench scripts that signoff runs and their library |
+| benches/decks/loop_behavioural.sp | the behavioural loop that set the first Icp, R, C1 and C2 |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | unit tests of the measurement code (`make test`) |
+| doc/ | design review, logic rules, design notes and plots |
+| scripts/plots.py | makes doc/plots/tuning_tt.png (its own sweep at tt) and doc/plots/lock_tt.png (from a loop bench run) |

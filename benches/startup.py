@@ -97,6 +97,9 @@ def run_case(env, case):
     body, kick_rise, kick_fall, stop = deck(env.vdd, band, latched, 0.55 * env.vdd)
     data = spice.run(env, f"startup_{case}", body, ["v(out0)", "v(vs)", "v(vctrl)"], core=False)
     t = data["time"]
+    if t[-1] < stop - 1e-12:
+        raise MeasurementError(f"run ended at {t[-1]:g} s, before {stop:g} s")
+    stop = t[-1]  # the end as written, which 12 digits may round just below the sum
     level = env.vdd / 2
     frequency = ring_frequency(t, data["v(out0)"], level, stop - WINDOW, stop, least=LEAST_CYCLES)
     before = None

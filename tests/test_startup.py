@@ -1,4 +1,5 @@
 import unittest
+from unittest import mock
 
 import numpy
 
@@ -51,6 +52,32 @@ class Deck(unittest.TestCase):
         for x, y in (("p0", "p4"), ("p5", "p1"), ("p2", "p6"), ("p7", "p3")):
             self.assertEqual(levels[f"v({x})"], levels[f"v({y})"])
         self.assertNotEqual(levels["v(p0)"], levels["v(p5)"])
+
+
+class RunCase(unittest.TestCase):
+    """run_case on written waveforms, with ngspice replaced by a known square wave."""
+
+    env = mock.Mock(vdd=1.8)
+
+    @staticmethod
+    def square(end, frequency):
+        t = numpy.arange(0.0, end, 1 / frequency / 40)
+        t = numpy.append(t, float(f"{end:.12e}"))  # the end as ngspice writes it
+        v = numpy.where((t * frequency) % 1 < 0.5, 0.0, 1.8)
+        return {"time": t, "v(out0)": v, "v(vs)": t * 0, "v(vctrl)": t * 0}
+
+    def test_end_rounded_below_the_sum_is_read(self):
+        stop = startup.POWER_UP + startup.RUN
+        with mock.patch.object(startup.spice, "run", return_value=self.square(stop, 500e6)):
+            frequency, before = startup.run_case(self.env, "band0")
+        self.assertAlmostEqual(frequency / 500e6, 1.0, places=3)
+        self.assertIsNone(before)
+
+    def test_a_run_that_stops_early_fails(self):
+        stop = startup.POWER_UP + startup.RUN / 2
+        with mock.patch.object(startup.spice, "run", return_value=self.square(stop, 500e6)):
+            with self.assertRaises(MeasurementError):
+                startup.run_case(self.env, "band0")
 
 
 if __name__ == "__main__":

@@ -21,9 +21,9 @@ ci: test
 	mkdir -p build
 	$(MAKE) signoff
 
-# The two plots of doc/plots, from the bands and loop benches at tt
+# The two plots of doc/plots: the loop bench at tt, then a tuning sweep on the
+# header and cells that signoff wrote for that run
 plots:
-	signoff sim signoff/bervane.toml bands --corner tt
 	signoff sim signoff/bervane.toml loop --corner tt
-	$(PYTHON) scripts/plots.py tuning build/signoff/bervane.sim.bands/spec/bands/tt
 	$(PYTHON) scripts/plots.py lock build/signoff/bervane.sim.loop/spec/loop/tt
+	$(PYTHON) scripts/plots.py tuning build/signoff/bervane.sim.loop/spec/loop/tt

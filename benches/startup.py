@@ -10,7 +10,7 @@ from benchlib import spice
 from benchlib.wave import MeasurementError
 
 POWER_UP = 1.5e-6  # 60 reference cycles at 40 MHz
-RUN = 300e-9  # after kick falls; in earlier 1 us runs (tt, ss, ff) the frequency had settled within 100 ns of it
+RUN = 1e-6  # after kick falls: the row reads the ring 1 us after the power-up state ends
 WINDOW = 20e-9
 LATCH_KICK = 50e-9  # kick rises here in the latched case
 LEAST_CYCLES = 3

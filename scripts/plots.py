@@ -81,7 +81,7 @@ def lock(folder):
     axis.axhspan(-100, 100, color="0.9", zorder=0)
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("t_fb - t_ref (ps)")
-    axis.set_title("Lock transient at tt, N = 16, schematic", fontsize=9)
+    axis.set_title("Lock transient at tt, N = 16, schematic (loop bench)", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(PLOTS / "lock_tt.png")

@@ -38,7 +38,7 @@ class Deck(unittest.TestCase):
         body, rise, fall, stop = startup.deck(1.8, 0, False, 0.99)
         self.assertEqual(rise, 0.0)
         self.assertAlmostEqual(fall, 1.5e-6, places=15)
-        self.assertAlmostEqual(stop, 1.8e-6, places=15)
+        self.assertAlmostEqual(stop, 2.5e-6, places=15)
         self.assertIn(" uic", body)
         self.assertNotIn(".ic ", body)
 
@@ -67,8 +67,11 @@ class RunCase(unittest.TestCase):
         return {"time": t, "v(out0)": v, "v(vs)": t * 0, "v(vctrl)": t * 0}
 
     def test_end_rounded_below_the_sum_is_read(self):
-        stop = startup.POWER_UP + startup.RUN
-        with mock.patch.object(startup.spice, "run", return_value=self.square(stop, 500e6)):
+        # 1.5 us + 300 ns is 1.8000000000000001e-06, written as 1.800000000000e-06
+        stop = startup.POWER_UP + 300e-9
+        self.assertLess(float(f"{stop:.12e}"), stop)
+        with mock.patch.object(startup, "RUN", 300e-9), \
+                mock.patch.object(startup.spice, "run", return_value=self.square(stop, 500e6)):
             frequency, before = startup.run_case(self.env, "band0")
         self.assertAlmostEqual(frequency / 500e6, 1.0, places=3)
         self.assertIsNone(before)

@@ -37,20 +37,20 @@ faults. Each is a row of signoff/pending, which CI prints.
 
 ## Commands
 
-On a fresh machine with the tools below, from the repository's root:
-
-    bash .ci/run
-
-runs the tests and the whole sign-off, as CI does. The test command that it calls is
-
-    make ci
-
-The main job, the closed loop at the typical corner, is
+On a fresh machine with the tools below, from the repository's root, the main job, the
+closed loop at the typical corner (about 20 minutes), is
 
     make loop
 
-which runs `signoff sim signoff/bervane.toml loop --corner tt` and prints the loop's figures.
-One bench at one corner is `signoff sim signoff/bervane.toml BENCH --corner tt`.
+which runs `signoff sim signoff/bervane.toml loop --corner tt` and prints the loop's figures,
+and the tests of the measurement code (under a second) are
+
+    make test
+
+`bash .ci/run` installs what CI needs and runs its test command, `make ci`: the tests, then
+the whole `signoff run` of signoff/bervane.toml, then the pending list. One bench at one
+corner is `signoff sim signoff/bervane.toml BENCH --corner tt`, and `make plots` remakes the
+two plots in doc/plots.
 
 ## Tools
 
@@ -93,4 +93,4 @@ the two-run form:
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code (`make test`) |
 | doc/ | design review, logic rules, design notes and plots |
-| scripts/plots.py | makes doc/plots/tuning_tt.png (its own sweep at tt) and doc/plots/lock_tt.png (from a loop bench run) |
+| scripts/plots.py | makes doc/plots/lock_tt.png from the loop bench's run folder at tt, and doc/plots/tuning_tt.png from its own sweep on that run's header and cells (`make plots`) |

@@ -131,6 +131,32 @@ the last column names the bench or test that covers it today.
      - The transistor benches run at code 1; the RTL's reset value and its reset test are
        not built yet and are on the pending list.
 
+Figures against the fixes
+-------------------------
+
+From the CI run of 2026-12-20 (whole ``signoff run``, schematic, tt, ss and ff):
+
+- R1: the low-threshold ring runs in every band at every corner, but Kn at vmid reads
+  2.24 to 2.57 /V, above the planned 1.1 to 1.8 /V. The ring was kept and the filter was
+  set from the measured gain (R 4.7 kΩ, C1 160 pF, C2 5.3 pF); the model rows will judge
+  the bandwidth and peaking. Listed as kn_window.
+- R2: hold_settling reads 1.07 mV at tt, 2.09 mV at ss and 0.20 mV at ff (limit 10 mV).
+  At slow devices and -40 °C, which is not a corner of the run, a separate hold run read
+  9.6 mV on vctrl; listed as crossing_bias_cold.
+- R6: a three-cycle transistor loop at ss took 112 s of CPU for 81 ns, so the loop bench
+  uses the two-run form. It locks at every corner (14.1, 26.9 and 11.0 ps over the last
+  ten of 80 cycles), and the ten transistor cycles hold 16 ring cycles per reference cycle
+  with a correction of the right sign at every corner. Each corner takes about 1200 to
+  1300 s of CPU.
+- R9: ring_startup reads 411.7, 323.1 and 562.8 MHz (limit 300 MHz); the latched case
+  shows 0 MHz before the kick and starts when the kick falls.
+- R10: every N divides at twice the ring's frequency in band 7 with vctrl at vdd, where the
+  search stops, at every corner (limit 1.1).
+- R11: the output pole reads 30.9, 27.5 and 39.0 MHz (limit 25 MHz) and the worst rejection
+  -46.0, -42.0 and -46.5 dB (limit -35 dB); over 30 mismatch seeds at tt it lies between
+  -47.8 and -43.3 dB. At ss the rejection at 100 MHz is 4.6 dB short of the R3 mask; listed
+  as regulator_mask_ss.
+
 The reviewers found no fault in the power (6.7 mW planned against 14 mW), the area, or the
 random jitter budget (8 to 10 ps against 15 ps). Nobody checked the regulator's open-loop
 rejection and replica mismatch at 30 to 100 MHz, the phase buffers' duty cycle and spacing

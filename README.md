@@ -24,11 +24,37 @@ benches.
 
 Every figure below comes from the schematic (no layout exists yet), from the bench named, at
 the corner named, in the run named. tt is 1.8 V and 25 °C, ss is 1.71 V and 125 °C with high
-resistors and capacitors, ff is 1.89 V and -40 °C with low ones. A run named
-"sim" is `signoff sim signoff/bervane.toml BENCH --corner C`; a run named "CI" is the whole
-`signoff run` of `bash .ci/run`.
+resistors and capacitors, ff is 1.89 V and -40 °C with low ones. Every figure in the table
+is from one run, "CI 2026-12-20": `bash .ci/run` on a clean clone with an empty HOME, whose
+whole `signoff run` of signoff/bervane.toml took 49 min 57 s and ended SIGNOFF OPEN (13 of
+29 rows met, the other 16 on the pending list).
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss | ff | bench | source |
+|---|---|---|---|---|---|---|---|
+| band_low | lowest frequency of some band over the control range | ≤ 480 MHz | 0 | 0 | 0 | bands | schematic |
+| band_high | highest frequency of some band | ≥ 640 MHz | 1467 | 1133 | 1804 | bands | schematic |
+| band_overlap | smallest overlap of adjacent bands | ≥ 10 % | 100 | 100 | 100 | bands | schematic |
+| (none) | band 0 / band 7 at vmid | | 412 / 722 MHz | 319 / 567 MHz | 564 / 987 MHz | bands | schematic |
+| (none) | Kn at vmid over the eight bands | plan: 1.1 to 1.8 /V | 2.48 to 2.57 | 2.24 to 2.39 | 2.45 to 2.49 | bands | schematic |
+| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -46.0 | -42.0 | -46.5 | psr | schematic |
+| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -47.8 to -43.3 | | | psr | schematic |
+| output_pole | regulator output pole | ≥ 25 MHz | 30.9 | 27.5 | 39.0 | psr | schematic |
+| ring_startup | lowest ring frequency 1 µs after the power-up state, bands 0 and 7 and the latched state | ≥ 300 MHz | 411.7 | 323.1 | 562.8 | startup | schematic |
+| hold_settling | vctrl from vmid at the first band count | ≤ 10 mV | 1.07 | 2.09 | 0.20 | hold | schematic |
+| divider_margin | top clock that every N divides, over band 7 at vctrl = vdd | ≥ 1.1 | ≥ 2.0 | ≥ 2.0 | ≥ 2.0 | divider | schematic (the search stops at 2.0) |
+| lock_typical | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 14.1 | | | loop | schematic, fitted ring and divider |
+| lock_all_corners | the same at every corner | ≤ 100 ps | 14.1 | 26.9 | 11.0 | loop | schematic, fitted ring and divider |
+| lock_step | phase error at the start of the run | ≥ 500 ps | 913 | 1290 | 964 | loop | schematic, fitted ring and divider |
+| (none) | cycles until the error stays within 100 ps | | 8 | 8 | 28 | loop | schematic, fitted ring and divider |
+| (none) | ten cycles on transistors alone: ring cycles per reference cycle, error first to last | 16 | 16, -1051 to +60 ps | 16, -1940 to +174 ps | 16, -1051 to +12 ps | loop | schematic |
+| power | supply power at 640 MHz in lock | ≤ 14 mW at tt | 4.21 | 4.28 | 4.61 | loop | schematic |
+| power_stretch | the same, stretch goal | ≤ 9 mW at tt | 4.21 | | | loop | schematic |
+| (none) | divider power in band 7 at vctrl = vdd | | 69 µW | 64 µW | 74 µW | divider | schematic |
+| (none) | CPU time of the loop bench | | 1195 s | 1188 s | 1314 s | loop | |
+
+The loop locked in band 5 at tt, band 7 at ss and band 1 at ff, with vctrl 4 mV, 57 mV and
+10 mV above vmid. Rows not met or not built, with their reasons, are in signoff/pending;
+none of the rows that have a bench is unmet.
 
 Not run or not built yet: the model (ripple and random jitter, bandwidth, peaking, lock time,
 agreement), the spacing bench (phase spacing and duty cycle over mismatch), the pump bench

@@ -56,6 +56,17 @@ The loop locked in band 5 at tt, band 7 at ss and band 1 at ff, with vctrl 4 mV,
 10 mV above vmid. Rows not met or not built, with their reasons, are in signoff/pending;
 none of the rows that have a bench is unmet.
 
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+The lock transient above is from `signoff sim signoff/bervane.toml loop --corner tt` on the
+schematic (same figures as the CI run): the settling run with the fitted ring and divider,
+and the ten cycles with every block on transistors, which follow it.
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+The tuning curves are a sweep of vctrl in every band at tt on the schematic (regulator,
+ring, buffers and loads), made by scripts/plots.py on the header and cells of that loop run.
+
 Not run or not built yet: the model (ripple and random jitter, bandwidth, peaking, lock time,
 agreement), the spacing bench (phase spacing and duty cycle over mismatch), the pump bench
 (reference spur), the control logic and its flow, the ring core's layout, and the four planted

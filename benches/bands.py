@@ -124,9 +124,7 @@ def measure(env, vmid, vctrl, band, kind, tag):
     body, start, stop = deck(env.vdd, vmid, vctrl, band, kind)
     data = spice.run(env, f"band{band}_{tag}", body, ["v(out0)", "v(vs)"], core=False)
     t = data["time"]
-    if t[-1] < stop - 1e-12:
-        raise MeasurementError(f"run ended at {t[-1]:g} s, before {stop:g} s")
-    stop = t[-1]
+    stop = wave.written_end(t, stop)
     frequency = ring_frequency(t, data["v(out0)"], env.vdd / 2, start, stop)
     return frequency, wave.mean(t, data["v(vs)"], start, stop)
 

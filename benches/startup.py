@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-import os
 import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
 from bands import ring_frequency
-from benchlib import spice
+from benchlib import spice, wave
 from benchlib.wave import MeasurementError
 
 POWER_UP = 1.5e-6  # 60 reference cycles at 40 MHz
@@ -14,7 +13,6 @@ RUN = 1e-6  # after kick falls: the row reads the ring 1 us after the power-up s
 WINDOW = 20e-9
 LATCH_KICK = 50e-9  # kick rises here in the latched case
 LEAST_CYCLES = 3
-JOBS = int(os.environ.get("BERVANE_JOBS", "3"))  # one ngspice process for each case
 
 # The ring is still for the first 1.5 us, so the step is left to the error
 # control, which takes about 30 ps steps once the ring runs.
@@ -97,9 +95,7 @@ def run_case(env, case):
     body, kick_rise, kick_fall, stop = deck(env.vdd, band, latched, 0.55 * env.vdd)
     data = spice.run(env, f"startup_{case}", body, ["v(out0)", "v(vs)", "v(vctrl)"], core=False)
     t = data["time"]
-    if t[-1] < stop - 1e-12:
-        raise MeasurementError(f"run ended at {t[-1]:g} s, before {stop:g} s")
-    stop = t[-1]  # the end as written, which 12 digits may round just below the sum
+    stop = wave.written_end(t, stop)
     level = env.vdd / 2
     frequency = ring_frequency(t, data["v(out0)"], level, stop - WINDOW, stop, least=LEAST_CYCLES)
     before = None
@@ -111,7 +107,7 @@ def run_case(env, case):
 
 def main():
     env = spice.Environment()
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(len(CASES)) as pool:  # one ngspice process for each case
         results = dict(zip(CASES, pool.map(lambda case: run_case(env, case), CASES)))
     for case, (frequency, before) in results.items():
         spice.figure(f"{case}_mhz", frequency / 1e6)

@@ -9,6 +9,18 @@ from tests import context  # noqa: F401
 from benchlib import spice, wave
 
 
+class WrittenEnd(unittest.TestCase):
+    def test_end_rounded_just_below_is_the_end(self):
+        stop = 1.5e-6 + 300e-9  # 1.8000000000000001e-06, written as 1.800000000000e-06
+        self.assertEqual(wave.written_end([0.0, float(f"{stop:.12e}")], stop), 1.8e-6)
+
+    def test_early_or_empty_run_fails(self):
+        with self.assertRaises(wave.MeasurementError):
+            wave.written_end([0.0, 1.7e-6], 1.8e-6)
+        with self.assertRaises(wave.MeasurementError):
+            wave.written_end([], 1.8e-6)
+
+
 class Crossings(unittest.TestCase):
     def setUp(self):
         self.t = numpy.linspace(0, 100e-9, 100001)

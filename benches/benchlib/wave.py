@@ -5,6 +5,16 @@ class MeasurementError(ValueError):
     pass
 
 
+def written_end(t, stop, slack=1e-12):
+    """The last time a run wrote, which must reach stop; 12 digits may put it just below."""
+    t = numpy.asarray(t, dtype=float)
+    if t.size == 0:
+        raise MeasurementError("the run wrote no time")
+    if t[-1] < stop - slack:
+        raise MeasurementError(f"run ended at {t[-1]:g} s, before {stop:g} s")
+    return t[-1]
+
+
 def crossings(t, v, level, edge="rise"):
     """Times at which v crosses level, by linear interpolation."""
     t = numpy.asarray(t, dtype=float)

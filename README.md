@@ -27,7 +27,8 @@ the corner named, in the run named. tt is 1.8 V and 25 °C, ss is 1.71 V and 125
 resistors and capacitors, ff is 1.89 V and -40 °C with low ones. Every figure in the table
 is from one run, "CI 2026-12-20": `bash .ci/run` on a clean clone with an empty HOME, whose
 whole `signoff run` of signoff/bervane.toml took 49 min 57 s and ended SIGNOFF OPEN (13 of
-29 rows met, the other 16 on the pending list).
+29 rows met, the other 16 on the pending list). A second such run after a change to the
+benches' end-of-run check gave the same figures in 51 min 55 s.
 
 | row | figure | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|---|

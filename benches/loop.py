@@ -275,6 +275,28 @@ def lock_figures(reference, feedback, tail=TAIL, limit=100e-12):
             "cycles_to_lock": cycles}, error
 
 
+def agreement(model, transistors, cycles=20):
+    """rms of model minus transistors over the first cycles, over the rms of transistors, in %.
+
+    Both are phase errors (fb minus reference) at successive reference edges, the step's
+    edge first.
+    """
+    model = numpy.asarray(model, dtype=float)
+    transistors = numpy.asarray(transistors, dtype=float)
+    if model.ndim != 1 or transistors.ndim != 1:
+        raise wave.MeasurementError("trajectories must be 1-D")
+    if min(model.size, transistors.size) < cycles:
+        raise wave.MeasurementError(f"trajectories of {model.size} and {transistors.size} "
+                                    f"cycles, {cycles} needed")
+    model, transistors = model[:cycles], transistors[:cycles]
+    if not (numpy.all(numpy.isfinite(model)) and numpy.all(numpy.isfinite(transistors))):
+        raise wave.MeasurementError("trajectory holds a value that is not a number")
+    scale = numpy.sqrt(numpy.mean(transistors ** 2))
+    if scale == 0:
+        raise wave.MeasurementError("the transistors' trajectory is all zero")
+    return 100 * numpy.sqrt(numpy.mean((model - transistors) ** 2)) / scale
+
+
 def ring_counts(clock, feedback):
     """Ring edges between successive fb edges."""
     feedback = numpy.asarray(feedback, dtype=float)

@@ -1,74 +1,305 @@
 Control logic
 =============
 
-The control logic is not built yet. This page holds the rules it must follow, so that the
-RTL, its self-checking bench and the model start from them. Every item below is on the
-pending list until the logic exists.
+The control logic (rtl/) brings the analog core up, picks the ring band by a binary search
+with vctrl held at vmid, releases the loop and then watches its lock. It runs on the 40 MHz
+reference (clk), and every output that reaches the analog core (pd, hold, kick, band, m4, a,
+icp) and every status flag comes straight from a flop. rst_n resets every flop
+asynchronously, and its release reaches the reference domain through a two-flop
+synchronizer. The whole block holds 72 flops.
 
-The logic runs on the 40 MHz reference. fb edges are counted in a Gray-coded counter and
-cross into the reference domain through a two-flop synchronizer.
+Counting fb edges
+-----------------
+
+fb is the divider output and a clock of its own. Its edges are counted in a 4-bit Gray
+counter clocked by fb. The count crosses into the reference domain through two flops, is
+decoded there, and the difference from the previous cycle gives the number of fb edges in
+each reference cycle. Four bits keep that number right up to 15 edges a cycle. The fastest
+ring measured so far (band 7 with vctrl at vdd at ff, 1804 MHz from the bands bench on the
+schematic in the CI run of 2026-12-20) gives under 4 edges a cycle at N = 12, and the bench checks the count at 0.5, 1, 2.5 and 3.7 times the reference.
+
+In lock the fb edges land on the reference edges, so every sample may read the count just
+before or just after an edge. Gray coding limits the error of one sample to one edge, and
+the error never builds up, because each sample reads the whole count afresh. The lock rule
+below allows for this.
+
+The fb counter is reset by the raw rst_n, because fb may be stopped when reset is released.
+Only bit 0 can change on the first fb edge after reset, so a release close to an fb edge
+still leaves a valid Gray code.
 
 States
 ------
 
-=========  =====================================================  ==========================================
-state      outputs and action                                     exit
-=========  =====================================================  ==========================================
-OFF        pd = 1, hold = 1, kick = 1                             enable
-POWER      bias and regulator start, hold = 1, kick = 1,          count done
-           60 cycles
-PRECHARGE  hold = 1, kick = 1, 60 cycles                          count done, to SEARCH
-SEARCH     hold = 1, binary search over band: each step waits     three steps done, or target out of range
-           8 cycles, then counts fb edges over 32 cycles against  (CAL_FAIL)
-           32
-ACQUIRE    hold released                                          lock; after 256 cycles a second search,
-                                                                  then CAL_FAIL
-LOCKED     lock and slip detection run                            loss of lock: PRECHARGE, lol set
-CAL_FAIL   status set, nearest band, hold = 1, detection runs     restart, or a DIV write
-=========  =====================================================  ==========================================
+Outputs change on the same reference edge as the state.
 
-Lock is declared when the fb count over a 32-cycle window is within ±1 of 32 in four
-consecutive windows and a free-running count of reference edges minus fb edges has stayed
-within ±1 over those windows. Loss of lock is a slip count of ±2, or a window count off by 3
-or more.
+=========  ====  ==  ====  ====  ====================================  ==========================================
+state      code  pd  hold  kick  lasts                                 next
+=========  ====  ==  ====  ====  ====================================  ==========================================
+OFF        0     1   1     1     until enable is set                   POWER
+POWER      1     0   1     1     60 cycles                             SEARCH
+PRECHARGE  2     0   1     1     60 cycles                             SEARCH
+SEARCH     3     0   1     0     120 cycles, 1 with band_override      ACQUIRE
+ACQUIRE    4     0   0     0     until lock, at most 512 cycles        LOCKED, or PRECHARGE or CAL_FAIL
+LOCKED     5     0   0     0     until loss of lock                    PRECHARGE (lol set) or CAL_FAIL
+CAL_FAIL   6     0   1     0     until restart or an accepted DIV      PRECHARGE
+                                 write
+=========  ====  ==  ====  ====  ====================================  ==========================================
 
-Rules
------
+hold_force sets hold in every state. Clearing enable returns to OFF from any state at the
+next edge.
 
-* Every search after the first enters through PRECHARGE. A loss of lock can leave vctrl at
-  either rail, and hold needs about 1 µs at 100 µA to bring C1 back to vmid, so a search that
-  counts 8 cycles after entry picks a band far from the right one (a reference pause of 10 µs
-  at N = 12 ends in band 4 instead of band 0, and the loop gain rises by about 40%).
-* Every accepted DIV write that changes N goes to PRECHARGE and SEARCH from any active state,
-  as it does from CAL_FAIL. Stepping N from 12 to 16 one step at a time would otherwise keep the
-  band searched for 480 MHz, lock 0.3 V above vmid, and drop the bandwidth below 1.2 MHz at the
-  slow corner, without any slip large enough to raise lol.
-* ICP resets to code 1 (nominal, 20 µA). The transistor benches run at code 1, and the model
-  and the loop bench will take the trim code from the RTL's reset value once it exists.
+POWER lets the bias and the regulator start while the hold buffer brings vctrl and C1 to
+vmid, so the first search follows it directly. Every later search enters through
+PRECHARGE. A loss of lock can leave vctrl at either rail, and the hold buffer needs about
+1 µs at 100 µA to bring C1 back to vmid. A search that started counting 8 cycles after
+entry would pick a band far from the right one (a 10 µs reference pause at N = 12 ends in
+band 4 instead of band 0, and the loop gain rises by about 40%).
+
+Band search
+-----------
+
+The search makes three steps, one for each band bit from the top. In each step the trial
+bit is set, the logic waits 8 cycles for the ring and the regulator to settle, and then
+counts fb edges over 32 cycles. The bit is kept while the count is below 32, because a
+higher band runs faster. A step takes 40 cycles and the search 120 cycles (3 µs).
+
+The result is the highest band whose count at vmid is below 32, or band 0 when every band
+is too fast. The search always hands its band to ACQUIRE, even an end band that misses the
+target at vmid, because the loop can still reach the target above or below vmid. In the CI
+run of 2026-12-20 on the schematic, band 7 ran 567 MHz at vmid at ss (bands bench), and the
+loop bench still locked at 640 MHz in band 7, 57 mV above vmid. At ff band 0 ran 564 MHz at
+vmid, so N = 12 needs the loop to pull it down to 480 MHz. Only the ACQUIRE timeouts
+lead to CAL_FAIL.
+
+With band_override set, SEARCH takes the BAND register's value and lasts one cycle.
+
+Lock detection
+--------------
+
+Detection runs while hold is released in ACQUIRE and LOCKED, and all the time in CAL_FAIL.
+It restarts from zero whenever hold is asserted. Windows of 32 cycles start when detection
+starts. A slip count holds the reference edges minus the fb edges since the current run
+began.
+
+* A window is good when its fb count is 31 to 33 and the slip count has stayed within ±1.
+* Lock is declared at the end of the fourth good window in a row, in ACQUIRE with hold
+  released only.
+* A window that is not good ends the run. The next run starts at its end with the slip
+  count at zero.
+* After lock the slip count runs free. Loss of lock is a slip count of ±2, or a window
+  count of 29 or less or 35 or more. The window rule never trips before the slip count,
+  because both come from the same edge counts and a window that is off by three has moved
+  the slip count by three.
+* A lock is confirmed after three more good windows (seven in all).
+
+Sampling on the reference edge moves the slip count by at most one either way in a true
+lock, so a locked loop never trips the ±2 limit, while any lasting frequency error does.
+
+Acquisition and retries
+-----------------------
+
+ACQUIRE gives up after 512 cycles (12.8 µs). This covers the longest vctrl travel at the
+slowest pump slew (0.4 V at 60 mV/µs, about 270 cycles) plus four windows and their
+alignment. The first failed acquisition goes through PRECHARGE to a second search, and the
+second goes to CAL_FAIL.
+
+A lock that is lost before it is confirmed also counts as a failed acquisition. Four
+windows with a slip of ±1 resolve a frequency error of only about 1.6%, so a ring capped
+1.5% low can pass them at some phases (1.9 slips in 128 cycles) and lose lock at its next
+slip. Without this rule such a ring would move between ACQUIRE and LOCKED for good, with
+locked pulsing. Seven windows reject any error above about 0.9%, so a confirmed lock is
+real. A confirmed lock that is lost starts again with two attempts.
+
+The attempts are counted afresh on enable, on a restart and on a DIV write that starts a
+search.
+
+CAL_FAIL keeps the band of the last search, which is the nearest band below the target at
+vmid (or an end band), asserts hold so that vctrl sits at vmid, and clears locked.
+Detection keeps running there, but lock is never declared.
+
+Control
+-------
+
+* restart goes to PRECHARGE. pd stays low through a restart, so the bias and regulator
+  are already running, and PRECHARGE does all that a new search needs (vctrl back to vmid
+  from either rail, and the kick). POWER would only add 1.5 µs. A restart in OFF or POWER
+  does nothing, since a search follows POWER anyway.
+* An accepted DIV write that changes N goes to PRECHARGE and a new search from PRECHARGE,
+  SEARCH, ACQUIRE, LOCKED and CAL_FAIL. In CAL_FAIL every accepted DIV write does so, even
+  one that leaves N unchanged. A write during POWER only sets the N that the first search
+  uses. Stepping N from 12 to 16 one step at a time would otherwise keep the band searched
+  for 480 MHz and lock 0.3 V above vmid, which drops the bandwidth below 1.2 MHz at ss
+  without any slip large enough to raise lol.
+* hold_force asserts hold in every state. The loop is then open, so lock is never
+  declared. In LOCKED it returns to ACQUIRE without setting lol, and unless it is cleared
+  the block ends in CAL_FAIL after two timeouts.
 
 Registers
 ---------
 
-=======  ========  ========================================================  =====
-address  name      fields                                                    reset
-=======  ========  ========================================================  =====
-0        CTRL      enable, restart, band_override, hold_force                0
-1        DIV       m4, a[1:0]; N outside 12 to 16 is refused, div_error set  N = 16
-2        BAND      override value; reads the band in use                     0
-3        ICP       icp[1:0]: 0.75, 1, 1.25, 1.5 times 20 µA                  1
-4        STATUS    locked, cal_fail, lol (sticky, cleared on write),         0
-                   div_error, state
-=======  ========  ========================================================  =====
+The bus is synchronous to clk. A register is written when we is high at a rising clk
+edge, and rdata is a combinational read of the register at addr. wdata bits 7 to 4 are
+ignored everywhere.
 
-The bus is synchronous to the reference: addr[2:0], wdata[7:0], we, rdata[7:0].
+=======  ========  =====================================================  ==============
+address  name      fields                                                 reset
+=======  ========  =====================================================  ==============
+0        CTRL      [0] enable, [1] restart (reads 0), [2] band_override,  0
+                   [3] hold_force
+1        DIV       [0] m4, [2:1] a, N = 4 (3 + m4) + a                    m4 = 1, a = 0
+                                                                          (N = 16)
+2        BAND      [2:0] override value on write, band in use on read     0
+3        ICP       [1:0] icp, pump current 0.75, 1, 1.25, 1.5 × 20 µA     1
+4        STATUS    [0] locked, [1] cal_fail, [2] lol, [3] div_error,      0
+                   [6:4] state code
+5 to 7   none      read 0
+=======  ========  =====================================================  ==============
 
-Bench cases to add with the RTL
--------------------------------
+A DIV write giving N outside 12 to 16 (m4 = 1 with a not 0) is refused. It sets div_error
+and changes nothing else. ICP resets to code 1 (20 µA), the code at which the transistor
+benches run, and the model and the loop bench must take their trim code from this reset
+value.
 
-* A search entered from LOCKED with vctrl at 0 V and at vdd (a 10 µs reference pause at
-  N = 12 is one way to get there): the band chosen must equal the cold-start band.
-* N stepped 12, 13, 14, 15, 16 while locked: each write must search again, and the band
-  chosen at 16 must equal the cold-start band for 16.
-* Reset: ICP reads 1.
-* The cases of the plan: a ring capped 1.5% and 5% low, drift after lock, an unreachable
-  override band, hold_force during ACQUIRE, and an unreachable N followed by a reachable one.
+==========  ==========================  ===========================
+status bit  set                         cleared
+==========  ==========================  ===========================
+locked      in LOCKED                   on leaving LOCKED
+cal_fail    in CAL_FAIL                 on leaving CAL_FAIL
+lol         on each loss of lock        by any write to STATUS
+div_error   on each refused DIV write   by any write to STATUS
+==========  ==========================  ===========================
+
+When a flag is set in the same cycle as a write to STATUS, it stays set.
+
+In reset the outputs are pd = 1, hold = 1, kick = 1, band = 0, m4 = 1, a = 0, icp = 1, and
+every status bit is 0.
+
+Timing
+------
+
+============================================================  ======  =======
+event                                                         cycles  µs
+============================================================  ======  =======
+POWER or PRECHARGE                                            60      1.5
+band search, 3 × (8 + 32)                                     120     3.0
+ACQUIRE timeout                                               512     12.8
+earliest lock after hold release, four windows                128     3.2
+CAL_FAIL after enable, no lock ever declared                  1384    34.6
+the same with band_override                                   1146    28.7
+CAL_FAIL after enable at the latest, two unconfirmed locks    1576    39.4
+============================================================  ======  =======
+
+Implementation
+--------------
+
+=====================  =======================================================  =====
+module                 function                                                 flops
+=====================  =======================================================  =====
+bervane_logic          top, ports and parameters of the block                   0
+bervane_reset_sync     release of rst_n in the reference domain                 2
+bervane_fb_counter     Gray counter of fb edges, clocked by fb                  4
+bervane_fb_sync        synchronizer, decode and edges per cycle                 12
+bervane_fb_window      32-cycle window count, saturating at 63                  11
+bervane_lock_detector  slip count, good windows, lock, loss and confirmation    7
+bervane_sequencer      states, timer, band search, retries, analog controls     23
+bervane_registers      bus registers and sticky flags                           13
+=====================  =======================================================  =====
+
+The flow must treat fb as a clock asynchronous to clk. The only crossing is the first
+synchronizer stage in bervane_fb_sync.
+
+``verilator --lint-only -Wall`` is clean. Yosys (read_slang, synth, then dfflibmap and abc
+on the tt library of sky130_fd_sc_hd) maps the block with no latch to 377 cells, of which
+72 are flops (67 dfrtp, 5 dfstp), in 3648 µm².
+
+Verification
+------------
+
+Reset test
+~~~~~~~~~~
+
+``tests/rtl/reset_test.py`` builds ``tests/rtl/reset_test.sv`` with the RTL in Icarus and
+prints ``unknown_outputs``. The testbench holds two copies of the block in reset from time
+zero, one with every input at a known level and one with an idle bus (we = 0) whose addr,
+wdata and fb are x. It releases reset and counts every output bit that is ever x or z in
+the next eight cycles, and then reads every address. rdata of the idle copy is counted only
+once addr is driven. The script fails on a build error, a crash or an unparsed line.
+
+The result is ``unknown_outputs = 0``. ``tests/test_reset.py`` applies
+``tests/rtl/unreset_icp.patch``, a deliberate test bug that removes the reset of the ICP
+register, to a copy of the tree, and expects ``unknown_outputs = 8`` (icp and its read-back
+in both copies).
+
+Unit bench
+~~~~~~~~~~
+
+``tests/rtl/unit_bench.py`` runs ``tests/rtl/unit_bench.sv`` in Icarus and prints
+``failures`` and ``unreachable_cases``. There is no analog model in this bench. A stand-in
+fb source runs the ring at a set frequency for each band at vmid while hold is asserted.
+Once hold has been released for 2 µs, the ring is taken to have been pulled to
+N × 40 MHz if its band reaches that (0.6 to 1.44 times its vmid frequency, below any cap),
+with fb edges within 40 ps either side of the reference edges. Otherwise the ring runs at
+the nearest frequency it reaches. The tt table runs from 412 MHz in band 0 to 722 MHz in
+band 7.
+
+A monitor checks every cycle of every case: legal state changes only, POWER of 60 cycles,
+PRECHARGE of at least 60, SEARCH of 120 (1 with band_override), no band change outside
+SEARCH, and pd, hold, kick, locked and cal_fail as the state table gives them.
+
+The results below are from ``python3 tests/rtl/unit_bench.py`` on this RTL, with the
+stand-in fb source (no model, schematic or layout): 19 cases, 0 failures, 7 unreachable
+cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - case
+     - checks
+     - result
+   * - reset
+     - ICP reads 1 and icp = 1, DIV reads N = 16, other registers and status 0
+     - pass
+   * - count at 0.5, 2.5 and 3.7 times the reference, and aligned
+     - fb edges counted against the sum of the per-cycle counts, exactly
+     - pass
+   * - cold start, N = 16 and 12 at tt
+     - LOCKED within 696 cycles of enable in the band the search should give, then 4000
+       cycles without loss
+     - pass, bands 5 and 1, 405 cycles
+   * - cold start, ss at N = 16 and ff at N = 12
+     - end bands that miss at vmid still lock
+     - pass, bands 7 and 0
+   * - ring capped 1.5% and 5% low
+     - CAL_FAIL within 1600 cycles after two searches, locked = 0 there
+     - pass. At 1.5% lock is declared once for 5 cycles and lol is set.
+   * - drift of 1% after a confirmed lock
+     - lol within 400 cycles, then CAL_FAIL after two searches, lol sticky and cleared by a
+       STATUS write
+     - pass, lol after 203 cycles
+   * - override to band 0 at N = 16
+     - CAL_FAIL within 1154 cycles, band 0 kept
+     - pass
+   * - hold_force written in ACQUIRE
+     - never locked, CAL_FAIL within the two timeouts
+     - pass
+   * - override band 0.5% fast at vmid, hold_force from enable
+     - never locked, CAL_FAIL, then locks after a restart with hold released
+     - pass
+   * - N = 16 above a ring capped at 600 MHz, then N = 14
+     - CAL_FAIL, then the DIV write leaves it and the loop locks in the right band
+     - pass
+   * - refused DIV writes (N = 17 and 18) and an unchanged one in lock
+     - div_error set, N unchanged, LOCKED held, STATUS write clears div_error
+     - pass
+   * - N stepped 12 to 16 in lock
+     - each write goes to PRECHARGE and a new search, the band at every N as expected and
+       at 16 the cold-start band
+     - pass, bands 1 to 5
+   * - restart and enable
+     - restart goes to PRECHARGE and locks again without lol, enable cleared goes to OFF
+     - pass
+
+These cases need the analog model and are left to the logic bench around it: a search
+entered from LOCKED with vctrl at 0 V and at vdd (a 10 µs reference pause at N = 12), which
+must choose the cold-start band, and acquisition with the ring 0.3 V from vmid.

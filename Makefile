@@ -1,7 +1,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all test loop signoff ci plots
+.PHONY: all test loop signoff ci plots crossings
 
 all: test
 
@@ -27,3 +27,9 @@ plots:
 	signoff sim signoff/bervane.toml loop --corner tt
 	$(PYTHON) scripts/plots.py lock build/signoff/bervane.sim.loop/spec/loop/tt
 	$(PYTHON) scripts/plots.py tuning build/signoff/bervane.sim.loop/spec/loop/tt
+
+# Each block's shortest bench and the model bench at the crossings of the
+# specification's ranges, outside CI; writes doc/crossings.rst
+CROSSINGS_RUN ?= crossings
+crossings:
+	$(PYTHON) scripts/crossings.py --run "$(CROSSINGS_RUN)"

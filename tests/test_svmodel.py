@@ -1,0 +1,257 @@
+import math
+import pathlib
+import tempfile
+import unittest
+
+import numpy
+
+from tests import context  # noqa: F401
+from benchlib import linear, svmodel
+
+FREF = 40e6
+N = 16
+ICP = 20e-6
+R = 4.7e3
+C1 = 160e-12
+C2 = 5.3e-12
+KVCO = 1.6e9       # Kn of 2.5 /V at 640 MHz
+REG_POLE = 30e6
+VMID = 0.99
+LOCK_BAND = 4      # runs at 640 MHz at vmid
+
+
+def parameters():
+    pump_v = numpy.round(numpy.arange(0, 1.81, 0.1), 3)
+    pump = numpy.clip(numpy.minimum(pump_v, 1.8 - pump_v) / 0.2, 0, 1) * ICP
+    ring_v = numpy.round(numpy.arange(0, 1.81, 0.05), 3)
+    bands = []
+    for band in range(8):
+        frequency = N * FREF * (1 + 0.09 * (band - LOCK_BAND)) + KVCO * (ring_v - VMID)
+        frequency[(ring_v < 0.45) | (frequency < 100e6)] = 0
+        bands.append(list(frequency))
+    psr_db = [-53, -53, -53, -52, -42, -38, -30]
+    return {
+        "corner": "test", "vdd": 1.8, "fref": FREF, "vmid": VMID,
+        "pump_v": list(pump_v), "pump_up": list(pump), "pump_dn": list(pump),
+        "icp_ratio": [0.75, 1.0, 1.25, 1.5], "pump_sens": 0.5,
+        "pfd_delay": 150e-12, "pfd_reset": 200e-12, "pfd_sens": -50e-12,
+        "lpf_r": R, "lpf_c1": C1, "lpf_c2": C2, "hold_r": 2e3, "hold_start": 0.2e-6,
+        "reg_pole": REG_POLE, "ring_v": list(ring_v), "ring_f": bands, "kvs": 1.5e9,
+        "psr_f": [1e4, 1e5, 1e6, 3e6, 2e7, 1e8, 1e9],
+        "psr_mag": [10 ** (level / 20) for level in psr_db],
+        "psr_phase": [0.0, -0.1, -0.5, -1.0, -1.8, -2.5, -3.0],
+        "div_delay": 600e-12, "div_sens": -200e-12,
+        "buf_delay": 150e-12, "buf_sens": -0.25e-9,
+    }
+
+
+def expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    matrix = numpy.asarray(matrix, dtype=float)
+    squarings = max(0, int(math.ceil(math.log2(max(numpy.abs(matrix).sum(axis=1).max(), 1e-300)))) + 4)
+    scaled = matrix / 2 ** squarings
+    result = numpy.eye(len(matrix))
+    term = numpy.eye(len(matrix))
+    for order in range(1, 30):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def filter_state(v, u, current, time, hold_conductance=0.0, vmid=VMID):
+    """vctrl and c1 after time, from the network's state equations."""
+    g = hold_conductance
+    system = numpy.array([
+        [-(1 / R + g) / C2, 1 / (R * C2), (current + g * vmid) / C2],
+        [1 / (R * C1), -(1 / R + g) / C1, g * vmid / C1],
+        [0, 0, 0]])
+    return (expm(system * time) @ numpy.array([v, u, 1.0]))[:2]
+
+
+def linear_step(times, shift):
+    """fb minus ref of the linear loop at times after the reference is delayed by shift.
+
+    The pump's charge at each reference edge stands for the mean current over the half periods
+    either side of it, so the linear step starts half a period before the first edge, with no
+    further sampling delay.
+    """
+    loop = linear.Loop(ICP, R, C1, C2, KVCO, REG_POLE, N, FREF, delay=0)
+    step, count = 0.25e-9, 2 ** 17
+    frequency = numpy.fft.rfftfreq(count, step)
+    closed = numpy.ones(frequency.size, dtype=complex)
+    closed[1:] = loop.closed_loop(frequency[1:])
+    response = numpy.cumsum(numpy.fft.irfft(closed, count))
+    grid = numpy.arange(count) * step
+    return -shift * (1 - numpy.interp(numpy.asarray(times) + 0.5 / FREF, grid, response))
+
+
+def rms(values):
+    return math.sqrt(numpy.mean(numpy.square(values)))
+
+
+class ParameterText(unittest.TestCase):
+    def test_lists_and_keys_give_one_text(self):
+        whole = parameters()
+        keyed = dict(whole)
+        for band, row in enumerate(keyed.pop("ring_f")):
+            for k, value in enumerate(row):
+                keyed[f"ring_f_{band}_{k}"] = value
+        keyed["ring_count"] = len(whole["ring_v"])
+        self.assertEqual(svmodel.parameter_text(whole), svmodel.parameter_text(keyed))
+
+    def test_counts_and_names(self):
+        text = svmodel.parameter_text(parameters())
+        pairs = dict(line.split() for line in text.splitlines())
+        self.assertEqual(pairs["ring_count"], "37")
+        self.assertEqual(float(pairs["ring_f_4_0"]), 0.0)
+        self.assertAlmostEqual(float(pairs["lpf_c1"]), C1, delta=1e-24)
+        self.assertIn("icp_ratio_3", pairs)
+
+    def test_wrapped_phase_is_unwrapped(self):
+        values = parameters()
+        values["psr_phase"] = [3.0, -3.0, -2.9, -2.8, -2.7, -2.6, -2.5]
+        pairs = dict(line.split() for line in svmodel.parameter_text(values).splitlines())
+        self.assertAlmostEqual(float(pairs["psr_phase_1"]), 2 * math.pi - 3.0, places=9)
+
+    def test_bad_inputs_raise(self):
+        cases = [("kvs", None), ("lpf_r", float("nan")), ("lpf_c2", -1.0), ("pump_up", [1e-6] * 3),
+                 ("ring_v", list(range(37, 0, -1))), ("icp_ratio", [1.0, 1.0]),
+                 ("psr_mag", [0.0] * 7), ("fref", "forty")]
+        for key, value in cases:
+            values = parameters()
+            if value is None:
+                del values[key]
+            else:
+                values[key] = value
+            with self.subTest(key=key), self.assertRaises(svmodel.ModelError):
+                svmodel.parameter_text(values)
+
+
+class Parse(unittest.TestCase):
+    def test_known_lines(self):
+        lines = svmodel.parse("edge 1.1e-08 -1e-09\n- model_harness.sv:9: Verilog $finish\n"
+                              "end 2e-08\n")
+        self.assertEqual(lines, [("edge", [1.1e-08, -1e-09]), ("end", [2e-08])])
+
+    def test_bad_output_raises(self):
+        for text in ("edge 1e-9\nend 1e-8\n", "edge 1e-9 x\nend 1e-8\n", "warning: late\nend 1\n",
+                     "edge 1e-9 2e-9\n", "end 1\nedge 1e-9 2e-9\n", "edge 1e-9 nan\nend 1\n"):
+            with self.subTest(text=text), self.assertRaises(svmodel.ModelError):
+                svmodel.parse(text)
+
+
+class Model(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.scratch = tempfile.TemporaryDirectory(prefix="svmodel")
+        cls.folder = pathlib.Path(cls.scratch.name)
+        cls.model = svmodel.Model(cls.folder / "model")
+        cls.nominal = svmodel.write_parameters(parameters(), cls.folder / "nominal.txt")
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.scratch.cleanup()
+
+    def write(self, name, values):
+        return svmodel.write_parameters(values, self.folder / name)
+
+    def test_filter_step(self):
+        rows = self.model.filter(self.nominal, 0.5, 0.4, 20e-6, 400e-9, name="filter_step")
+        for time, vctrl, c1 in rows:
+            expected = filter_state(0.5, 0.4, 20e-6, time)
+            self.assertAlmostEqual(vctrl, expected[0], delta=1e-3 * abs(expected[0]))
+            self.assertAlmostEqual(c1, expected[1], delta=1e-3 * abs(expected[1]))
+        self.assertGreater(rows[-1, 1] - 0.5, 20e-3)
+        self.assertGreater(rows[-1, 2] - 0.4, 20e-3)
+
+    def test_hold_from_discharged(self):
+        hold_start = parameters()["hold_start"]
+        rows = self.model.filter(self.nominal, 0.0, 0.0, 0.0, 1.2e-6, hold=True, samples=4,
+                                 name="filter_hold")
+        for time, vctrl, c1 in rows:
+            expected = filter_state(0, 0, 0, time - hold_start, hold_conductance=1 / 2e3)
+            self.assertAlmostEqual(vctrl, expected[0], delta=1e-3 * expected[0])
+            self.assertAlmostEqual(c1, expected[1], delta=1e-3 * expected[1])
+        self.assertLess(rows[0, 2], 0.9 * VMID)
+
+    def step(self, parameter_file, name):
+        times, errors = self.model.step(parameter_file, LOCK_BAND, N, VMID, 10e-9, 1e-9, 24,
+                                        name=name)
+        numpy.testing.assert_allclose(numpy.diff(times), 1 / FREF, rtol=1e-9)
+        return times - times[0], errors
+
+    def test_step_follows_linear_loop(self):
+        times, errors = self.step(self.nominal, "step")
+        self.assertAlmostEqual(errors[0], -1e-9, delta=1e-15)
+        expected = linear_step(times[:20], 1e-9)
+        self.assertLess(rms(errors[:20] - expected), 0.05 * rms(expected))
+
+    def test_double_pump_current_differs(self):
+        values = parameters()
+        values["pump_up"] = [2 * current for current in values["pump_up"]]
+        values["pump_dn"] = [2 * current for current in values["pump_dn"]]
+        _, nominal = self.step(self.nominal, "step_nominal")
+        _, doubled = self.step(self.write("double.txt", values), "step_double")
+        self.assertGreaterEqual(rms(doubled[:20] - nominal[:20]), 0.4 * rms(nominal[:20]))
+
+    def ripple_expected(self, frequency, path):
+        loop = linear.Loop(ICP, R, C1, C2, KVCO, REG_POLE, N, FREF, delay=0)
+        values = parameters()
+        amplitude = 20e-3
+        if path == "ring":
+            psr = values["psr_mag"][values["psr_f"].index(frequency)]
+            phase = amplitude * psr * abs(loop.from_vs(frequency, values["kvs"]))
+            return 2 * phase / (2 * math.pi * N * FREF)
+        return 2 * amplitude * abs(values["buf_sens"]) * abs(loop.error(frequency))
+
+    def test_ripple_against_linear_loop(self):
+        for frequency, settle, periods in ((1e5, 5e-6, 1), (2e7, 2e-6, 10)):
+            for path in ("ring", "buffer"):
+                with self.subTest(frequency=frequency, path=path):
+                    result = self.model.ripple(self.nominal, 20e-3, frequency, settle,
+                                               periods=periods, paths=[path],
+                                               name=f"ripple_{path}_{frequency:g}")
+                    self.assertEqual(result["band"], LOCK_BAND)
+                    self.assertAlmostEqual(result["window"], periods / frequency, delta=1e-15)
+                    expected = self.ripple_expected(frequency, path)
+                    self.assertAlmostEqual(result["tie_pp"], expected, delta=0.05 * expected)
+
+    def test_missing_or_garbled_parameters_fail(self):
+        text = self.nominal.read_text()
+        garbled = {"missing_key.txt": "".join(line + "\n" for line in text.splitlines()
+                                              if not line.startswith("kvs ")),
+                   "unit.txt": text.replace("lpf_r 4700.0", "lpf_r 4.7k"),
+                   "extra.txt": text.replace("lpf_r 4700.0", "lpf_r 4700.0 ohm"),
+                   "twice.txt": text + "lpf_r 4700.0\n",
+                   "empty.txt": ""}
+        for name, content in garbled.items():
+            path = self.folder / name
+            path.write_text(content)
+            with self.subTest(name=name), self.assertRaises(svmodel.ModelError):
+                self.model.step(path, LOCK_BAND, N, VMID, 10e-9, 1e-9, 2, name=name)
+        with self.assertRaises(svmodel.ModelError):
+            self.model.step(self.folder / "absent.txt", LOCK_BAND, N, VMID, 10e-9, 1e-9, 2)
+
+    def test_bad_scenario_fails(self):
+        with self.assertRaises(svmodel.ModelError):
+            self.model.run("warmup", self.nominal, "bad_scenario")
+        with self.assertRaises(svmodel.ModelError):
+            self.model.step(self.nominal, LOCK_BAND, N, VMID, 0.1e-9, 1e-9, 2, name="too_early")
+
+    def test_cold_start(self):
+        if not self.model.logic:
+            with self.assertRaises(svmodel.ModelError):
+                self.model.cold(self.nominal, 16)
+            self.skipTest("rtl/bervane_logic.sv is not in this tree, so the cold start can't run")
+        for n in (12, 16):
+            with self.subTest(n=n):
+                result = self.model.cold(self.nominal, n, name=f"cold{n}")
+                self.assertLess(result["lock_time"], 15e-6)
+                self.assertGreater(result["lock_time"], 1.5e-6)
+                self.assertIn(result["band"], range(8))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -270,12 +270,14 @@ module model_harness;
     @(negedge reference);
     rst_n = 1;
     write(1, {5'b0, 2'(n_value - 4 * (3 + (n_value == 16))), n_value == 16});
-    write(0, 8'h01);
+
+    // A bus file takes over every write after DIV, the enable too.
+    if ($value$plusargs("bus=%s", bus_file)) play_bus(bus_file, seconds($realtime));
+    else write(0, 8'h01);
     wait (!pd);
     release_time = seconds($realtime);
     $display("release %.15e", release_time);
     monitor = 1;
-    if ($value$plusargs("bus=%s", bus_file)) play_bus(bus_file, release_time);
 
     fork
       forever begin
@@ -308,7 +310,7 @@ module model_harness;
     else fail("lock held but the phase error is outside 100 ps");
   endtask
 
-  // Bus writes from a file of 'time address data' lines, times from pd release
+  // Bus writes from a file of 'time address data' lines, times from origin
   task automatic play_bus(string path, real origin);
     int file;
     string line;

@@ -2,6 +2,7 @@ import math
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import time
 
@@ -32,8 +33,9 @@ LINES = {"edge": 2, "preset": 2, "ripple": 3, "release": 1, "cold": 3, "unlocked
 TRACE = ("time", "pd", "hold", "kick", "band", "locked", "cal_fail", "lol")
 FINISH = re.compile(r"- \S+:\d+: Verilog \$finish")
 
-# Verilator's runtime compiled without optimisation: it is most of the build, and the model
-# runs in seconds at -O0.
+# Everything is compiled at -O0 into one file besides Verilator's runtime. Split output, or
+# -O1, each cost about half as much CPU again as the whole build, and the model runs in
+# seconds at -O0.
 MAKE_FLAGS = "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
 BUILD_JOBS = 2
 
@@ -181,14 +183,13 @@ class Model:
             sources += [str(path.resolve()) for path in files]
         sources += [str(MODEL / name) for name in SOURCES]
         command = ["verilator", "--binary", "--timing", "--sched-zero-delay",
-                   "--top-module", "model_harness", "--Mdir", "build", "-o", "model", "--timescale", "1ps/1fs",
-                   "--build-jobs", str(BUILD_JOBS), "-Wno-SYMRSVDWORD",
-                   "-MAKEFLAGS", MAKE_FLAGS]
+                   "--timescale", "1ps/1fs", "--top-module", "model_harness",
+                   "--Mdir", "build", "-o", "model", "--build-jobs", str(BUILD_JOBS),
+                   "--output-split", "0", "-Wno-SYMRSVDWORD", "-MAKEFLAGS", MAKE_FLAGS]
         if not self.logic:
             command += ["-DMODEL_WITHOUT_LOGIC", "-Wno-WAITCONST"]
+        shutil.rmtree(self.folder / "build", ignore_errors=True)
         self.binary = self.folder / "build" / "model"
-        if self.binary.exists():
-            self.binary.unlink()
 
         before, start = _cpu(), time.monotonic()
         try:
@@ -200,7 +201,8 @@ class Model:
         self.build_wall = time.monotonic() - start
         (self.folder / "build.log").write_text(result.stdout)
         if result.returncode != 0 or not self.binary.is_file():
-            errors = [line for line in result.stdout.splitlines() if "%Error" in line]
+            errors = [line for line in result.stdout.splitlines()
+                      if "%Error" in line or "%Warning" in line]
             raise ModelError(f"model build failed (exit {result.returncode}): "
                              + "; ".join(errors[:5]))
 

@@ -265,7 +265,12 @@ class Model:
 
     def ripple(self, parameters, amplitude, frequency, settle, periods=1, n=16, band=None,
                paths=None, name="ripple"):
-        """Peak-to-peak time interval error of out0 (s) over whole ripple periods, in lock."""
+        """Peak-to-peak time interval error of out0 (s) over whole ripple periods, in lock.
+
+        The result also holds the window and the run's simulated length (s), the out0 edges
+        measured, and the band and vctrl of the preset. paths names the tone's paths (all of
+        PATHS by default).
+        """
         mask = sum(PATHS[path] for path in (paths or PATHS))
         window = periods / frequency
         lines = self.run("ripple", parameters, name, amplitude=float(amplitude),
@@ -276,7 +281,7 @@ class Model:
         if len(preset) != 1 or len(result) != 1:
             raise ModelError(f"{name}: no ripple result")
         return {"tie_pp": result[0][0], "window": result[0][1], "edges": int(result[0][2]),
-                "band": int(preset[0][0]), "vctrl": preset[0][1]}
+                "length": lines[-1][1][0], "band": int(preset[0][0]), "vctrl": preset[0][1]}
 
     def filter(self, parameters, vctrl, c1, current, duration, hold=False, samples=4,
                name="filter"):

@@ -58,11 +58,11 @@ module filter_model (
   always @(current, hold, pd, hold_ready, ready) if (ready) begin
     real t;
     t = seconds($realtime);
-    settle(value_at(vctrl, t), value_at(c1, t), t, hold && !pd && hold_ready);
+    start_piece(value_at(vctrl, t), value_at(c1, t), t, hold && !pd && hold_ready);
     revision++;
   end
 
-  function automatic void settle(real v, real u, real t, bit drive);
+  function automatic void start_piece(real v, real u, real t, bit drive);
     real total;
     real tau;
     real charge;

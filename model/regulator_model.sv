@@ -1,4 +1,4 @@
-// Replica regulator: vs follows vctrl through one pole, and vdd ripple reaches vs by the measured rejection.
+// Replica regulator as the ring sees it: one pole from vctrl, and the measured rejection of vdd.
 `timescale 1ps/1fs
 
 module regulator_model (
@@ -47,7 +47,7 @@ module regulator_model (
     operating.slope = input_piece.slope;
     for (int k = 0; k < 2; k++) begin
       divisor = 1 + input_piece.rate[k] * tau;
-      // A mode at the pole's own rate has no particular solution of this form; detune it.
+      // A mode at the pole's own rate has no solution of this form, so it is detuned slightly.
       if (absolute(divisor) < 1e-6) divisor = 1e-6;
       operating.amplitude[k] = input_piece.amplitude[k] / divisor;
       operating.rate[k] = input_piece.rate[k];

@@ -89,8 +89,8 @@ filter      vctrl, c1, current, duration, hold, samples            ``filter`` ti
   edge falls at first_fb. The reference's first rising edge comes shift later, and each
   reference edge is paired with the nearer fb edge. This is the model half of the agreement
   with the transistor loop.
-* cold resets the logic, writes DIV for N and then CTRL.enable, with every capacitor
-  discharged. Lock time runs from pd release to the reference edge at which the phase error
+* cold resets the logic, writes DIV for N (and reads it back) and then CTRL.enable, with
+  every capacitor discharged. Lock time runs from pd release to the reference edge at which the phase error
   last enters ±100 ps. The run ends once locked has stayed high for lock_hold, and fails if
   that never happens. With length it runs for that long after pd release and may end
   unlocked.

@@ -261,6 +261,7 @@ module model_harness;
     real release_time;
     real locked_at = -1;
     int locked_band = -1;
+    logic [7:0] divide;
     clear_setup();
     rst_n = 0;
     start = 1;
@@ -269,7 +270,14 @@ module model_harness;
     repeat (4) @(posedge reference);
     @(negedge reference);
     rst_n = 1;
-    write(1, {5'b0, 2'(n_value - 4 * (3 + (n_value == 16))), n_value == 16});
+
+    // The logic's registers leave reset through a synchronizer a few cycles later.
+    repeat (4) @(posedge reference);
+    divide = {5'b0, 2'(n_value - 4 * (3 + (n_value == 16))), n_value == 16};
+    write(1, divide);
+    addr = 1;
+    @(negedge reference);
+    if (rdata != divide) fail($sformatf("DIV reads %0h after writing %0h", rdata, divide));
 
     // A bus file takes over every write after DIV, the enable too.
     if ($value$plusargs("bus=%s", bus_file)) play_bus(bus_file, seconds($realtime));

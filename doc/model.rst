@@ -115,8 +115,8 @@ ring_offset     adds this many volts to the ring's vctrl before the table lookup
 ring_drift      after locked first rises, scales the frequency by 1 + ring_drift t
                 (per second)
 bus             names a file of "time address data" lines, times in seconds from the
-                end of reset. It replaces the harness's CTRL.enable write, which the
-                file must then hold.
+                DIV write that follows reset. It replaces the harness's CTRL.enable
+                write, which the file must then hold.
 ==============  ====================================================================
 
 Build and cost
@@ -124,6 +124,22 @@ Build and cost
 
 svmodel.Model builds the model once in a folder that the caller gives, with the RTL in rtl/
 when bervane_logic.sv is there. Without it only step, ripple and filter can run, and cold
-raises. The build compiles everything at -O0 into a single file beside Verilator's runtime,
-which takes about 20 s of CPU. Split output or -O1 would each add about half again, while a
-15 µs ripple run takes under a second at -O0.
+raises. Everything is compiled at -O0 into one file beside Verilator's runtime, on two build
+jobs. On this machine, with the other jobs sharing its eight cores (load about 8), split
+output took 37 s of CPU against 20 s and -O1 took 29 s, while -O0 runs every scenario in
+under a second.
+
+The figures below come from one run of svmodel.Model on the unit test parameters, with the
+RTL built in.
+
+=====================================  =========  ==========
+run                                    CPU (s)    wall (s)
+=====================================  =========  ==========
+build                                  19.4       16.3
+step, 24 reference cycles              0.04       0.05
+cold, N = 12                           0.35       0.35
+cold, N = 16                           0.39       0.40
+ripple, 100 kHz, 5 µs and one period   0.74       0.77
+ripple, 20 MHz, 2 µs and ten periods   0.13       0.13
+filter                                 0.01       0.01
+=====================================  =========  ==========

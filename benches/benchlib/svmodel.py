@@ -33,9 +33,9 @@ LINES = {"edge": 2, "preset": 2, "ripple": 3, "release": 1, "cold": 3, "unlocked
 TRACE = ("time", "pd", "hold", "kick", "band", "locked", "cal_fail", "lol")
 FINISH = re.compile(r"- \S+:\d+: Verilog \$finish")
 
-# Everything is compiled at -O0 into one file besides Verilator's runtime. Split output, or
-# -O1, each cost about half as much CPU again as the whole build, and the model runs in
-# seconds at -O0.
+# Everything is compiled at -O0 into one file beside Verilator's runtime. Split output nearly
+# doubles the build's CPU and -O1 adds about 40%, while every scenario runs in under a
+# second at -O0.
 MAKE_FLAGS = "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
 BUILD_JOBS = 2
 

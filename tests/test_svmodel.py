@@ -135,6 +135,11 @@ class Parse(unittest.TestCase):
                               "end 2e-08\n")
         self.assertEqual(lines, [("edge", [1.1e-08, -1e-09]), ("end", [2e-08])])
 
+    def test_plusargs_from_numpy_values(self):
+        self.assertEqual(svmodel._plusarg("shift", numpy.float64(1e-9)), "+shift=1e-09")
+        self.assertEqual(svmodel._plusarg("band", numpy.int64(4)), "+band=4")
+        self.assertEqual(svmodel._plusarg("hold", True), "+hold=1")
+
     def test_bad_output_raises(self):
         for text in ("edge 1e-9\nend 1e-8\n", "edge 1e-9 x\nend 1e-8\n", "warning: late\nend 1\n",
                      "edge 1e-9 2e-9\n", "end 1\nedge 1e-9 2e-9\n", "edge 1e-9 nan\nend 1\n"):

@@ -151,10 +151,12 @@ def _cpu():
 
 
 def _plusarg(name, value):
-    if isinstance(value, bool):
+    if isinstance(value, (bool, numpy.bool_)):
         value = int(value)
-    if isinstance(value, float):
-        value = repr(value)
+    elif isinstance(value, (float, numpy.floating)):
+        value = repr(float(value))
+    elif isinstance(value, (int, numpy.integer)):
+        value = int(value)
     return f"+{name}={value}"
 
 

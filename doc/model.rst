@@ -16,38 +16,39 @@ Between events every voltage is a closed-form waveform, an offset and a slope pl
 decaying exponentials. A block that changes a waveform hands the new one on, and the next
 block takes it from the value reached at that instant, so nothing is sampled on a time step.
 
-==============  ===============================================================================
-module          behaviour
-==============  ===============================================================================
-pfd_model       up rises pfd_delay after a ref rising edge and dn pfd_delay after an fb rising
-                edge. Once both are high they fall together after pfd_reset. The delay moves
-                by pfd_sens times the supply deviation.
-pump_model      I = k (up Iup(vctrl) - dn Idn(vctrl)), with Iup and Idn interpolated in the
-                pump tables and k = icp_ratio(icp) (1 + pump_sens dv). The current is taken at
-                each PFD edge and held until the next one. It is zero in hold and in pd.
-filter_model    C2 at vctrl, R in series with C1. With the pump alone the charge on
-                C1 + C2 ramps with I, and vctrl - c1 relaxes with R C1 C2 / (C1 + C2) towards
-                I R C1 / (C1 + C2). In hold the buffer drives vctrl and C1 each from vmid
-                through hold_r, which gives two real modes. The hold drive starts hold_start
-                after pd falls.
-regulator_model The ring's operating point follows vctrl through one pole at reg_pole, mode by
-                mode. The supply tone reaches vs as psr_mag and psr_phase at the tone's
-                frequency, interpolated on log scales.
-ring_model      f = F_band(v + offset) scale + kvs vs_ripple, from the band tables by linear
-                interpolation. A table segment with a stalled end gives 0. The ring is held
-                still while kick or pd is high, and its phase is integrated between its own
-                edges.
-buffer_model    out0 follows the ring after buf_delay + buf_sens dv.
-divider_model   fb rises div_delay + div_sens dv after every Nth out0 rising edge, with
-                N = 4 (3 + m4) + a loaded at each wrap, and falls half a count later.
-bervane_model   The blocks around bervane_logic, with the supply tone routed to each path.
-==============  ===============================================================================
+================  =============================================================================
+module            behaviour
+================  =============================================================================
+pfd_model         up rises pfd_delay after a ref rising edge and dn pfd_delay after an fb rising
+                  edge. Once both are high they fall together after pfd_reset. The delay moves
+                  by pfd_sens times the supply deviation.
+pump_model        I = k (up Iup(vctrl) - dn Idn(vctrl)), with Iup and Idn interpolated in the
+                  pump tables and k = icp_ratio(icp) (1 + pump_sens dv). The current is taken at
+                  each PFD edge and held until the next one. It is zero in hold and in pd.
+filter_model      C2 at vctrl, R in series with C1. With the pump alone the charge on
+                  C1 + C2 ramps with I, and vctrl - c1 relaxes with R C1 C2 / (C1 + C2) towards
+                  I R C1 / (C1 + C2). In hold the buffer drives vctrl and C1 each from vmid
+                  through hold_r, which gives two real modes. The hold drive starts hold_start
+                  after pd falls.
+regulator_model   The ring's operating point follows vctrl through one pole at reg_pole, mode by
+                  mode. The supply tone reaches vs as psr_mag and psr_phase at the tone's
+                  frequency, interpolated on log scales.
+ring_model        f = F_band(v + offset) scale + kvs vs_ripple, from the band tables by linear
+                  interpolation. A table segment with a stalled end gives 0. The ring is held
+                  still while kick or pd is high, and its phase is integrated between its own
+                  edges.
+buffer_model      out0 follows the ring after buf_delay + buf_sens dv.
+divider_model     fb rises div_delay + div_sens dv after every Nth out0 rising edge, with
+                  N = 4 (3 + m4) + a loaded at each wrap, and falls half a count later.
+bervane_model     The blocks around bervane_logic, with the supply tone routed to each path.
+================  =============================================================================
 
 The ring finds its next edge by integrating its frequency in pieces of at most 0.5 ns with
 three-point Gauss-Legendre quadrature and solving for the crossing by Newton steps to 1e-9
 cycles. Any input change first brings the phase up to that instant with the old inputs. We
-checked the step scenario against a build with five-point quadrature, 0.05 ns pieces and a
-tolerance of 1e-13 cycles on the unit test parameters: every fb edge agreed to 1 fs.
+ran the step scenario (40 cycles after a 1 ns step, unit test parameters) in this build and
+in one with five-point quadrature, 0.05 ns pieces and a tolerance of 1e-13 cycles, and every
+fb edge agreed within the 1 fs time resolution.
 
 The control range that the lock assertion uses is the span around vmid where both pump
 currents stay within 10% of their vmid values, taken from the pump tables.

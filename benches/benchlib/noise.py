@@ -3,7 +3,6 @@ import math
 import pathlib
 import re
 import resource
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
@@ -492,24 +491,9 @@ def read_raw(path):
 
 def run_control(env, name, body, control):
     """Run a deck whose .control block is given, in its own folder, and return the folder."""
-    folder = env.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    for old in folder.glob("*.raw"):
+    for old in (env.folder / name).glob("*.raw"):
         old.unlink()
-    deck = folder / "deck.sp"
-    deck.write_text("\n".join([f"* bervane {name}", env.includes(core=False), body,
-                               ".control", "set filetype=ascii", *control, ".endc", ".end", ""]))
-    log = folder / "deck.log"
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder,
-                               stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if spice.FATAL.search(line) and not spice.BENIGN.search(line)]
-    if code != 0 or bad:
-        raise spice.SimulationError(f"{deck}: exit {code}; " + "; ".join(bad[:5]))
-    return folder
+    return spice.launch(env, name, body, ["set filetype=ascii", *control], core=False)
 
 
 def held_noise(env, name, body, points, output, source, sweep):

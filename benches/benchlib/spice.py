@@ -76,26 +76,24 @@ def run(env, name, body, vectors, title=None, core=True):
     body holds the circuit and analysis lines; vectors names what wrdata writes.
     The first column of the result is the scale (time or frequency).
     """
+    data = env.folder / name / "data.txt"
+    if data.exists():
+        data.unlink()
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+               f"wrdata {data} " + " ".join(vectors)]
+    launch(env, name, body, control, title, core)
+    return read_table(data, len(vectors))
+
+
+def launch(env, name, body, control, title=None, core=True):
+    """Write a deck with the given .control lines into its own folder, run it, and return
+    the folder. Raises when ngspice fails or its log holds a fatal line."""
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    data = folder / "data.txt"
-    if data.exists():
-        data.unlink()
     deck = folder / "deck.sp"
-    deck.write_text("\n".join([
-        title or f"* bervane {name}",
-        env.includes(core),
-        body,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "run",
-        f"wrdata {data} " + " ".join(vectors),
-        ".endc",
-        ".end",
-        ""]))
+    deck.write_text("\n".join([title or f"* bervane {name}", env.includes(core), body,
+                               ".control", *control, ".endc", ".end", ""]))
     log = folder / "deck.log"
     with open(log, "w") as out:
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder,
@@ -105,7 +103,7 @@ def run(env, name, body, vectors, title=None, core=True):
            if FATAL.search(line) and not BENIGN.search(line)]
     if code != 0 or bad:
         raise SimulationError(f"{deck}: exit {code}; " + "; ".join(bad[:5]))
-    return read_table(data, len(vectors))
+    return folder
 
 
 def read_table(path, count):

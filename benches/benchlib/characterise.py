@@ -1,0 +1,821 @@
+import math
+
+import numpy
+
+import hold
+import psr
+from benchlib import pumprange, spice, tuning, wave
+from benchlib.wave import MeasurementError
+
+FREF = 40e6
+DIVIDES = (12, 13, 14, 15, 16)
+TOP = 16                    # N of the ripple figures, 640 MHz
+BANDS = 8
+CODES = 4
+RESET_CODE = 1
+DELTA = 0.02                # V either side of vdd for every supply sensitivity
+SOURCE_OHM = 200
+EDGE = 100e-12
+
+# pump at held switches
+HELD_SPAN = 0.005           # V either side of the vctrl asked for
+
+# detector timing
+PFD_RELEASE = 0.3e-9        # both inputs fall here
+PFD_EVENT = 1.2e-9          # the leading input rises here
+PFD_LEAD = 1.5e-9           # the trailing input rises this much later
+PFD_STOP = 4e-9
+PFD_STEP = 10e-12
+PFD_PLATEAU = 0.5e-9        # the lone current is read over this time before the other edge
+PLATEAU_DRIFT = 0.02
+
+# filter
+LPF_FREQUENCY = 100e3
+
+# hold
+HOLD_WINDOW = 0.99          # the fit starts where c1 first reaches this share of its end
+HOLD_AGREEMENT = 1e-3       # V, fit against the hold bench at the first count
+
+# ring tables
+COARSE = (-0.2, 0.0, 0.2)   # V from vmid, every band
+FINE_STEP = 0.03            # V, the widest pair of runs around a lock point
+FINE_ROUNDS = 2             # extra pairs when a lock point is not bracketed closely
+SAME_POINT = 0.002          # V, requests this close in one band are run once
+WINDOW = 32                 # reference cycles of the logic's band count
+COUNT_MARGIN = 0.005        # share of the target either side of the count's edges
+
+# ring, buffers and dividers at 640 MHz
+BUFFER_STOP = 20e-9
+BUFFER_STEP = 30e-12
+BUFFER_START = 8e-9         # vs and the ring frequency are read after this time
+KICK_END = 1e-9
+RING_CHECK = 0.02           # largest relative error of the ring from its target in that run
+CLOCK_EDGE = 60e-12
+CLOCK_DELAY = 0.5e-9
+DIVIDER_STOP = 20e-9
+DIVIDER_STEP = 20e-12
+DIVIDER_START = 2e-9        # fb edges after this time are read
+
+# rejection
+RIPPLE_START, RIPPLE_STOP = 100e3, 50e6
+RIPPLE_PER_DECADE = 400     # folded ripple peaks narrowly near multiples of fref
+POLE_STOP = 1e9
+
+
+# PUMP
+
+def pump_table(env):
+    """Control range and the pump's currents at trim code 1 against vctrl, from pumprange's sweep."""
+    control = pumprange.control_range(env)
+    table = spice.read_table(env.folder / "pumprange" / "data.txt", 4)
+    vctrl = table[next(iter(table))]
+    up, dn = -table["i(vup_meter)"], table["i(vdn_meter)"]
+    # The table must be the sweep that gave the range.
+    for current, expected in ((up, control.up), (dn, control.dn)):
+        if abs(numpy.interp(control.vmid, vctrl, current) / expected - 1) > 1e-6:
+            raise MeasurementError("pump sweep does not match its control range")
+    return control, vctrl, up, dn
+
+
+def held_pumps(name, code):
+    """Bias and pump with up held on, and a second with dn held on, each fed from vdd_NAME."""
+    supply = f"vdd_{name}"
+    lines = []
+    for side in ("up", "dn"):
+        tag = f"{name}_{side}"
+        on = {"up": side == "up", "upb": side != "up", "dn": side == "dn", "dnb": side != "dn",
+              "icp0": code & 1, "icp1": code >> 1 & 1, "hold": False}
+        lines += [f"xbias_{tag} {supply} 0 pd ib_cp_{tag} ib_reg_{tag} vmid_{tag} bias",
+                  f"rib_reg_{tag} ib_reg_{tag} {supply} 10k"]
+        lines += [f"r{pin}_{tag} {supply if level else 0} {pin}_{tag} 1k" for pin, level in on.items()]
+        lines += [f"xcp_{tag} {supply} 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} ib_cp_{tag} "
+                  f"icp0_{tag} icp1_{tag} hold_{tag} vmid_{tag} vctrl_{tag} c1_{tag} cp",
+                  f"xlpf_{tag} vctrl_{tag} c1_{tag} 0 lpf",
+                  f"vmeter_{tag} at vctrl_{tag} 0"]
+    return lines
+
+
+def held_currents(env, vctrl):
+    """Up and dn currents (A) at vctrl for each trim code, and for code 1 at vdd -/+ DELTA."""
+    copies = {f"code{code}": (env.vdd, code) for code in range(CODES)}
+    copies.update({"low": (env.vdd - DELTA, RESET_CODE), "high": (env.vdd + DELTA, RESET_CODE)})
+    lines = ["vpd pd 0 0", f"vat at 0 {vctrl}"]
+    for name, (supply, code) in copies.items():
+        lines.append(f"vsupply_{name} vdd_{name} 0 {supply}")
+        lines += held_pumps(name, code)
+    lines.append(f".dc vat {vctrl - HELD_SPAN} {vctrl + HELD_SPAN} {HELD_SPAN}")
+    vectors = [f"i(vmeter_{name}_{side})" for name in copies for side in ("up", "dn")]
+    data = spice.run(env, "pump_held", "\n".join(lines), vectors)
+    middle = numpy.argmin(numpy.abs(data[next(iter(data))] - vctrl))
+    return {name: (-data[f"i(vmeter_{name}_up)"][middle], data[f"i(vmeter_{name}_dn)"][middle])
+            for name in copies}
+
+
+def trim_ratios(currents):
+    """Current at each code over code 1, the mean of up and dn."""
+    base = currents.get(f"code{RESET_CODE}")
+    if base is None or min(base) <= 0:
+        raise MeasurementError("no positive current at the reset code")
+    ratios = []
+    for code in range(CODES):
+        if f"code{code}" not in currents:
+            raise MeasurementError(f"trim code {code} is missing")
+        up, dn = currents[f"code{code}"]
+        ratios.append((up / base[0] + dn / base[1]) / 2)
+    return ratios
+
+
+def relative_slope(low, high, step):
+    """(high - low) / (2 step) over their mean, per volt."""
+    if not (step > 0 and low > 0 and high > 0):
+        raise MeasurementError("supply sensitivity needs positive currents and step")
+    return (high - low) / (2 * step) / ((high + low) / 2)
+
+
+# DETECTOR
+
+def detector_deck(env, vctrl):
+    """Detector and pump at vdd - DELTA and vdd + DELTA, once with ref leading fb and once
+    with fb leading ref.
+
+    The inputs start high, so every copy solves its operating point in the same state,
+    and fall before the event.
+    """
+    copies = {(supply, lead): value for supply, value in (("low", env.vdd - DELTA), ("high", env.vdd + DELTA))
+              for lead in ("ref", "fb")}
+    lines = ["vpd pd 0 0", f"vat at 0 {vctrl}"]
+    for name, rise in (("first", PFD_EVENT), ("second", PFD_EVENT + PFD_LEAD)):
+        lines.append(f"v{name} {name} 0 pwl(0 {env.vdd} {PFD_RELEASE} {env.vdd} {PFD_RELEASE + EDGE} 0 "
+                     f"{rise} 0 {rise + EDGE} {env.vdd})")
+    for (supply, lead), value in copies.items():
+        name = f"{supply}_{lead}"
+        high = f"vdd_{name}"
+        ref, fb = ("first", "second") if lead == "ref" else ("second", "first")
+        lines += [f"vsupply_{name} {high} 0 {value}",
+                  f"rref_{name} {ref} ref_{name} {SOURCE_OHM}",
+                  f"rfb_{name} {fb} fb_{name} {SOURCE_OHM}",
+                  f"xbias_{name} {high} 0 pd ib_cp_{name} ib_reg_{name} vmid_{name} bias",
+                  f"rib_reg_{name} ib_reg_{name} {high} 10k",
+                  f"xpfd_{name} {high} 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
+                  f"ricp0_{name} {high} icp0_{name} 1k",
+                  f"ricp1_{name} 0 icp1_{name} 1k",
+                  f"rhold_{name} 0 hold_{name} 1k",
+                  f"xcp_{name} {high} 0 up_{name} upb_{name} dn_{name} dnb_{name} ib_cp_{name} "
+                  f"icp0_{name} icp1_{name} hold_{name} vmid_{name} vctrl_{name} c1_{name} cp",
+                  f"xlpf_{name} vctrl_{name} c1_{name} 0 lpf",
+                  f"vmeter_{name} at vctrl_{name} 0"]
+    lines += [".options method=trap", f".tran 1p {PFD_STOP} 0 {PFD_STEP}"]
+    vectors = []
+    for supply, lead in copies:
+        name = f"{supply}_{lead}"
+        vectors += [f"v(ref_{name})", f"v(fb_{name})", f"v(upb_{name})", f"v(dn_{name})", f"i(vmeter_{name})"]
+    return "\n".join(lines), copies, vectors
+
+
+def interval(t, v, level, start, asserted_high):
+    """First span after start where v is asserted, bounded by interpolated crossings."""
+    on, off = ("rise", "fall") if asserted_high else ("fall", "rise")
+    begin = wave.crossings(t, v, level, on)
+    begin = begin[begin >= start]
+    if begin.size == 0:
+        raise MeasurementError(f"no assertion after {start:g} s")
+    end = wave.crossings(t, v, level, off)
+    end = end[end > begin[0]]
+    if end.size == 0:
+        raise MeasurementError(f"assertion at {begin[0]:g} s does not end")
+    return begin[0], end[0]
+
+
+def plateau(t, current, stop, span=PFD_PLATEAU):
+    """Mean current over span before stop, refused when the halves of the span disagree."""
+    halves = [wave.mean(t, current, stop - span, stop - span / 2), wave.mean(t, current, stop - span / 2, stop)]
+    value = (halves[0] + halves[1]) / 2
+    if value == 0 or abs(halves[1] - halves[0]) > PLATEAU_DRIFT * abs(value):
+        raise MeasurementError(f"pump current not settled before {stop:g} s")
+    return value
+
+
+def detector_timing(t, leading, trailing, current, leading_gate, trailing_gate, level, supply,
+                    start=PFD_RELEASE + EDGE):
+    """Delay from the leading input's edge to the start of its pump current, and the overlap.
+
+    current is the pump's current from the leading input's switch, positive while it flows
+    alone. Its start is where a step of its settled value would have delivered the same
+    charge by the trailing edge, which rides over the switch's charge injection and the
+    solver's ringing. The overlap is the time both switch gates are asserted, each gate
+    given as (waveform, asserted_high) and timed at half the supply. Input edges are timed
+    at level.
+    """
+    t = numpy.asarray(t, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+
+    def edge(signal):
+        times = wave.crossings(t, signal, level, "rise")
+        times = times[times >= start]
+        if times.size == 0:
+            raise MeasurementError(f"no input edge after {start:g} s")
+        return times[0]
+
+    first, second = edge(leading), edge(trailing)
+    if not first < second:
+        raise MeasurementError("the inputs arrive in the wrong order")
+    settled = plateau(t, current, second)
+    if not settled > 0:
+        raise MeasurementError(f"pump current {settled:.3g} A does not flow the right way")
+    charge = wave.mean(t, current, first, second) * (second - first)
+    begin = second - charge / settled
+    if not first < begin < second:
+        raise MeasurementError("pump current starts outside the event")
+
+    spans = [interval(t, gate, supply / 2, first, asserted_high=high)
+             for gate, high in (leading_gate, trailing_gate)]
+    overlap = min(spans[0][1], spans[1][1]) - max(spans[0][0], spans[1][0])
+    if not overlap > 0:
+        raise MeasurementError("up and dn never overlap")
+    return {"delay": begin - first, "overlap": overlap, "current": settled}
+
+
+def detector(env, vctrl):
+    """Detector timing at vdd - DELTA and vdd + DELTA, for ref to up and for fb to dn."""
+    body, copies, vectors = detector_deck(env, vctrl)
+    data = spice.run(env, "detector", body, vectors)
+    t = data["time"]
+    wave.written_end(t, PFD_STOP)
+    result = {}
+    for (supply, lead), value in copies.items():
+        name = f"{supply}_{lead}"
+        up, dn = (data[f"v(upb_{name})"], False), (data[f"v(dn_{name})"], True)
+        inputs = [data[f"v(ref_{name})"], data[f"v(fb_{name})"]]
+        # net current into vctrl is up less dn
+        current = -data[f"i(vmeter_{name})"]
+        if lead == "ref":
+            result[supply, lead] = detector_timing(t, *inputs, current, up, dn, env.vdd / 2, value)
+        else:
+            result[supply, lead] = detector_timing(t, *inputs[::-1], -current, dn, up, env.vdd / 2, value)
+    return result
+
+
+def sensitivity(low, high, step=DELTA):
+    """Change per volt from values at vdd - step and vdd + step."""
+    if not (numpy.isfinite(low) and numpy.isfinite(high) and step > 0):
+        raise MeasurementError("sensitivity needs two numbers and a positive step")
+    return (high - low) / (2 * step)
+
+
+# FILTER
+
+def filter_values(omega, both_c2, both_c1, alone_r):
+    """R, C1 and C2 from source currents of two filters at one frequency.
+
+    both_c2 and both_c1 are the currents of the sources on vctrl and c1 with both nodes
+    driven alike, so no current flows in R; alone_r is the source current on vctrl with c1
+    held. Currents flow from each source into the filter as negative numbers.
+    """
+    c2 = -complex(both_c2).imag / omega
+    c1 = -complex(both_c1).imag / omega
+    conductance = -complex(alone_r).real
+    if not (c1 > 0 and c2 > 0 and conductance > 0):
+        raise MeasurementError(f"filter values are not positive: C1 {c1:.3g}, C2 {c2:.3g}, G {conductance:.3g}")
+    return 1 / conductance, c1, c2
+
+
+def filter_cell(env, bias):
+    lines = [f"vboth_c2 both_vctrl 0 dc {bias} ac 1",
+             f"vboth_c1 both_c1 0 dc {bias} ac 1",
+             "xlpf_both both_vctrl both_c1 0 lpf",
+             f"valone_r alone_vctrl 0 dc {bias} ac 1",
+             f"valone_c1 alone_c1 0 dc {bias}",
+             "xlpf_alone alone_vctrl alone_c1 0 lpf",
+             f".ac dec 2 {LPF_FREQUENCY} {10 * LPF_FREQUENCY}"]
+    vectors = ["real(i(vboth_c2))", "imag(i(vboth_c2))", "real(i(vboth_c1))", "imag(i(vboth_c1))",
+               "real(i(valone_r))", "imag(i(valone_r))"]
+    data = spice.run(env, "filter", "\n".join(lines), vectors)
+    if abs(data["frequency"][0] / LPF_FREQUENCY - 1) > 1e-9:
+        raise MeasurementError("filter sweep does not start at its frequency")
+
+    def current(name):
+        return complex(data[f"real(i({name}))"][0], data[f"imag(i({name}))"][0])
+
+    return filter_values(2 * math.pi * LPF_FREQUENCY, current("vboth_c2"), current("vboth_c1"),
+                         current("valone_r"))
+
+
+# HOLD
+
+def hold_response(t, start, resistance, target, r, c1, c2):
+    """vctrl and c1 when a source at target drives both nodes through resistance from start.
+
+    The filter starts discharged: C2 on vctrl, C1 on c1, and R between them.
+    """
+    t = numpy.asarray(t, dtype=float)
+    leak = 1 / resistance + 1 / r
+    matrix = numpy.array([[-leak / c2, 1 / (r * c2)], [1 / (r * c1), -leak / c1]])
+    rates, modes = numpy.linalg.eig(matrix)
+    weights = numpy.linalg.solve(modes, [-target, -target])
+    elapsed = numpy.maximum(t - start, 0.0)
+    decay = numpy.exp(numpy.outer(elapsed, rates.real)) * weights.real
+    deviation = decay @ modes.real.T
+    return target + deviation[:, 0], target + deviation[:, 1]
+
+
+def fit_hold(t, vctrl, c1_node, r, c1, c2):
+    """hold_r, hold_start and the target that fit c1 once it nears its end.
+
+    The buffer slews at first, which a resistance can't follow, so the fit starts where c1
+    first reaches HOLD_WINDOW of its last value, and the start time absorbs the slew. c1
+    holds nearly all the charge. vctrl has its own narrow switch, so with one resistance
+    to both nodes the fitted vctrl leads the transistors' until it meets c1.
+    """
+    t, vctrl, c1_node = (numpy.asarray(x, dtype=float) for x in (t, vctrl, c1_node))
+    if not (t.ndim == 1 and t.size > 10 and vctrl.shape == t.shape and c1_node.shape == t.shape):
+        raise MeasurementError("hold waveforms must be equal 1-D arrays")
+    if not (numpy.all(numpy.isfinite(vctrl)) and numpy.all(numpy.isfinite(c1_node))):
+        raise MeasurementError("hold waveform holds a value that is not a number")
+    if not c1_node[-1] > 0.1:
+        raise MeasurementError(f"c1 ends at {c1_node[-1]:.3g} V: the hold buffer did not drive")
+    first = numpy.nonzero(c1_node >= HOLD_WINDOW * c1_node[-1])[0][0]
+    if t.size - first < 10:
+        raise MeasurementError("c1 reaches its end too late in the run to fit")
+    window = slice(first, None)
+
+    def error(start, resistance):
+        _, basis = hold_response(t[window], start, resistance, 1.0, r, c1, c2)
+        target = float(basis @ c1_node[window] / (basis @ basis))
+        return float(numpy.sum((c1_node[window] - target * basis) ** 2)), target
+
+    starts = numpy.linspace(0.0, t[first], 33)
+    resistances = numpy.logspace(1, 6, 41)
+    best = None
+    for _ in range(5):
+        for start in starts:
+            for resistance in resistances:
+                cost, target = error(start, resistance)
+                if best is None or cost < best[0]:
+                    best = (cost, start, resistance, target)
+        _, start, resistance, _ = best
+        span = starts[1] - starts[0]
+        starts = numpy.linspace(max(start - span, 0.0), start + span, 11)
+        ratio = resistances[1] / resistances[0]
+        resistances = numpy.logspace(math.log10(resistance / ratio), math.log10(resistance * ratio), 11)
+    _, start, resistance, target = best
+    return {"hold_r": float(resistance), "hold_start": float(start), "target": target}
+
+
+def hold_run(env, lpf):
+    """Bias, pump in hold and filter from pd release, as the hold bench runs them, and the fit."""
+    data = spice.run(env, "hold", hold.deck(env.vdd), ["v(vctrl)", "v(c1)", "v(vmid)"])
+    t = data["time"]
+    wave.written_end(t, hold.STOP)
+    r, c1, c2 = lpf
+    fit = fit_hold(t, data["v(vctrl)"], data["v(c1)"], r, c1, c2)
+    bench = hold.error_at(t, data["v(vctrl)"], data["v(vmid)"], hold.COUNT_START)
+    model_vctrl, _ = hold_response([hold.COUNT_START], fit["hold_start"], fit["hold_r"], fit["target"], r, c1, c2)
+    vmid = numpy.interp(hold.COUNT_START, t, data["v(vmid)"])
+    model = 1e3 * abs(model_vctrl[0] - vmid)
+    if abs(model - bench) > 1e3 * HOLD_AGREEMENT:
+        raise MeasurementError(f"hold fit gives {model:.3g} mV at the first count, the bench {bench:.3g} mV")
+    # pd is released 110 ps into the hold deck
+    fit["hold_start"] = max(fit["hold_start"] - 110e-12, 0.0)
+    fit.update(error_mv=bench, fit_error_mv=model)
+    return fit
+
+
+# RING TABLES
+
+def searched_band(frequencies, target, slow=None):
+    """Band that the logic's binary search at vmid picks: it keeps a bit while the ring is slow.
+
+    slow(frequency) decides each step; by default the ring is slow below target.
+    """
+    if len(frequencies) != BANDS:
+        raise MeasurementError(f"{len(frequencies)} bands at vmid, expected {BANDS}")
+    slow = slow or (lambda frequency: frequency < target)
+    band = 0
+    for bit in reversed(range(3)):
+        trial = band | 1 << bit
+        if slow(frequencies[trial]):
+            band = trial
+    return band
+
+
+def candidate_bands(frequencies, target):
+    """Every band the search can end in when the logic's count of 32 may read either way.
+
+    A ring between 31/32 of target and target counts 31 or 32 fb edges in the window,
+    depending on where its edges fall, and the logic keeps the bit only on 31.
+    """
+    if len(frequencies) != BANDS:
+        raise MeasurementError(f"{len(frequencies)} bands at vmid, expected {BANDS}")
+    low, high = (WINDOW - 1) / WINDOW * target * (1 - COUNT_MARGIN), target * (1 + COUNT_MARGIN)
+    ends = {0}
+    for bit in reversed(range(3)):
+        following = set()
+        for band in ends:
+            frequency = frequencies[band | 1 << bit]
+            if frequency < high:
+                following.add(band | 1 << bit)
+            if frequency > low:
+                following.add(band)
+        ends = following
+    return sorted(ends)
+
+
+def curve(points, band):
+    """(vctrl, frequency, vs, current) arrays of one band's runs, sorted by vctrl."""
+    rows = sorted((p["vctrl"], p["frequency"], p["vs"], p["current"]) for p in points if p["band"] == band)
+    if not rows:
+        raise MeasurementError(f"no runs in band {band}")
+    return tuple(numpy.array(column, dtype=float) for column in zip(*rows))
+
+
+def estimate(points, band, target):
+    """vctrl where the band's runs, joined by straight lines, reach target."""
+    vctrl, frequency, _, _ = curve(points, band)
+    running = frequency > 0
+    vctrl, frequency = vctrl[running], frequency[running]
+    if vctrl.size < 2:
+        raise MeasurementError(f"band {band} runs at fewer than two points")
+    if numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasurementError(f"band {band} does not rise with vctrl")
+    if target <= frequency[0] or target >= frequency[-1]:
+        index = 0 if target <= frequency[0] else -2
+        slope = (frequency[index + 1] - frequency[index]) / (vctrl[index + 1] - vctrl[index])
+        return float(vctrl[index] + (target - frequency[index]) / slope)
+    return float(numpy.interp(target, frequency, vctrl))
+
+
+def lock_point(points, band, target):
+    """vctrl, vs and ring current at target, with df/dvctrl, df/dvs and dI/dvs there, from the
+    two runs of the band that bracket target; None when no two do."""
+    vctrl, frequency, vs, current = curve(points, band)
+    bracket = numpy.nonzero((frequency[:-1] > 0) & (frequency[:-1] < target) & (frequency[1:] >= target))[0]
+    if bracket.size == 0:
+        return None
+    k = bracket[0]
+    if vs[k + 1] <= vs[k]:
+        raise MeasurementError(f"vs does not rise with vctrl in band {band}")
+    share = (target - frequency[k]) / (frequency[k + 1] - frequency[k])
+    return {"band": band, "vctrl": float(vctrl[k] + share * (vctrl[k + 1] - vctrl[k])),
+            "vs": float(vs[k] + share * (vs[k + 1] - vs[k])),
+            "current": float(current[k] + share * (current[k + 1] - current[k])),
+            "kvco": float((frequency[k + 1] - frequency[k]) / (vctrl[k + 1] - vctrl[k])),
+            "kvs": float((frequency[k + 1] - frequency[k]) / (vs[k + 1] - vs[k])),
+            "conductance": float((current[k + 1] - current[k]) / (vs[k + 1] - vs[k])),
+            "span": float(vctrl[k + 1] - vctrl[k])}
+
+
+def fine_requests(points, band, target, vmid):
+    """Runs that bracket target in band: one FINE_STEP from vmid when the lock lies that close,
+    else a pair around the estimate."""
+    guess = estimate(points, band, target)
+    if vmid < guess <= vmid + FINE_STEP - SAME_POINT:
+        return [(band, vmid + FINE_STEP)]
+    if vmid - FINE_STEP + SAME_POINT <= guess <= vmid:
+        return [(band, vmid - FINE_STEP)]
+    return [(band, guess - FINE_STEP / 2), (band, guess + FINE_STEP / 2)]
+
+
+def table(points, grid):
+    """Frequency of every band at every grid point.
+
+    A band is run at only some grid points. Its other entries are straight lines between
+    its own runs, which is what the model does between grid points anyway, so every band
+    must have runs at both ends of the grid.
+    """
+    grid = numpy.asarray(grid, dtype=float)
+    rows = []
+    for band in range(BANDS):
+        vctrl, frequency, _, _ = curve(points, band)
+        if vctrl[0] > grid[0] + 1e-9 or vctrl[-1] < grid[-1] - 1e-9:
+            raise MeasurementError(f"band {band} was not run at both ends of the grid")
+        rows.append(numpy.interp(grid, vctrl, frequency).tolist())
+    return rows
+
+
+def unique_requests(requests, done):
+    """Requests not yet run, without near repeats."""
+    chosen = []
+    for band, vctrl in requests:
+        near = [v for b, v in done + chosen if b == band and abs(v - vctrl) < SAME_POINT]
+        if not near:
+            chosen.append((band, round(vctrl, 4)))
+    return chosen
+
+
+class Rings:
+    """Ring runs of one corner: a coarse grid in every band, and runs around lock points."""
+
+    def __init__(self, env, vmid):
+        self.env = env
+        self.vmid = vmid
+        self.grid = [round(vmid + step, 4) for step in COARSE]
+        self.points = tuning.points(env, [(band, v) for band in range(BANDS) for v in self.grid])
+        self.at_vmid = [next(p["frequency"] for p in self.points
+                             if p["band"] == band and p["vctrl"] == self.grid[COARSE.index(0.0)])
+                        for band in range(BANDS)]
+
+    def run(self, requests):
+        done = [(p["band"], p["vctrl"]) for p in self.points]
+        requests = [(band, v) for band, v in unique_requests(requests, done)
+                    if self.grid[0] <= v <= self.grid[-1]]
+        if requests:
+            self.points += tuning.points(self.env, requests)
+
+    def locks(self, wanted):
+        """Lock points of (N, band) pairs, with runs added until each is bracketed closely."""
+        self.run([request for n, band in wanted
+                  for request in fine_requests(self.points, band, n * FREF, self.vmid)])
+        for _ in range(FINE_ROUNDS):
+            loose = [(n, band) for n, band in wanted
+                     if (lock_point(self.points, band, n * FREF) or {"span": 1.0})["span"] > 2 * FINE_STEP]
+            if not loose:
+                break
+            requests = []
+            for n, band in loose:
+                guess = estimate(self.points, band, n * FREF)
+                requests += [(band, guess - FINE_STEP / 4), (band, guess + FINE_STEP / 4)]
+            self.run(requests)
+        locks = {}
+        for n, band in wanted:
+            lock = lock_point(self.points, band, n * FREF)
+            if lock is None:
+                raise MeasurementError(f"band {band} does not reach {n * FREF / 1e6:g} MHz on the grid")
+            locks[n, band] = lock
+        return locks
+
+    def table(self):
+        grid = sorted({round(p["vctrl"], 4) for p in self.points})
+        return grid, table(self.points, grid)
+
+
+# PHASE BUFFERS AND DIVIDER
+
+def buffers_deck(env, band, vctrl, vs):
+    """Regulator and ring at vctrl with buffers 0 to 3 on vdd + DELTA and 4 to 7 on vdd - DELTA.
+
+    Each buffer has its sampler and a prescaler dummy, which loads like the prescaler.
+    """
+    groups = {"high": env.vdd + DELTA, "low": env.vdd - DELTA}
+    lines = [psr.regulator(env, vctrl), psr.levels(env, band),
+             f"vkick kick_src 0 pwl(0 {env.vdd} {KICK_END} {env.vdd} {KICK_END + 100e-12} 0)",
+             "rkick kick_src kick 1k",
+             "xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core"]
+    for name, supply in groups.items():
+        lines.append(f"vsupply_{name} vdd_{name} 0 {supply}")
+    for k in range(8):
+        name = "high" if k < 4 else "low"
+        lines += [f"xbuffer{k} vdd_{name} 0 p{k} out{k} phase_buffer",
+                  f"xsampler{k} vdd_{name} 0 out{k} sampler_load",
+                  f"cw_out{k} out{k} 0 15f",
+                  f"xdummy{k} vdd_{name} 0 out{k} prescaler_dummy"]
+    # Every ring phase starts at its mean level, so that the buffers' coupling capacitors
+    # start with their running charge and their self-bias has nothing left to settle.
+    phases = " ".join(f"v(p{k})={vs / 2:.4f}" for k in range(8))
+    lines += [".options method=trap noopiter klu rshunt=1e10",
+              f".ic v(vs)={vs:.4f} {phases}",
+              f".tran 5p {BUFFER_STOP} 0 {BUFFER_STEP}"]
+    vectors = ["v(vs)"] + [f"v(p{k})" for k in range(8)] + [f"v(out{k})" for k in range(8)]
+    return "\n".join(lines), groups, vectors
+
+
+def divider_deck(env, period):
+    """Prescaler and counters at N = 16 on vdd - DELTA and on vdd + DELTA, each clocked from its
+    own supply's levels through SOURCE_OHM into a node loaded like out0, with fb on a detector."""
+    groups = {"high": env.vdd + DELTA, "low": env.vdd - DELTA}
+    width = period / 2 - CLOCK_EDGE
+    lines = [f"vvdd vdd 0 {env.vdd}", "rm4 m4 vdd 1k", "ra0 a0 0 1k", "ra1 a1 0 1k", "rref ref 0 1k"]
+    for name, supply in groups.items():
+        lines += [f"vsupply_{name} vdd_{name} 0 {supply}",
+                  f"vclock_{name} clock_{name} 0 pulse(0 {supply} {CLOCK_DELAY} {CLOCK_EDGE} {CLOCK_EDGE} "
+                  f"{width:.6e} {period:.6e})",
+                  f"rclock_{name} clock_{name} out_{name} {SOURCE_OHM}",
+                  f"xsampler_{name} vdd_{name} 0 out_{name} sampler_load",
+                  f"cw_out_{name} out_{name} 0 15f",
+                  f"xprescaler_{name} vdd_{name} 0 out_{name} mc_{name} prescaled_{name} prescaler",
+                  f"xswallow_{name} vdd_{name} 0 prescaled_{name} m4 a0 a1 mc_{name} fb_{name} swallow",
+                  f"cw_fb_{name} fb_{name} 0 20f",
+                  f"xpfd_{name} vdd 0 ref fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd"]
+    lines += [".options method=trap noopiter klu rshunt=1e10",
+              f".tran 5p {DIVIDER_STOP} 0 {DIVIDER_STEP}"]
+    vectors = []
+    for name in groups:
+        vectors += [f"v(out_{name})", f"v(prescaled_{name})", f"v(fb_{name})"]
+    return "\n".join(lines), groups, vectors
+
+
+def settled(times, values, shortest=2e-9, longest=60e-9, count=200):
+    """Final value of a series that settles exponentially, by a fit over a grid of time constants."""
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 4:
+        raise MeasurementError("a settling fit needs four or more equal-length points")
+    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(values))):
+        raise MeasurementError("settling series holds a value that is not a number")
+    best = None
+    for tau in numpy.geomspace(shortest, longest, count):
+        basis = numpy.column_stack([numpy.ones(times.size), numpy.exp(-(times - times[0]) / tau)])
+        fit, _, _, _ = numpy.linalg.lstsq(basis, values, rcond=None)
+        cost = float(numpy.sum((basis @ fit - values) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, fit[0])
+    return float(best[1])
+
+
+def latest(edges, times):
+    """Latest of edges before each of times."""
+    index = numpy.searchsorted(edges, times) - 1
+    if numpy.any(index < 0):
+        raise MeasurementError("an edge comes before any edge of the stage that drives it")
+    return edges[index]
+
+
+def both_edges(t, v, level):
+    return numpy.sort(numpy.concatenate([wave.crossings(t, v, level, "rise"),
+                                         wave.crossings(t, v, level, "fall")]))
+
+
+def stage_delays(t, source, output, source_level, output_level, start, period):
+    """Times of the rising output edges after start, and the delay of each from the latest
+    source edge before it.
+
+    Each output edge must follow a source edge of the same sense, so a delay over half a
+    period reads short.
+    """
+    outputs = wave.crossings(t, output, output_level, "rise")
+    outputs = outputs[outputs >= start]
+    if outputs.size == 0:
+        raise MeasurementError(f"no output edge after {start:g} s")
+    rising = latest(wave.crossings(t, source, source_level, "rise"), outputs)
+    falling = latest(wave.crossings(t, source, source_level, "fall"), outputs)
+    after_rising = rising > falling
+    if after_rising.any() and not after_rising.all():
+        raise MeasurementError("output edges follow source edges of both senses")
+    delays = outputs - numpy.maximum(rising, falling)
+    if numpy.any(delays >= period / 2):
+        raise MeasurementError(f"delay {delays.max():.3g} s is not under half of the {period:.3g} s period")
+    return outputs, delays
+
+
+def chain_delay(t, clock, prescaled, fb, clock_level, level, start, period):
+    """Mean delay from the clock edge that starts each fb edge after start, through the prescaler.
+
+    The prescaler's output edge is the latest before fb, and its clock edge the latest
+    before that, of either sense.
+    """
+    fb_edges = wave.crossings(t, fb, level, "rise")
+    fb_edges = fb_edges[fb_edges >= start]
+    if fb_edges.size == 0:
+        raise MeasurementError(f"no fb edge after {start:g} s")
+    middle = latest(both_edges(t, prescaled, level), fb_edges)
+    first = latest(both_edges(t, clock, clock_level), middle)
+    if numpy.any(middle - first >= period / 2):
+        raise MeasurementError("prescaler delay is not under half a clock period")
+    if numpy.any(fb_edges - middle >= 2 * period):
+        raise MeasurementError("counter delay is longer than two clock periods")
+    return float(numpy.mean(fb_edges - first))
+
+
+def buffers(env, lock):
+    """Settled buffer delay at vdd -/+ DELTA with the ring at the lock point, and the ring frequency."""
+    body, groups, vectors = buffers_deck(env, lock["band"], lock["vctrl"], lock["vs"])
+    data = spice.run(env, "buffers", body, vectors)
+    t = data["time"]
+    stop = wave.written_end(t, BUFFER_STOP)
+    vs = wave.mean(t, data["v(vs)"], BUFFER_START, stop)
+    ring = wave.frequency(t, data["v(p0)"], vs / 2, start=BUFFER_START)
+    target = TOP * FREF
+    if abs(ring / target - 1) > RING_CHECK:
+        raise MeasurementError(f"ring runs at {ring / 1e6:.4g} MHz at the lock point, not {target / 1e6:g}")
+    delays = {}
+    for name, supply in groups.items():
+        members = range(4) if name == "high" else range(4, 8)
+        delays[name] = float(numpy.mean([
+            settled(*stage_delays(t, data[f"v(p{k})"], data[f"v(out{k})"], vs / 2, supply / 2,
+                                  KICK_END + 1.5e-9, 1 / ring))
+            for k in members]))
+    return {"ring": ring, "buf_delay": (delays["high"] + delays["low"]) / 2,
+            "buf_sens": sensitivity(delays["low"], delays["high"])}
+
+
+def divider(env):
+    """Divider delay from its clock to fb at 640 MHz, at vdd -/+ DELTA."""
+    period = 1 / (TOP * FREF)
+    body, groups, vectors = divider_deck(env, period)
+    data = spice.run(env, "divider", body, vectors)
+    t = data["time"]
+    wave.written_end(t, DIVIDER_STOP)
+    delays = {name: chain_delay(t, data[f"v(out_{name})"], data[f"v(prescaled_{name})"], data[f"v(fb_{name})"],
+                                supply / 2, env.vdd / 2, DIVIDER_START, period)
+              for name, supply in groups.items()}
+    return {"div_delay": (delays["high"] + delays["low"]) / 2,
+            "div_sens": sensitivity(delays["low"], delays["high"])}
+
+
+# REGULATOR
+
+def passives(env):
+    """The kit's resistor and capacitor at the corner, which size psr's ring stand-in."""
+    lines = [psr.calibration(), f".tran 10p {psr.CAL_RAMP[1]}"]
+    data = spice.run(env, "passives", "\n".join(lines), ["i(vcal0)", "i(vcal1)", "i(vcalc)"])
+    t = data["time"]
+    resistances = [1 / abs(data[f"i(vcal{k})"][-1]) for k in (0, 1)]
+    charge = abs(wave.mean(t, data["i(vcalc)"], *psr.CAL_RAMP)) * (psr.CAL_RAMP[1] - psr.CAL_RAMP[0])
+    return {"resistor": list(zip(psr.CAL_LENGTHS, resistances)), "capacitor": (psr.CAL_SIDE, charge)}
+
+
+def regulator(env, lock):
+    """vs over vdd (complex) and the vctrl-to-vs pole, with psr's ring stand-in at the lock point."""
+    point = dict(lock, frequency=TOP * FREF)
+    if not point["conductance"] > 0:
+        raise MeasurementError(f"ring conductance {point['conductance']:.3g} S is not positive")
+    size = psr.size_load(point, passives(env))
+    common = [psr.levels(env, lock["band"]), psr.load(size)]
+    body = "\n".join([psr.regulator(env, lock["vctrl"], supply=f"dc {env.vdd} ac 1"), *common,
+                      f".ac dec {RIPPLE_PER_DECADE} {RIPPLE_START} {RIPPLE_STOP}"])
+    data = spice.run(env, "rejection", body, ["vr(vs)", "vi(vs)"])
+    frequency = data["frequency"]
+    if frequency[0] > RIPPLE_START * 1.0001 or frequency[-1] < RIPPLE_STOP * 0.9999:
+        raise MeasurementError("rejection sweep does not cover the ripple band")
+    rejection = data["vr(vs)"] + 1j * data["vi(vs)"]
+
+    body = "\n".join([psr.regulator(env, lock["vctrl"], vctrl_ac=1), *common,
+                      f".ac dec 40 {RIPPLE_START} {POLE_STOP}"])
+    data = spice.run(env, "regulator_pole", body, ["vdb(vs)", "vdb(xreg.vg)"])
+    return {"frequency": frequency, "rejection": rejection,
+            "reg_pole": psr.pole(data["frequency"], data["vdb(vs)"]),
+            "output_pole": psr.pole(data["frequency"], data["vdb(vs)"] - data["vdb(xreg.vg)"])}
+
+
+# PARAMETERS
+
+def blocks(env):
+    """Pump, filter, hold, detector and divider at env's corner; none of them needs the ring."""
+    control, sweep_vctrl, sweep_up, sweep_dn = pump_table(env)
+    lpf = filter_cell(env, control.vmid)
+    held = hold_run(env, lpf)
+    vmid = round(held["target"], 4)
+    currents = held_currents(env, vmid)
+    for side, sweep in ((0, sweep_up), (1, sweep_dn)):
+        if abs(currents[f"code{RESET_CODE}"][side] / numpy.interp(vmid, sweep_vctrl, sweep) - 1) > 0.01:
+            raise MeasurementError("held pump and pump sweep disagree at vmid")
+    return {"control": control, "sweep": (sweep_vctrl, sweep_up, sweep_dn), "lpf": lpf, "hold": held,
+            "vmid": vmid, "currents": currents, "timing": detector(env, vmid), "divider": divider(env)}
+
+
+def supply_paths(env, lock):
+    """Buffers and regulator with the ring at the lock point of N = 16."""
+    return {"lock": lock, "buffers": buffers(env, lock), "regulator": regulator(env, lock)}
+
+
+def icp_at(block, vctrl):
+    """Pump current at the reset code, the mean of up and dn, at vctrl."""
+    sweep_vctrl, sweep_up, sweep_dn = block["sweep"]
+    return float((numpy.interp(vctrl, sweep_vctrl, sweep_up) + numpy.interp(vctrl, sweep_vctrl, sweep_dn)) / 2)
+
+
+def assemble(env, block, rings, locks, paths):
+    """The model's parameter dict. locks holds the lock point of each N in the band in use."""
+    sweep_vctrl, sweep_up, sweep_dn = block["sweep"]
+    currents, timing, held = block["currents"], block["timing"], block["hold"]
+    phases, supply = paths["buffers"], paths["regulator"]
+    if paths["lock"] is not locks[TOP]:
+        raise MeasurementError("the supply paths were run away from the lock point in use")
+
+    def both(key, lead):
+        return [timing[name, lead][key] for name in ("low", "high")]
+
+    up_sens = relative_slope(currents["low"][0], currents["high"][0], DELTA)
+    dn_sens = relative_slope(currents["low"][1], currents["high"][1], DELTA)
+    grid, frequencies = rings.table()
+    ordered = [locks[n] for n in DIVIDES]
+    return {
+        "corner": env.corner, "vdd": env.vdd, "fref": FREF, "vmid": block["vmid"],
+        "pump_count": len(sweep_vctrl), "pump_v": sweep_vctrl.tolist(),
+        "pump_up": sweep_up.tolist(), "pump_dn": sweep_dn.tolist(),
+        "icp_ratio": trim_ratios(currents),
+        "pump_sens": (up_sens + dn_sens) / 2, "pump_up_sens": up_sens, "pump_dn_sens": dn_sens,
+        "pfd_delay": float(numpy.mean(both("delay", "ref"))),
+        "pfd_sens": sensitivity(*both("delay", "ref")),
+        "pfd_fb_delay": float(numpy.mean(both("delay", "fb"))),
+        "pfd_fb_sens": sensitivity(*both("delay", "fb")),
+        "pfd_reset": float(numpy.mean(both("overlap", "ref") + both("overlap", "fb"))),
+        "lpf_r": block["lpf"][0], "lpf_c1": block["lpf"][1], "lpf_c2": block["lpf"][2],
+        "hold_r": held["hold_r"], "hold_start": held["hold_start"],
+        "hold_error": held["error_mv"] * 1e-3, "hold_fit_error": held["fit_error_mv"] * 1e-3,
+        "reg_pole": supply["reg_pole"], "output_pole": supply["output_pole"],
+        "ring_count": len(grid), "ring_v": grid, "ring_f": frequencies,
+        "ring_runs": len(rings.points), "ring_at_vmid": rings.at_vmid,
+        "kvs": locks[TOP]["kvs"],
+        "psr_count": len(supply["frequency"]), "psr_f": supply["frequency"].tolist(),
+        "psr_mag": numpy.abs(supply["rejection"]).tolist(),
+        "psr_phase": numpy.angle(supply["rejection"]).tolist(),
+        "div_delay": block["divider"]["div_delay"], "div_sens": block["divider"]["div_sens"],
+        "buf_delay": phases["buf_delay"], "buf_sens": phases["buf_sens"],
+        "ring_check": phases["ring"],
+        "control_low": block["control"].low, "control_high": block["control"].high,
+        "lock_count": len(DIVIDES), "lock_n": list(DIVIDES),
+        "lock_band": [lock["band"] for lock in ordered],
+        "lock_vctrl": [lock["vctrl"] for lock in ordered],
+        "lock_kvco": [lock["kvco"] for lock in ordered],
+        "lock_icp": [icp_at(block, lock["vctrl"]) for lock in ordered],
+    }

@@ -1,0 +1,338 @@
+import math
+import sys
+import types
+import unittest
+
+import numpy
+
+from tests import context  # noqa: F401
+from benchlib import wave
+
+try:
+    from benchlib import characterise
+except ImportError:
+    # The ring points come from a module of their own; these tests need none of them.
+    import benchlib
+    sys.modules["benchlib.tuning"] = benchlib.tuning = types.ModuleType("benchlib.tuning")
+    from benchlib import characterise
+
+VDD = 1.8
+
+
+def ramp(t, edges, vdd=VDD, edge=100e-12):
+    """Rising then falling trapezoid edges: edges is a list of (rise, fall) times."""
+    v = numpy.zeros_like(t)
+    for rise, fall in edges:
+        v += numpy.clip((t - rise) / edge, 0, 1) * vdd
+        v -= numpy.clip((t - fall) / edge, 0, 1) * vdd
+    return v
+
+
+class Trims(unittest.TestCase):
+    def currents(self):
+        return {"code0": (15e-6, 15.3e-6), "code1": (20e-6, 20.4e-6),
+                "code2": (25e-6, 25.5e-6), "code3": (30e-6, 30.6e-6)}
+
+    def test_ratios_to_the_reset_code(self):
+        numpy.testing.assert_allclose(characterise.trim_ratios(self.currents()), [0.75, 1, 1.25, 1.5])
+
+    def test_missing_or_dead_code_raises(self):
+        currents = self.currents()
+        del currents["code2"]
+        with self.assertRaises(wave.MeasurementError):
+            characterise.trim_ratios(currents)
+        currents = self.currents()
+        currents["code1"] = (0.0, 20e-6)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.trim_ratios(currents)
+
+
+class Sensitivities(unittest.TestCase):
+    def test_relative_slope(self):
+        self.assertAlmostEqual(characterise.relative_slope(19.9e-6, 20.1e-6, 0.02), 0.25, places=12)
+        self.assertAlmostEqual(characterise.relative_slope(20.1e-6, 19.9e-6, 0.02), -0.25, places=12)
+
+    def test_delay_sensitivity_sign(self):
+        self.assertAlmostEqual(characterise.sensitivity(430e-12, 410e-12, 0.02), -0.5e-9, places=18)
+        self.assertAlmostEqual(characterise.sensitivity(410e-12, 430e-12, 0.02), 0.5e-9, places=18)
+
+    def test_garbled_input_raises(self):
+        with self.assertRaises(wave.MeasurementError):
+            characterise.relative_slope(0.0, 20e-6, 0.02)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.sensitivity(float("nan"), 1e-12)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.sensitivity(1e-12, 2e-12, 0.0)
+
+
+class DetectorTiming(unittest.TestCase):
+    def setUp(self):
+        self.t = numpy.arange(0, 4001) * 1e-12
+        self.leading = ramp(self.t, [(1.2e-9, 5e-9)])     # crosses half at 1.25 ns
+        self.trailing = ramp(self.t, [(2.7e-9, 5e-9)])    # crosses half at 2.75 ns
+        self.current = numpy.where(self.t >= 1.65e-9, 20e-6, 0.0)
+        self.lead_gate = (VDD - ramp(self.t, [(1.45e-9, 3.45e-9)]), False)
+        self.trail_gate = (ramp(self.t, [(3.05e-9, 3.45e-9)]), True)
+
+    def timing(self, current=None, leading=None, trailing=None):
+        return characterise.detector_timing(
+            self.t, self.leading if leading is None else leading,
+            self.trailing if trailing is None else trailing,
+            self.current if current is None else current,
+            self.lead_gate, self.trail_gate, VDD / 2, VDD)
+
+    def test_known_delay_and_overlap(self):
+        result = self.timing()
+        self.assertAlmostEqual(result["delay"] * 1e12, 400, delta=1)
+        self.assertAlmostEqual(result["overlap"] * 1e12, 400, delta=1)
+        self.assertAlmostEqual(result["current"] / 20e-6, 1, places=6)
+
+    def test_injection_of_no_net_charge_leaves_the_delay(self):
+        spike = numpy.where((self.t >= 1.66e-9) & (self.t < 1.68e-9), 30e-6, 0.0)
+        spike -= numpy.where((self.t >= 1.68e-9) & (self.t < 1.70e-9), 30e-6, 0.0)
+        self.assertAlmostEqual(self.timing(self.current + spike)["delay"] * 1e12, 400, delta=1)
+
+    def test_twice_the_current_keeps_the_delay(self):
+        self.assertAlmostEqual(self.timing(2 * self.current)["delay"] * 1e12, 400, delta=1)
+
+    def test_later_current_is_a_longer_delay(self):
+        later = numpy.where(self.t >= 1.75e-9, 20e-6, 0.0)
+        self.assertAlmostEqual(self.timing(later)["delay"] * 1e12, 500, delta=1)
+
+    def test_swapped_inputs_or_wrong_current_raise(self):
+        with self.assertRaises(wave.MeasurementError):
+            self.timing(leading=self.trailing, trailing=self.leading)
+        with self.assertRaises(wave.MeasurementError):
+            self.timing(-self.current)
+        with self.assertRaises(wave.MeasurementError):
+            self.timing(self.current * numpy.clip(self.t / 3e-9, 0, 1))
+
+
+class FilterValues(unittest.TestCase):
+    def test_known_filter(self):
+        r, c1, c2, omega = 4.7e3, 160e-12, 5.3e-12, 2 * math.pi * 100e3
+        values = characterise.filter_values(omega, -1j * omega * c2, -1j * omega * c1,
+                                            -(1 / r + 1j * omega * c2))
+        numpy.testing.assert_allclose(values, (r, c1, c2), rtol=1e-12)
+
+    def test_wrong_sign_raises(self):
+        omega = 2 * math.pi * 100e3
+        with self.assertRaises(wave.MeasurementError):
+            characterise.filter_values(omega, 1j * omega * 5e-12, -1j * omega * 160e-12, -1 / 4.7e3)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.filter_values(omega, -1j * omega * 5e-12, -1j * omega * 160e-12, 1 / 4.7e3)
+
+
+class Hold(unittest.TestCase):
+    lpf = (4.7e3, 160e-12, 5.3e-12)
+
+    def test_response_ends_at_the_target(self):
+        vctrl, c1 = characterise.hold_response([0.0, 0.2e-6, 10e-6], 0.2e-6, 700, 0.99, *self.lpf)
+        numpy.testing.assert_allclose([vctrl[0], vctrl[1], c1[1]], 0, atol=1e-12)
+        numpy.testing.assert_allclose([vctrl[2], c1[2]], 0.99, atol=1e-9)
+
+    def test_single_time_constant(self):
+        # With R shorted, both capacitors charge together through both source resistances.
+        t = numpy.array([0.3e-6])
+        _, c1 = characterise.hold_response(t, 0.2e-6, 700, 1.0, 1e-3, 160e-12, 5.3e-12)
+        self.assertAlmostEqual(c1[0], 1 - math.exp(-0.1e-6 / (350 * 165.3e-12)), places=6)
+
+    def test_fit_finds_known_values(self):
+        t = numpy.linspace(0, 1.75e-6, 900)
+        vctrl, c1 = characterise.hold_response(t, 0.45e-6, 740, 0.9846, *self.lpf)
+        fit = characterise.fit_hold(t, vctrl, c1, *self.lpf)
+        self.assertAlmostEqual(fit["hold_r"] / 740, 1, delta=0.02)
+        self.assertAlmostEqual(fit["hold_start"] * 1e9, 450, delta=5)
+        self.assertAlmostEqual(fit["target"], 0.9846, delta=1e-4)
+
+    def test_undriven_or_garbled_hold_raises(self):
+        t = numpy.linspace(0, 1.75e-6, 900)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.fit_hold(t, numpy.zeros_like(t), numpy.zeros_like(t), *self.lpf)
+        vctrl, c1 = characterise.hold_response(t, 0.45e-6, 740, 0.9846, *self.lpf)
+        c1[100] = float("nan")
+        with self.assertRaises(wave.MeasurementError):
+            characterise.fit_hold(t, vctrl, c1, *self.lpf)
+
+
+class Search(unittest.TestCase):
+    at_vmid = [420e6, 455e6, 492e6, 531e6, 575e6, 622e6, 672e6, 727e6]
+
+    def test_binary_search_keeps_slow_bits(self):
+        self.assertEqual(characterise.searched_band(self.at_vmid, 640e6), 5)
+        self.assertEqual(characterise.searched_band(self.at_vmid, 480e6), 1)
+        self.assertEqual(characterise.searched_band(self.at_vmid, 600e6), 4)
+
+    def test_ends(self):
+        self.assertEqual(characterise.searched_band(self.at_vmid, 400e6), 0)
+        self.assertEqual(characterise.searched_band(self.at_vmid, 800e6), 7)
+
+    def test_wrong_band_count_raises(self):
+        with self.assertRaises(wave.MeasurementError):
+            characterise.searched_band(self.at_vmid[:7], 640e6)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.candidate_bands(self.at_vmid[:7], 640e6)
+
+    def test_clear_counts_give_one_band(self):
+        self.assertEqual(characterise.candidate_bands(self.at_vmid, 560e6), [3])
+        self.assertEqual(characterise.candidate_bands(self.at_vmid, 700e6), [6])
+
+    def test_count_of_31_or_32_gives_both_bands(self):
+        # band 5 runs 2 % slow at vmid, so the count of 32 may read 31 or 32
+        self.assertEqual(characterise.candidate_bands(self.at_vmid, 622e6 / 0.98), [4, 5])
+        self.assertEqual(characterise.searched_band(self.at_vmid, 622e6 / 0.98), 5)
+
+    def test_either_reading_on_two_steps(self):
+        at_vmid = [100e6 * (k + 1) for k in range(8)]
+        # band 3 runs at 400 MHz, within a count of the target
+        self.assertEqual(characterise.candidate_bands(at_vmid, 401e6), [2, 3])
+        self.assertEqual(characterise.candidate_bands(at_vmid, 450e6), [3])
+        # band 4 at 500 MHz is tried first and may stay
+        self.assertEqual(characterise.candidate_bands(at_vmid, 505e6), [3, 4])
+
+
+def line(band, vctrl, f0=600e6, slope=1.5e9, v0=1.0):
+    frequency = max(f0 + slope * (vctrl - v0), 0.0)
+    vs = vctrl - 0.01
+    return {"band": band, "vctrl": vctrl, "frequency": frequency, "vs": vs,
+            "current": 1e-3 + 4e-3 * (vs - 0.99)}
+
+
+class LockPoint(unittest.TestCase):
+    def test_straight_tuning(self):
+        points = [line(5, v) for v in (0.3, 0.985, 1.015, 1.5)] + [line(4, 1.0, 550e6)]
+        lock = characterise.lock_point(points, 5, 610e6)
+        self.assertAlmostEqual(lock["vctrl"], 1.0 + 10e6 / 1.5e9, places=9)
+        self.assertAlmostEqual(lock["vs"], 0.99 + 10e6 / 1.5e9, places=9)
+        self.assertAlmostEqual(lock["kvco"] / 1.5e9, 1, places=9)
+        self.assertAlmostEqual(lock["kvs"] / 1.5e9, 1, places=9)
+        self.assertAlmostEqual(lock["conductance"] / 4e-3, 1, places=9)
+        self.assertAlmostEqual(lock["span"], 0.03, places=9)
+
+    def test_runs_in_any_order(self):
+        points = [line(5, v) for v in (1.5, 1.015, 0.3, 0.985)]
+        for order in (points, points[::-1]):
+            self.assertAlmostEqual(characterise.lock_point(order, 5, 640e6)["span"], 0.485, places=9)
+
+    def test_unbracketed_target_gives_none(self):
+        points = [line(5, v) for v in (0.985, 1.015)]
+        self.assertIsNone(characterise.lock_point(points, 5, 700e6))
+        self.assertIsNone(characterise.lock_point(points, 5, 500e6))
+
+    def test_estimate_on_and_beyond_the_runs(self):
+        points = [line(5, v) for v in (0.7, 1.0, 1.3)]
+        self.assertAlmostEqual(characterise.estimate(points, 5, 630e6), 1.02, places=9)
+        self.assertAlmostEqual(characterise.estimate(points, 5, 1200e6), 1.4, places=9)
+
+    def test_estimate_skips_a_stalled_end(self):
+        points = [line(5, v, f0=600e6, slope=1.5e9) for v in (0.5, 1.0, 1.3)]
+        self.assertEqual(points[0]["frequency"], 0.0)
+        self.assertAlmostEqual(characterise.estimate(points, 5, 540e6), 0.96, places=9)
+
+    def test_falling_or_missing_band_raises(self):
+        points = [line(5, 1.0), line(5, 1.1, slope=-1e9)]
+        with self.assertRaises(wave.MeasurementError):
+            characterise.estimate(points, 5, 640e6)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.estimate(points, 3, 640e6)
+
+
+class FineRequests(unittest.TestCase):
+    def test_one_run_when_the_lock_is_near_vmid(self):
+        points = [line(5, v) for v in (0.8, 1.0, 1.2)]
+        self.assertEqual(characterise.fine_requests(points, 5, 620e6, 1.0), [(5, 1.0 + characterise.FINE_STEP)])
+        self.assertEqual(characterise.fine_requests(points, 5, 585e6, 1.0), [(5, 1.0 - characterise.FINE_STEP)])
+
+    def test_pair_around_a_distant_lock(self):
+        points = [line(5, v) for v in (0.8, 1.0, 1.2)]
+        requests = characterise.fine_requests(points, 5, 690e6, 1.0)
+        numpy.testing.assert_allclose([v for _, v in requests],
+                                      [1.06 - characterise.FINE_STEP / 2, 1.06 + characterise.FINE_STEP / 2])
+
+
+class Table(unittest.TestCase):
+    def test_bands_fill_between_their_runs(self):
+        points = []
+        for band in range(8):
+            points += [line(band, v, f0=500e6 + 40e6 * band) for v in (0.3, 1.0, 1.5)]
+        points.append(line(5, 1.02, f0=700e6))
+        rows = characterise.table(points, [0.3, 1.0, 1.02, 1.5])
+        self.assertEqual(len(rows), 8)
+        self.assertAlmostEqual(rows[5][2], 700e6 + 1.5e9 * 0.02, places=0)
+        self.assertAlmostEqual(rows[4][2], 660e6 + 1.5e9 * 0.02, places=0)
+        self.assertEqual(rows[0][0], 0.0)
+
+    def test_band_without_an_end_raises(self):
+        points = []
+        for band in range(8):
+            points += [line(band, v) for v in (0.3, 1.0, 1.5)]
+        points = [p for p in points if not (p["band"] == 2 and p["vctrl"] == 1.5)]
+        with self.assertRaises(wave.MeasurementError):
+            characterise.table(points, [0.3, 1.0, 1.5])
+
+    def test_near_repeats_are_dropped(self):
+        requests = characterise.unique_requests([(5, 1.0), (5, 1.001), (4, 1.0), (5, 1.2)], [(5, 1.2005)])
+        self.assertEqual(requests, [(5, 1.0), (4, 1.0)])
+
+
+class Settled(unittest.TestCase):
+    def test_exponential_either_way(self):
+        t = numpy.linspace(2e-9, 20e-9, 30)
+        for start in (40e-12, -25e-12):
+            values = 410e-12 + start * numpy.exp(-(t - t[0]) / 11e-9)
+            self.assertAlmostEqual(characterise.settled(t, values) * 1e12, 410, delta=0.2)
+
+    def test_flat_series(self):
+        t = numpy.linspace(2e-9, 20e-9, 30)
+        self.assertAlmostEqual(characterise.settled(t, numpy.full(30, 4e-10)), 4e-10, places=18)
+
+    def test_short_or_garbled_series_raises(self):
+        with self.assertRaises(wave.MeasurementError):
+            characterise.settled([1e-9, 2e-9], [1.0, 2.0])
+        with self.assertRaises(wave.MeasurementError):
+            characterise.settled([1e-9, 2e-9, 3e-9, 4e-9], [1.0, 2.0, float("nan"), 3.0])
+
+
+class Delays(unittest.TestCase):
+    period = 1 / 640e6
+
+    def clock(self, t, shift=0.0, invert=False):
+        v = (numpy.sin(2 * math.pi * (t - shift) / self.period) > 0) * VDD
+        return VDD - v if invert else v
+
+    def setUp(self):
+        self.t = numpy.arange(0, 20001) * 1e-12
+
+    def test_inverting_and_plain_stages(self):
+        source = self.clock(self.t)
+        for invert in (False, True):
+            output = self.clock(self.t, 120e-12, invert)
+            times, delays = characterise.stage_delays(self.t, source, output, VDD / 2, VDD / 2, 2e-9, self.period)
+            self.assertTrue(numpy.all(times >= 2e-9))
+            numpy.testing.assert_allclose(delays, 120e-12, atol=2e-12)
+
+    def test_edges_of_both_senses_raise(self):
+        source = self.clock(self.t)
+        output = self.clock(self.t, 120e-12, True)
+        # one output edge moved to follow a rising source edge
+        output[(self.t > 3.2 * self.period) & (self.t < 3.5 * self.period)] = VDD
+        with self.assertRaises(wave.MeasurementError):
+            characterise.stage_delays(self.t, source, output, VDD / 2, VDD / 2, 2e-9, self.period)
+
+    def test_chain_through_the_prescaler(self):
+        clock = self.clock(self.t)
+        prescaled = ramp(self.t, [(k * 4 * self.period + 150e-12, (k * 4 + 2) * self.period + 150e-12)
+                                  for k in range(4)], edge=1e-12)
+        fb = ramp(self.t, [(8 * self.period + 450e-12, 14 * self.period)], edge=1e-12)
+        delay = characterise.chain_delay(self.t, clock, prescaled, fb, VDD / 2, VDD / 2, 1e-9, self.period)
+        self.assertAlmostEqual(delay * 1e12, 450, delta=2)
+
+    def test_chain_without_fb_raises(self):
+        clock = self.clock(self.t)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.chain_delay(self.t, clock, clock, numpy.zeros_like(self.t), VDD / 2, VDD / 2,
+                                     1e-9, self.period)
+
+
+if __name__ == "__main__":
+    unittest.main()

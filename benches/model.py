@@ -115,7 +115,7 @@ def main():
     block = characterise.blocks(env)
     spent["blocks"] = cpu() - start
     start = cpu()
-    rings = characterise.Rings(env, block["vmid"])
+    rings = characterise.Rings(env, block["vmid"], block["control"])
     candidates = {n: characterise.candidate_bands(rings.at_vmid, n * FREF) for n in DIVIDES}
     every_lock = rings.locks([(n, band) for n in DIVIDES for band in candidates[n]])
     spent["rings"] = cpu() - start

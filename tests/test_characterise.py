@@ -275,6 +275,63 @@ class Table(unittest.TestCase):
         self.assertEqual(requests, [(5, 1.0), (4, 1.0)])
 
 
+class Rings(unittest.TestCase):
+    """The ring runs' planning, on straight tuning curves in place of ring runs."""
+
+    def setUp(self):
+        self.requests = []
+        self.saved = getattr(characterise.tuning, "points", None)
+
+        def points(env, requests, jobs=2):
+            self.requests += list(requests)
+            return [line(band, v, f0=400e6 * 1.09 ** band) for band, v in requests]
+
+        characterise.tuning.points = points
+        self.control = types.SimpleNamespace(low=0.3, high=1.55)
+
+    def tearDown(self):
+        if self.saved is None:
+            del characterise.tuning.points
+        else:
+            characterise.tuning.points = self.saved
+
+    def test_grid_search_and_locks(self):
+        rings = characterise.Rings(None, 1.0, self.control)
+        self.assertEqual(len(self.requests), 24)
+        self.assertEqual(rings.grid, [0.8, 1.0, 1.2])
+        target = 16 * characterise.FREF
+        band = characterise.searched_band(rings.at_vmid, target)
+        self.assertEqual(band, 5)
+        locks = rings.locks([(16, band)])
+        lock = locks[16, band]
+        expected = 1.0 + (target - 400e6 * 1.09 ** 5) / 1.5e9
+        self.assertAlmostEqual(lock["vctrl"], expected, places=9)
+        self.assertLessEqual(lock["span"], 2 * characterise.FINE_STEP)
+        grid, rows = rings.table()
+        self.assertEqual(len(rows), 8)
+        self.assertEqual(len(rows[0]), len(grid))
+
+    def test_a_distant_lock_widens_the_grid(self):
+        rings = characterise.Rings(None, 1.0, self.control)
+        # band 0 runs 400 MHz at vmid, so 640 MHz lies 0.16 V above it
+        lock = rings.locks([(16, 0)])[16, 0]
+        self.assertAlmostEqual(lock["vctrl"], 1.16, places=9)
+        self.assertEqual(rings.grid, [0.8, 1.0, 1.2])
+        self.control.high = 1.25
+        rings = characterise.Rings(None, 1.0, self.control)
+        self.requests.clear()
+        lock = rings.locks([(17, 0)])[17, 0]
+        self.assertEqual(rings.grid, [0.8, 1.0, 1.2, 1.25])
+        self.assertEqual(len([r for r in self.requests if r[1] == 1.25]), 8)
+        self.assertAlmostEqual(lock["vctrl"], 1.0 + 280e6 / 1.5e9, places=9)
+
+    def test_target_beyond_the_control_range_raises(self):
+        self.control.high = 1.15
+        rings = characterise.Rings(None, 1.0, self.control)
+        with self.assertRaises(wave.MeasurementError):
+            rings.locks([(16, 0)])
+
+
 class Settled(unittest.TestCase):
     def test_exponential_either_way(self):
         t = numpy.linspace(2e-9, 20e-9, 30)

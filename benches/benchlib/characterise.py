@@ -38,6 +38,7 @@ HOLD_AGREEMENT = 1e-3       # V, fit against the hold bench at the first count
 
 # ring tables
 COARSE = (-0.2, 0.0, 0.2)   # V from vmid, every band
+COARSE_REACH = 0.1          # V beyond a lock point that lies off the coarse grid
 FINE_STEP = 0.03            # V, the widest pair of runs around a lock point
 FINE_ROUNDS = 2             # extra pairs when a lock point is not bracketed closely
 SAME_POINT = 0.002          # V, requests this close in one band are run once
@@ -505,14 +506,23 @@ def unique_requests(requests, done):
 class Rings:
     """Ring runs of one corner: a coarse grid in every band, and runs around lock points."""
 
-    def __init__(self, env, vmid):
+    def __init__(self, env, vmid, control):
         self.env = env
         self.vmid = vmid
-        self.grid = [round(vmid + step, 4) for step in COARSE]
-        self.points = tuning.points(env, [(band, v) for band in range(BANDS) for v in self.grid])
-        self.at_vmid = [next(p["frequency"] for p in self.points
-                             if p["band"] == band and p["vctrl"] == self.grid[COARSE.index(0.0)])
+        self.control = control
+        self.grid = []
+        self.points = []
+        self.extend([vmid + step for step in COARSE])
+        self.at_vmid = [next(p["frequency"] for p in self.points if p["band"] == band and p["vctrl"] == self.vmid)
                         for band in range(BANDS)]
+
+    def extend(self, levels):
+        """Runs of every band at new grid levels, kept inside the control range."""
+        levels = sorted({round(min(max(v, self.control.low), self.control.high), 4) for v in levels}
+                        - set(self.grid))
+        if levels:
+            self.points += tuning.points(self.env, [(band, v) for band in range(BANDS) for v in levels])
+            self.grid = sorted(self.grid + levels)
 
     def run(self, requests):
         done = [(p["band"], p["vctrl"]) for p in self.points]
@@ -522,7 +532,13 @@ class Rings:
             self.points += tuning.points(self.env, requests)
 
     def locks(self, wanted):
-        """Lock points of (N, band) pairs, with runs added until each is bracketed closely."""
+        """Lock points of (N, band) pairs, with runs added until each is bracketed closely.
+
+        A lock point beyond the grid first widens the grid by COARSE_REACH in every band.
+        """
+        guesses = [estimate(self.points, band, n * FREF) for n, band in wanted]
+        self.extend([guess + COARSE_REACH for guess in guesses if guess + FINE_STEP > self.grid[-1]]
+                    + [guess - COARSE_REACH for guess in guesses if guess - FINE_STEP < self.grid[0]])
         self.run([request for n, band in wanted
                   for request in fine_requests(self.points, band, n * FREF, self.vmid)])
         for _ in range(FINE_ROUNDS):
@@ -539,7 +555,8 @@ class Rings:
         for n, band in wanted:
             lock = lock_point(self.points, band, n * FREF)
             if lock is None:
-                raise MeasurementError(f"band {band} does not reach {n * FREF / 1e6:g} MHz on the grid")
+                raise MeasurementError(f"band {band} does not reach {n * FREF / 1e6:g} MHz "
+                                       "inside the control range")
             locks[n, band] = lock
         return locks
 

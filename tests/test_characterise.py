@@ -1,20 +1,11 @@
 import math
-import sys
 import types
 import unittest
 
 import numpy
 
 from tests import context  # noqa: F401
-from benchlib import wave
-
-try:
-    from benchlib import characterise
-except ImportError:
-    # The ring points come from a module of their own; these tests need none of them.
-    import benchlib
-    sys.modules["benchlib.tuning"] = benchlib.tuning = types.ModuleType("benchlib.tuning")
-    from benchlib import characterise
+from benchlib import characterise, wave
 
 VDD = 1.8
 
@@ -280,23 +271,18 @@ class Rings(unittest.TestCase):
 
     def setUp(self):
         self.requests = []
-        self.saved = getattr(characterise.tuning, "points", None)
-
-        def points(env, requests, jobs=2):
-            self.requests += list(requests)
-            return [line(band, v, f0=400e6 * 1.09 ** band) for band, v in requests]
-
-        characterise.tuning.points = points
+        self.slope = 1.5e9
         self.control = types.SimpleNamespace(low=0.3, high=1.55)
 
-    def tearDown(self):
-        if self.saved is None:
-            del characterise.tuning.points
-        else:
-            characterise.tuning.points = self.saved
+    def points(self, requests):
+        self.requests += list(requests)
+        return [line(band, v, f0=400e6 * 1.09 ** band, slope=self.slope) for band, v in requests]
+
+    def rings(self):
+        return characterise.Rings(None, 1.0, self.control, types.SimpleNamespace(points=self.points))
 
     def test_grid_search_and_locks(self):
-        rings = characterise.Rings(None, 1.0, self.control)
+        rings = self.rings()
         self.assertEqual(len(self.requests), 24)
         self.assertEqual(rings.grid, [0.8, 1.0, 1.2])
         target = 16 * characterise.FREF
@@ -312,22 +298,27 @@ class Rings(unittest.TestCase):
         self.assertEqual(len(rows[0]), len(grid))
 
     def test_a_distant_lock_widens_the_grid(self):
-        rings = characterise.Rings(None, 1.0, self.control)
+        rings = self.rings()
         # band 0 runs 400 MHz at vmid, so 640 MHz lies 0.16 V above it
         lock = rings.locks([(16, 0)])[16, 0]
         self.assertAlmostEqual(lock["vctrl"], 1.16, places=9)
         self.assertEqual(rings.grid, [0.8, 1.0, 1.2])
         self.control.high = 1.25
-        rings = characterise.Rings(None, 1.0, self.control)
+        rings = self.rings()
         self.requests.clear()
         lock = rings.locks([(17, 0)])[17, 0]
         self.assertEqual(rings.grid, [0.8, 1.0, 1.2, 1.25])
         self.assertEqual(len([r for r in self.requests if r[1] == 1.25]), 8)
         self.assertAlmostEqual(lock["vctrl"], 1.0 + 280e6 / 1.5e9, places=9)
 
+    def test_a_stall_below_vmid_gets_a_level_above_it(self):
+        # band 0 runs 400 MHz at vmid with 3 GHz/V, so it stalls below 0.867 V
+        self.slope = 3e9
+        self.assertEqual(self.rings().grid, [0.8, 0.9, 1.0, 1.2])
+
     def test_target_beyond_the_control_range_raises(self):
         self.control.high = 1.15
-        rings = characterise.Rings(None, 1.0, self.control)
+        rings = self.rings()
         with self.assertRaises(wave.MeasurementError):
             rings.locks([(16, 0)])
 

@@ -21,10 +21,10 @@ EDGE = 100e-12
 HELD_SPAN = 0.005           # V either side of the vctrl asked for
 
 # detector timing
-PFD_RELEASE = 0.3e-9        # both inputs fall here
-PFD_EVENT = 1.2e-9          # the leading input rises here
+PFD_RELEASE = 0.1e-9        # both inputs fall here
+PFD_EVENT = 0.6e-9          # the leading input rises here
 PFD_LEAD = 1.5e-9           # the trailing input rises this much later
-PFD_STOP = 4e-9
+PFD_STOP = 3.2e-9
 PFD_STEP = 10e-12
 PFD_PLATEAU = 0.5e-9        # the lone current is read over this time before the other edge
 PLATEAU_DRIFT = 0.02
@@ -53,7 +53,7 @@ KICK_END = 1e-9
 RING_CHECK = 0.02           # largest relative error of the ring from its target in that run
 CLOCK_EDGE = 60e-12
 CLOCK_DELAY = 0.5e-9
-DIVIDER_STOP = 20e-9
+DIVIDER_STOP = 11e-9
 DIVIDER_STEP = 20e-12
 DIVIDER_START = 2e-9        # fb edges after this time are read
 
@@ -506,13 +506,19 @@ def unique_requests(requests, done):
 class Rings:
     """Ring runs of one corner: a coarse grid in every band, and runs around lock points."""
 
-    def __init__(self, env, vmid, control):
-        self.env = env
+    def __init__(self, env, vmid, control, sweep=None):
+        # One sweep for every run, so that each point starts from the points already known.
+        self.sweep = sweep or tuning.Sweep(env)
         self.vmid = vmid
         self.control = control
         self.grid = []
         self.points = []
         self.extend([vmid + step for step in COARSE])
+        # The model stalls the ring over a whole grid segment with a stalled end, so a stall
+        # below vmid gets a level halfway up, or the model's search would see it at vmid.
+        stalled = [p["vctrl"] for p in self.points if p["frequency"] <= 0 and p["vctrl"] < vmid]
+        if stalled:
+            self.extend([(max(stalled) + vmid) / 2])
         self.at_vmid = [next(p["frequency"] for p in self.points if p["band"] == band and p["vctrl"] == self.vmid)
                         for band in range(BANDS)]
 
@@ -521,7 +527,7 @@ class Rings:
         levels = sorted({round(min(max(v, self.control.low), self.control.high), 4) for v in levels}
                         - set(self.grid))
         if levels:
-            self.points += tuning.points(self.env, [(band, v) for band in range(BANDS) for v in levels])
+            self.points += self.sweep.points([(band, v) for band in range(BANDS) for v in levels])
             self.grid = sorted(self.grid + levels)
 
     def run(self, requests):
@@ -529,7 +535,7 @@ class Rings:
         requests = [(band, v) for band, v in unique_requests(requests, done)
                     if self.grid[0] <= v <= self.grid[-1]]
         if requests:
-            self.points += tuning.points(self.env, requests)
+            self.points += self.sweep.points(requests)
 
     def locks(self, wanted):
         """Lock points of (N, band) pairs, with runs added until each is bracketed closely.
@@ -570,7 +576,8 @@ class Rings:
 def buffers_deck(env, band, vctrl, vs):
     """Regulator and ring at vctrl with buffers 0 to 3 on vdd + DELTA and 4 to 7 on vdd - DELTA.
 
-    Each buffer has its sampler and a prescaler dummy, which loads like the prescaler.
+    Each buffer has its sampler and a prescaler dummy, which loads like the prescaler. The
+    deck also holds psr's calibration of the kit's passives.
     """
     groups = {"high": env.vdd + DELTA, "low": env.vdd - DELTA}
     lines = [psr.regulator(env, vctrl), psr.levels(env, band),
@@ -588,10 +595,12 @@ def buffers_deck(env, band, vctrl, vs):
     # Every ring phase starts at its mean level, so that the buffers' coupling capacitors
     # start with their running charge and their self-bias has nothing left to settle.
     phases = " ".join(f"v(p{k})={vs / 2:.4f}" for k in range(8))
+    lines.append(psr.calibration())
     lines += [".options method=trap noopiter klu rshunt=1e10",
               f".ic v(vs)={vs:.4f} {phases}",
               f".tran 5p {BUFFER_STOP} 0 {BUFFER_STEP}"]
     vectors = ["v(vs)"] + [f"v(p{k})" for k in range(8)] + [f"v(out{k})" for k in range(8)]
+    vectors += ["i(vcal0)", "i(vcal1)", "i(vcalc)"]
     return "\n".join(lines), groups, vectors
 
 
@@ -612,6 +621,10 @@ def divider_deck(env, period):
                   f"xswallow_{name} vdd_{name} 0 prescaled_{name} m4 a0 a1 mc_{name} fb_{name} swallow",
                   f"cw_fb_{name} fb_{name} 0 20f",
                   f"xpfd_{name} vdd 0 ref fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd"]
+    # The counters start at count 3 with fb low, so fb rises on the second prescaler edge,
+    # after the prescaler has run a few clock cycles, and not up to a whole fb period later.
+    lines.append(".ic " + " ".join(f"v(xswallow_{name}.s0)=0 v(xswallow_{name}.s1)={supply} v(xswallow_{name}.sf)=0"
+                                   for name, supply in groups.items()))
     lines += [".options method=trap noopiter klu rshunt=1e10",
               f".tran 5p {DIVIDER_STOP} 0 {DIVIDER_STEP}"]
     vectors = []
@@ -692,8 +705,17 @@ def chain_delay(t, clock, prescaled, fb, clock_level, level, start, period):
     return float(numpy.mean(fb_edges - first))
 
 
+def passives(t, data):
+    """The kit's resistor and capacitor at the corner from psr's calibration lines, which size
+    psr's ring stand-in."""
+    resistances = [1 / abs(data[f"i(vcal{k})"][-1]) for k in (0, 1)]
+    charge = abs(wave.mean(t, data["i(vcalc)"], *psr.CAL_RAMP)) * (psr.CAL_RAMP[1] - psr.CAL_RAMP[0])
+    return {"resistor": list(zip(psr.CAL_LENGTHS, resistances)), "capacitor": (psr.CAL_SIDE, charge)}
+
+
 def buffers(env, lock):
-    """Settled buffer delay at vdd -/+ DELTA with the ring at the lock point, and the ring frequency."""
+    """Settled buffer delay at vdd -/+ DELTA with the ring at the lock point, the ring frequency,
+    and the kit's passives."""
     body, groups, vectors = buffers_deck(env, lock["band"], lock["vctrl"], lock["vs"])
     data = spice.run(env, "buffers", body, vectors)
     t = data["time"]
@@ -711,7 +733,7 @@ def buffers(env, lock):
                                   KICK_END + 1.5e-9, 1 / ring))
             for k in members]))
     return {"ring": ring, "buf_delay": (delays["high"] + delays["low"]) / 2,
-            "buf_sens": sensitivity(delays["low"], delays["high"])}
+            "buf_sens": sensitivity(delays["low"], delays["high"]), "passives": passives(t, data)}
 
 
 def divider(env):
@@ -730,22 +752,12 @@ def divider(env):
 
 # REGULATOR
 
-def passives(env):
-    """The kit's resistor and capacitor at the corner, which size psr's ring stand-in."""
-    lines = [psr.calibration(), f".tran 10p {psr.CAL_RAMP[1]}"]
-    data = spice.run(env, "passives", "\n".join(lines), ["i(vcal0)", "i(vcal1)", "i(vcalc)"])
-    t = data["time"]
-    resistances = [1 / abs(data[f"i(vcal{k})"][-1]) for k in (0, 1)]
-    charge = abs(wave.mean(t, data["i(vcalc)"], *psr.CAL_RAMP)) * (psr.CAL_RAMP[1] - psr.CAL_RAMP[0])
-    return {"resistor": list(zip(psr.CAL_LENGTHS, resistances)), "capacitor": (psr.CAL_SIDE, charge)}
-
-
-def regulator(env, lock):
+def regulator(env, lock, calibration):
     """vs over vdd (complex) and the vctrl-to-vs pole, with psr's ring stand-in at the lock point."""
     point = dict(lock, frequency=TOP * FREF)
     if not point["conductance"] > 0:
         raise MeasurementError(f"ring conductance {point['conductance']:.3g} S is not positive")
-    size = psr.size_load(point, passives(env))
+    size = psr.size_load(point, calibration)
     common = [psr.levels(env, lock["band"]), psr.load(size)]
     body = "\n".join([psr.regulator(env, lock["vctrl"], supply=f"dc {env.vdd} ac 1"), *common,
                       f".ac dec {RIPPLE_PER_DECADE} {RIPPLE_START} {RIPPLE_STOP}"])
@@ -781,7 +793,8 @@ def blocks(env):
 
 def supply_paths(env, lock):
     """Buffers and regulator with the ring at the lock point of N = 16."""
-    return {"lock": lock, "buffers": buffers(env, lock), "regulator": regulator(env, lock)}
+    phases = buffers(env, lock)
+    return {"lock": lock, "buffers": phases, "regulator": regulator(env, lock, phases["passives"])}
 
 
 def icp_at(block, vctrl):

@@ -228,19 +228,6 @@ class LockPoint(unittest.TestCase):
             characterise.estimate(points, 3, 640e6)
 
 
-class FineRequests(unittest.TestCase):
-    def test_one_run_when_the_lock_is_near_vmid(self):
-        points = [line(5, v) for v in (0.8, 1.0, 1.2)]
-        self.assertEqual(characterise.fine_requests(points, 5, 620e6, 1.0), [(5, 1.0 + characterise.FINE_STEP)])
-        self.assertEqual(characterise.fine_requests(points, 5, 585e6, 1.0), [(5, 1.0 - characterise.FINE_STEP)])
-
-    def test_pair_around_a_distant_lock(self):
-        points = [line(5, v) for v in (0.8, 1.0, 1.2)]
-        requests = characterise.fine_requests(points, 5, 690e6, 1.0)
-        numpy.testing.assert_allclose([v for _, v in requests],
-                                      [1.06 - characterise.FINE_STEP / 2, 1.06 + characterise.FINE_STEP / 2])
-
-
 class Table(unittest.TestCase):
     def test_bands_fill_between_their_runs(self):
         points = []
@@ -261,10 +248,6 @@ class Table(unittest.TestCase):
         with self.assertRaises(wave.MeasurementError):
             characterise.table(points, [0.3, 1.0, 1.5])
 
-    def test_near_repeats_are_dropped(self):
-        requests = characterise.unique_requests([(5, 1.0), (5, 1.001), (4, 1.0), (5, 1.2)], [(5, 1.2005)])
-        self.assertEqual(requests, [(5, 1.0), (4, 1.0)])
-
 
 class Rings(unittest.TestCase):
     """The ring runs' planning, on straight tuning curves in place of ring runs."""
@@ -283,41 +266,37 @@ class Rings(unittest.TestCase):
 
     def test_grid_search_and_locks(self):
         rings = self.rings()
-        self.assertEqual(len(self.requests), 24)
-        self.assertEqual(rings.grid, [0.8, 1.0, 1.2])
+        self.assertEqual(len(self.requests), 16)
+        self.assertEqual(rings.grid, [1.0, 1.15])
         target = 16 * characterise.FREF
         band = characterise.searched_band(rings.at_vmid, target)
         self.assertEqual(band, 5)
-        locks = rings.locks([(16, band)])
-        lock = locks[16, band]
-        expected = 1.0 + (target - 400e6 * 1.09 ** 5) / 1.5e9
-        self.assertAlmostEqual(lock["vctrl"], expected, places=9)
-        self.assertLessEqual(lock["span"], 2 * characterise.FINE_STEP)
+        lock = rings.locks([(16, band)])[16, band]
+        self.assertAlmostEqual(lock["vctrl"], 1.0 + (target - 400e6 * 1.09 ** 5) / 1.5e9, places=9)
+        self.assertAlmostEqual(lock["kvco"] / 1.5e9, 1, places=9)
+        self.assertEqual(len(self.requests), 16)
         grid, rows = rings.table()
         self.assertEqual(len(rows), 8)
         self.assertEqual(len(rows[0]), len(grid))
 
-    def test_a_distant_lock_widens_the_grid(self):
+    def test_locks_off_the_grid_widen_it(self):
         rings = self.rings()
-        # band 0 runs 400 MHz at vmid, so 640 MHz lies 0.16 V above it
-        lock = rings.locks([(16, 0)])[16, 0]
-        self.assertAlmostEqual(lock["vctrl"], 1.16, places=9)
-        self.assertEqual(rings.grid, [0.8, 1.0, 1.2])
-        self.control.high = 1.25
-        rings = self.rings()
-        self.requests.clear()
-        lock = rings.locks([(17, 0)])[17, 0]
-        self.assertEqual(rings.grid, [0.8, 1.0, 1.2, 1.25])
-        self.assertEqual(len([r for r in self.requests if r[1] == 1.25]), 8)
-        self.assertAlmostEqual(lock["vctrl"], 1.0 + 280e6 / 1.5e9, places=9)
+        # band 0 runs 400 MHz at vmid, so 640 MHz lies 0.16 V above it and 320 MHz 0.053 V below
+        locks = rings.locks([(16, 0), (8, 0)])
+        self.assertEqual(rings.grid, [0.8467, 1.0, 1.15, 1.26])
+        self.assertEqual(len(self.requests), 32)
+        self.assertAlmostEqual(locks[16, 0]["vctrl"], 1.16, places=9)
+        self.assertAlmostEqual(locks[8, 0]["vctrl"], 1.0 - 80e6 / 1.5e9, places=9)
 
     def test_a_stall_below_vmid_gets_a_level_above_it(self):
         # band 0 runs 400 MHz at vmid with 3 GHz/V, so it stalls below 0.867 V
         self.slope = 3e9
-        self.assertEqual(self.rings().grid, [0.8, 0.9, 1.0, 1.2])
+        rings = self.rings()
+        rings.extend([0.8])
+        self.assertEqual(rings.grid, [0.8, 0.9, 1.0, 1.15])
 
     def test_target_beyond_the_control_range_raises(self):
-        self.control.high = 1.15
+        self.control.high = 1.1
         rings = self.rings()
         with self.assertRaises(wave.MeasurementError):
             rings.locks([(16, 0)])

@@ -37,11 +37,9 @@ HOLD_WINDOW = 0.99          # the fit starts where c1 first reaches this share o
 HOLD_AGREEMENT = 1e-3       # V, fit against the hold bench at the first count
 
 # ring tables
-COARSE = (-0.2, 0.0, 0.2)   # V from vmid, every band
-COARSE_REACH = 0.1          # V beyond a lock point that lies off the coarse grid
-FINE_STEP = 0.03            # V, the widest pair of runs around a lock point
-FINE_ROUNDS = 2             # extra pairs when a lock point is not bracketed closely
-SAME_POINT = 0.002          # V, requests this close in one band are run once
+COARSE = (0.0, 0.15)        # V from vmid, every band
+COARSE_REACH = 0.1          # V beyond a lock point that lies off the grid
+STALL_GAP = 0.02            # V, closest level above a stall that the grid gets
 WINDOW = 32                 # reference cycles of the logic's band count
 COUNT_MARGIN = 0.005        # share of the target either side of the count's edges
 
@@ -465,17 +463,6 @@ def lock_point(points, band, target):
             "span": float(vctrl[k + 1] - vctrl[k])}
 
 
-def fine_requests(points, band, target, vmid):
-    """Runs that bracket target in band: one FINE_STEP from vmid when the lock lies that close,
-    else a pair around the estimate."""
-    guess = estimate(points, band, target)
-    if vmid < guess <= vmid + FINE_STEP - SAME_POINT:
-        return [(band, vmid + FINE_STEP)]
-    if vmid - FINE_STEP + SAME_POINT <= guess <= vmid:
-        return [(band, vmid - FINE_STEP)]
-    return [(band, guess - FINE_STEP / 2), (band, guess + FINE_STEP / 2)]
-
-
 def table(points, grid):
     """Frequency of every band at every grid point.
 
@@ -493,18 +480,8 @@ def table(points, grid):
     return rows
 
 
-def unique_requests(requests, done):
-    """Requests not yet run, without near repeats."""
-    chosen = []
-    for band, vctrl in requests:
-        near = [v for b, v in done + chosen if b == band and abs(v - vctrl) < SAME_POINT]
-        if not near:
-            chosen.append((band, round(vctrl, 4)))
-    return chosen
-
-
 class Rings:
-    """Ring runs of one corner: a coarse grid in every band, and runs around lock points."""
+    """Ring runs of one corner, every band at every level of a shared vctrl grid."""
 
     def __init__(self, env, vmid, control, sweep=None):
         # One sweep for every run, so that each point starts from the points already known.
@@ -514,11 +491,6 @@ class Rings:
         self.grid = []
         self.points = []
         self.extend([vmid + step for step in COARSE])
-        # The model stalls the ring over a whole grid segment with a stalled end, so a stall
-        # below vmid gets a level halfway up, or the model's search would see it at vmid.
-        stalled = [p["vctrl"] for p in self.points if p["frequency"] <= 0 and p["vctrl"] < vmid]
-        if stalled:
-            self.extend([(max(stalled) + vmid) / 2])
         self.at_vmid = [next(p["frequency"] for p in self.points if p["band"] == band and p["vctrl"] == self.vmid)
                         for band in range(BANDS)]
 
@@ -526,37 +498,26 @@ class Rings:
         """Runs of every band at new grid levels, kept inside the control range."""
         levels = sorted({round(min(max(v, self.control.low), self.control.high), 4) for v in levels}
                         - set(self.grid))
-        if levels:
-            self.points += self.sweep.points([(band, v) for band in range(BANDS) for v in levels])
-            self.grid = sorted(self.grid + levels)
-
-    def run(self, requests):
-        done = [(p["band"], p["vctrl"]) for p in self.points]
-        requests = [(band, v) for band, v in unique_requests(requests, done)
-                    if self.grid[0] <= v <= self.grid[-1]]
-        if requests:
-            self.points += self.sweep.points(requests)
+        if not levels:
+            return
+        self.points += self.sweep.points([(band, v) for band in range(BANDS) for v in levels])
+        self.grid = sorted(self.grid + levels)
+        # The model stalls the ring over a whole grid segment with a stalled end, so a stall
+        # below vmid gets a level halfway up, or the model would see it next to vmid.
+        stalled = [v for v in levels if v < self.vmid
+                   and any(p["vctrl"] == v and p["frequency"] <= 0 for p in self.points)]
+        above = [v for v in self.grid if v > max(stalled, default=self.vmid)]
+        if stalled and above[0] - max(stalled) > STALL_GAP:
+            self.extend([(max(stalled) + above[0]) / 2])
 
     def locks(self, wanted):
-        """Lock points of (N, band) pairs, with runs added until each is bracketed closely.
+        """Lock points of (N, band) pairs, each between two grid levels.
 
-        A lock point beyond the grid first widens the grid by COARSE_REACH in every band.
+        A lock point off the grid first widens the grid by COARSE_REACH beyond it.
         """
         guesses = [estimate(self.points, band, n * FREF) for n, band in wanted]
-        self.extend([guess + COARSE_REACH for guess in guesses if guess + FINE_STEP > self.grid[-1]]
-                    + [guess - COARSE_REACH for guess in guesses if guess - FINE_STEP < self.grid[0]])
-        self.run([request for n, band in wanted
-                  for request in fine_requests(self.points, band, n * FREF, self.vmid)])
-        for _ in range(FINE_ROUNDS):
-            loose = [(n, band) for n, band in wanted
-                     if (lock_point(self.points, band, n * FREF) or {"span": 1.0})["span"] > 2 * FINE_STEP]
-            if not loose:
-                break
-            requests = []
-            for n, band in loose:
-                guess = estimate(self.points, band, n * FREF)
-                requests += [(band, guess - FINE_STEP / 4), (band, guess + FINE_STEP / 4)]
-            self.run(requests)
+        self.extend([guess + COARSE_REACH for guess in guesses if guess > self.grid[-1]]
+                    + [guess - COARSE_REACH for guess in guesses if guess < self.grid[0]])
         locks = {}
         for n, band in wanted:
             lock = lock_point(self.points, band, n * FREF)
@@ -567,8 +528,7 @@ class Rings:
         return locks
 
     def table(self):
-        grid = sorted({round(p["vctrl"], 4) for p in self.points})
-        return grid, table(self.points, grid)
+        return self.grid, table(self.points, self.grid)
 
 
 # PHASE BUFFERS AND DIVIDER

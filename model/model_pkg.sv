@@ -54,6 +54,7 @@ package model_pkg;
   int ring_count;
   real ring_v[MAX_RING_POINTS];
   real ring_f[8][MAX_RING_POINTS];
+  bit  ring_known[8];             // bands that the file gives a table for
   real psr_f[$];
   real psr_mag[$];
   real psr_phase[$];
@@ -164,10 +165,15 @@ package model_pkg;
     if (problem == "") problem = read_list("ring_v", ring_count, grid);
     if (problem == "") problem = rising("ring_v", grid);
     for (int k = 0; k < ring_count && problem == ""; k++) ring_v[k] = grid[k];
+    // A bench that runs only some bands gives only their tables. Reading another band stops
+    // the run.
     for (int band = 0; band < 8 && problem == ""; band++) begin
+      ring_known[band] = values.exists($sformatf("ring_f_%0d_0", band));
+      if (!ring_known[band]) continue;
       problem = read_list($sformatf("ring_f_%0d", band), ring_count, column);
       for (int k = 0; k < ring_count && problem == ""; k++) ring_f[band][k] = column[k];
     end
+    if (problem == "" && ring_known.sum() with (int'(item)) == 0) problem = "no ring table";
     if (problem != "") return problem;
 
     problem = read_count("psr_count", count);
@@ -218,6 +224,7 @@ package model_pkg;
     int low = 0;
     int high = ring_count - 1;
     int middle;
+    if (!ring_known[band]) $fatal(1, "band %0d has no ring table", band);
     if (vctrl <= ring_v[0]) return ring_f[band][0];
     if (vctrl >= ring_v[high]) return ring_f[band][high];
     while (high - low > 1) begin
@@ -237,6 +244,7 @@ package model_pkg;
     real high;
     real guess;
     bit found = 0;
+    if (!ring_known[band]) return 0;
     for (int k = 0; k + 1 < ring_count; k++) begin
       low = ring_f[band][k];
       high = ring_f[band][k + 1];

@@ -67,7 +67,7 @@ module ring_model (
   // FREQUENCY
   function automatic real frequency_at(real t);
     real f;
-    if (held) return 0;
+    if (held || !ring_known[band_used]) return 0;
     f = ring_table(band_used, value_at(wave, t) + offset_used);
     if (f <= 0) return 0;
     f *= scale_used;
@@ -117,6 +117,7 @@ module ring_model (
   // Bring the phase up to t with the inputs in use until now.
   function automatic void advance(real t);
     if (t <= known_time) return;
+    if (!held && !ring_known[band_used]) $fatal(1, "band %0d has no ring table", band_used);
     phase += cycles_between(known_time, t);
     known_time = t;
     if (phase >= next_phase - TOLERANCE) toggle();

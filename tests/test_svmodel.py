@@ -245,11 +245,23 @@ class Model(unittest.TestCase):
         with self.assertRaises(svmodel.ModelError):
             self.model.step(self.nominal, LOCK_BAND, N, VMID, 0.1e-9, 1e-9, 2, name="too_early")
 
+    def test_one_band_given(self):
+        values = parameters()
+        values["ring_f"] = [row if band == LOCK_BAND else None
+                            for band, row in enumerate(values["ring_f"])]
+        alone = self.write("one_band.txt", values)
+        self.assertNotIn(f"ring_f_{LOCK_BAND + 1}_0 ", alone.read_text())
+        _, nominal = self.step(self.nominal, "step_all_bands")
+        _, single = self.step(alone, "step_one_band")
+        numpy.testing.assert_array_equal(single, nominal)
+        with self.assertRaises(svmodel.ModelError):
+            self.model.step(alone, LOCK_BAND + 1, N, VMID, 10e-9, 1e-9, 2, name="unknown_band")
+        values["ring_f"] = [None] * 8
+        with self.assertRaises(svmodel.ModelError):
+            self.write("no_band.txt", values)
+
     def test_cold_start(self):
-        if not self.model.logic:
-            with self.assertRaises(svmodel.ModelError):
-                self.model.cold(self.nominal, 16)
-            self.skipTest("rtl/bervane_logic.sv is not in this tree, so the cold start can't run")
+        self.assertTrue(self.model.logic, "the model was built without rtl/bervane_logic.sv")
         for n in (12, 16):
             with self.subTest(n=n):
                 result = self.model.cold(self.nominal, n, name=f"cold{n}")

@@ -120,14 +120,20 @@ def parameter_text(parameters):
         raise ModelError("ring_v needs two or more rising points")
     lines.append(f"ring_count {count}")
     lines += [f"ring_v_{k} {value!r}" for k, value in enumerate(grid)]
+    # A band left out (None in ring_f) has no table, and the model stops if it is used.
     if "ring_f" in parameters:
         bands = parameters["ring_f"]
         if isinstance(bands, (str, bytes)) or len(bands) != BANDS:
             raise ModelError(f"ring_f must hold {BANDS} bands")
-        rows = [_array({f"ring_f_{b}": row}, f"ring_f_{b}", count) for b, row in enumerate(bands)]
+        rows = [None if row is None else _array({f"ring_f_{b}": row}, f"ring_f_{b}", count)
+                for b, row in enumerate(bands)]
     else:
         rows = [_array(parameters, f"ring_f_{b}", count) for b in range(BANDS)]
+    if all(row is None for row in rows):
+        raise ModelError("no band has a ring table")
     for band, row in enumerate(rows):
+        if row is None:
+            continue
         if min(row) < 0:
             raise ModelError(f"ring_f_{band} holds a negative frequency")
         lines += [f"ring_f_{band}_{k} {value!r}" for k, value in enumerate(row)]

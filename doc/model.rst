@@ -16,38 +16,39 @@ Between events every voltage is a closed-form waveform, an offset and a slope pl
 decaying exponentials. A block that changes a waveform hands the new one on, and the next
 block takes it from the value reached at that instant, so nothing is sampled on a time step.
 
-==============  ===============================================================================
-module          behaviour
-==============  ===============================================================================
-pfd_model       up rises pfd_delay after a ref rising edge and dn pfd_delay after an fb rising
-                edge. Once both are high they fall together after pfd_reset. The delay moves
-                by pfd_sens times the supply deviation.
-pump_model      I = k (up Iup(vctrl) - dn Idn(vctrl)), with Iup and Idn interpolated in the
-                pump tables and k = icp_ratio(icp) (1 + pump_sens dv). The current is taken at
-                each PFD edge and held until the next one. It is zero in hold and in pd.
-filter_model    C2 at vctrl, R in series with C1. With the pump alone the charge on
-                C1 + C2 ramps with I, and vctrl - c1 relaxes with R C1 C2 / (C1 + C2) towards
-                I R C1 / (C1 + C2). In hold the buffer drives vctrl and C1 each from vmid
-                through hold_r, which gives two real modes. The hold drive starts hold_start
-                after pd falls.
-regulator_model The ring's operating point follows vctrl through one pole at reg_pole, mode by
-                mode. The supply tone reaches vs as psr_mag and psr_phase at the tone's
-                frequency, interpolated on log scales.
-ring_model      f = F_band(v + offset) scale + kvs vs_ripple, from the band tables by linear
-                interpolation. A table segment with a stalled end gives 0. The ring is held
-                still while kick or pd is high, and its phase is integrated between its own
-                edges.
-buffer_model    out0 follows the ring after buf_delay + buf_sens dv.
-divider_model   fb rises div_delay + div_sens dv after every Nth out0 rising edge, with
-                N = 4 (3 + m4) + a loaded at each wrap, and falls half a count later.
-bervane_model   The blocks around bervane_logic, with the supply tone routed to each path.
-==============  ===============================================================================
+================  =============================================================================
+module            behaviour
+================  =============================================================================
+pfd_model         up rises pfd_delay after a ref rising edge and dn pfd_delay after an fb rising
+                  edge. Once both are high they fall together after pfd_reset. The delay moves
+                  by pfd_sens times the supply deviation.
+pump_model        I = k (up Iup(vctrl) - dn Idn(vctrl)), with Iup and Idn interpolated in the
+                  pump tables and k = icp_ratio(icp) (1 + pump_sens dv). The current is taken at
+                  each PFD edge and held until the next one. It is zero in hold and in pd.
+filter_model      C2 at vctrl, R in series with C1. With the pump alone the charge on
+                  C1 + C2 ramps with I, and vctrl - c1 relaxes with R C1 C2 / (C1 + C2) towards
+                  I R C1 / (C1 + C2). In hold the buffer drives vctrl and C1 each from vmid
+                  through hold_r, which gives two real modes. The hold drive starts hold_start
+                  after pd falls.
+regulator_model   The ring's operating point follows vctrl through one pole at reg_pole, mode by
+                  mode. The supply tone reaches vs as psr_mag and psr_phase at the tone's
+                  frequency, interpolated on log scales.
+ring_model        f = F_band(v + offset) scale + kvs vs_ripple, from the band tables by linear
+                  interpolation. A table segment with a stalled end gives 0. The ring is held
+                  still while kick or pd is high, and its phase is integrated between its own
+                  edges.
+buffer_model      out0 follows the ring after buf_delay + buf_sens dv.
+divider_model     fb rises div_delay + div_sens dv after every Nth out0 rising edge, with
+                  N = 4 (3 + m4) + a loaded at each wrap, and falls half a count later.
+bervane_model     The blocks around bervane_logic, with the supply tone routed to each path.
+================  =============================================================================
 
 The ring finds its next edge by integrating its frequency in pieces of at most 0.5 ns with
 three-point Gauss-Legendre quadrature and solving for the crossing by Newton steps to 1e-9
 cycles. Any input change first brings the phase up to that instant with the old inputs. We
-checked the step scenario against a build with five-point quadrature, 0.05 ns pieces and a
-tolerance of 1e-13 cycles on the unit test parameters: every fb edge agreed to 1 fs.
+ran the step scenario (40 cycles after a 1 ns step, unit test parameters) in this build and
+in one with five-point quadrature, 0.05 ns pieces and a tolerance of 1e-13 cycles, and every
+fb edge agreed within the 1 fs time resolution.
 
 The control range that the lock assertion uses is the span around vmid where both pump
 currents stay within 10% of their vmid values, taken from the pump tables.
@@ -89,8 +90,8 @@ filter      vctrl, c1, current, duration, hold, samples            ``filter`` ti
   edge falls at first_fb. The reference's first rising edge comes shift later, and each
   reference edge is paired with the nearer fb edge. This is the model half of the agreement
   with the transistor loop.
-* cold resets the logic, writes DIV for N and then CTRL.enable, with every capacitor
-  discharged. Lock time runs from pd release to the reference edge at which the phase error
+* cold resets the logic, writes DIV for N (and reads it back) and then CTRL.enable, with
+  every capacitor discharged. Lock time runs from pd release to the reference edge at which the phase error
   last enters ±100 ps. The run ends once locked has stayed high for lock_hold, and fails if
   that never happens. With length it runs for that long after pd release and may end
   unlocked.
@@ -115,8 +116,8 @@ ring_offset     adds this many volts to the ring's vctrl before the table lookup
 ring_drift      after locked first rises, scales the frequency by 1 + ring_drift t
                 (per second)
 bus             names a file of "time address data" lines, times in seconds from the
-                end of reset. It replaces the harness's CTRL.enable write, which the
-                file must then hold.
+                DIV write that follows reset. It replaces the harness's CTRL.enable
+                write, which the file must then hold.
 ==============  ====================================================================
 
 Build and cost
@@ -124,6 +125,22 @@ Build and cost
 
 svmodel.Model builds the model once in a folder that the caller gives, with the RTL in rtl/
 when bervane_logic.sv is there. Without it only step, ripple and filter can run, and cold
-raises. The build compiles everything at -O0 into a single file beside Verilator's runtime,
-which takes about 20 s of CPU. Split output or -O1 would each add about half again, while a
-15 µs ripple run takes under a second at -O0.
+raises. Everything is compiled at -O0 into one file beside Verilator's runtime, on two build
+jobs. On this machine, with the other jobs sharing its eight cores (load about 8), split
+output took 37 s of CPU against 20 s and -O1 took 29 s, while -O0 runs every scenario in
+under a second.
+
+The figures below come from one run of svmodel.Model on the unit test parameters, with the
+RTL built in.
+
+=====================================  =========  ==========
+run                                    CPU (s)    wall (s)
+=====================================  =========  ==========
+build                                  19.4       16.3
+step, 24 reference cycles              0.04       0.05
+cold, N = 12                           0.35       0.35
+cold, N = 16                           0.39       0.40
+ripple, 100 kHz, 5 µs and one period   0.74       0.77
+ripple, 20 MHz, 2 µs and ten periods   0.13       0.13
+filter                                 0.01       0.01
+=====================================  =========  ==========

@@ -1,0 +1,223 @@
+import unittest
+
+from tests import context  # noqa: F401
+import logic
+
+FREF = 40e6
+CYCLE = 1 / FREF
+VMID = 1.0
+GRID = [0.4, 0.7, 0.9, 1.0, 1.1, 1.6]
+
+
+def parameters(at_vmid=None):
+    """Eight bands stalled below 0.5 V, running at_vmid[b] at vmid with 2.5 /V about it."""
+    at_vmid = at_vmid or [400e6 * 1.09 ** band for band in range(8)]
+    rows = [[0.0] + [f * (1 + 2.5 * (v - VMID)) for v in GRID[1:]] for f in at_vmid]
+    pump_v = [0.0, 0.1, 0.3, 1.5, 1.7, 1.8]
+    pump = [0.0, 10e-6, 20e-6, 20e-6, 10e-6, 0.0]
+    return {
+        "corner": "tt", "fref": FREF, "vmid": VMID, "pump_v": pump_v, "pump_up": pump,
+        "pump_dn": pump, "icp_ratio": [0.75, 1.0, 1.25, 1.5], "pump_sens": 0.3,
+        "pfd_delay": 4e-10, "pfd_reset": 3e-10, "pfd_sens": -3e-10, "lpf_r": 4.7e3,
+        "lpf_c1": 160e-12, "lpf_c2": 5.3e-12, "hold_r": 750.0, "hold_start": 4e-7,
+        "reg_pole": 38e6, "ring_v": GRID, "ring_f": rows, "kvs": 1.7e9,
+        "psr_f": [1e5, 1e7], "psr_mag": [2e-3, 1e-2], "psr_phase": [0.0, -1.0],
+        "div_delay": 4e-10, "div_sens": -4e-10, "buf_delay": 4e-10, "buf_sens": -4e-10,
+    }
+
+
+def line(time, state=0, band=0, locked=0, cal_fail=0, lol=0, div_error=0, m4=1, a=0, icp=1,
+         pump_icp=1, addr=0, we=0, rdata=0, vctrl=VMID):
+    return (f"{time:.12e} {state} {band} {locked} {cal_fail} {lol} {div_error} {m4} {a} {icp} "
+            f"{pump_icp} {addr} {we} {rdata} {vctrl:.6f}")
+
+
+def cold_trace(lock_at=7.7e-6, band=5, end=20e-6, lost_at=None):
+    """A cold start at N = 16 from pd release at 0: POWER, three search steps, ACQUIRE and
+    LOCKED at lock_at."""
+    lines = [line(-1e-7), line(0.0, state=logic.POWER),
+             line(1.5e-6, state=logic.SEARCH, band=4), line(2.5e-6, state=logic.SEARCH, band=6),
+             line(3.5e-6, state=logic.SEARCH, band=band), line(4.5e-6, state=logic.ACQUIRE, band=band),
+             line(lock_at, state=logic.LOCKED, band=band, locked=1)]
+    if lost_at is not None:
+        lines.append(line(lost_at, state=logic.PRECHARGE, band=band, lol=1))
+    return logic.parse_probe("\n".join(lines) + "\n", 0.0, end)
+
+
+def cold_run(lock_time=7.0e-6, **options):
+    return logic.Run(0.0, lock_time, options.get("band", 5), cold_trace(**options))
+
+
+class Probe(unittest.TestCase):
+    def test_samples_and_release(self):
+        trace = logic.parse_probe(line(1e-6) + "\n" + line(2e-6, state=logic.POWER) + "\n"
+                                  + "pause 3e-6 5e-6\n", 1e-6, 10e-6)
+        self.assertEqual([sample.time for sample in trace.samples], [0.0, 1e-6])
+        self.assertEqual(len(trace.pauses), 1)
+        self.assertAlmostEqual(trace.pauses[0][0], 2e-6, delta=1e-15)
+        self.assertAlmostEqual(trace.end, 9e-6, delta=1e-15)
+
+    def test_garbled_lines_fail(self):
+        good = line(1e-6)
+        for text in (good + " 7", good.replace(" 0 0 0", " x 0 0", 1), "pause 1e-6",
+                     good.replace("1.000000", "nan"), "", line(2e-6) + "\n" + line(1e-6)):
+            with self.subTest(text=text), self.assertRaises(logic.BenchError):
+                logic.parse_probe(text, 0.0, 1e-5)
+
+    def test_intervals_and_rises(self):
+        trace = cold_trace(lost_at=12e-6)
+        states = [state for state, _, _ in trace.intervals()]
+        self.assertEqual(states, [logic.OFF, logic.POWER, logic.SEARCH, logic.ACQUIRE,
+                                  logic.LOCKED, logic.PRECHARGE])
+        self.assertEqual(trace.rises("locked"), [7.7e-6])
+        self.assertEqual(trace.rises("lol", after=8e-6), [12e-6])
+        self.assertEqual(trace.entries(logic.SEARCH), [1.5e-6])
+
+
+class Tables(unittest.TestCase):
+    def setUp(self):
+        self.tables = logic.Tables(parameters())
+
+    def test_frequency_table(self):
+        f4 = 400e6 * 1.09 ** 4
+        self.assertAlmostEqual(self.tables.frequency(4, VMID), f4, delta=1)
+        self.assertAlmostEqual(self.tables.frequency(4, 1.05), f4 * 1.125, delta=1)
+        self.assertEqual(self.tables.frequency(4, 0.45), 0.0)
+        self.assertAlmostEqual(self.tables.frequency(4, 2.0), f4 * 2.5, delta=1)
+        self.assertAlmostEqual(self.tables.frequency(4, VMID, scale=0.5), f4 / 2, delta=1)
+        self.assertEqual(self.tables.frequency(4, VMID, cap=0.9, target=500e6), 450e6)
+
+    def test_search_picks_highest_band_below_target(self):
+        # 640 MHz lies between band 5 (615 MHz) and band 6 (671 MHz) at vmid.
+        self.assertEqual(self.tables.search(640e6), [5])
+        self.assertEqual(self.tables.search(500e6), [2])
+        self.assertEqual(self.tables.search(300e6), [0])
+        self.assertEqual(self.tables.search(900e6), [7])
+
+    def test_search_near_a_window_edge_allows_both(self):
+        at_vmid = [400e6 * 1.09 ** band for band in range(8)]
+        at_vmid[5] = 640e6 * 31.5 / 32
+        self.assertEqual(logic.Tables(parameters(at_vmid)).search(640e6), [4, 5])
+
+    def test_lock_point_nearest_vmid(self):
+        f5 = 400e6 * 1.09 ** 5
+        expected = VMID + (640e6 / f5 - 1) / 2.5
+        self.assertAlmostEqual(self.tables.lock_point(5, 640e6), expected, places=6)
+        self.assertAlmostEqual(self.tables.lock_point(5, 640e6, offset=0.1), expected - 0.1, places=6)
+        self.assertIsNone(self.tables.lock_point(0, 2e9))
+        for rows in ([100e6, 600e6, 700e6, 600e6, 100e6, 50e6], [50e6, 100e6, 600e6, 700e6, 600e6, 100e6]):
+            values = parameters()
+            values["ring_f"][0] = rows
+            point = logic.Tables(values).lock_point(0, 650e6)
+            self.assertLess(abs(point - VMID), 0.06)
+
+    def test_control_range(self):
+        low, high = self.tables.control_range()
+        self.assertAlmostEqual(low, 0.26, delta=2e-3)
+        self.assertAlmostEqual(high, 1.54, delta=2e-3)
+
+    def test_bad_parameters_fail(self):
+        values = parameters()
+        del values["ring_v"]
+        with self.assertRaises(logic.BenchError):
+            logic.Tables(values)
+
+
+class Plan(unittest.TestCase):
+    def test_every_case_is_planned(self):
+        tables = {corner: logic.Tables(parameters()) for corner in logic.CORNERS}
+        plan = logic.cases(tables)
+        names = [case.name for case in plan]
+        self.assertEqual(len(names), len(set(names)))
+        self.assertEqual([case.name for case in plan if case.problem], [])
+        self.assertEqual(sum(case.unreachable for case in plan), 7)
+
+    def test_a_case_the_parameters_cant_give_fails(self):
+        values = parameters([100e6 * (1 + band / 10) for band in range(8)])
+        tables = {corner: logic.Tables(values) for corner in logic.CORNERS}
+        problems = {case.name: case.problem for case in logic.cases(tables) if case.problem}
+        self.assertIn("ring_offset_up", problems)
+        self.assertIn("never runs at 640 MHz", problems["ring_offset_up"])
+
+
+class Judges(unittest.TestCase):
+    def test_cold_start_that_passes(self):
+        verdict = logic.judge_cold([5], 16)(cold_run(), {})
+        self.assertTrue(verdict.passed, verdict.reason)
+        self.assertEqual(verdict.figures["lock_us"], 7.0)
+
+    def test_cold_start_that_fails(self):
+        cases = [({"lock_time": 15.5e-6}, "in_time"), ({"band": 6}, "band"),
+                 ({"lock_time": None}, "locked"), ({"lost_at": 12e-6}, "held")]
+        for options, reason in cases:
+            with self.subTest(reason=reason):
+                verdict = logic.judge_cold([5], 16)(cold_run(**options), {})
+                self.assertFalse(verdict.passed)
+                self.assertIn(reason, verdict.reason)
+
+    def test_cal_fail_in_time(self):
+        lines = [line(0.0, state=logic.POWER), line(4.5e-6, state=logic.ACQUIRE, band=7),
+                 line(30e-6, state=logic.CAL_FAIL, band=7, cal_fail=1)]
+        trace = logic.parse_probe("\n".join(lines), 0.0, 40e-6)
+        run = logic.Run(0.0, None, None, trace)
+        self.assertTrue(logic.judge_cal_fail(1600)(run, {}).passed)
+        late = logic.judge_cal_fail(1000)(run, {})
+        self.assertFalse(late.passed)
+        self.assertIn("cal_fail", late.reason)
+
+    def test_lock_before_cal_fail_counts_only_when_allowed(self):
+        lines = [line(0.0, state=logic.POWER), line(4.5e-6, state=logic.ACQUIRE, band=7),
+                 line(8e-6, state=logic.LOCKED, band=7, locked=1),
+                 line(9e-6, state=logic.PRECHARGE, band=7, lol=1),
+                 line(30e-6, state=logic.CAL_FAIL, band=7, cal_fail=1, lol=1)]
+        run = logic.Run(0.0, None, None, logic.parse_probe("\n".join(lines), 0.0, 40e-6))
+        self.assertTrue(logic.judge_cal_fail(1600, locks_allowed=True)(run, {}).passed)
+        self.assertFalse(logic.judge_cal_fail(1600)(run, {}).passed)
+
+    def test_write_near_a_bus_time(self):
+        lines = [line(0.0, state=logic.LOCKED, locked=1), line(16.1e-6, state=logic.LOCKED, locked=1,
+                                                               addr=logic.DIV, we=1),
+                 line(16.125e-6, state=logic.LOCKED, locked=1, addr=logic.DIV, div_error=1)]
+        trace = logic.parse_probe("\n".join(lines), 0.0, 20e-6)
+        self.assertEqual(trace.write_near(logic.DIV, 16e-6).time, 16.1e-6)
+        self.assertIsNone(trace.write_near(logic.DIV, 15e-6))
+        self.assertIsNone(trace.write_near(logic.CTRL, 16e-6))
+
+
+class Summary(unittest.TestCase):
+    def verdicts(self):
+        return {"cold": logic.Verdict(True, {}), "capped": logic.Verdict(True, {}),
+                "steps": logic.Verdict(False, {}, "band")}
+
+    def test_counts(self):
+        failures, reached = logic.summary(["cold", "capped", "steps"], self.verdicts(),
+                                          {"capped", "steps"})
+        self.assertEqual((failures, reached), (1, 1))
+
+    def test_missing_case_fails(self):
+        with self.assertRaises(logic.BenchError):
+            logic.summary(["cold", "capped", "steps", "drift"], self.verdicts(), set())
+
+    def test_case_line(self):
+        text = logic.case_line("steps", logic.Verdict(False, {"bands": "2/3"}, "band"))
+        self.assertEqual(text, "case steps fail bands=2/3 failed: band")
+        self.assertNotIn(" = ", text)
+
+    def test_reset_figure(self):
+        self.assertEqual(logic.parse_reset("unknown_outputs = 0\n"), 0)
+        self.assertEqual(logic.parse_reset("note\nunknown_outputs = 8\n"), 8)
+        for text in ("", "unknown_outputs = x\n", "unknown_outputs = 1\nunknown_outputs = 2\n"):
+            with self.subTest(text=text), self.assertRaises(logic.BenchError):
+                logic.parse_reset(text)
+
+    def test_divide_codes(self):
+        self.assertEqual([logic.divide_code(n) for n in range(12, 17)], [0, 2, 4, 6, 1])
+        for n in range(12, 17):
+            code = logic.divide_code(n)
+            self.assertEqual(logic.divide_ratio(code & 1, code >> 1), n)
+        with self.assertRaises(logic.BenchError):
+            logic.divide_code(17)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -483,6 +483,12 @@ def judge_refused(n, writes_at):
     return judge
 
 
+def same_search(band, cold_band, possible):
+    """A later search agrees with the cold start when it picks the same band, or when the
+    ring at vmid lies so near a window edge that the search can pick either of the two."""
+    return band is not None and (band == cold_band or (band in possible and cold_band in possible))
+
+
 def research(trace, leave_after):
     """For the first stay in LOCKED left after leave_after: the edge that left it, vctrl just
     before, the state it went to, the band of the first search of the run and the band of
@@ -502,15 +508,16 @@ def research(trace, leave_after):
             "relocked": bool(trace.rises("locked", after=exit))}
 
 
-def rail_verdict(found, railed, extra):
+def rail_verdict(found, railed, possible, extra):
     figures = dict(extra)
     figures.update({"vctrl_exit_v": _round(found.get("vctrl_exit")), "cold_band": found.get("cold_band"),
-                    "band": found.get("band"), "vctrl_search_v": _round(found.get("vctrl_search"))})
+                    "band": found.get("band"), "possible": possible,
+                    "vctrl_search_v": _round(found.get("vctrl_search"))})
     return check(figures,
                  left_locked="exit" in found,
                  railed="exit" in found and railed(found["vctrl_exit"]),
                  precharged=found.get("next") == PRECHARGE,
-                 band=found.get("band") is not None and found["band"] == found["cold_band"],
+                 band=same_search(found.get("band"), found["cold_band"], possible),
                  relocked=found.get("relocked", False))
 
 
@@ -518,7 +525,7 @@ def _round(value, digits=3):
     return None if value is None else round(value, digits)
 
 
-def judge_rail_low(bound):
+def judge_rail_low(bound, possible):
     def judge(run, results):
         trace = run.trace
         if not trace.pauses:
@@ -527,7 +534,7 @@ def judge_rail_low(bound):
         returned = [sample for sample in trace.samples if sample.time > pause_at + length]
         vctrl = returned[0].vctrl if returned else None
         found = research(trace, pause_at)
-        verdict = rail_verdict(found, lambda _: vctrl is not None and vctrl <= bound,
+        verdict = rail_verdict(found, lambda _: vctrl is not None and vctrl <= bound, possible,
                                {"pause_us": us(length), "vctrl_return_v": _round(vctrl),
                                 "bound_v": round(bound, 3)})
         if not trace.ever("lol", after=pause_at):
@@ -536,14 +543,14 @@ def judge_rail_low(bound):
     return judge
 
 
-def judge_rail_high(bound, restart_at):
+def judge_rail_high(bound, restart_at, possible):
     def judge(run, results):
         trace = run.trace
         restart = trace.write_near(CTRL, restart_at)
         if restart is None:
             return Verdict(False, {"restart": None}, "restart")
         found = research(trace, restart.time)
-        return rail_verdict(found, lambda vctrl: vctrl >= bound, {"bound_v": round(bound, 3)})
+        return rail_verdict(found, lambda vctrl: vctrl >= bound, possible, {"bound_v": round(bound, 3)})
     return judge
 
 
@@ -580,7 +587,7 @@ def judge_steps(steps, expected, reference):
         figures = {"bands": "/".join(str(band) for band in bands),
                    "expected": "/".join("|".join(map(str, expected[n])) for _, n in steps),
                    "cold_band_16": cold.band if cold else None}
-        if cold is None or bands[-1] is None or bands[-1] != cold.band:
+        if cold is None or not same_search(bands[-1], cold.band, expected[steps[-1][1]]):
             problems.append("band_16_as_cold")
         return Verdict(not problems, figures, ", ".join(problems))
     return judge
@@ -724,18 +731,21 @@ def cases(tables):
         current = positive(tt.pump(lock)[1] * tt.icp, "dn current at the lock point")
         total = tt.c1 + tt.c2
         pause = (lock - (tt.low + 0.1) - current * tt.r * tt.c1 / total) * total / current
-        return Case("rail_low", "tt", 12, 36e-6, judge_rail_low(tt.low + 0.15),
+        return Case("rail_low", "tt", 12, 36e-6, judge_rail_low(tt.low + 0.15, tt.search(12 * FREF)),
                     hooks={"pause_delay": 4e-6, "pause_length": positive(pause, "pause")})
     result.append(planned("rail_low", rail_low))
 
     # The top: band 0 is forced with the ring offset so that it locks near the top of the
     # control range, and a restart without the override then searches from there.
-    first, second = 14e-6, 30e-6
-    result.append(planned("rail_high", lambda: Case(
-        "rail_high", "tt", 12, 42e-6, judge_rail_high(tt.high - 0.15, second),
-        bus=[(0.0, CTRL, ENABLE), (first, BAND, 0), (first, CTRL, ENABLE | OVERRIDE | RESTART),
-             (second, CTRL, ENABLE | RESTART)],
-        hooks={"ring_offset": lock_point(tt, 0, 12 * FREF) - (tt.high - 0.1)})))
+    def rail_high():
+        offset = lock_point(tt, 0, 12 * FREF) - (tt.high - 0.1)
+        first, second = 14e-6, 30e-6
+        return Case("rail_high", "tt", 12, 42e-6,
+                    judge_rail_high(tt.high - 0.15, second, tt.search(12 * FREF, offset=offset)),
+                    bus=[(0.0, CTRL, ENABLE), (first, BAND, 0),
+                         (first, CTRL, ENABLE | OVERRIDE | RESTART), (second, CTRL, ENABLE | RESTART)],
+                    hooks={"ring_offset": offset})
+    result.append(planned("rail_high", rail_high))
 
     # N STEPPED IN LOCK
     steps = [(12e-6 * k, n) for k, n in enumerate(range(13, 17), start=1)]

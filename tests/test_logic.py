@@ -174,6 +174,14 @@ class Judges(unittest.TestCase):
         self.assertTrue(logic.judge_cal_fail(1600, locks_allowed=True)(run, {}).passed)
         self.assertFalse(logic.judge_cal_fail(1600)(run, {}).passed)
 
+    def test_same_search(self):
+        self.assertTrue(logic.same_search(5, 5, [5]))
+        self.assertTrue(logic.same_search(5, 4, [4, 5]))
+        self.assertTrue(logic.same_search(4, 5, [4, 5]))
+        self.assertFalse(logic.same_search(6, 5, [4, 5]))
+        self.assertFalse(logic.same_search(4, 5, [5]))
+        self.assertFalse(logic.same_search(None, 5, [5]))
+
     def test_write_near_a_bus_time(self):
         lines = [line(0.0, state=logic.LOCKED, locked=1), line(16.1e-6, state=logic.LOCKED, locked=1,
                                                                addr=logic.DIV, we=1),

@@ -1,7 +1,16 @@
+import importlib.util
+import json
+import pathlib
+import tempfile
 import unittest
 
-from tests import context  # noqa: F401
+from tests import context
 import logic
+
+_spec = importlib.util.spec_from_file_location("model_parameters",
+                                               context.ROOT / "scripts" / "model_parameters.py")
+model_parameters = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_parameters)
 
 FREF = 40e6
 CYCLE = 1 / FREF
@@ -225,6 +234,47 @@ class Summary(unittest.TestCase):
             self.assertEqual(logic.divide_ratio(code & 1, code >> 1), n)
         with self.assertRaises(logic.BenchError):
             logic.divide_code(17)
+
+
+class ParameterFiles(unittest.TestCase):
+    ORIGIN = {"run": "model bench at tt", "file": "model_params.json", "sha256": "0" * 64}
+
+    def test_origin_is_added(self):
+        result = model_parameters.convert(parameters(), "tt", self.ORIGIN)
+        self.assertEqual(result["made_by"]["script"], "scripts/model_parameters.py")
+        self.assertEqual(result["made_by"]["run"], "model bench at tt")
+        self.assertEqual(result["ring_v"], GRID)
+
+    def test_wrong_corner_or_unreadable_parameters_fail(self):
+        with self.assertRaises(SystemExit):
+            model_parameters.convert(parameters(), "ss", self.ORIGIN)
+        values = parameters()
+        del values["lpf_r"]
+        with self.assertRaises(SystemExit):
+            model_parameters.convert(values, "tt", self.ORIGIN)
+
+    def test_source_found_in_a_run_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "spec" / "model" / "tt" / "model_params.json"
+            path.parent.mkdir(parents=True)
+            path.write_text(json.dumps(parameters()))
+            self.assertEqual(model_parameters.source_file(folder, "tt"), path)
+            with self.assertRaises(SystemExit):
+                model_parameters.source_file(folder, "ss")
+
+    def test_bench_refuses_a_file_without_its_origin(self):
+        with tempfile.TemporaryDirectory() as folder:
+            original = logic.PARAMETERS
+            try:
+                logic.PARAMETERS = pathlib.Path(folder)
+                (logic.PARAMETERS / "tt.json").write_text(json.dumps(parameters()))
+                with self.assertRaises(logic.BenchError):
+                    logic.load_parameters("tt")
+                values = model_parameters.convert(parameters(), "tt", self.ORIGIN)
+                (logic.PARAMETERS / "tt.json").write_text(json.dumps(values))
+                self.assertEqual(logic.load_parameters("tt")["made_by"]["run"], "model bench at tt")
+            finally:
+                logic.PARAMETERS = original
 
 
 if __name__ == "__main__":

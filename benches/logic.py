@@ -259,7 +259,10 @@ def parse_probe(text, release, end):
             continue
         try:
             if words[0] == "pause" and len(words) == 3:
-                pauses.append((float(words[1]) - release, float(words[2])))
+                pause = (float(words[1]) - release, float(words[2]))
+                if not all(math.isfinite(value) for value in pause):
+                    raise ValueError
+                pauses.append(pause)
                 continue
             if len(words) != len(Sample._fields):
                 raise ValueError

@@ -68,7 +68,7 @@ class Probe(unittest.TestCase):
 
     def test_garbled_lines_fail(self):
         good = line(1e-6)
-        for text in (good + " 7", good.replace(" 0 0 0", " x 0 0", 1), "pause 1e-6",
+        for text in (good + " 7", good.replace(" 0 0 0", " x 0 0", 1), "pause 1e-6", "pause 1e-6 nan",
                      good.replace("1.000000", "nan"), "", line(2e-6) + "\n" + line(1e-6)):
             with self.subTest(text=text), self.assertRaises(logic.BenchError):
                 logic.parse_probe(text, 0.0, 1e-5)

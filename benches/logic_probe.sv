@@ -78,15 +78,6 @@ module logic_probe (
     end
   end
 
-  // DIVIDE RATIO GUARD
-  // The model's check of out0 edges per fb cycle skips a cycle when N changed just before it,
-  // but Verilator 5.046 runs the model's own record of that change as combinational logic and
-  // never updates it. It is kept here instead, so that a DIV write in lock is judged as the
-  // check intends. The #0 makes this a process of its own.
-  always @(m4, a) begin
-    #0 model_harness.loop.n_changed = seconds($realtime);
-  end
-
   final if (file != 0) $fclose(file);
 
 endmodule

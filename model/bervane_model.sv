@@ -195,7 +195,11 @@ module bervane_model (
   real last_fb = -1;
   real n_changed = 0;
 
-  always @(n) n_changed = seconds($realtime);
+  // The delay makes this a process of its own: Verilator 5.046 runs a plain assignment here
+  // as combinational logic and never updates the record.
+  always @(n) begin
+    #0 n_changed = seconds($realtime);
+  end
   always @(posedge out0) out0_edges++;
 
   // A cycle is judged only when N was steady since well before its first fb edge.

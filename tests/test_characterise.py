@@ -267,7 +267,8 @@ class Rings(unittest.TestCase):
     def test_grid_search_and_locks(self):
         rings = self.rings()
         self.assertEqual(len(self.requests), 16)
-        self.assertEqual(rings.grid, [1.0, 1.15])
+        self.assertEqual(rings.grid, [0.97, 1.12])
+        numpy.testing.assert_allclose(rings.at_vmid, [400e6 * 1.09 ** band for band in range(8)])
         target = 16 * characterise.FREF
         band = characterise.searched_band(rings.at_vmid, target)
         self.assertEqual(band, 5)
@@ -283,7 +284,7 @@ class Rings(unittest.TestCase):
         rings = self.rings()
         # band 0 runs 400 MHz at vmid, so 640 MHz lies 0.16 V above it and 320 MHz 0.053 V below
         locks = rings.locks([(16, 0), (8, 0)])
-        self.assertEqual(rings.grid, [0.8467, 1.0, 1.15, 1.26])
+        self.assertEqual(rings.grid, [0.8467, 0.97, 1.12, 1.26])
         self.assertEqual(len(self.requests), 32)
         self.assertAlmostEqual(locks[16, 0]["vctrl"], 1.16, places=9)
         self.assertAlmostEqual(locks[8, 0]["vctrl"], 1.0 - 80e6 / 1.5e9, places=9)
@@ -293,13 +294,34 @@ class Rings(unittest.TestCase):
         self.slope = 3e9
         rings = self.rings()
         rings.extend([0.8])
-        self.assertEqual(rings.grid, [0.8, 0.9, 1.0, 1.15])
+        self.assertEqual(rings.grid, [0.8, 0.885, 0.97, 1.12])
 
     def test_target_beyond_the_control_range_raises(self):
         self.control.high = 1.1
         rings = self.rings()
         with self.assertRaises(wave.MeasurementError):
             rings.locks([(16, 0)])
+
+
+class LookedUp(unittest.TestCase):
+    grid = [0.8, 0.97, 1.12]
+
+    def test_between_and_beyond_the_levels(self):
+        row = [300e6, 470e6, 620e6]
+        self.assertAlmostEqual(characterise.looked_up(self.grid, row, 1.0), 500e6, places=0)
+        self.assertEqual(characterise.looked_up(self.grid, row, 0.5), 300e6)
+        self.assertEqual(characterise.looked_up(self.grid, row, 1.5), 620e6)
+
+    def test_a_stalled_end_stalls_its_segment(self):
+        row = [0.0, 470e6, 620e6]
+        self.assertEqual(characterise.looked_up(self.grid, row, 0.96), 0.0)
+        self.assertAlmostEqual(characterise.looked_up(self.grid, row, 1.0), 500e6, places=0)
+
+    def test_garbled_table_raises(self):
+        with self.assertRaises(wave.MeasurementError):
+            characterise.looked_up([1.0, 0.9], [1e6, 2e6], 0.95)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.looked_up([0.9, 1.0], [1e6], 0.95)
 
 
 class Settled(unittest.TestCase):

@@ -37,7 +37,9 @@ HOLD_WINDOW = 0.99          # the fit starts where c1 first reaches this share o
 HOLD_AGREEMENT = 1e-3       # V, fit against the hold bench at the first count
 
 # ring tables
-COARSE = (0.0, 0.15)        # V from vmid, every band
+# Two levels in every band bracket vmid and the lock points near it. The model holds a
+# band's frequency beyond the grid, so the lower level sits below where vctrl swings in lock.
+COARSE = (-0.03, 0.12)      # V from vmid
 COARSE_REACH = 0.1          # V beyond a lock point that lies off the grid
 STALL_GAP = 0.02            # V, closest level above a stall that the grid gets
 WINDOW = 32                 # reference cycles of the logic's band count
@@ -463,6 +465,21 @@ def lock_point(points, band, target):
             "span": float(vctrl[k + 1] - vctrl[k])}
 
 
+def looked_up(grid, row, vctrl):
+    """Frequency at vctrl between grid levels, as the model's table gives it: held at the ends,
+    and 0 on a segment with a stalled end."""
+    grid = numpy.asarray(grid, dtype=float)
+    row = numpy.asarray(row, dtype=float)
+    if grid.ndim != 1 or grid.shape != row.shape or grid.size < 2 or numpy.any(numpy.diff(grid) <= 0):
+        raise MeasurementError("a table needs two or more rising levels and a value at each")
+    if vctrl <= grid[0] or vctrl >= grid[-1]:
+        return float(row[0] if vctrl <= grid[0] else row[-1])
+    k = int(numpy.searchsorted(grid, vctrl, side="right")) - 1
+    if row[k] <= 0 or row[k + 1] <= 0:
+        return 0.0
+    return float(row[k] + (row[k + 1] - row[k]) * (vctrl - grid[k]) / (grid[k + 1] - grid[k]))
+
+
 def table(points, grid):
     """Frequency of every band at every grid point.
 
@@ -491,8 +508,12 @@ class Rings:
         self.grid = []
         self.points = []
         self.extend([vmid + step for step in COARSE])
-        self.at_vmid = [next(p["frequency"] for p in self.points if p["band"] == band and p["vctrl"] == self.vmid)
-                        for band in range(BANDS)]
+
+    @property
+    def at_vmid(self):
+        """Each band's frequency at vmid as the model reads its table there."""
+        grid, rows = self.table()
+        return [looked_up(grid, row, self.vmid) for row in rows]
 
     def extend(self, levels):
         """Runs of every band at new grid levels, kept inside the control range."""

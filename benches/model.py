@@ -122,8 +122,10 @@ def main():
 
     # BANDS THE LOGIC PICKS
     # The logic's count can read either way near a band's edge, so every candidate band has
-    # its lock point, and the model's cold start with the real logic picks among them.
-    picked = {n: characterise.searched_band(rings.at_vmid, n * FREF) for n in DIVIDES}
+    # its lock point, and the model's cold start with the real logic picks among them. The
+    # first guess keeps a bit where a count of 31 is the likelier reading.
+    likely = (characterise.WINDOW - 0.5) / characterise.WINDOW
+    picked = {n: characterise.searched_band(rings.at_vmid, likely * n * FREF) for n in DIVIDES}
     paths = None
     for _ in range(2):
         locks = {n: every_lock[n, picked[n]] for n in DIVIDES}

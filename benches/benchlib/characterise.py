@@ -46,7 +46,7 @@ WINDOW = 32                 # reference cycles of the logic's band count
 COUNT_MARGIN = 0.005        # share of the target either side of the count's edges
 
 # ring, buffers and dividers at 640 MHz
-BUFFER_STOP = 20e-9
+BUFFER_STOP = 18e-9
 BUFFER_STEP = 30e-12
 BUFFER_START = 8e-9         # vs and the ring frequency are read after this time
 KICK_END = 1e-9

@@ -282,9 +282,10 @@ class Rings(unittest.TestCase):
 
     def test_locks_off_the_grid_widen_it(self):
         rings = self.rings()
-        # band 0 runs 400 MHz at vmid, so 640 MHz lies 0.16 V above it and 320 MHz 0.053 V below
-        locks = rings.locks([(16, 0), (8, 0)])
-        self.assertEqual(rings.grid, [0.8467, 0.97, 1.12, 1.26])
+        # band 0 runs 400 MHz at vmid, so 640 MHz lies 0.16 V above it, 320 MHz 0.053 V
+        # below and 280 MHz 0.08 V below; one level serves both below
+        locks = rings.locks([(16, 0), (8, 0), (7, 0)])
+        self.assertEqual(rings.grid, [0.82, 0.97, 1.12, 1.26])
         self.assertEqual(len(self.requests), 32)
         self.assertAlmostEqual(locks[16, 0]["vctrl"], 1.16, places=9)
         self.assertAlmostEqual(locks[8, 0]["vctrl"], 1.0 - 80e6 / 1.5e9, places=9)

@@ -537,8 +537,12 @@ class Rings:
         A lock point off the grid first widens the grid by COARSE_REACH beyond it.
         """
         guesses = [estimate(self.points, band, n * FREF) for n, band in wanted]
-        self.extend([guess + COARSE_REACH for guess in guesses if guess > self.grid[-1]]
-                    + [guess - COARSE_REACH for guess in guesses if guess < self.grid[0]])
+        levels = []
+        if max(guesses) > self.grid[-1]:
+            levels.append(max(guesses) + COARSE_REACH)
+        if min(guesses) < self.grid[0]:
+            levels.append(min(guesses) - COARSE_REACH)
+        self.extend(levels)
         locks = {}
         for n, band in wanted:
             lock = lock_point(self.points, band, n * FREF)

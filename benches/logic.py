@@ -78,37 +78,45 @@ class Tables:
         self.icp = values["icp_ratio_1"]
         self.r, self.c1, self.c2 = values["lpf_r"], values["lpf_c1"], values["lpf_c2"]
         self.low, self.high = self.control_range()
+        self.ceiling = max(self.high, self.ring_v[-1])
 
     def frequency(self, band, vctrl, scale=1.0, offset=0.0, cap=0.0, target=0.0):
-        """Ring frequency as the model gives it: linear in the table, 0 on a stalled segment."""
+        """Ring frequency as the model gives it: linear in the table and on from its end
+        segments, 0 on a stalled segment, held above the top of the control range."""
         grid, row = self.ring_v, self.ring_f[band]
-        v = vctrl + offset
+        v = min(vctrl + offset, self.ceiling)
         if v <= grid[0]:
-            f = row[0]
+            k = 0
         elif v >= grid[-1]:
-            f = row[-1]
+            k = len(grid) - 2
         else:
             k = max(i for i in range(len(grid) - 1) if grid[i] <= v)
-            if row[k] <= 0 or row[k + 1] <= 0:
-                f = 0.0
-            else:
-                f = row[k] + (row[k + 1] - row[k]) * (v - grid[k]) / (grid[k + 1] - grid[k])
+        if row[k] <= 0 or row[k + 1] <= 0:
+            f = 0.0
+        else:
+            f = row[k] + (row[k + 1] - row[k]) * (v - grid[k]) / (grid[k + 1] - grid[k])
         f = max(f, 0.0) * scale
         if cap > 0 and f > cap * target:
             f = cap * target
         return f
 
     def top(self, band):
-        return max(self.ring_f[band])
+        return self.frequency(band, self.ceiling)
 
     def lock_point(self, band, target, scale=1.0, offset=0.0):
-        """vctrl at which band runs at target, nearest vmid, or None."""
+        """vctrl at which band runs at target, nearest vmid, or None. The end segments go on
+        beyond the grid as the model's do, up to the top of the control range."""
         best = None
-        for k in range(len(self.ring_v) - 1):
+        last = len(self.ring_v) - 2
+        for k in range(last + 1):
             low, high = self.ring_f[band][k] * scale, self.ring_f[band][k + 1] * scale
-            if low <= 0 or high <= 0 or low == high or (target - low) * (target - high) > 0:
+            if low <= 0 or high <= 0 or low == high:
                 continue
             v = self.ring_v[k] + (target - low) * (self.ring_v[k + 1] - self.ring_v[k]) / (high - low)
+            start = -math.inf if k == 0 else self.ring_v[k]
+            stop = self.ceiling if k == last else self.ring_v[k + 1]
+            if not start <= v <= stop:
+                continue
             v -= offset
             if best is None or abs(v - self.vmid) < abs(best - self.vmid):
                 best = v

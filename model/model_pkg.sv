@@ -55,6 +55,7 @@ package model_pkg;
   real ring_v[MAX_RING_POINTS];
   real ring_f[8][MAX_RING_POINTS];
   bit  ring_known[8];             // bands that the file gives a table for
+  real ring_ceiling;              // V, where the ring's tables stop rising
   real psr_f[$];
   real psr_mag[$];
   real psr_phase[$];
@@ -175,6 +176,12 @@ package model_pkg;
     end
     if (problem == "" && ring_known.sum() with (int'(item)) == 0) problem = "no ring table";
     if (problem != "") return problem;
+    begin
+      real range_low;
+      real range_high;
+      control_range(range_low, range_high);
+      ring_ceiling = range_high > ring_v[ring_count - 1] ? range_high : ring_v[ring_count - 1];
+    end
 
     problem = read_count("psr_count", count);
     if (problem == "") problem = read_list("psr_f", count, psr_f);
@@ -219,22 +226,28 @@ package model_pkg;
     return interpolate(pump_v, pump_dn, vctrl);
   endfunction
 
-  // The ring stalls on every segment that has a stalled end.
+  // The ring stalls on every segment that has a stalled end. Beyond the grid the end segment
+  // goes on as a straight line, down to 0 below it and up to the top of the control range
+  // above it, where the ring is held: nothing above that was measured.
   function automatic real ring_table(int band, real vctrl);
     int low = 0;
     int high = ring_count - 1;
     int middle;
+    real f;
     if (!ring_known[band]) $fatal(1, "band %0d has no ring table", band);
-    if (vctrl <= ring_v[0]) return ring_f[band][0];
-    if (vctrl >= ring_v[high]) return ring_f[band][high];
-    while (high - low > 1) begin
-      middle = (low + high) / 2;
-      if (vctrl < ring_v[middle]) high = middle;
-      else low = middle;
-    end
+    if (vctrl > ring_ceiling) vctrl = ring_ceiling;
+    if (vctrl <= ring_v[0]) high = 1;
+    else if (vctrl >= ring_v[high]) low = high - 1;
+    else
+      while (high - low > 1) begin
+        middle = (low + high) / 2;
+        if (vctrl < ring_v[middle]) high = middle;
+        else low = middle;
+      end
     if (ring_f[band][low] <= 0 || ring_f[band][high] <= 0) return 0.0;
-    return ring_f[band][low] + (ring_f[band][high] - ring_f[band][low])
-           * (vctrl - ring_v[low]) / (ring_v[high] - ring_v[low]);
+    f = ring_f[band][low] + (ring_f[band][high] - ring_f[band][low])
+        * (vctrl - ring_v[low]) / (ring_v[high] - ring_v[low]);
+    return f > 0 ? f : 0.0;
   endfunction
 
   // vctrl at which a band runs at the target frequency, nearest vmid where it crosses twice

@@ -12,8 +12,10 @@ module pfd_model (
 );
   import model_pkg::*;
 
-  real delay;
-  real sensitivity;
+  real reference_delay;
+  real reference_sensitivity;
+  real feedback_delay;
+  real feedback_sensitivity;
   real reset_pulse;
   logic ready = 0;
 
@@ -21,13 +23,16 @@ module pfd_model (
     up = 0;
     dn = 0;
     wait (start);
-    delay = parameter_of("pfd_delay");
-    sensitivity = parameter_of("pfd_sens");
+    reference_delay = parameter_of("pfd_delay");
+    reference_sensitivity = parameter_of("pfd_sens");
+    feedback_delay = parameter_of("pfd_fb_delay");
+    feedback_sensitivity = parameter_of("pfd_fb_sens");
     reset_pulse = parameter_of("pfd_reset");
     ready = 1;
   end
 
-  function automatic real delay_now();
+  // The two inputs have their own buffers, so each has its own delay and supply sensitivity.
+  function automatic real delay_now(real delay, real sensitivity);
     return delay + sensitivity * supply_deviation(ripple_amplitude, ripple_frequency, seconds($realtime));
   endfunction
 
@@ -47,8 +52,8 @@ module pfd_model (
     end join_none
   endtask
 
-  always @(posedge reference) if (ready) set_up(delay_now());
-  always @(posedge feedback) if (ready) set_dn(delay_now());
+  always @(posedge reference) if (ready) set_up(delay_now(reference_delay, reference_sensitivity));
+  always @(posedge feedback) if (ready) set_dn(delay_now(feedback_delay, feedback_sensitivity));
   always @(posedge up or posedge dn) if (up && dn) clear(reset_pulse);
 
 endmodule

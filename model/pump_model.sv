@@ -15,13 +15,15 @@ module pump_model (
 );
   import model_pkg::*;
 
-  real sensitivity;
+  real up_sensitivity;
+  real dn_sensitivity;
   logic ready = 0;
 
   initial begin
     current = 0;
     wait (start);
-    sensitivity = parameter_of("pump_sens");
+    up_sensitivity = parameter_of("pump_up_sens");
+    dn_sensitivity = parameter_of("pump_dn_sens");
     ready = 1;
   end
 
@@ -29,13 +31,14 @@ module pump_model (
   always @(up, dn, hold, pd, icp, ready) begin
     real t;
     real v;
-    real scale;
+    real deviation;
     if (!ready || hold || pd || (!up && !dn)) current = 0;
     else begin
       t = seconds($realtime);
       v = value_at(vctrl, t);
-      scale = icp_ratio[icp] * (1 + sensitivity * supply_deviation(ripple_amplitude, ripple_frequency, t));
-      current = scale * ((up ? pump_up_at(v) : 0.0) - (dn ? pump_dn_at(v) : 0.0));
+      deviation = supply_deviation(ripple_amplitude, ripple_frequency, t);
+      current = icp_ratio[icp] * ((up ? pump_up_at(v) * (1 + up_sensitivity * deviation) : 0.0)
+                                  - (dn ? pump_dn_at(v) * (1 + dn_sensitivity * deviation) : 0.0));
     end
   end
 

@@ -26,8 +26,9 @@ def parameters(at_vmid=None):
     pump = [0.0, 10e-6, 20e-6, 20e-6, 10e-6, 0.0]
     return {
         "corner": "tt", "fref": FREF, "vmid": VMID, "pump_v": pump_v, "pump_up": pump,
-        "pump_dn": pump, "icp_ratio": [0.75, 1.0, 1.25, 1.5], "pump_sens": 0.3,
-        "pfd_delay": 4e-10, "pfd_reset": 3e-10, "pfd_sens": -3e-10, "lpf_r": 4.7e3,
+        "pump_dn": pump, "icp_ratio": [0.75, 1.0, 1.25, 1.5], "pump_up_sens": 0.3, "pump_dn_sens": 0.3,
+        "pfd_delay": 4e-10, "pfd_reset": 3e-10, "pfd_sens": -3e-10, "pfd_fb_delay": 4e-10,
+        "pfd_fb_sens": -3e-10, "lpf_r": 4.7e3,
         "lpf_c1": 160e-12, "lpf_c2": 5.3e-12, "hold_r": 750.0, "hold_start": 4e-7,
         "reg_pole": 38e6, "ring_v": GRID, "ring_f": rows, "kvs": 1.7e9,
         "psr_f": [1e5, 1e7], "psr_mag": [2e-3, 1e-2], "psr_phase": [0.0, -1.0],
@@ -95,6 +96,21 @@ class Tables(unittest.TestCase):
         self.assertAlmostEqual(self.tables.frequency(4, 2.0), f4 * 2.5, delta=1)
         self.assertAlmostEqual(self.tables.frequency(4, VMID, scale=0.5), f4 / 2, delta=1)
         self.assertEqual(self.tables.frequency(4, VMID, cap=0.9, target=500e6), 450e6)
+
+    def test_table_goes_on_to_the_control_range(self):
+        values = parameters()
+        keep = [k for k, level in enumerate(GRID) if 0.7 <= level <= 1.1]
+        values["ring_v"] = [GRID[k] for k in keep]
+        values["ring_f"] = [[row[k] for k in keep] for row in values["ring_f"]]
+        tables = logic.Tables(values)
+        f4 = 400e6 * 1.09 ** 4
+        self.assertAlmostEqual(tables.frequency(4, 1.3), f4 * 1.75, delta=1)
+        self.assertAlmostEqual(tables.frequency(4, 2.0), f4 * (1 + 2.5 * (tables.high - VMID)), delta=1)
+        self.assertAlmostEqual(tables.top(4), tables.frequency(4, 2.0), delta=1)
+        self.assertAlmostEqual(tables.frequency(4, 0.65), f4 * 0.125, delta=1)
+        self.assertEqual(tables.frequency(4, 0.5), 0.0)
+        self.assertAlmostEqual(tables.lock_point(4, f4 * 1.75), 1.3, places=6)
+        self.assertIsNone(tables.lock_point(4, f4 * 3))
 
     def test_search_picks_highest_band_below_target(self):
         # 640 MHz lies between band 5 (615 MHz) and band 6 (671 MHz) at vmid.

@@ -33,8 +33,9 @@ def parameters():
     return {
         "corner": "test", "vdd": 1.8, "fref": FREF, "vmid": VMID,
         "pump_v": list(pump_v), "pump_up": list(pump), "pump_dn": list(pump),
-        "icp_ratio": [0.75, 1.0, 1.25, 1.5], "pump_sens": 0.5,
+        "icp_ratio": [0.75, 1.0, 1.25, 1.5], "pump_up_sens": 0.5, "pump_dn_sens": 0.5,
         "pfd_delay": 150e-12, "pfd_reset": 200e-12, "pfd_sens": -50e-12,
+        "pfd_fb_delay": 150e-12, "pfd_fb_sens": -50e-12,
         "lpf_r": R, "lpf_c1": C1, "lpf_c2": C2, "hold_r": 2e3, "hold_start": 0.2e-6,
         "reg_pole": REG_POLE, "ring_v": list(ring_v), "ring_f": bands, "kvs": 1.5e9,
         "psr_f": [1e4, 1e5, 1e6, 3e6, 2e7, 1e8, 1e9],
@@ -259,6 +260,16 @@ class Model(unittest.TestCase):
         values["ring_f"] = [None] * 8
         with self.assertRaises(svmodel.ModelError):
             self.write("no_band.txt", values)
+
+    def test_table_goes_on_beyond_its_grid(self):
+        values = parameters()
+        grid = values["ring_v"]
+        keep = [k for k, level in enumerate(grid) if 1.0 <= level <= 1.05]
+        values["ring_v"] = [grid[k] for k in keep]
+        values["ring_f"] = [[row[k] for k in keep] for row in values["ring_f"]]
+        _, nominal = self.step(self.nominal, "step_wide_grid")
+        _, narrow = self.step(self.write("narrow_grid.txt", values), "step_narrow_grid")
+        numpy.testing.assert_allclose(narrow, nominal, rtol=0, atol=1e-15)
 
     def test_cold_start(self):
         self.assertTrue(self.model.logic, "the model was built without rtl/bervane_logic.sv")

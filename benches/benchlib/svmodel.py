@@ -16,7 +16,8 @@ SOURCES = ["model_pkg.sv", "pfd_model.sv", "pump_model.sv", "filter_model.sv",
            "regulator_model.sv", "ring_model.sv", "buffer_model.sv", "divider_model.sv",
            "bervane_model.sv", "model_harness.sv"]
 
-SCALARS = ("fref", "vmid", "pump_sens", "pfd_delay", "pfd_reset", "pfd_sens", "lpf_r",
+SCALARS = ("fref", "vmid", "pump_up_sens", "pump_dn_sens", "pfd_delay", "pfd_reset", "pfd_sens",
+           "pfd_fb_delay", "pfd_fb_sens", "lpf_r",
            "lpf_c1", "lpf_c2", "hold_r", "hold_start", "reg_pole", "kvs", "div_delay",
            "div_sens", "buf_delay", "buf_sens")
 POSITIVE = ("fref", "vmid", "pfd_reset", "lpf_r", "lpf_c1", "lpf_c2", "hold_r", "reg_pole")

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-import concurrent.futures
+import json
 import math
 import resource
 import sys
 
 import numpy
 
-from benchlib import spice, wave
+from benchlib import characterise, spice, svmodel, tuning, wave
 
 FREF = 40e6
 N = 16
@@ -14,16 +14,19 @@ TARGET = N * FREF
 CYCLES = 80
 TAIL = 10
 SHIFT = 1.0e-9          # reference delay after an fb edge
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 20  # the agreement takes the first 20 reference edges
+AGREEMENT_CYCLES = 20
 KICK_END = 1e-9
-MAX_STEP = 20e-12
+MAX_STEP = 30e-12       # 50 points a cycle at 640 MHz
 SEARCH_STEPS = 6
-SETTLED_STOP = 50e-9    # vs settles within 0.1 mV about 40 ns after the kick
 VCTRL_TOLERANCE = 1e-3  # estimated distance from lock when the search stops
-FIT_STEP = 0.03         # vs either side of the lock point for the ring's current
+GAIN_GUESS = 2.4        # 1/V, d(ln f)/d(vctrl) for the first step from vmid
+BRACKET = 0.03          # V, widest pair of ring points around the lock point
+PRERUN = 30e-9          # vs settles from its preset within 15 ns
+PRERUN_WINDOW = 12e-9
 FITTED_TOLERANCE = 0.2e-3
 SETTLING_STEP = 30e-12
-BANDS = 3
+BANDS = 3               # band bits
 ICP_CODE = 1            # trim code after reset
 
 
@@ -76,36 +79,81 @@ def transient(stop):
 
 # PRESET ON TRANSISTORS
 
-def ring_frequency(env, name, band, vctrl=None, stop=27e-9):
-    """Frequency of phase 0, vmid and vs from the whole core, over the last 15 ns.
-
-    With vctrl None the pump's hold buffer drives vctrl to vmid, as in the band search;
-    otherwise the bench holds vctrl.
-    """
-    if vctrl is None:
-        start = 0.55 * env.vdd
-        control = [levels(env.vdd, band, hold=1), f".ic v(vctrl)={start} v(xcore.c1)={start}"]
-    else:
-        control = [levels(env.vdd, band), f"vctrl_force vctrl_src 0 {vctrl}",
-                   "rctrl_force vctrl_src vctrl 10"]
-    body = "\n".join([core(env.vdd), reference(env.vdd), *control, transient(stop),
-                      ".save v(out0) v(xcore.vmid) v(vs)"])
-    data = spice.run(env, name, body, ["v(out0)", "v(xcore.vmid)", "v(vs)"])
-    start = stop - 15e-9
-    return (wave.frequency(data["time"], data["v(out0)"], env.vdd / 2, start=start),
-            float(data["v(xcore.vmid)"][-1]),
-            wave.mean(data["time"], data["v(vs)"], start, stop))
-
-
-def search_band(env):
-    """Binary search over band at vmid, keeping a bit while the ring is slower than the target."""
-    band = 0
+def search_band(sweep, vmid):
+    """Binary search over band at vmid, as the logic does it: a bit is kept while the ring is
+    slower than the target. Returns the band and every point run."""
+    band, points = 0, []
     for bit in reversed(range(BANDS)):
         trial = band | 1 << bit
-        frequency, middle, _ = ring_frequency(env, f"band{trial}", trial)
-        if frequency < TARGET:
+        point = sweep.points([(trial, vmid)])[0]
+        points.append(point)
+        if point["frequency"] < TARGET:
             band = trial
-    return band, middle
+    return band, points
+
+
+def bracket(sweep, band, points, gain=GAIN_GUESS):
+    """Ring points in band until two of them, BRACKET apart or less, hold the target between
+    them. points holds the points so far, at least one of them running in band."""
+    for _ in range(SEARCH_STEPS):
+        mine = sorted((p for p in points if p["band"] == band and p["frequency"] > 0),
+                      key=lambda p: p["vctrl"])
+        if not mine:
+            raise wave.MeasurementError(f"the ring does not run in band {band}")
+        below = [p for p in mine if p["frequency"] < TARGET]
+        above = [p for p in mine if p["frequency"] >= TARGET]
+        if below and above:
+            low, high = below[-1], above[0]
+            if high["vctrl"] - low["vctrl"] <= BRACKET + 1e-9:
+                return points
+            guess = secant([(low["vctrl"], low["frequency"]), (high["vctrl"], high["frequency"])],
+                           TARGET)
+        else:
+            nearest = min(mine, key=lambda p: abs(math.log(p["frequency"] / TARGET)))
+            guess = nearest["vctrl"] + math.log(TARGET / nearest["frequency"]) / gain
+        points += sweep.points([(band, round(guess - BRACKET / 2, 4)),
+                                (band, round(guess + BRACKET / 2, 4))])
+    raise wave.MeasurementError(f"no bracket of {TARGET / 1e6:g} MHz in band {band}")
+
+
+def core_frequency(env, band, vctrl, vs):
+    """First fb edge, whether dn must be cleared first, and the ring frequency, from the whole
+    core with the reference held low and vctrl held by the bench.
+
+    vctrl is held because the first fb edge starts a dn pulse that no reference edge ends.
+    The transistor run starts from the same state, so its first fb edge falls at the same
+    time.
+    """
+    body = "\n".join([loop_deck(env, band, vctrl, vs, None, PRERUN),
+                      f"vctrl_force vctrl_src 0 {vctrl}", "rctrl_force vctrl_src vctrl 10"])
+    data = spice.run(env, f"prerun{vctrl * 1e3:.1f}mv", body,
+                     ["v(fb)", "v(out0)", "v(xcore.up)", "v(xcore.dn)"])
+    time = data["time"]
+    wave.written_end(time, PRERUN)
+    edges = wave.crossings(time, data["v(fb)"], env.vdd / 2)
+    if edges.size == 0:
+        raise wave.MeasurementError("no fb edge in the prerun")
+    frequency = wave.frequency(time, data["v(out0)"], env.vdd / 2, start=PRERUN - PRERUN_WINDOW)
+    return edges[0], stuck_pulses(time, data["v(xcore.up)"], data["v(xcore.dn)"], edges[0],
+                                  env.vdd), frequency
+
+
+def preset(env, band, lock):
+    """vctrl within VCTRL_TOLERANCE of the whole core's lock point, by secant steps from the
+    ring points' estimate. Returns vctrl, the first fb edge, the clear flag and the core's
+    frequency there."""
+    vctrl, runs = lock["vctrl"], []
+    for _ in range(SEARCH_STEPS):
+        first, clear, frequency = core_frequency(env, band, vctrl, lock["vs"])
+        runs.append((vctrl, frequency))
+        if frequency <= 0:
+            raise wave.MeasurementError(f"the core's ring stopped at vctrl = {vctrl:.4f} V")
+        slope = (secant_slope(runs) if len(runs) >= 2 else lock["kvco"])
+        error = (TARGET - frequency) / slope
+        if abs(error) < VCTRL_TOLERANCE:
+            return vctrl, first, clear, frequency, runs
+        vctrl += error
+    raise wave.MeasurementError(f"core preset did not converge: {runs}")
 
 
 def secant(points, target):
@@ -116,39 +164,14 @@ def secant(points, target):
     return v1 + (target - f1) * (v1 - v0) / (f1 - f0)
 
 
-def search_vctrl(env, band, start):
-    """vctrl for the target frequency, its slope, and every (vctrl, frequency, vs) point run."""
-    def run(name, vctrl):
-        return (vctrl, *ring_frequency(env, name, band, vctrl, SETTLED_STOP)[::2])
-
-    points = [run("vctrl0", start)]
-    step = 0.04 if points[0][1] < TARGET else -0.04
-    points.append(run("vctrl1", start + step))
-    for index in range(SEARCH_STEPS):
-        points.append(run(f"vctrl{index + 2}", secant([p[:2] for p in points], TARGET)))
-        (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
-        slope = (f1 - f0) / (v1 - v0)
-        if abs((TARGET - f1) / slope) < VCTRL_TOLERANCE:
-            return v1 + (TARGET - f1) / slope, slope, points
-    raise wave.MeasurementError(f"vctrl search did not converge: {points}")
+def secant_slope(points):
+    (v0, f0), (v1, f1) = points[-2], points[-1]
+    if v1 == v0 or f1 == f0:
+        raise wave.MeasurementError("frequency did not move with vctrl")
+    return (f1 - f0) / (v1 - v0)
 
 
 # RING FIT
-
-def ring_current(env, band, vs):
-    """Mean supply current of the ring with its buffers and loads at a held vs."""
-    body = "\n".join([
-        f"vvdd vdd 0 {env.vdd}",
-        f"vring vs 0 {vs}",
-        levels(env.vdd, band),
-        "xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
-        spice.loaded_outputs(),
-        "vmc mc_src 0 0\nrmc mc_src mc 1k",
-        transient(27e-9),
-        ".save i(vring)"])
-    data = spice.run(env, f"current{vs:.4f}", body, ["i(vring)"])
-    return -wave.mean(data["time"], data["i(vring)"], 12e-9, 27e-9)
-
 
 def fit_ring(frequency_points, current_points):
     """Straight lines of frequency and of current against vs, from (vs, value) points."""
@@ -234,18 +257,6 @@ def loop_deck(env, band, vctrl, vs, delay, stop, clear=False):
         ".save v(ref) v(fb) v(vctrl) v(out0) i(vvdd) v(xcore.up) v(xcore.dn)"])
 
 
-def first_feedback_edge(env, band, vctrl, vs):
-    """First fb edge with the reference held low, and whether dn must be cleared first."""
-    body = loop_deck(env, band, vctrl, vs, None, 40e-9)
-    data = spice.run(env, "prerun", body, ["v(fb)", "v(xcore.up)", "v(xcore.dn)"])
-    time = data["time"]
-    edges = wave.crossings(time, data["v(fb)"], env.vdd / 2)
-    if edges.size == 0:
-        raise wave.MeasurementError("no fb edge in the prerun")
-    return edges[0], stuck_pulses(time, data["v(xcore.up)"], data["v(xcore.dn)"],
-                                  edges[0], env.vdd)
-
-
 def stuck_pulses(time, up, dn, edge, vdd, start=1e-9):
     """True when dn is asserted before the first fb edge; up asserted there is an error."""
     time = numpy.asarray(time, dtype=float)
@@ -324,24 +335,60 @@ def correction(time, vctrl, edge, error, window=5e-9):
     return 1 if (error > 0) == (moved > 0) else -1
 
 
+class BandTable:
+    """Ring runs of one band, as the model's table: the other bands are left out."""
+
+    def __init__(self, points, band):
+        self.points = sorted((p for p in points if p["band"] == band), key=lambda p: p["vctrl"])
+        self.band = band
+        self.at_vmid = None
+
+    def table(self):
+        grid = [p["vctrl"] for p in self.points]
+        if len(grid) < 2 or numpy.any(numpy.diff(grid) <= 0):
+            raise wave.MeasurementError(f"band {self.band} needs two or more distinct ring points")
+        rows = [None] * 8
+        rows[self.band] = [p["frequency"] for p in self.points]
+        return grid, rows
+
+
+def cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     env = spice.Environment()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = cpu()
+    model = svmodel.Model(env.folder / "model", logic=False)
 
-    band, middle = search_band(env)
-    vctrl, slope, points = search_vctrl(env, band, middle)
-    vs = points[-1][2]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        levels_vs = [vs - FIT_STEP, vs + FIT_STEP]
-        currents = list(pool.map(lambda level: ring_current(env, band, level), levels_vs))
-    fit = fit_ring([(v, f) for _, f, v in points], list(zip(levels_vs, currents)))
+    # BLOCKS AND RING POINTS
+    # The model's part of this bench: the blocks that bear on a phase step, and the ring in
+    # the band of 640 MHz only.
+    block = characterise.blocks(env)
+    sweep = tuning.Sweep(env)
+    band, points = search_band(sweep, block["vmid"])
+    points = bracket(sweep, band, points)
+    lock = characterise.lock_point(points, band, TARGET)
+    if lock is None:
+        raise wave.MeasurementError(f"band {band} has no lock point at {TARGET / 1e6:g} MHz")
+    paths = characterise.supply_paths(env, lock)
+    params = characterise.assemble(env, block, BandTable(points, band), {N: lock}, paths)
+    (env.folder / "model_params.json").write_text(json.dumps(params, indent=1))
+    parameter_file = svmodel.write_parameters(params, env.folder / "model_params.txt")
 
-    # settling run: fitted ring, everything else on transistors
+    # WHOLE-CORE PRESET
+    vctrl, first, clear, frequency, runs = preset(env, band, lock)
+    slope = lock["kvco"] if len(runs) < 2 else secant_slope(runs)
+
+    # SETTLING RUN: fitted ring, everything else on transistors
+    close = sorted(points, key=lambda p: abs(p["vctrl"] - lock["vctrl"]) if p["band"] == band else 9)[:2]
+    fit = fit_ring([(p["vs"], p["frequency"]) for p in close], [(p["vs"], p["current"]) for p in close])
     settling_vctrl = fitted_preset(env, band, vctrl, fit, slope)
-    first = 5e-9
+    start = 5e-9
     data = spice.run(env, "settling",
-                     settling_deck(env, band, settling_vctrl, fit, first,
-                                   first + SHIFT + (CYCLES - 0.5) / FREF),
+                     settling_deck(env, band, settling_vctrl, fit, start,
+                                   start + SHIFT + (CYCLES - 0.5) / FREF),
                      ["v(ref)", "v(fb)", "v(vctrl)", "v(phase)"])
     ref = wave.crossings(data["time"], data["v(ref)"], env.vdd / 2)
     fb = wave.crossings(data["time"], data["v(fb)"], env.vdd / 2)
@@ -349,27 +396,40 @@ def main():
     numpy.savetxt(env.folder / "settling.txt", numpy.column_stack([ref, error]),
                   header="reference edge (s), fb minus reference (s)")
 
-    # ten cycles on transistors at the lock frequency, reference shifted as above
-    first, clear = first_feedback_edge(env, band, vctrl, vs)
+    # TRANSISTOR RUN: every block on transistors, reference shifted after the first fb edge
     delay = first + SHIFT
     stop = delay + (TRANSISTOR_CYCLES + 0.5) / FREF
-    data = spice.run(env, "transistors", loop_deck(env, band, vctrl, vs, delay, stop, clear),
+    data = spice.run(env, "transistors", loop_deck(env, band, vctrl, lock["vs"], delay, stop, clear),
                      ["v(ref)", "v(fb)", "v(vctrl)", "v(out0)", "i(vvdd)"])
     time = data["time"]
+    wave.written_end(time, stop)
     ref = wave.crossings(time, data["v(ref)"], env.vdd / 2)
     ref = ref[ref > delay - 1e-9]
     fb = wave.crossings(time, data["v(fb)"], env.vdd / 2)
     clock = wave.crossings(time, data["v(out0)"], env.vdd / 2)
     counts = ring_counts(clock, fb[fb > first - 1e-12])
     transistor_error = wave.phase_errors(ref, fb)
-    numpy.savetxt(env.folder / "transistor_error.txt", numpy.column_stack([ref, transistor_error]),
-                  header="reference edge (s), fb minus reference (s)")
     sign = correction(time, data["v(vctrl)"], ref[0], transistor_error[0])
     power = env.vdd * abs(wave.mean(time, data["i(vvdd)"], ref[0], ref[-1])) * 1e3
 
-    spice.figure("vmid_v", middle)
+    # MODEL FROM THE SAME PRESET AND STEP
+    # The model's ring is moved onto the core's frequency at the preset, which the prerun
+    # measured, so that both start with the same frequency error as well as the same step.
+    grid, rows = BandTable(points, band).table()
+    offset = (frequency - numpy.interp(vctrl, grid, rows[band])) / lock["kvco"]
+    model_times, model_error = model.step(parameter_file, band, N, vctrl, first, SHIFT,
+                                          AGREEMENT_CYCLES, ring_offset=offset)
+    score = agreement(model_error, transistor_error, AGREEMENT_CYCLES)
+    numpy.savetxt(env.folder / "transistor_error.txt",
+                  numpy.column_stack([ref[:AGREEMENT_CYCLES], transistor_error[:AGREEMENT_CYCLES],
+                                      model_error]),
+                  header="reference edge (s), fb minus reference on transistors (s), in the model (s)")
+
+    spice.figure("vmid_v", block["vmid"])
     spice.figure("band", band)
     spice.figure("vctrl_preset_v", vctrl)
+    spice.figure("preset_runs", len(runs))
+    spice.figure("core_mhz", frequency / 1e6)
     spice.figure("kvco_mhz_per_v", slope / 1e6)
     spice.figure("kn_per_v", slope / TARGET)
     spice.figure("settling_vctrl_v", settling_vctrl)
@@ -381,8 +441,10 @@ def main():
     spice.figure("ring_cycles_min", counts.min())
     spice.figure("ring_cycles_max", counts.max())
     spice.figure("correction_sign", sign)
+    spice.figure("model_offset_mv", offset * 1e3)
+    spice.figure("agreement_pct", score)
     spice.figure("power_mw", power)
-    spice.figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
+    spice.figure("cpu_s", cpu() - before)
     if counts.min() != N or counts.max() != N:
         print(f"transistor run counted {sorted(set(counts.tolist()))} ring cycles per fb cycle, not {N}")
         return 1

@@ -802,7 +802,8 @@ def assemble(env, block, rings, locks, paths):
     up_sens = relative_slope(currents["low"][0], currents["high"][0], DELTA)
     dn_sens = relative_slope(currents["low"][1], currents["high"][1], DELTA)
     grid, frequencies = rings.table()
-    ordered = [locks[n] for n in DIVIDES]
+    divides = [n for n in DIVIDES if n in locks]
+    ordered = [locks[n] for n in divides]
     return {
         "corner": env.corner, "vdd": env.vdd, "fref": FREF, "vmid": block["vmid"],
         "pump_count": len(sweep_vctrl), "pump_v": sweep_vctrl.tolist(),
@@ -828,7 +829,7 @@ def assemble(env, block, rings, locks, paths):
         "buf_delay": phases["buf_delay"], "buf_sens": phases["buf_sens"],
         "ring_check": phases["ring"],
         "control_low": block["control"].low, "control_high": block["control"].high,
-        "lock_count": len(DIVIDES), "lock_n": list(DIVIDES),
+        "lock_count": len(divides), "lock_n": divides,
         "lock_band": [lock["band"] for lock in ordered],
         "lock_vctrl": [lock["vctrl"] for lock in ordered],
         "lock_kvco": [lock["kvco"] for lock in ordered],

@@ -196,6 +196,37 @@ class Deck(unittest.TestCase):
         self.assertIn("v(p7)=0.98000", body)
 
 
+class OperatingPoint(unittest.TestCase):
+    LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xregulator.vg                          1.09968
+vs                                      0.9777
+vring#branch                        0.00168819
+
+ Reference value :  0.00000e+00
+No. of Data Rows : 321
+"""
+
+    def test_nodes_are_read_and_branches_left_out(self):
+        self.assertEqual(tuning.operating_point(self.LOG),
+                         {"vdd": 1.8, "xregulator.vg": 1.09968, "vs": 0.9777})
+
+    def test_log_without_a_solution_gives_nothing(self):
+        self.assertEqual(tuning.operating_point("Note: Simulation executed\n"), {})
+
+    def test_nodeset_leaves_out_the_set_nodes(self):
+        lines = tuning.nodeset(tuning.operating_point(self.LOG), {"vs"})
+        self.assertEqual(lines, [".nodeset v(vdd)=1.8 v(xregulator.vg)=1.09968"])
+        self.assertEqual(tuning.nodeset(None, {"vs"}), [])
+        many = {f"n{k:02d}": 0.1 * k for k in range(20)}
+        self.assertEqual(len(tuning.nodeset(many, set())), 3)
+
+
 class Resistance(unittest.TestCase):
     def test_known_resistor(self):
         current = numpy.linspace(-20e-6, 20e-6, 5)

@@ -7,14 +7,15 @@ from benchlib import spice, wave
 from benchlib.wave import MeasurementError
 
 CYCLE_POINTS = 50        # largest time step is a 50th of the expected period
-SETTLE_CYCLES = 2        # ring cycles left out after the start
-WINDOW_CYCLES = 3        # fewest whole cycles timed
+SETTLE_CYCLES = 3        # ring cycles left out after the start
+WINDOW_CYCLES = 2        # fewest whole cycles timed
 SLOW_MARGIN = 0.93       # the run still holds the window at this share of the guess
 RUN_MARGIN = 0.4         # cycles run beyond the window
 FAST_MARGIN = 1.25       # a ring this much above the guess is rerun with a finer step
 SWING = 0.2              # share of vs the differential phase must pass either side of 0
 SLOWEST = 20e6           # Hz; a ring that can't run this fast counts as stalled
 PROBE_POINTS = 20        # time steps a cycle at SLOWEST in a stall probe
+PROBE_CYCLES = 3         # cycles a running ring completes in a probe
 FIRST_GUESS = 600e6      # Hz, for a point with no neighbour
 FIRST_GAIN = 2.5         # 1/V, d(ln f)/d(vctrl) for a point with one neighbour
 BAND_STEP = 1.09         # frequency ratio of adjacent bands, for a band's first point
@@ -115,6 +116,27 @@ def window(table, settle=SETTLE_CYCLES, least=WINDOW_CYCLES):
             "current": float(numpy.sum(lengths * [c[3] for c in timed]) / numpy.sum(lengths))}
 
 
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    nodes, inside = {}, False
+    for line in log.splitlines():
+        if line.startswith("Initial Transient Solution"):
+            inside = True
+            continue
+        if not inside:
+            continue
+        fields = line.split()
+        if fields and (fields[0] == "Reference" or fields[0].startswith("No.")):
+            break
+        if len(fields) != 2 or "#" in fields[0]:
+            continue
+        try:
+            nodes[fields[0]] = float(fields[1])
+        except ValueError:
+            continue
+    return nodes
+
+
 def order(levels, start):
     """Levels from the one nearest start upwards, then the rest downwards."""
     levels = sorted(levels)
@@ -126,7 +148,7 @@ def order(levels, start):
 
 # DECKS
 
-def deck(env, band, vctrl, vs_start, step, stop, snapshot=None):
+def deck(env, band, vctrl, vs_start, step, stop, snapshot=None, guess=None):
     vdd = env.vdd
     if snapshot is None:
         # kick falls at once: held longer, its crowbar current pulls vs off the start value
@@ -167,10 +189,23 @@ def deck(env, band, vctrl, vs_start, step, stop, snapshot=None):
         # on every node lets it converge in a few hundred iterations.
         ".options method=trap klu rshunt=1e10",
         start,
+        *nodeset(guess, {"vs"} | ({f"p{k}" for k in range(8)} if snapshot is not None else set())),
         f".tran {step:g} {stop:g} 0 {step:g}",
         ".save " + " ".join(PHASES) + " v(vs) i(vring)",
     ]
     return "\n".join(lines)
+
+
+def nodeset(guess, skip):
+    """.nodeset lines from an earlier operating point, leaving out the nodes set by .ic.
+
+    The operating point with the prescaler's floating nodes takes up to 1800
+    iterations of gmin stepping from nothing, and a handful from a neighbour's.
+    """
+    if not guess:
+        return []
+    values = [f"v({node})={value:.6g}" for node, value in sorted(guess.items()) if node not in skip]
+    return [".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
 
 
 # RUNS
@@ -185,6 +220,7 @@ class Sweep:
         self.lock = threading.Lock()
         self.count = 0
         self.runs = 0
+        self.operating = {}
 
     def points(self, requests):
         """Frequency, vs and current for each (band, vctrl), in the order asked.
@@ -223,12 +259,12 @@ class Sweep:
             for vctrl in sorted({v for b, v in requests if b == band}, reverse=True):
                 _, vs_start, _, _, _ = self.predict(band, vctrl)
                 step = float(f"{1 / (PROBE_POINTS * SLOWEST):.4g}")
-                stop = float(f"{(WINDOW_CYCLES + 1 + RUN_MARGIN) / SLOWEST:.4g}")
-                data = self.run(band, vctrl, deck(self.env, band, vctrl, vs_start, step, stop),
-                                stop, "probe")
+                stop = float(f"{(PROBE_CYCLES + RUN_MARGIN) / SLOWEST:.4g}")
+                data = self.run(band, vctrl, deck(self.env, band, vctrl, vs_start, step, stop,
+                                                  guess=self.guess(band)), stop, "probe")
                 table = cycles(data["time"], data["v(p0)"] - data["v(p4)"], data["v(vs)"],
                                data["i(vring)"], SWING * abs(vs_start), low=True)
-                results[band, vctrl] = len(table) < WINDOW_CYCLES + 1
+                results[band, vctrl] = len(table) < PROBE_CYCLES
 
         with ThreadPoolExecutor(self.jobs) as pool:
             list(pool.map(run_band, sorted({band for band, _ in requests})))
@@ -253,7 +289,18 @@ class Sweep:
             name = f"{kind}{self.count:03d}_b{band}_{vctrl * 1e3:.0f}mv"
         data = spice.run(self.env, name, body, PHASES + ["v(vs)", "i(vring)"], core=False)
         wave.written_end(data["time"], stop)
+        found = operating_point((self.env.folder / name / "deck.log").read_text(errors="replace"))
+        if found:
+            with self.lock:
+                self.operating[band] = found
         return data
+
+    def guess(self, band):
+        """The band's last operating point, or the nearest band's."""
+        with self.lock:
+            if not self.operating:
+                return None
+            return self.operating[min(self.operating, key=lambda other: abs(other - band))]
 
     def predict(self, band, vctrl):
         """Start of a point from the running points already known: the expected
@@ -330,10 +377,12 @@ class Sweep:
         use_snapshot = lifted = False
         extra = 0
         history = []
+        before = None
         for _ in range(RUNS):
             step = float(f"{1 / (CYCLE_POINTS * guess):.4g}")
             stop = float(f"{(settle + WINDOW_CYCLES + RUN_MARGIN + extra) / (SLOW_MARGIN * guess):.4g}")
-            body = deck(self.env, band, vctrl, vs_start, step, stop, snapshot if use_snapshot else None)
+            body = deck(self.env, band, vctrl, vs_start, step, stop, snapshot if use_snapshot else None,
+                        self.guess(band))
             data = self.run(band, vctrl, body, stop)
             t = data["time"]
             phase = data["v(p0)"] - data["v(p4)"]
@@ -377,9 +426,12 @@ class Sweep:
             if found["frequency"] > FAST_MARGIN * guess:
                 guess, vs_start = found["frequency"], settled + lift
                 continue
-            if error > TOLERANCE:
+            agreed = before is not None and abs(found["frequency"] / before - 1) <= TOLERANCE
+            before = found["frequency"]
+            if error > TOLERANCE and not agreed:
                 # The start is moved once to cancel the decay; a point that still
-                # moves after that is timed over later cycles.
+                # moves after that is timed over later cycles. Two runs from
+                # different starts that agree show the start no longer matters.
                 if lifted:
                     settle += SETTLE_CYCLES
                 vs_start, lifted = settled + lift, True

@@ -18,7 +18,8 @@ SEARCH_STEPS = 5        # secant runs on vctrl for each target
 TOLERANCE = 0.01        # relative frequency error that ends the search
 MIDDLE = 0.55           # vmid over vdd, where the logic searches the band
 FIRST_STEP = 0.4        # largest second step of a search that starts from one point
-GAIN_GUESS = 1.5        # /V, normalised ring gain assumed for that step
+GAIN_GUESS = 1.5        # /V, normalised ring gain assumed for that step from the top of the range
+GAIN_MIDDLE = 2.2       # /V, the same from vmid, just under the bands bench's Kn of 2.24 to 2.57 /V
 CONDUCTANCE_STEP = 0.03  # vctrl step of the extra run that gives the ring's conductance
 NEIGHBOUR = 0.08        # a search point this close in vctrl serves for the conductance instead
 BANDS = 8
@@ -48,11 +49,13 @@ def secant(points, target, low, high):
     return min(max(v1 + (target - f1) * (v1 - v0) / (f1 - f0), low), high)
 
 
-def first_step(vctrl, frequency, target, low, high):
+def first_step(vctrl, frequency, target, low, high, gain=GAIN_GUESS):
     """Second vctrl of a search, from a guess of the ring's normalised gain."""
+    if not gain > 0:
+        raise wave.MeasurementError(f"gain guess {gain!r} is not positive")
     if not frequency > 0:
         return high
-    step = math.log(target / frequency) / GAIN_GUESS
+    step = math.log(target / frequency) / gain
     return min(max(vctrl + min(max(step, -FIRST_STEP), FIRST_STEP), low), high)
 
 
@@ -317,17 +320,20 @@ class Ring:
                 band = trial
         return band, [self.point(band, middle)]
 
-    def operating_point(self, target, band, points):
-        """vctrl at which the ring runs at target in band, by secant from points."""
+    def operating_point(self, target, band, points, gain=GAIN_GUESS):
+        """vctrl at which the ring runs at target in band, by secant from points.
+
+        A start that already lies within the tolerance ends the search at once.
+        """
         low, high = LOW_VCTRL, self.env.vdd - HEADROOM
-        if len(points) < 2:
-            points.append(self.point(band, first_step(points[0]["vctrl"], points[0]["frequency"],
-                                                      target, low, high)))
-        for _ in range(SEARCH_STEPS):
+        for _ in range(1 + SEARCH_STEPS):
             if abs(points[-1]["frequency"] / target - 1) < TOLERANCE:
                 break
-            pairs = [(p["vctrl"], p["frequency"]) for p in points]
-            points.append(self.point(band, secant(pairs, target, low, high)))
+            if len(points) < 2:
+                vctrl = first_step(points[0]["vctrl"], points[0]["frequency"], target, low, high, gain)
+            else:
+                vctrl = secant([(p["vctrl"], p["frequency"]) for p in points], target, low, high)
+            points.append(self.point(band, vctrl))
         best = points[-1]
         if abs(best["frequency"] / target - 1) >= TOLERANCE:
             raise wave.MeasurementError(f"vctrl search for {target / 1e6:g} MHz did not converge")
@@ -387,8 +393,12 @@ def main():
     rings = Ring(env)
     points, sizes, results = {}, {}, {}
     for name, target in TARGETS:
-        band, start = rings.lowest_band(target) if name == "480" else rings.searched_band(target)
-        points[name] = rings.operating_point(target, band, start)
+        if name == "480":
+            band, start = rings.lowest_band(target)
+            points[name] = rings.operating_point(target, band, start)
+        else:
+            band, start = rings.searched_band(target)
+            points[name] = rings.operating_point(target, band, start, GAIN_MIDDLE)
         sizes[name] = size_load(points[name], rings.calibration)
         frequency, db = rejection(env, name, points[name], sizes[name])
         results[name] = {"sweep": (frequency, db), "worst": worst(frequency, db),

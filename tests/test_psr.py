@@ -43,6 +43,53 @@ class FirstStep(unittest.TestCase):
     def test_dead_ring_goes_to_the_top(self):
         self.assertEqual(psr.first_step(1.0, 0.0, 640e6, 0.65, 1.4), 1.4)
 
+    def test_given_gain_sets_the_step(self):
+        vctrl = psr.first_step(1.0, 600e6, 640e6, 0.65, 1.4, gain=2.2)
+        self.assertAlmostEqual(vctrl, 1.0 + math.log(640 / 600) / 2.2, places=12)
+        with self.assertRaises(wave.MeasurementError):
+            psr.first_step(1.0, 600e6, 640e6, 0.65, 1.4, gain=0.0)
+
+
+class ModelRing(psr.Ring):
+    """Ring points from an exponential tuning law, counted, in place of transients."""
+
+    def __init__(self, gain=2.4, f0=600e6, v0=0.99):
+        super().__init__(env=type("Corner", (), {"vdd": 1.8})())
+        self.gain, self.f0, self.v0 = gain, f0, v0
+        self.runs = []
+
+    def simulate(self, band, vctrl):
+        self.runs.append(round(vctrl, 6))
+        self.count += 1
+        frequency = self.f0 * math.exp(self.gain * (vctrl - self.v0))
+        return {"band": band, "vctrl": vctrl, "frequency": frequency, "vs": vctrl - 0.01,
+                "current": 1e-3 + 4e-3 * (vctrl - 0.9)}
+
+
+class OperatingPoint(unittest.TestCase):
+    def test_start_within_tolerance_ends_the_search(self):
+        ring = ModelRing(f0=636e6)
+        best = ring.operating_point(640e6, 5, [ring.point(5, 0.99)], gain=2.2)
+        self.assertEqual(best["vctrl"], 0.99)
+        # one more run for the conductance only
+        self.assertEqual(ring.runs, [0.99, round(0.99 + psr.CONDUCTANCE_STEP, 6)])
+        self.assertAlmostEqual(best["conductance"], 4e-3, places=9)
+
+    def test_search_uses_the_given_gain_and_converges(self):
+        ring = ModelRing(f0=560e6, gain=2.3)
+        best = ring.operating_point(640e6, 7, [ring.point(7, 0.99)], gain=2.2)
+        self.assertAlmostEqual(ring.runs[1], 0.99 + math.log(640 / 560) / 2.2, places=6)
+        self.assertLess(abs(best["frequency"] / 640e6 - 1), psr.TOLERANCE)
+        self.assertEqual(len(ring.runs), 2)  # the start serves for the conductance
+        slow = ModelRing(f0=560e6)
+        slow.operating_point(640e6, 7, [slow.point(7, 0.99)])
+        self.assertAlmostEqual(slow.runs[1], 0.99 + math.log(640 / 560) / psr.GAIN_GUESS, places=6)
+
+    def test_search_that_cannot_reach_raises(self):
+        ring = ModelRing(f0=100e6, gain=0.5)
+        with self.assertRaises(wave.MeasurementError):
+            ring.operating_point(640e6, 7, [ring.point(7, 0.99)], gain=2.2)
+
 
 class CycleMean(unittest.TestCase):
     def test_frequency_and_mean_current(self):

@@ -10,10 +10,14 @@ from benchlib import spice, wave
 TARGETS = (("480", 480e6), ("640", 640e6))
 LOW_VCTRL = 0.65        # control range, low end
 HEADROOM = 0.4          # control range ends at vdd - HEADROOM
-SETTLE = 14e-9
+SETTLE = 8e-9
 WINDOW = 7e-9
 MAX_STEP = 30e-12       # about 50 points a cycle at 640 MHz
-KICK_END = 1e-9
+
+# The operating point holds the ring with the kick, drawing about 1.7 mA
+# against 1 mA running. The kick is released at once, so that this current
+# does not pull vs 40 mV down before the ring starts.
+KICK_END = 10e-12
 SEARCH_STEPS = 5        # secant runs on vctrl for each target
 TOLERANCE = 0.01        # relative frequency error that ends the search
 MIDDLE = 0.55           # vmid over vdd, where the logic searches the band

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import resource
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
@@ -14,9 +15,20 @@ WINDOW = 20e-9
 LATCH_KICK = 50e-9  # kick rises here in the latched case
 LEAST_CYCLES = 3
 
-# The ring is still for the first 1.5 us, so the step is left to the error
-# control, which takes about 30 ps steps once the ring runs.
-MAX_STEP = 500e-12
+# STEP CONTROL
+# The error control takes 30 to 50 ps steps while the ring runs, and nothing
+# but the bias and the hold path moves while the kick holds it.
+MAX_STEP = 2e-9
+START = 20e-9       # fine steps after the kick falls, while the ring starts
+SETTLE = 30e-9      # fine steps before the window, while vs recovers
+SEGMENT = 100e-9    # survival count across the coarse span
+FINE = "trtol=7 bypass=0"
+
+# Between START and SETTLE the ring runs on coarse steps. Its frequency reads
+# up to 15 % low there and vs up to 40 mV off, so only the cycle count is read
+# in that span, to show that the ring kept running. The window is read after
+# SETTLE on fine steps again.
+COARSE = "trtol=50 bypass=1"
 
 # Ring nodes in the latched pattern: stage k of ring x equals stage k of ring y.
 # Ring x is p0 p5 p2 p7 and ring y is p4 p1 p6 p3.
@@ -37,6 +49,23 @@ def lowest(results):
             raise MeasurementError(f"{case}: frequency {value!r} is not a non-negative number")
     case = min(results, key=results.get)
     return results[case], case
+
+
+def slowest(t, v, level, start, stop, segment=SEGMENT):
+    """Lowest cycle count over time in the segments of about segment that tile [start, stop].
+
+    A ring that stalls in a segment loses those cycles from its count, and one that
+    never crosses reads 0.
+    """
+    t = numpy.asarray(t, dtype=float)
+    v = numpy.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or not (numpy.all(numpy.isfinite(t)) and numpy.all(numpy.isfinite(v))):
+        raise MeasurementError("time and signal must be equal 1-D arrays of numbers")
+    if not (t[0] <= start < stop <= t[-1] and stop - start >= segment > 0):
+        raise MeasurementError(f"span {start:g} to {stop:g} s lies outside the run or is under a segment")
+    edges = numpy.linspace(start, stop, int(round((stop - start) / segment)) + 1)
+    counts = numpy.histogram(wave.crossings(t, v, level, "rise"), edges)[0]
+    return float(numpy.min(counts / numpy.diff(edges)))
 
 
 def deck(vdd, band, latched, vs_guess):
@@ -90,27 +119,70 @@ def deck(vdd, band, latched, vs_guess):
     return "\n".join(lines), kick_rise, kick_fall, stop
 
 
+def steps(kick_fall, stop):
+    """Control lines that run the deck fine, coarse from START and fine again SETTLE before the window.
+
+    The deck must hold no .save, which delete all would drop with the stops. Its
+    sources have no breakpoint after the kick falls, because resumed spans have not
+    been checked across one.
+    """
+    coarse_end = stop - WINDOW - SETTLE
+    if not kick_fall + START < coarse_end:
+        raise MeasurementError("no span is left for coarse steps")
+    return [f"stop when time > {kick_fall + START:.6e}", "run", "delete all",
+            f"stop when time > {coarse_end:.6e}", f"option {COARSE}", "resume", "delete all",
+            f"option {FINE}", "resume"]
+
+
+def simulate(env, name, body, vectors, commands):
+    """spice.run, with its run command replaced by commands."""
+    folder = env.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    data = folder / "data.txt"
+    if data.exists():
+        data.unlink()
+    deck_file = folder / "deck.sp"
+    deck_file.write_text("\n".join([
+        f"* bervane {name}", env.includes(core=False), body,
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", *commands,
+        f"wrdata {data} " + " ".join(vectors), ".endc", ".end", ""]))
+    log = folder / "deck.log"
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", deck_file.name], cwd=folder,
+                               stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if spice.FATAL.search(line) and not spice.BENIGN.search(line)]
+    if code != 0 or bad:
+        raise spice.SimulationError(f"{deck_file}: exit {code}; " + "; ".join(bad[:5]))
+    return spice.read_table(data, len(vectors))
+
+
 def run_case(env, case):
     band, latched = CASES[case]
     body, kick_rise, kick_fall, stop = deck(env.vdd, band, latched, 0.55 * env.vdd)
-    data = spice.run(env, f"startup_{case}", body, ["v(out0)", "v(vs)", "v(vctrl)"], core=False)
+    data = simulate(env, f"startup_{case}", body, ["v(out0)", "v(vs)", "v(vctrl)"],
+                    steps(kick_fall, stop))
     t = data["time"]
     stop = wave.written_end(t, stop)
     level = env.vdd / 2
     frequency = ring_frequency(t, data["v(out0)"], level, stop - WINDOW, stop, least=LEAST_CYCLES)
+    survival = slowest(t, data["v(out0)"], level, kick_fall + START, stop - WINDOW - SETTLE)
     before = None
     if latched:
         before = ring_frequency(t, data["v(out0)"], level, kick_rise - 30e-9, kick_rise,
                                 least=LEAST_CYCLES)
-    return frequency, before
+    return frequency, survival, before
 
 
 def main():
     env = spice.Environment()
     with ThreadPoolExecutor(len(CASES)) as pool:  # one ngspice process for each case
         results = dict(zip(CASES, pool.map(lambda case: run_case(env, case), CASES)))
-    for case, (frequency, before) in results.items():
+    for case, (frequency, survival, before) in results.items():
         spice.figure(f"{case}_mhz", frequency / 1e6)
+        spice.figure(f"{case}_coarse_mhz", survival / 1e6)
         if before is not None:
             spice.figure(f"{case}_before_kick_mhz", before / 1e6)
     value, _ = lowest({case: result[0] for case, result in results.items()})

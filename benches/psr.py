@@ -32,6 +32,7 @@ START, STOP = 100e3, 100e6
 RIPPLE = 20e-3
 RIPPLE_FREQUENCY = 10e6
 RIPPLE_CYCLES = 10
+RIPPLE_SETTLE = 3       # cycles before the tone window, 2.5 settle the tone within 0.001 dB
 AGREEMENT_DB = 3.0
 MASK_CORNER = 3e6
 MASK_CAP = -38.0
@@ -376,7 +377,7 @@ def output_pole(env, name, point, size):
 
 def ripple_check(env, point, size):
     """vs/vdd in dB from a sine on vdd, with the same load as the .ac run."""
-    stop = (2 * RIPPLE_CYCLES) / RIPPLE_FREQUENCY
+    stop = (RIPPLE_SETTLE + RIPPLE_CYCLES) / RIPPLE_FREQUENCY
     supply = f"dc {env.vdd} sin({env.vdd} {RIPPLE} {RIPPLE_FREQUENCY})"
     body = "\n".join([regulator(env, point["vctrl"], supply=supply), levels(env, point["band"]),
                       load(size),

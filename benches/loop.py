@@ -19,11 +19,11 @@ AGREEMENT_CYCLES = 20
 KICK_END = 1e-9
 MAX_STEP = 30e-12       # 50 points a cycle at 640 MHz
 SEARCH_STEPS = 6
-VCTRL_TOLERANCE = 1e-3  # estimated distance from lock when the search stops
+VCTRL_TOLERANCE = 2e-3  # estimated distance from lock when the search stops
 GAIN_GUESS = 2.4        # 1/V, d(ln f)/d(vctrl) for the first step from vmid
 BRACKET = 0.03          # V, widest pair of ring points around the lock point
-PRERUN = 30e-9          # vs settles from its preset within 15 ns
-PRERUN_WINDOW = 12e-9
+PRERUN = 26e-9          # vs settles from its preset within 15 ns
+PRERUN_WINDOW = 10e-9
 FITTED_TOLERANCE = 0.2e-3
 SETTLING_STEP = 30e-12
 BANDS = 3               # band bits
@@ -417,7 +417,9 @@ def main():
     # measured, so that both start with the same frequency error as well as the same step.
     grid, rows = BandTable(points, band).table()
     offset = (frequency - numpy.interp(vctrl, grid, rows[band])) / lock["kvco"]
-    model_times, model_error = model.step(parameter_file, band, N, vctrl, first, SHIFT,
+    # The reference crosses mid-rail after its own edge and source resistance, so the model's
+    # step is the one the transistors' detector saw.
+    model_times, model_error = model.step(parameter_file, band, N, vctrl, first, ref[0] - first,
                                           AGREEMENT_CYCLES, ring_offset=offset)
     score = agreement(model_error, transistor_error, AGREEMENT_CYCLES)
     numpy.savetxt(env.folder / "transistor_error.txt",

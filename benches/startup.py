@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import resource
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
@@ -134,36 +133,11 @@ def steps(kick_fall, stop):
             f"option {FINE}", "resume"]
 
 
-def simulate(env, name, body, vectors, commands):
-    """spice.run, with its run command replaced by commands."""
-    folder = env.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    data = folder / "data.txt"
-    if data.exists():
-        data.unlink()
-    deck_file = folder / "deck.sp"
-    deck_file.write_text("\n".join([
-        f"* bervane {name}", env.includes(core=False), body,
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", *commands,
-        f"wrdata {data} " + " ".join(vectors), ".endc", ".end", ""]))
-    log = folder / "deck.log"
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck_file.name], cwd=folder,
-                               stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if spice.FATAL.search(line) and not spice.BENIGN.search(line)]
-    if code != 0 or bad:
-        raise spice.SimulationError(f"{deck_file}: exit {code}; " + "; ".join(bad[:5]))
-    return spice.read_table(data, len(vectors))
-
-
 def run_case(env, case):
     band, latched = CASES[case]
     body, kick_rise, kick_fall, stop = deck(env.vdd, band, latched, 0.55 * env.vdd)
-    data = simulate(env, f"startup_{case}", body, ["v(out0)", "v(vs)", "v(vctrl)"],
-                    steps(kick_fall, stop))
+    data = spice.run(env, f"startup_{case}", body, ["v(out0)", "v(vs)", "v(vctrl)"], core=False,
+                     commands=steps(kick_fall, stop))
     t = data["time"]
     stop = wave.written_end(t, stop)
     level = env.vdd / 2

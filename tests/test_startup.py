@@ -153,7 +153,7 @@ class RunCase(unittest.TestCase):
         stop = startup.POWER_UP + 300e-9
         self.assertLess(float(f"{stop:.12e}"), stop)
         with mock.patch.object(startup, "RUN", 300e-9), \
-                mock.patch.object(startup, "simulate", return_value=self.square(stop, 500e6)):
+                mock.patch.object(startup.spice, "run", return_value=self.square(stop, 500e6)):
             frequency, survival, before = startup.run_case(self.env, "band0")
         self.assertAlmostEqual(frequency / 500e6, 1.0, places=3)
         self.assertAlmostEqual(survival / 500e6, 1.0, delta=0.02)  # one cycle in a 105 ns segment
@@ -161,20 +161,20 @@ class RunCase(unittest.TestCase):
 
     def test_a_run_that_stops_early_fails(self):
         stop = startup.POWER_UP + startup.RUN / 2
-        with mock.patch.object(startup, "simulate", return_value=self.square(stop, 500e6)):
+        with mock.patch.object(startup.spice, "run", return_value=self.square(stop, 500e6)):
             with self.assertRaises(MeasurementError):
                 startup.run_case(self.env, "band0")
 
     def test_the_deck_gets_the_step_control(self):
         stop = startup.POWER_UP + startup.RUN
-        with mock.patch.object(startup, "simulate", return_value=self.square(stop, 500e6)) as run:
+        with mock.patch.object(startup.spice, "run", return_value=self.square(stop, 500e6)) as run:
             startup.run_case(self.env, "band7")
-        commands = run.call_args[0][4]
+        commands = run.call_args.kwargs["commands"]
         self.assertEqual(commands, startup.steps(startup.POWER_UP, stop))
 
 
-class Simulate(unittest.TestCase):
-    """The runner's checks, with ngspice replaced by a stub that writes a log and a table."""
+class Run(unittest.TestCase):
+    """spice.run in spans, with ngspice replaced by a stub that writes a log and a table."""
 
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -195,8 +195,9 @@ class Simulate(unittest.TestCase):
     TABLE = " time v(out0)\n 0.0 0.0\n 1e-9 1.8\n 2e-9 0.0\n"
 
     def test_commands_replace_the_run_and_the_table_is_read(self):
-        with mock.patch.object(startup.subprocess, "call", side_effect=self.fake("ok\n", self.TABLE)):
-            data = startup.simulate(self.env, "case", "R1 a 0 1k", ["v(out0)"], ["run", "resume"])
+        with mock.patch.object(startup.spice.subprocess, "call", side_effect=self.fake("ok\n", self.TABLE)):
+            data = startup.spice.run(self.env, "case", "R1 a 0 1k", ["v(out0)"], core=False,
+                                         commands=["run", "resume"])
         numpy.testing.assert_allclose(data["v(out0)"], [0.0, 1.8, 0.0])
         deck = (pathlib.Path(self.folder.name) / "case" / "deck.sp").read_text().splitlines()
         self.assertEqual(deck[deck.index("option numdgt=12") + 1:deck.index("option numdgt=12") + 3],
@@ -205,18 +206,18 @@ class Simulate(unittest.TestCase):
                         .count("num_threads=1"))
 
     def test_error_in_the_log_fails_even_with_exit_zero(self):
-        with mock.patch.object(startup.subprocess, "call",
+        with mock.patch.object(startup.spice.subprocess, "call",
                                side_effect=self.fake("doAnalyses: TRAN:  Timestep too small\n", self.TABLE)):
             with self.assertRaises(startup.spice.SimulationError):
-                startup.simulate(self.env, "case", "", ["v(out0)"], ["run"])
+                startup.spice.run(self.env, "case", "", ["v(out0)"], core=False)
 
     def test_exit_code_or_missing_table_fails(self):
-        with mock.patch.object(startup.subprocess, "call", side_effect=self.fake("", self.TABLE, code=1)):
+        with mock.patch.object(startup.spice.subprocess, "call", side_effect=self.fake("", self.TABLE, code=1)):
             with self.assertRaises(startup.spice.SimulationError):
-                startup.simulate(self.env, "case", "", ["v(out0)"], ["run"])
-        with mock.patch.object(startup.subprocess, "call", side_effect=self.fake("", None)):
+                startup.spice.run(self.env, "case", "", ["v(out0)"], core=False)
+        with mock.patch.object(startup.spice.subprocess, "call", side_effect=self.fake("", None)):
             with self.assertRaises(startup.spice.SimulationError):
-                startup.simulate(self.env, "case", "", ["v(out0)"], ["run"])
+                startup.spice.run(self.env, "case", "", ["v(out0)"], core=False)
 
 
 if __name__ == "__main__":

@@ -70,16 +70,17 @@ def loaded_outputs():
     return "\n".join(lines)
 
 
-def run(env, name, body, vectors, title=None, core=True):
+def run(env, name, body, vectors, title=None, core=True, commands=("run",)):
     """Run one deck and return its saved vectors as a dict of arrays.
 
     body holds the circuit and analysis lines; vectors names what wrdata writes.
+    commands are the control lines that run the analysis (a run in spans, for example).
     The first column of the result is the scale (time or frequency).
     """
     data = env.folder / name / "data.txt"
     if data.exists():
         data.unlink()
-    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12", *commands,
                f"wrdata {data} " + " ".join(vectors)]
     launch(env, name, body, control, title, core)
     return read_table(data, len(vectors))

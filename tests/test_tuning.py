@@ -171,6 +171,31 @@ class Prediction(unittest.TestCase):
         self.assertEqual(slope, tuning.FIRST_GAIN)
 
 
+class Turns(unittest.TestCase):
+    def test_partner_runs_in_progress_are_hidden(self):
+        sweep = tuning.Sweep(env=None)
+        point = lambda band, vctrl: tuning.Sweep.result(band, vctrl, 5e8, vctrl, 1e-3, vctrl, 0.0, 3, None)
+        sweep.done = [point(0, 1.0), point(2, 1.0), point(3, 1.0), point(2, 1.1)]
+        self.assertEqual([(p["band"], p["vctrl"]) for p in sweep.visible(2, (1, 0))],
+                         [(0, 1.0), (2, 1.0), (2, 1.1)])
+        self.assertEqual(len(sweep.visible(3, (4, 0))), 4)
+
+    def test_operating_point_from_own_band_or_nearest_known(self):
+        sweep = tuning.Sweep(env=None)
+        sweep.operating = [(0, {"n": 0.0}), (4, {"n": 4.0}), (6, {"n": 6.0}), (5, {"n": 5.0})]
+        self.assertEqual(sweep.guess(5, (0, 2)), {"n": 5.0})
+        self.assertEqual(sweep.guess(3, (0, 2)), {"n": 4.0})
+        self.assertEqual(sweep.guess(7, (0, 3)), {"n": 6.0})
+        self.assertIsNone(sweep.guess(7, (0, 0)))
+
+    def test_first_band_runs_alone(self):
+        sweep = tuning.Sweep(env=None, jobs=2)
+        groups = []
+        sweep.in_turns(list(range(8)), lambda band, start: groups.append((band, start)))
+        self.assertEqual([band for band, _ in groups][:1], [0])
+        self.assertEqual(sorted(band for band, _ in groups), list(range(8)))
+
+
 class Order(unittest.TestCase):
     def test_up_from_the_middle_then_down(self):
         self.assertEqual(tuning.order([0.6, 1.3, 0.9, 1.0, 1.1], 0.98), [1.0, 1.1, 1.3, 0.9, 0.6])

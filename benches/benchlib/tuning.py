@@ -15,7 +15,7 @@ FAST_MARGIN = 1.25       # a ring this much above the guess is rerun with a fine
 SWING = 0.2              # share of vs the differential phase must pass either side of 0
 SLOWEST = 20e6           # Hz; a ring that can't run this fast counts as stalled
 PROBE_POINTS = 20        # time steps a cycle at SLOWEST in a stall probe
-PROBE_CYCLES = 3         # cycles a running ring completes in a probe
+PROBE_CYCLES = 2         # cycles a running ring completes in a probe
 FIRST_GUESS = 600e6      # Hz, for a point with no neighbour
 FIRST_GAIN = 2.5         # 1/V, d(ln f)/d(vctrl) for a point with one neighbour
 BAND_STEP = 1.09         # frequency ratio of adjacent bands, for a band's first point
@@ -217,33 +217,31 @@ class Sweep:
         self.env = env
         self.jobs = max(1, int(jobs))
         self.done = []
+        self.operating = []
         self.lock = threading.Lock()
         self.count = 0
         self.runs = 0
-        self.operating = {}
 
     def points(self, requests):
         """Frequency, vs and current for each (band, vctrl), in the order asked.
 
         A band's points run in turn, from the one nearest vmid upwards and then
-        downwards, so that the kick starts the first one where it can. Bands run
-        in parallel once one point is known.
+        downwards, so that the kick starts the first one where it can.
         """
         requests = self.check(requests)
         results = {}
 
-        def run_band(band):
+        def run_band(band, start):
             for vctrl in order({v for b, v in requests if b == band}, COMMON * self.env.vdd):
                 if (band, vctrl) not in results:
-                    results[band, vctrl] = self.add(self.simulate(band, vctrl))
+                    results[band, vctrl] = self.add(self.simulate(band, vctrl, start))
 
         bands = sorted({band for band, _ in requests})
         if bands and not self.done:
             first = bands[0]
             vctrl = order({v for b, v in requests if b == first}, COMMON * self.env.vdd)[0]
-            results[first, vctrl] = self.add(self.simulate(first, vctrl))
-        with ThreadPoolExecutor(self.jobs) as pool:
-            list(pool.map(run_band, bands))
+            results[first, vctrl] = self.add(self.simulate(first, vctrl, (0, 0)))
+        self.in_turns(bands, run_band)
         keys = ("band", "vctrl", "frequency", "vs", "current")
         return [{key: results[request][key] for key in keys} for request in requests]
 
@@ -255,20 +253,35 @@ class Sweep:
         requests = self.check(requests)
         results = {}
 
-        def run_band(band):
+        def run_band(band, start):
             for vctrl in sorted({v for b, v in requests if b == band}, reverse=True):
-                _, vs_start, _, _, _ = self.predict(band, vctrl)
+                _, vs_start, _, _, _ = self.predict(band, vctrl, start)
                 step = float(f"{1 / (PROBE_POINTS * SLOWEST):.4g}")
                 stop = float(f"{(PROBE_CYCLES + RUN_MARGIN) / SLOWEST:.4g}")
                 data = self.run(band, vctrl, deck(self.env, band, vctrl, vs_start, step, stop,
-                                                  guess=self.guess(band)), stop, "probe")
+                                                  guess=self.guess(band, start)), stop, "probe")
                 table = cycles(data["time"], data["v(p0)"] - data["v(p4)"], data["v(vs)"],
                                data["i(vring)"], SWING * abs(vs_start), low=True)
                 results[band, vctrl] = len(table) < PROBE_CYCLES
 
-        with ThreadPoolExecutor(self.jobs) as pool:
-            list(pool.map(run_band, sorted({band for band, _ in requests})))
+        self.in_turns(sorted({band for band, _ in requests}), run_band)
         return [results[request] for request in requests]
+
+    def in_turns(self, bands, work):
+        """work(band, start) for every band: the first alone, the rest jobs at a time.
+
+        start counts the points and operating points that were known when the group
+        began. A band sees only those and its own, never a partner's run in progress,
+        so that the results do not hang on which thread finishes first. The first
+        band runs alone because the others take the shape of their curves from it.
+        """
+        groups = [bands[:1]] + [bands[k:k + self.jobs] for k in range(1, len(bands), self.jobs)]
+        for group in groups:
+            if not group:
+                continue
+            start = (len(self.done), len(self.operating))
+            with ThreadPoolExecutor(len(group)) as pool:
+                list(pool.map(lambda band: work(band, start), group))
 
     def check(self, requests):
         requests = [(int(band), float(vctrl)) for band, vctrl in requests]
@@ -292,17 +305,27 @@ class Sweep:
         found = operating_point((self.env.folder / name / "deck.log").read_text(errors="replace"))
         if found:
             with self.lock:
-                self.operating[band] = found
+                self.operating.append((band, found))
         return data
 
-    def guess(self, band):
-        """The band's last operating point, or the nearest band's."""
+    def visible(self, band, start):
+        """Points known to a band: those before its group began, and its own."""
         with self.lock:
-            if not self.operating:
-                return None
-            return self.operating[min(self.operating, key=lambda other: abs(other - band))]
+            return self.done[:start[0]] + [p for p in self.done[start[0]:] if p["band"] == band]
 
-    def predict(self, band, vctrl):
+    def guess(self, band, start):
+        """The band's last operating point, or the last of the nearest band known to it."""
+        with self.lock:
+            own = [point for other, point in self.operating if other == band]
+            if own:
+                return own[-1]
+            known = self.operating[:start[1]]
+        if not known:
+            return None
+        nearest = min(abs(other - band) for other, _ in known)
+        return [point for other, point in known if abs(other - band) == nearest][-1]
+
+    def predict(self, band, vctrl, start=None):
         """Start of a point from the running points already known: the expected
         frequency, vs at the start, d(ln f)/d(vctrl), settling cycles and a phase
         snapshot.
@@ -312,9 +335,10 @@ class Sweep:
         share the shape of their curves; otherwise ln f and the start are carried
         along the band's own points.
         """
-        with self.lock:
-            running = [p for p in self.done if p["frequency"] > 0]
-        own = sorted((p for p in running if p["band"] == band), key=lambda p: abs(p["vctrl"] - vctrl))
+        known = self.visible(band, start) if start is not None else list(self.done)
+        running = [p for p in known if p["frequency"] > 0]
+        own = sorted((p for p in running if p["band"] == band),
+                     key=lambda p: (abs(p["vctrl"] - vctrl), p["vctrl"]))
         others = [p for p in running if p["band"] != band]
 
         def at(band_points, level):
@@ -328,7 +352,7 @@ class Sweep:
             if not others:
                 return FIRST_GUESS, vctrl, FIRST_GAIN, SETTLE_CYCLES, None
             level = sorted((p for p in others if abs(p["vctrl"] - vctrl) < 1e-3),
-                           key=lambda p: abs(p["band"] - band))
+                           key=lambda p: (abs(p["band"] - band), p["band"]))
             if len(level) >= 2 and level[0]["band"] != level[1]["band"]:
                 # a band's first point lies on the line through two other bands
                 a, b = level[0], level[1]
@@ -336,14 +360,14 @@ class Sweep:
                 frequency = a["frequency"] * (b["frequency"] / a["frequency"]) ** share
                 return (float(frequency), float(vctrl + start(a) + share * (start(b) - start(a))),
                         FIRST_GAIN, SETTLE_CYCLES, None)
-            near = min(others, key=lambda p: (abs(p["vctrl"] - vctrl), abs(p["band"] - band)))
+            near = min(others, key=lambda p: (abs(p["vctrl"] - vctrl), abs(p["band"] - band), p["band"]))
             frequency = near["frequency"] * BAND_STEP ** (band - near["band"])
             return (float(frequency * numpy.exp(FIRST_GAIN * (vctrl - near["vctrl"]))),
                     float(vctrl + start(near)), FIRST_GAIN, SETTLE_CYCLES, None)
 
         near = own[0]
         references = []
-        for other in sorted({p["band"] for p in others}, key=lambda b: abs(b - band)):
+        for other in sorted({p["band"] for p in others}, key=lambda b: (abs(b - band), b)):
             points = [p for p in others if p["band"] == other]
             there, here = at(points, near["vctrl"]), at(points, vctrl)
             if there is not None and here is not None:
@@ -370,9 +394,9 @@ class Sweep:
         frequency = min(max(frequency, SLOWEST), 4 * near["frequency"])
         return float(frequency), float(vctrl + offset), float(slope), near["settle"], near["snapshot"]
 
-    def simulate(self, band, vctrl):
+    def simulate(self, band, vctrl, start):
         """One point: transients until the window holds settled, finely stepped cycles."""
-        guess, vs_start, slope, settle, snapshot = self.predict(band, vctrl)
+        guess, vs_start, slope, settle, snapshot = self.predict(band, vctrl, start)
         gain = max(slope, LEAST_GAIN)
         use_snapshot = lifted = False
         extra = 0
@@ -382,7 +406,7 @@ class Sweep:
             step = float(f"{1 / (CYCLE_POINTS * guess):.4g}")
             stop = float(f"{(settle + WINDOW_CYCLES + RUN_MARGIN + extra) / (SLOW_MARGIN * guess):.4g}")
             body = deck(self.env, band, vctrl, vs_start, step, stop, snapshot if use_snapshot else None,
-                        self.guess(band))
+                        self.guess(band, start))
             data = self.run(band, vctrl, body, stop)
             t = data["time"]
             phase = data["v(p0)"] - data["v(p4)"]

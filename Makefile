@@ -7,6 +7,7 @@ all: test
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t .
+	$(PYTHON) tests/rtl/unit_bench.py
 
 loop:
 	signoff sim signoff/bervane.toml loop --corner tt
@@ -21,12 +22,12 @@ ci: test
 	mkdir -p build
 	$(MAKE) signoff
 
-# The two plots of doc/plots: the loop bench at tt, then a tuning sweep on the
-# header and cells that signoff wrote for that run
+# The plots of doc/plots, from the bands, loop and model benches at tt
 plots:
-	signoff sim signoff/bervane.toml loop --corner tt
-	$(PYTHON) scripts/plots.py lock build/signoff/bervane.sim.loop/spec/loop/tt
-	$(PYTHON) scripts/plots.py tuning build/signoff/bervane.sim.loop/spec/loop/tt
+	signoff sim signoff/bervane.toml bands loop model --corner tt --samples 0 --out build/plots
+	$(PYTHON) scripts/plots.py lock build/plots/spec/loop/tt
+	$(PYTHON) scripts/plots.py tuning build/plots/spec/bands/tt
+	$(PYTHON) scripts/phase_noise_plot.py build/plots/spec/model/tt/noise_budget.json
 
 # Each block's shortest bench and the model bench at the crossings of the
 # specification's ranges, outside CI; writes doc/crossings.rst

@@ -383,6 +383,9 @@ def main():
     sweep = tuning.Sweep(env, JOBS)
     measured = sweep_bands(sweep, control, kn_low, kn_high)
     probes = find_stalls(sweep, measured)
+    rows = [(band, level, point["frequency"]) for band in BANDS
+            for level, point in sorted(measured[band].items())]
+    numpy.savetxt(env.folder / "tuning.txt", rows, header="band vctrl_v frequency_hz")
 
     spans, empty = [], []
     for band in BANDS:
@@ -404,6 +407,8 @@ def main():
             continue
         if span.open_low or span.open_high:
             raise MeasurementError(f"band {band}: the usable span ends on the last point measured")
+        with open(env.folder / "spans.txt", "a") as out:
+            out.write(f"{band} {span.low:.6f} {span.high:.6f}\n")
         spice.figure(f"span_low_v_b{band}", span.low)
         spice.figure(f"span_high_v_b{band}", span.high)
         spice.figure(f"span_low_mhz_b{band}", span.f_low / 1e6)

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import concurrent.futures
-import os
 import pathlib
-import re
 import sys
 
 import numpy
@@ -16,52 +13,25 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
-STEPS = 9
-JOBS = 4
-
-
-def signoff_variables(folder):
-    """The variables of a bench's run folder left by signoff (header.spice and cells.spice)."""
-    folder = pathlib.Path(folder).resolve()
-    header = folder / "header.spice"
-    found = re.search(r"^\.param vdd=([0-9.]+)\s*$", header.read_text(), re.MULTILINE)
-    if not found:
-        raise SystemExit(f"{header}: no '.param vdd=' line")
-    return dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(folder / "cells.spice"),
-                SIGNOFF_DIR=str(folder / "tuning"), SIGNOFF_VDD=found.group(1),
-                SIGNOFF_CORNER=folder.name)
 
 
 def tuning(folder):
-    os.environ.update(signoff_variables(folder))
-    import bands
-    from benchlib import pumprange, spice
-
-    env = spice.Environment()
-    vmid = pumprange.control_range(env).vmid
-    levels = numpy.linspace(0.65, env.vdd - 0.3, STEPS)
-    jobs = [(band, vctrl) for band in range(8) for vctrl in levels]
-
-    def point(job):
-        band, vctrl = job
-        # the low-end timing reads down to 50 MHz, the others stop near 270 MHz
-        kind = "low" if vctrl < vmid - 0.1 else "mid" if vctrl <= vmid else "high"
-        return bands.measure(env, vmid, vctrl, band, kind, f"sweep{vctrl:.3f}")[0]
-
-    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        frequency = list(pool.map(point, jobs))
-    table = numpy.array([(band, vctrl, f) for (band, vctrl), f in zip(jobs, frequency)])
-    numpy.savetxt(env.folder / "tuning.txt", table, header="band vctrl_v frequency_hz")
-
+    """Tuning curves from the points that the bands bench ran, with each usable span marked."""
+    folder = pathlib.Path(folder)
+    table = numpy.atleast_2d(numpy.loadtxt(folder / "tuning.txt"))
+    spans = numpy.atleast_2d(numpy.loadtxt(folder / "spans.txt"))
     figure, axis = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
     for band in range(8):
-        rows = table[table[:, 0] == band]
-        axis.plot(rows[:, 1], rows[:, 2] / 1e6, marker=".", label=f"band {band}")
+        rows = table[(table[:, 0] == band) & (table[:, 2] > 0)]
+        line, = axis.plot(rows[:, 1], rows[:, 2] / 1e6, marker=".", linewidth=0.8, label=f"band {band}")
+        for _, low, high in spans[spans[:, 0] == band]:
+            inside = numpy.linspace(low, high, 20)
+            axis.plot(inside, numpy.interp(inside, rows[:, 1], rows[:, 2]) / 1e6,
+                      color=line.get_color(), linewidth=2.5)
     axis.axhspan(480, 640, color="0.9", zorder=0)
-    axis.axvline(vmid, color="0.5", linestyle=":")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("ring frequency (MHz)")
-    axis.set_title("Tuning curves, tt, schematic with regulator and loads", fontsize=9)
+    axis.set_title("Tuning curves at tt, schematic (bands bench); usable spans bold", fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(PLOTS / "tuning_tt.png")
@@ -73,11 +43,11 @@ def lock(folder):
     figure, axis = pyplot.subplots(figsize=(5.5, 3.2), dpi=110)
     cycles = numpy.arange(len(settling))
     axis.plot(cycles, settling[:, 1] * 1e12, marker=".", label="settling run (fitted ring and divider)")
-    transistors = folder / "transistor_error.txt"
-    if transistors.exists():
-        rows = numpy.atleast_2d(numpy.loadtxt(transistors))
-        axis.plot(numpy.arange(len(rows)), rows[:, 1] * 1e12, marker="x",
-                  label="transistor run (every block on transistors)")
+    rows = numpy.atleast_2d(numpy.loadtxt(folder / "transistor_error.txt"))
+    axis.plot(numpy.arange(len(rows)), rows[:, 1] * 1e12, marker="x",
+              label="transistor run (every block on transistors)")
+    axis.plot(numpy.arange(len(rows)), rows[:, 2] * 1e12, marker="+",
+              label="model from the same preset and step")
     axis.axhspan(-100, 100, color="0.9", zorder=0)
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("t_fb - t_ref (ps)")

@@ -1,4 +1,5 @@
 import unittest
+from unittest import mock
 
 import numpy
 
@@ -118,6 +119,37 @@ class Window(unittest.TestCase):
 
     def test_too_few_cycles_give_none(self):
         self.assertIsNone(tuning.window(self.table([2e-9] * 4, [1.0] * 4), settle=2, least=3))
+
+
+class CreepingSupply(unittest.TestCase):
+    """A point whose supply keeps moving through every short run gets one long run."""
+
+    def creeping_run(self, stops):
+        def run(band, vctrl, body, stop, kind="ring"):
+            stops.append(stop)
+            frequency = 350e6 * (1 + 0.002 * len(stops))    # never agrees with the last run
+            t, phase = ring(frequency, stop, step=20e-12)
+            vs = 0.92 + 0.01 * t / stop                      # still moving, no settling fit
+            data = {f"v(p{k})": phase * (-1) ** (k // 4) for k in range(8)}
+            data.update({"time": t, "v(vs)": vs, "i(vring)": numpy.full_like(t, 1e-3)})
+            return data
+        return run
+
+    def sweep(self, stops):
+        sweep = tuning.Sweep(env=None)
+        sweep.run = self.creeping_run(stops)
+        sweep.guess = lambda band, start: None
+        sweep.predict = lambda band, vctrl, start=None: (350e6, 0.92, 1.0, 3, None)
+        return sweep
+
+    def test_last_run_is_long_and_taken(self):
+        stops = []
+        with mock.patch.object(tuning, "deck", return_value=""):
+            point = self.sweep(stops).simulate(2, 0.9, None)
+        self.assertEqual(len(stops), tuning.RUNS + 1)
+        self.assertGreater(stops[-1], tuning.LONG_SETTLE)
+        self.assertLess(max(stops[:-1]), tuning.LONG_SETTLE)
+        self.assertAlmostEqual(point["frequency"] / (350e6 * (1 + 0.002 * len(stops))), 1, delta=2e-3)
 
 
 class Prediction(unittest.TestCase):

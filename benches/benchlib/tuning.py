@@ -1,3 +1,4 @@
+import math
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
@@ -24,7 +25,8 @@ TOLERANCE = 1e-3         # frequency error left by vs still settling
 NOISE = 20e-6            # V, cycle-to-cycle spread of the mean vs in a settled run
 RATIO_LIMIT = 0.9        # slowest geometric decay of vs that is extrapolated
 LIFT_LIMIT = 0.02        # V, largest start offset that cancels the ring's start
-RUNS = 4                 # transients a point may take
+RUNS = 4                 # short transients a point may take before its long run
+LONG_SETTLE = 60e-9      # s before the window of a point's long run
 PHASES = [f"v(p{k})" for k in range(8)]
 COMMON = 0.55            # share of vdd about vmid, where sweeps start and R is measured
 
@@ -402,7 +404,12 @@ class Sweep:
         extra = 0
         history = []
         before = None
-        for _ in range(RUNS):
+        for attempt in range(RUNS + 1):
+            # A point whose supply still creeps after RUNS short runs gets one long run,
+            # timed after LONG_SETTLE, which is taken as it comes.
+            final = attempt == RUNS
+            if final:
+                settle = max(settle, int(math.ceil(LONG_SETTLE * guess)))
             step = float(f"{1 / (CYCLE_POINTS * guess):.4g}")
             stop = float(f"{(settle + WINDOW_CYCLES + RUN_MARGIN + extra) / (SLOW_MARGIN * guess):.4g}")
             body = deck(self.env, band, vctrl, vs_start, step, stop, snapshot if use_snapshot else None,
@@ -452,7 +459,7 @@ class Sweep:
                 continue
             agreed = before is not None and abs(found["frequency"] / before - 1) <= TOLERANCE
             before = found["frequency"]
-            if error > TOLERANCE and not agreed:
+            if error > TOLERANCE and not agreed and not final:
                 # The start is moved once to cancel the decay; a point that still
                 # moves after that is timed over later cycles. Two runs from
                 # different starts that agree show the start no longer matters.
@@ -467,7 +474,7 @@ class Sweep:
             shares = [data[name][lowest] / found["vs"] for name in PHASES]
             return self.result(band, vctrl, found["frequency"], found["vs"], found["current"],
                                settled, lift, settle, shares)
-        raise MeasurementError(f"band {band} at vctrl {vctrl:.4f} V did not settle in {RUNS} runs: "
+        raise MeasurementError(f"band {band} at vctrl {vctrl:.4f} V did not settle in {RUNS + 1} runs: "
                                + "; ".join(history))
 
     @staticmethod

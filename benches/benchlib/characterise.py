@@ -37,16 +37,16 @@ HOLD_WINDOW = 0.99          # the fit starts where c1 first reaches this share o
 HOLD_AGREEMENT = 1e-3       # V, fit against the hold bench at the first count
 
 # ring tables
-COARSE = (-0.2, 0.0, 0.2)   # V from vmid, every band
-COARSE_REACH = 0.1          # V beyond a lock point that lies off the coarse grid
-FINE_STEP = 0.03            # V, the widest pair of runs around a lock point
-FINE_ROUNDS = 2             # extra pairs when a lock point is not bracketed closely
-SAME_POINT = 0.002          # V, requests this close in one band are run once
+# Two levels in every band bracket vmid and the lock points near it. The model holds a
+# band's frequency beyond the grid, so the lower level sits below where vctrl swings in lock.
+COARSE = (-0.03, 0.12)      # V from vmid
+COARSE_REACH = 0.1          # V beyond a lock point that lies off the grid
+STALL_GAP = 0.02            # V, closest level above a stall that the grid gets
 WINDOW = 32                 # reference cycles of the logic's band count
 COUNT_MARGIN = 0.005        # share of the target either side of the count's edges
 
 # ring, buffers and dividers at 640 MHz
-BUFFER_STOP = 20e-9
+BUFFER_STOP = 18e-9
 BUFFER_STEP = 30e-12
 BUFFER_START = 8e-9         # vs and the ring frequency are read after this time
 KICK_END = 1e-9
@@ -465,15 +465,19 @@ def lock_point(points, band, target):
             "span": float(vctrl[k + 1] - vctrl[k])}
 
 
-def fine_requests(points, band, target, vmid):
-    """Runs that bracket target in band: one FINE_STEP from vmid when the lock lies that close,
-    else a pair around the estimate."""
-    guess = estimate(points, band, target)
-    if vmid < guess <= vmid + FINE_STEP - SAME_POINT:
-        return [(band, vmid + FINE_STEP)]
-    if vmid - FINE_STEP + SAME_POINT <= guess <= vmid:
-        return [(band, vmid - FINE_STEP)]
-    return [(band, guess - FINE_STEP / 2), (band, guess + FINE_STEP / 2)]
+def looked_up(grid, row, vctrl):
+    """Frequency at vctrl between grid levels, as the model's table gives it: held at the ends,
+    and 0 on a segment with a stalled end."""
+    grid = numpy.asarray(grid, dtype=float)
+    row = numpy.asarray(row, dtype=float)
+    if grid.ndim != 1 or grid.shape != row.shape or grid.size < 2 or numpy.any(numpy.diff(grid) <= 0):
+        raise MeasurementError("a table needs two or more rising levels and a value at each")
+    if vctrl <= grid[0] or vctrl >= grid[-1]:
+        return float(row[0] if vctrl <= grid[0] else row[-1])
+    k = int(numpy.searchsorted(grid, vctrl, side="right")) - 1
+    if row[k] <= 0 or row[k + 1] <= 0:
+        return 0.0
+    return float(row[k] + (row[k + 1] - row[k]) * (vctrl - grid[k]) / (grid[k + 1] - grid[k]))
 
 
 def table(points, grid):
@@ -493,18 +497,8 @@ def table(points, grid):
     return rows
 
 
-def unique_requests(requests, done):
-    """Requests not yet run, without near repeats."""
-    chosen = []
-    for band, vctrl in requests:
-        near = [v for b, v in done + chosen if b == band and abs(v - vctrl) < SAME_POINT]
-        if not near:
-            chosen.append((band, round(vctrl, 4)))
-    return chosen
-
-
 class Rings:
-    """Ring runs of one corner: a coarse grid in every band, and runs around lock points."""
+    """Ring runs of one corner, every band at every level of a shared vctrl grid."""
 
     def __init__(self, env, vmid, control, sweep=None):
         # One sweep for every run, so that each point starts from the points already known.
@@ -514,49 +508,41 @@ class Rings:
         self.grid = []
         self.points = []
         self.extend([vmid + step for step in COARSE])
-        # The model stalls the ring over a whole grid segment with a stalled end, so a stall
-        # below vmid gets a level halfway up, or the model's search would see it at vmid.
-        stalled = [p["vctrl"] for p in self.points if p["frequency"] <= 0 and p["vctrl"] < vmid]
-        if stalled:
-            self.extend([(max(stalled) + vmid) / 2])
-        self.at_vmid = [next(p["frequency"] for p in self.points if p["band"] == band and p["vctrl"] == self.vmid)
-                        for band in range(BANDS)]
+
+    @property
+    def at_vmid(self):
+        """Each band's frequency at vmid as the model reads its table there."""
+        grid, rows = self.table()
+        return [looked_up(grid, row, self.vmid) for row in rows]
 
     def extend(self, levels):
         """Runs of every band at new grid levels, kept inside the control range."""
         levels = sorted({round(min(max(v, self.control.low), self.control.high), 4) for v in levels}
                         - set(self.grid))
-        if levels:
-            self.points += self.sweep.points([(band, v) for band in range(BANDS) for v in levels])
-            self.grid = sorted(self.grid + levels)
-
-    def run(self, requests):
-        done = [(p["band"], p["vctrl"]) for p in self.points]
-        requests = [(band, v) for band, v in unique_requests(requests, done)
-                    if self.grid[0] <= v <= self.grid[-1]]
-        if requests:
-            self.points += self.sweep.points(requests)
+        if not levels:
+            return
+        self.points += self.sweep.points([(band, v) for band in range(BANDS) for v in levels])
+        self.grid = sorted(self.grid + levels)
+        # The model stalls the ring over a whole grid segment with a stalled end, so a stall
+        # below vmid gets a level halfway up, or the model would see it next to vmid.
+        stalled = [v for v in levels if v < self.vmid
+                   and any(p["vctrl"] == v and p["frequency"] <= 0 for p in self.points)]
+        above = [v for v in self.grid if v > max(stalled, default=self.vmid)]
+        if stalled and above[0] - max(stalled) > STALL_GAP:
+            self.extend([(max(stalled) + above[0]) / 2])
 
     def locks(self, wanted):
-        """Lock points of (N, band) pairs, with runs added until each is bracketed closely.
+        """Lock points of (N, band) pairs, each between two grid levels.
 
-        A lock point beyond the grid first widens the grid by COARSE_REACH in every band.
+        A lock point off the grid first widens the grid by COARSE_REACH beyond it.
         """
         guesses = [estimate(self.points, band, n * FREF) for n, band in wanted]
-        self.extend([guess + COARSE_REACH for guess in guesses if guess + FINE_STEP > self.grid[-1]]
-                    + [guess - COARSE_REACH for guess in guesses if guess - FINE_STEP < self.grid[0]])
-        self.run([request for n, band in wanted
-                  for request in fine_requests(self.points, band, n * FREF, self.vmid)])
-        for _ in range(FINE_ROUNDS):
-            loose = [(n, band) for n, band in wanted
-                     if (lock_point(self.points, band, n * FREF) or {"span": 1.0})["span"] > 2 * FINE_STEP]
-            if not loose:
-                break
-            requests = []
-            for n, band in loose:
-                guess = estimate(self.points, band, n * FREF)
-                requests += [(band, guess - FINE_STEP / 4), (band, guess + FINE_STEP / 4)]
-            self.run(requests)
+        levels = []
+        if max(guesses) > self.grid[-1]:
+            levels.append(max(guesses) + COARSE_REACH)
+        if min(guesses) < self.grid[0]:
+            levels.append(min(guesses) - COARSE_REACH)
+        self.extend(levels)
         locks = {}
         for n, band in wanted:
             lock = lock_point(self.points, band, n * FREF)
@@ -567,8 +553,7 @@ class Rings:
         return locks
 
     def table(self):
-        grid = sorted({round(p["vctrl"], 4) for p in self.points})
-        return grid, table(self.points, grid)
+        return self.grid, table(self.points, self.grid)
 
 
 # PHASE BUFFERS AND DIVIDER

@@ -245,6 +245,18 @@ class EdgeTiming(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             noise.critical_path({}, waves, time, "missing", 1e-9)
 
+    def test_critical_path_passes_over_a_holding_latch_and_sees_a_late_sample(self):
+        # 20 ps samples: in the interval where "out" falls, "a" rises, and its interpolated
+        # crossing lands 5 ps after out's; "hold" wiggles 40 mV about its own middle
+        time = numpy.round(numpy.arange(0, 3e-9, 20e-12), 15)
+        out = numpy.where(time < 1.29e-9, 1.8, 0.0)
+        a = numpy.where(time < 1.29e-9, 0.0, numpy.where(time < 1.31e-9, 1.2, 1.8))
+        hold = 1.7 + 0.04 * (time > 1.25e-9)
+        waves = {"out": out, "a": a, "hold": hold}
+        path = noise.critical_path({"out": {"a", "hold"}}, waves, time, "out", 1.29e-9)
+        self.assertEqual([node for node, _ in path], ["out", "a"])
+        self.assertAlmostEqual(path[1][1], 1.295e-9, delta=1e-15)
+
 
 NETLIST = """* cells
 .subckt chain vdd vss in out

@@ -51,6 +51,7 @@ REFERENCE_EDGES = (1e-9, 26e-9)
 HOP = 0.5e-9                   # longest stage delay on a path
 OUTPUT_WINDOW = 1.5e-9         # input edge to pump switch edge
 LEVEL_SPAN = 2e-9              # waveform before an edge that sets its nodes' swing
+LEAST_SWING = 0.25             # share of the output's swing below which a driver is not on a path
 
 
 # SPECTRA
@@ -333,27 +334,32 @@ def crossing(time, value, start, stop, level, direction=0, first=False):
     return float(times[0] if first else times[-1])
 
 
-def critical_path(drivers, waves, time, output, stop, hop=HOP, span=LEVEL_SPAN):
+def critical_path(drivers, waves, time, output, stop, hop=HOP, span=LEVEL_SPAN, least=LEAST_SWING):
     """Nodes from output back to the edge that moved it, each with its crossing time.
 
     drivers maps a node to the gate nodes of the devices that drive it. Each step takes the
     driver that crossed last before the node itself, the opposite way where one did (a CMOS
     stage inverts; a transmission gate's clock need not), at the middle of its swing near stop.
+    A driver that swings less than least of the output's swing there (a latch node that
+    holds) is passed over. A stage faster than the time step can cross on the sample after
+    its own output does, so each driver's crossing is looked for up to that sample.
     """
     if output not in waves:
         raise MeasurementError(f"no waveform of {output}")
     near = (time >= stop - span) & (time <= stop + hop)
     levels = {node: midpoint(value[near]) for node, value in waves.items()}
+    swings = {node: float(numpy.ptp(value[near])) for node, value in waves.items()}
     path = [(output, stop)]
     node, when = output, stop
     while True:
         way = 1 if numpy.interp(when + 1e-12, time, waves[node]) > levels[node] else -1
+        after = time[min(numpy.searchsorted(time, when, side="right"), time.size - 1)]
         best = None
         for gate in sorted(drivers.get(node, ())):
-            if gate in dict(path) or gate not in waves:
+            if gate in dict(path) or gate not in waves or swings[gate] < least * swings[output]:
                 continue
             for direction, rank in ((-way, 1), (way, 0)):
-                found = crossing(time, waves[gate], when - hop, when, levels[gate], direction)
+                found = crossing(time, waves[gate], when - hop, max(after, when), levels[gate], direction)
                 if found is not None and (best is None or (rank, found) > best[2:]):
                     best = (gate, found, rank, found)
         if best is None:

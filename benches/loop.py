@@ -14,17 +14,18 @@ TARGET = N * FREF
 CYCLES = 80
 TAIL = 10
 SHIFT = 1.0e-9          # reference delay after an fb edge
-TRANSISTOR_CYCLES = 20  # the agreement takes the first 20 reference edges
-AGREEMENT_CYCLES = 20
-KICK_END = 1e-9
+AGREEMENT_CYCLES = 20   # reference edges from the step that the agreement takes
+ALIGNED = 1             # reference edges in lock before the step
+LAST_EDGE = 2e-9        # run time after the last reference edge, for its fb edge
+KICK_END = 10e-12       # the held ring's crowbar current pulls vs down, so the kick ends at once
 MAX_STEP = 30e-12       # 50 points a cycle at 640 MHz
 SEARCH_STEPS = 6
 VCTRL_TOLERANCE = 2e-3  # estimated distance from lock when the search stops
 GAIN_GUESS = 2.4        # 1/V, d(ln f)/d(vctrl) for the first step from vmid
 BRACKET = 0.03          # V, widest pair of ring points around the lock point
-PRERUN = 26e-9          # vs settles from its preset within 15 ns
-PRERUN_WINDOW = 10e-9
-FITTED_TOLERANCE = 0.2e-3
+PRERUN = 60e-9          # vs creeps for about 40 ns after the kick
+PRERUN_WINDOW = 20e-9
+FITTED_TOLERANCE = 1e-3  # V; the step after the last run lands well inside the 2 mV preset
 SETTLING_STEP = 30e-12
 BANDS = 3               # band bits
 ICP_CODE = 1            # trim code after reset
@@ -47,23 +48,25 @@ def levels(vdd, band, hold=0, icp=ICP_CODE, m4=1, a=0, kick=True):
     return "\n".join(lines)
 
 
-def reference(vdd, delay=None, clear=False):
-    """Reference clock with 100 ps edges through 200 ohm, or held low.
-
-    With clear set, a 2 ns pulse at 0.3 ns comes first, from a second source in series, to
-    clear a dn that the operating point left asserted.
-    """
+def reference(vdd, starts=None, edge=100e-12):
+    """Reference clock through 200 ohm with 100 ps edges, its rising edges starting at the
+    given times and each high for half a reference period, or held low."""
     lines = ["rref ref_src ref 200"]
-    if delay is None:
+    if starts is None:
         lines.append("vref ref_src 0 0")
         return "\n".join(lines)
-    clock = f"pulse(0 {vdd} {delay} 100p 100p {0.5 / FREF - 100e-12} {1 / FREF})"
-    if clear:
-        lines.append(f"vclear ref_src ref_clock pwl(0 0 0.3n 0 0.4n {vdd} 2.4n {vdd} 2.5n 0)")
-        lines.append(f"vref ref_clock 0 {clock}")
-    else:
-        lines.append(f"vref ref_src 0 {clock}")
+    points = ["0 0"]
+    for start in starts:
+        high = start + 0.5 / FREF
+        points += [f"{start:.9e} 0", f"{start + edge:.9e} {vdd}", f"{high:.9e} {vdd}",
+                   f"{high + edge:.9e} 0"]
+    lines.append("vref ref_src 0 pwl(" + " ".join(points) + ")")
     return "\n".join(lines)
+
+
+def reference_starts(first, edges, aligned=ALIGNED, shift=SHIFT):
+    """Rising edges that start with first fb edge for aligned edges, then come shift later."""
+    return [first + k / FREF + (shift if k >= aligned else 0.0) for k in range(edges)]
 
 
 def core(vdd):
@@ -117,41 +120,45 @@ def bracket(sweep, band, points, gain=GAIN_GUESS):
 
 
 def core_frequency(env, band, vctrl, vs):
-    """First fb edge, whether dn must be cleared first, and the ring frequency, from the whole
-    core with the reference held low and vctrl held by the bench.
+    """First fb edge, and the settled ring frequency with the mean vctrl it ran at, from the
+    whole core with the reference held low and vctrl held by the bench.
 
-    vctrl is held because the first fb edge starts a dn pulse that no reference edge ends.
-    The transistor run starts from the same state, so its first fb edge falls at the same
-    time.
+    vctrl is held because the first fb edge sets dn, and no reference edge ends it. The pump
+    is also held off (hold), because a dn held on for tens of nanoseconds moves the ring by
+    0.04 % at tt, where in lock it conducts only for the reset overlap. Up to the first fb
+    edge the transistor run starts from the same state, so that edge falls at the same time.
+    The ring is timed on its own nodes, because the AC-coupled buffers are still settling.
     """
-    body = "\n".join([loop_deck(env, band, vctrl, vs, None, PRERUN),
+    body = "\n".join([loop_deck(env, band, vctrl, vs, None, PRERUN, hold=1),
                       f"vctrl_force vctrl_src 0 {vctrl}", "rctrl_force vctrl_src vctrl 10"])
     data = spice.run(env, f"prerun{vctrl * 1e3:.1f}mv", body,
-                     ["v(fb)", "v(out0)", "v(xcore.up)", "v(xcore.dn)"])
+                     ["v(fb)", "v(xcore.p0)", "v(xcore.p4)", "v(xcore.up)", "v(xcore.dn)",
+                      "v(vctrl)"])
     time = data["time"]
     wave.written_end(time, PRERUN)
     edges = wave.crossings(time, data["v(fb)"], env.vdd / 2)
     if edges.size == 0:
         raise wave.MeasurementError("no fb edge in the prerun")
-    frequency = wave.frequency(time, data["v(out0)"], env.vdd / 2, start=PRERUN - PRERUN_WINDOW)
-    return edges[0], stuck_pulses(time, data["v(xcore.up)"], data["v(xcore.dn)"], edges[0],
-                                  env.vdd), frequency
+    idle_detector(time, data["v(xcore.up)"], data["v(xcore.dn)"], edges[0], env.vdd)
+    start = PRERUN - PRERUN_WINDOW
+    frequency = wave.frequency(time, data["v(xcore.p0)"] - data["v(xcore.p4)"], 0.0, start=start)
+    return edges[0], frequency, wave.mean(time, data["v(vctrl)"], start, PRERUN)
 
 
 def preset(env, band, lock):
     """vctrl within VCTRL_TOLERANCE of the whole core's lock point, by secant steps from the
-    ring points' estimate. Returns vctrl, the first fb edge, the clear flag and the core's
-    frequency there."""
+    ring points' estimate. Returns vctrl, the first fb edge, and every (vctrl, frequency)
+    that the core ran at, the last at the preset."""
     vctrl, runs = lock["vctrl"], []
     for _ in range(SEARCH_STEPS):
-        first, clear, frequency = core_frequency(env, band, vctrl, lock["vs"])
-        runs.append((vctrl, frequency))
+        first, frequency, held = core_frequency(env, band, vctrl, lock["vs"])
+        runs.append((held, frequency))
         if frequency <= 0:
             raise wave.MeasurementError(f"the core's ring stopped at vctrl = {vctrl:.4f} V")
-        slope = (secant_slope(runs) if len(runs) >= 2 else lock["kvco"])
+        slope = secant_slope(runs) if len(runs) >= 2 else lock["kvco"]
         error = (TARGET - frequency) / slope
         if abs(error) < VCTRL_TOLERANCE:
-            return vctrl, first, clear, frequency, runs
+            return vctrl, first, runs
         vctrl += error
     raise wave.MeasurementError(f"core preset did not converge: {runs}")
 
@@ -204,7 +211,8 @@ def settling_deck(env, band, vctrl, fit, first_edge, stop, forced=False):
         drive = [reference(env.vdd), f"vctrl_force vctrl_src 0 {vctrl}",
                  "rctrl_force vctrl_src vctrl 10"]
     else:
-        drive = [reference(env.vdd, first_edge + SHIFT)]
+        count = int(math.floor((stop - first_edge - SHIFT) * FREF)) + 1
+        drive = [reference(env.vdd, [first_edge + SHIFT + k / FREF for k in range(count)])]
     return "\n".join([
         f"vvdd vdd 0 {env.vdd}",
         *drive,
@@ -229,7 +237,7 @@ def settling_deck(env, band, vctrl, fit, first_edge, stop, forced=False):
 
 def fitted_frequency(env, band, vctrl, fit, name):
     """Frequency of the fitted ring with the regulator at a held vctrl."""
-    stop = 200e-9
+    stop = 120e-9
     data = spice.run(env, name, settling_deck(env, band, vctrl, fit, 5e-9, stop, forced=True),
                      ["v(phase)"])
     time, phase = data["time"], data["v(phase)"]
@@ -249,30 +257,34 @@ def fitted_preset(env, band, vctrl, fit, slope):
 
 # TRANSISTOR RUN
 
-def loop_deck(env, band, vctrl, vs, delay, stop, clear=False):
+# The detector starts in its reset state, with up and dn low, or the operating point can
+# leave dn asserted and the pump pulls vctrl before the first edge.
+IDLE_DETECTOR = ("v(xcore.xpfd.up_set)=0 v(xcore.xpfd.dn_set)=0 v(xcore.xpfd.up_latch)={vdd} "
+                 "v(xcore.xpfd.dn_latch)={vdd} v(xcore.xpfd.up_n)={vdd} v(xcore.xpfd.dn_n)={vdd}")
+
+
+def loop_deck(env, band, vctrl, vs, starts, stop, hold=0):
     return "\n".join([
-        core(env.vdd), reference(env.vdd, delay, clear), levels(env.vdd, band),
-        f".ic v(vctrl)={vctrl} v(xcore.c1)={vctrl} v(vs)={vs}",
+        core(env.vdd), reference(env.vdd, starts), levels(env.vdd, band, hold=hold),
+        f".ic v(vctrl)={vctrl} v(xcore.c1)={vctrl} v(vs)={vs} " + IDLE_DETECTOR.format(vdd=env.vdd),
         transient(stop),
-        ".save v(ref) v(fb) v(vctrl) v(out0) i(vvdd) v(xcore.up) v(xcore.dn)"])
+        ".save v(ref) v(fb) v(vctrl) v(out0) i(vvdd) v(xcore.up) v(xcore.dn) v(xcore.p0) v(xcore.p4)"])
 
 
-def stuck_pulses(time, up, dn, edge, vdd, start=1e-9):
-    """True when dn is asserted before the first fb edge; up asserted there is an error."""
+def idle_detector(time, up, dn, edge, vdd, start=0.2e-9):
+    """Fails unless up and dn stay low from start to the first fb edge."""
     time = numpy.asarray(time, dtype=float)
     before = (time >= start) & (time < edge)
     if not before.any():
         raise wave.MeasurementError("no samples before the first fb edge")
-    if numpy.any(numpy.asarray(up)[before] > vdd / 2):
-        raise wave.MeasurementError("up is asserted before any reference edge")
-    return bool(numpy.any(numpy.asarray(dn)[before] > vdd / 2))
+    if numpy.any(numpy.asarray(up)[before] > vdd / 2) or numpy.any(numpy.asarray(dn)[before] > vdd / 2):
+        raise wave.MeasurementError("the detector left its reset state before the first fb edge")
 
 
-# FIGURES
-
-def lock_figures(reference, feedback, tail=TAIL, limit=100e-12):
-    """Phase error of each reference cycle, and the settling figures from it."""
-    error = wave.phase_errors(reference, feedback)
+def lock_figures(reference, feedback, tail=TAIL, limit=100e-12, errors=False):
+    """Phase error of each reference cycle, and the settling figures from it. With errors
+    set, reference already holds the phase errors."""
+    error = numpy.asarray(reference, dtype=float) if errors else wave.phase_errors(reference, feedback)
     if error.size < tail + 1:
         raise wave.MeasurementError(f"only {error.size} reference edges")
     settled = numpy.abs(error) < limit
@@ -378,7 +390,8 @@ def main():
     parameter_file = svmodel.write_parameters(params, env.folder / "model_params.txt")
 
     # WHOLE-CORE PRESET
-    vctrl, first, clear, frequency, runs = preset(env, band, lock)
+    vctrl, first, runs = preset(env, band, lock)
+    held, frequency = runs[-1]
     slope = lock["kvco"] if len(runs) < 2 else secant_slope(runs)
 
     # SETTLING RUN: fitted ring, everything else on transistors
@@ -396,36 +409,47 @@ def main():
     numpy.savetxt(env.folder / "settling.txt", numpy.column_stack([ref, error]),
                   header="reference edge (s), fb minus reference (s)")
 
-    # TRANSISTOR RUN: every block on transistors, reference shifted after the first fb edge
-    delay = first + SHIFT
-    stop = delay + (TRANSISTOR_CYCLES + 0.5) / FREF
-    data = spice.run(env, "transistors", loop_deck(env, band, vctrl, lock["vs"], delay, stop, clear),
+    # TRANSISTOR RUN: every block on transistors
+    # The reference meets the first fb edge and stays aligned for ALIGNED edges, while the
+    # phase buffers' coupling and the regulator settle from their start, and then steps.
+    edges = ALIGNED + AGREEMENT_CYCLES
+    starts = reference_starts(first, edges)
+    stop = starts[-1] + LAST_EDGE
+    data = spice.run(env, "transistors", loop_deck(env, band, vctrl, lock["vs"], starts, stop),
                      ["v(ref)", "v(fb)", "v(vctrl)", "v(out0)", "i(vvdd)"])
     time = data["time"]
     wave.written_end(time, stop)
     ref = wave.crossings(time, data["v(ref)"], env.vdd / 2)
-    ref = ref[ref > delay - 1e-9]
+    if ref.size != edges:
+        raise wave.MeasurementError(f"{ref.size} reference edges in the transistor run, {edges} sent")
     fb = wave.crossings(time, data["v(fb)"], env.vdd / 2)
     clock = wave.crossings(time, data["v(out0)"], env.vdd / 2)
     counts = ring_counts(clock, fb[fb > first - 1e-12])
     transistor_error = wave.phase_errors(ref, fb)
-    sign = correction(time, data["v(vctrl)"], ref[0], transistor_error[0])
+    sign = correction(time, data["v(vctrl)"], ref[ALIGNED], transistor_error[ALIGNED])
     power = env.vdd * abs(wave.mean(time, data["i(vvdd)"], ref[0], ref[-1])) * 1e3
 
     # MODEL FROM THE SAME PRESET AND STEP
     # The model's ring is moved onto the core's frequency at the preset, which the prerun
     # measured, so that both start with the same frequency error as well as the same step.
+    # Its reference edges are the ones the transistors' detector saw, at mid-rail after the
+    # source's edge and resistance.
     grid, rows = BandTable(points, band).table()
-    offset = (frequency - numpy.interp(vctrl, grid, rows[band])) / lock["kvco"]
-    # The reference crosses mid-rail after its own edge and source resistance, so the model's
-    # step is the one the transistors' detector saw.
+    offset = (frequency - numpy.interp(held, grid, rows[band])) / lock["kvco"]
     model_times, model_error = model.step(parameter_file, band, N, vctrl, first, ref[0] - first,
-                                          AGREEMENT_CYCLES, ring_offset=offset)
-    score = agreement(model_error, transistor_error, AGREEMENT_CYCLES)
+                                          edges, aligned=ALIGNED,
+                                          jump=ref[ALIGNED] - ref[0] - ALIGNED / FREF,
+                                          ring_offset=offset)
+    score = agreement(model_error[ALIGNED:], transistor_error[ALIGNED:], AGREEMENT_CYCLES)
+
+    # The model's own settling from its lock point and the settling run's step
+    model_settling = model.step(parameter_file, band, N, lock["vctrl"], start, SHIFT, CYCLES,
+                                name="settling_step")[1]
+    model_figures, _ = lock_figures(model_settling, numpy.zeros(CYCLES), errors=True)
     numpy.savetxt(env.folder / "transistor_error.txt",
-                  numpy.column_stack([ref[:AGREEMENT_CYCLES], transistor_error[:AGREEMENT_CYCLES],
-                                      model_error]),
-                  header="reference edge (s), fb minus reference on transistors (s), in the model (s)")
+                  numpy.column_stack([ref, transistor_error, model_error]),
+                  header=f"reference edge (s), fb minus reference on transistors (s), in the model (s); "
+                         f"the step falls on edge {ALIGNED}")
 
     spice.figure("vmid_v", block["vmid"])
     spice.figure("band", band)
@@ -437,13 +461,14 @@ def main():
     spice.figure("settling_vctrl_v", settling_vctrl)
     for name in ("lock_error_ps", "step_ps", "cycles_to_lock"):
         spice.figure(name, figures[name])
-    spice.figure("cleared_dn", int(clear))
-    spice.figure("transistor_step_ps", transistor_error[0] * 1e12)
+    spice.figure("transistor_step_ps", transistor_error[ALIGNED] * 1e12)
     spice.figure("transistor_error_end_ps", transistor_error[-1] * 1e12)
     spice.figure("ring_cycles_min", counts.min())
     spice.figure("ring_cycles_max", counts.max())
     spice.figure("correction_sign", sign)
     spice.figure("model_offset_mv", offset * 1e3)
+    spice.figure("model_cycles_to_lock", model_figures["cycles_to_lock"])
+    spice.figure("model_lock_error_ps", model_figures["lock_error_ps"])
     spice.figure("agreement_pct", score)
     spice.figure("power_mw", power)
     spice.figure("cpu_s", cpu() - before)

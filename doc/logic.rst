@@ -300,6 +300,7 @@ cases.
      - restart goes to PRECHARGE and locks again without lol, enable cleared goes to OFF
      - pass
 
-These cases need the analog model and are left to the logic bench around it: a search
-entered from LOCKED with vctrl at 0 V and at vdd (a 10 µs reference pause at N = 12), which
-must choose the cold-start band, and acquisition with the ring 0.3 V from vmid.
+Two cases need the analog model and are run by the logic bench around it
+(``benches/logic.py``, bench logic): a search entered from LOCKED with vctrl near either rail,
+which must choose the cold-start band, and acquisition with the ring 0.3 V from vmid. That
+bench also repeats the cases above on the model's parameters at tt, ss and ff.

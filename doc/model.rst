@@ -19,12 +19,13 @@ block takes it from the value reached at that instant, so nothing is sampled on 
 ================  =============================================================================
 module            behaviour
 ================  =============================================================================
-pfd_model         up rises pfd_delay after a ref rising edge and dn pfd_delay after an fb rising
-                  edge. Once both are high they fall together after pfd_reset. The delay moves
-                  by pfd_sens times the supply deviation.
-pump_model        I = k (up Iup(vctrl) - dn Idn(vctrl)), with Iup and Idn interpolated in the
-                  pump tables and k = icp_ratio(icp) (1 + pump_sens dv). The current is taken at
-                  each PFD edge and held until the next one. It is zero in hold and in pd.
+pfd_model         up rises pfd_delay after a ref rising edge and dn pfd_fb_delay after an fb
+                  rising edge. Once both are high they fall together after pfd_reset. The
+                  delays move by pfd_sens and pfd_fb_sens times the supply deviation.
+pump_model        I = k (up Iup(vctrl) (1 + pump_up_sens dv) - dn Idn(vctrl) (1 + pump_dn_sens
+                  dv)), with Iup and Idn interpolated in the pump tables and k = icp_ratio(icp).
+                  The current is taken at each PFD edge and held until the next one. It is
+                  zero in hold and in pd.
 filter_model      C2 at vctrl, R in series with C1. With the pump alone the charge on
                   C1 + C2 ramps with I, and vctrl - c1 relaxes with R C1 C2 / (C1 + C2) towards
                   I R C1 / (C1 + C2). In hold the buffer drives vctrl and C1 each from vmid
@@ -34,9 +35,11 @@ regulator_model   The ring's operating point follows vctrl through one pole at r
                   mode. The supply tone reaches vs as psr_mag and psr_phase at the tone's
                   frequency, interpolated on log scales.
 ring_model        f = F_band(v + offset) scale + kvs vs_ripple, from the band tables by linear
-                  interpolation. A table segment with a stalled end gives 0. The ring is held
-                  still while kick or pd is high, and its phase is integrated between its own
-                  edges.
+                  interpolation. A table segment with a stalled end gives 0. Beyond the grid
+                  the end segments go on as straight lines, down to 0 below it and up to the
+                  top of the control range above it, where the ring is held. A file may give
+                  only some bands; using another stops the run. The ring is held still while
+                  kick or pd is high, and its phase is integrated between its own edges.
 buffer_model      out0 follows the ring after buf_delay + buf_sens dv.
 divider_model     fb rises div_delay + div_sens dv after every Nth out0 rising edge, with
                   N = 4 (3 + m4) + a loaded at each wrap, and falls half a count later.
@@ -73,8 +76,8 @@ that passes ``+timeout`` (100 µs by default) in simulated time fails.
 ==========  =====================================================  ================================
 scenario    plusargs                                               prints
 ==========  =====================================================  ================================
-step        band, n, vctrl, first_fb, shift, cycles                ``edge`` time and fb minus ref
-                                                                   for each reference edge
+step        band, n, vctrl, first_fb, shift, cycles, aligned,      ``edge`` time and fb minus ref
+            jump                                                   for each reference edge
 cold        n, lock_hold (2 µs), length, bus                       ``release``, a ``logic`` line at
                                                                    each output change, then
                                                                    ``cold`` (lock time, lock flag
@@ -88,8 +91,9 @@ filter      vctrl, c1, current, duration, hold, samples            ``filter`` ti
 * step runs without the logic at icp code 1 and hold 0. vctrl, c1 and the regulator start at
   the given vctrl, and the ring's phase and the divider's count are set so that the first fb
   edge falls at first_fb. The reference's first rising edge comes shift later, and each
-  reference edge is paired with the nearer fb edge. This is the model half of the agreement
-  with the transistor loop.
+  reference edge is paired with the nearer fb edge. With aligned, reference edges from that
+  one on come jump later still, so the loop runs in lock for aligned edges before its step.
+  This is the model half of the agreement with the transistor loop.
 * cold resets the logic, writes DIV for N (and reads it back) and then CTRL.enable, with
   every capacitor discharged. Lock time runs from pd release to the reference edge at which the phase error
   last enters ±100 ps. The run ends once locked has stayed high for lock_hold, and fails if

@@ -77,13 +77,19 @@ module model_harness;
   // REFERENCE
   real fref;
   real reference_start = -1;
+  real reference_jump = 0;       // s added to every edge from jump_edge on
+  longint jump_edge = 0;
+
+  function automatic real reference_edge(longint k);
+    return reference_start + k / fref + (k >= jump_edge ? reference_jump : 0.0);
+  endfunction
 
   initial begin
     wait (reference_start >= 0);
     for (longint k = 0; ; k++) begin
-      #((reference_start + k / fref) / PS - $realtime);
+      #(reference_edge(k) / PS - $realtime);
       reference = 1;
-      #((reference_start + (k + 0.5) / fref) / PS - $realtime);
+      #((reference_edge(k) + 0.5 / fref) / PS - $realtime);
       reference = 0;
     end
   end
@@ -192,6 +198,10 @@ module model_harness;
     int cycles = int_arg("cycles", 0, 1, 1000000, 1);
     real first_fb = real_arg("first_fb", 0, 1);
     real shift = real_arg("shift", 0, 1);
+    // With aligned, the first aligned reference edges come shift after the fb edges and
+    // every later one jump later still: a loop that settles in lock before its step.
+    jump_edge = longint'(int_arg("aligned", 0, 0, 1000));
+    reference_jump = jump_edge > 0 ? real_arg("jump", 0, 1) : 0.0;
     preset_loop(int_arg("band", 0, 0, 7, 1), n_value, real_arg("vctrl", 0, 1));
     start_ring(n_value, first_fb);
     if (first_fb + shift < 0) fail("the first reference edge falls before zero");

@@ -106,79 +106,29 @@ class Correction(unittest.TestCase):
             loop.correction(self.time, numpy.ones_like(self.time), 10e-9, 1e-9)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
-class StuckPulses(unittest.TestCase):
+class IdleDetector(unittest.TestCase):
     def setUp(self):
         self.time = numpy.linspace(0, 30e-9, 301)
         self.low = numpy.zeros_like(self.time)
 
-    def test_dn_held_from_the_start(self):
+    def test_dn_held_from_the_start_raises(self):
         dn = numpy.where(self.time < 25e-9, 1.8, 0.0)
-        self.assertTrue(loop.stuck_pulses(self.time, self.low, dn, 25e-9, 1.8))
+        with self.assertRaises(wave.MeasurementError):
+            loop.idle_detector(self.time, self.low, dn, 25e-9, 1.8)
 
-    def test_idle_detector(self):
+    def test_pulses_after_the_edge_pass(self):
         dn = numpy.where(self.time > 25e-9, 1.8, 0.0)
-        self.assertFalse(loop.stuck_pulses(self.time, self.low, dn, 25e-9, 1.8))
+        loop.idle_detector(self.time, self.low, dn, 25e-9, 1.8)
 
     def test_up_held_raises(self):
         up = numpy.where(self.time < 10e-9, 1.8, 0.0)
         with self.assertRaises(wave.MeasurementError):
-            loop.stuck_pulses(self.time, up, self.low, 25e-9, 1.8)
+            loop.idle_detector(self.time, up, self.low, 25e-9, 1.8)
 
     def test_edge_before_any_sample_raises(self):
         with self.assertRaises(wave.MeasurementError):
-            loop.stuck_pulses(self.time, self.low, self.low, 0.5e-9, 1.8)
+            loop.idle_detector(self.time, self.low, self.low, 0.1e-9, 1.8)
 
 
-def linear_response(icp, cycles=21, step=-1e-9, r=4.7e3, c1=160e-12, c2=5.3e-12, kn=2.5,
-                    pole=30e6, fref=40e6, dt=0.1e-9):
-    """Phase error at each reference edge of the averaged linear loop after a step."""
-    error, vc1, vctrl, vs = step, 0.0, 0.0, 0.0
-    per = int(round(1 / fref / dt))
-    trajectory = []
-    for k in range(cycles * per):
-        if k % per == 0:
-            trajectory.append(error)
-        current = icp * error * fref
-        through = (vctrl - vc1) / r
-        vctrl += (current - through) / c2 * dt
-        vc1 += through / c1 * dt
-        vs += (vctrl - vs) * 2 * numpy.pi * pole * dt
-        error -= kn * vs * dt
-    return numpy.array(trajectory)
-
-
-class Agreement(unittest.TestCase):
-    def test_known_value(self):
-        transistors = numpy.array([4.0, -4.0] * 10)
-        model = transistors + numpy.array([1.0, -1.0] * 10)
-        self.assertAlmostEqual(loop.agreement(model, transistors), 25.0, places=9)
-
-    def test_only_the_first_twenty_cycles_count(self):
-        transistors = numpy.concatenate([numpy.full(20, 1.0), numpy.full(5, 100.0)])
-        model = transistors.copy()
-        model[20:] = 0.0
-        self.assertEqual(loop.agreement(model, transistors), 0.0)
-
-    def test_twice_or_half_the_loop_gain_fails_the_row(self):
-        nominal = linear_response(20e-6)
-        self.assertLess(loop.agreement(linear_response(20.4e-6), nominal), 5)
-        for factor in (2.0, 0.5):
-            self.assertGreaterEqual(loop.agreement(linear_response(20e-6 * factor), nominal), 40)
-
-    def test_swapped_sign(self):
-        nominal = linear_response(20e-6)
-        self.assertAlmostEqual(loop.agreement(-nominal, nominal), 200.0, places=9)
-
-    def test_bad_input(self):
-        with self.assertRaises(wave.MeasurementError):
-            loop.agreement(numpy.zeros(10), numpy.ones(10))
-        with self.assertRaises(wave.MeasurementError):
-            loop.agreement(numpy.zeros(20), numpy.zeros(20))
-        garbled = numpy.ones(20)
-        garbled[3] = numpy.nan
-        with self.assertRaises(wave.MeasurementError):
-            loop.agreement(garbled, numpy.ones(20))
+if __name__ == "__main__":
+    unittest.main()

@@ -194,6 +194,15 @@ class Model(unittest.TestCase):
         expected = linear_step(times[:20], 1e-9)
         self.assertLess(rms(errors[:20] - expected), 0.05 * rms(expected))
 
+    def test_step_after_aligned_edges(self):
+        _, plain = self.step(self.nominal, "step_plain")
+        times, late = self.model.step(self.nominal, LOCK_BAND, N, VMID, 10e-9, 0.0, 24,
+                                      name="step_aligned", aligned=2, jump=1e-9)
+        self.assertAlmostEqual(times[1] - times[0], 1 / FREF, delta=1e-15)
+        self.assertAlmostEqual(times[2] - times[1], 1 / FREF + 1e-9, delta=1e-15)
+        self.assertLess(max(abs(late[:2])), 1e-12)
+        numpy.testing.assert_allclose(late[2:], plain[:22], rtol=0, atol=1e-12)
+
     def test_double_pump_current_differs(self):
         values = parameters()
         values["pump_up"] = [2 * current for current in values["pump_up"]]

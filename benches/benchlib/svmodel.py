@@ -237,8 +237,15 @@ class Model:
 
     # SCENARIOS
 
-    def step(self, parameters, band, n, vctrl, first_fb, shift, cycles, name="step", **hooks):
-        """Reference edge times and fb minus ref (s) from a preset loop."""
+    def step(self, parameters, band, n, vctrl, first_fb, shift, cycles, name="step", aligned=0,
+             jump=0.0, **hooks):
+        """Reference edge times and fb minus ref (s) from a preset loop.
+
+        The first reference edge comes shift after the first fb edge. With aligned, the edges
+        from that one on come jump later still, so the step falls on reference edge aligned.
+        """
+        if aligned:
+            hooks.update(aligned=aligned, jump=float(jump))
         lines = self.run("step", parameters, name, band=band, n=n, vctrl=float(vctrl),
                          first_fb=float(first_fb), shift=float(shift), cycles=cycles,
                          timeout=float(first_fb + shift + (cycles + 2) * 1e-6), **hooks)

@@ -26,7 +26,11 @@ BRACKET = 0.03          # V, widest pair of ring points around the lock point
 PRERUN = 60e-9          # vs creeps for about 40 ns after the kick
 PRERUN_WINDOW = 20e-9
 FITTED_TOLERANCE = 1e-3  # V; the step after the last run lands well inside the 2 mV preset
-SETTLING_STEP = 30e-12
+# The fitted ring is counted in phase and has no 640 MHz waveform, so the truncation error
+# (trtol = 1) sets the settling run's step. At tt this tracked a run at 50 ps, trtol = 1 and
+# reltol = 1e-4 within 3.4 ps over 80 cycles, where a fixed 30 ps step at trtol = 7 was
+# 6.0 ps off, and took a quarter of its CPU.
+SETTLING_STEP = 250e-12
 BANDS = 3               # band bits
 ICP_CODE = 1            # trim code after reset
 
@@ -77,7 +81,8 @@ def core(vdd):
 
 
 def transient(stop):
-    return f".tran 5p {stop} 0 {MAX_STEP}\n.options method=trap"
+    # KLU gave the whole core's waveforms to 1e-12 V over 40 ns at tt in 36 % less CPU
+    return f".tran 5p {stop} 0 {MAX_STEP}\n.options method=trap klu"
 
 
 # PRESET ON TRANSISTORS
@@ -231,7 +236,7 @@ def settling_deck(env, band, vctrl, fit, first_edge, stop, forced=False):
         "rfb fb_src fb 200",
         "cw_fb fb 0 20f",
         f".ic v(vctrl)={vctrl} v(c1)={vctrl} v(phase)={phase0}",
-        f".tran 5p {stop} 0 {SETTLING_STEP}\n.options method=trap",
+        f".tran 5p {stop} 0 {SETTLING_STEP}\n.options method=trap klu trtol=1",
         ".save v(ref) v(fb) v(vctrl) v(phase)"])
 
 

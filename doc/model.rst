@@ -22,6 +22,11 @@ module            behaviour
 pfd_model         up rises pfd_delay after a ref rising edge and dn pfd_fb_delay after an fb
                   rising edge. Once both are high they fall together after pfd_reset. The
                   delays move by pfd_sens and pfd_fb_sens times the supply deviation.
+                  pfd_delay is the turn-on of the up current timed at a 1.5 ns lead, and
+                  pfd_fb_delay is set so that the model delivers no charge at the static
+                  offset that the detector and pump show near lock (fb 40 ps either side
+                  of ref, at vmid): pfd_delay - (1 - Idn/Iup) pfd_reset - offset. The
+                  measured turn-on of the dn current is kept as pfd_fb_turn_on.
 pump_model        I = k (up Iup(vctrl) (1 + pump_up_sens dv) - dn Idn(vctrl) (1 + pump_dn_sens
                   dv)), with Iup and Idn interpolated in the pump tables and k = icp_ratio(icp).
                   The current is taken at each PFD edge and held until the next one. It is

@@ -99,6 +99,67 @@ class DetectorTiming(unittest.TestCase):
             self.timing(self.current * numpy.clip(self.t / 3e-9, 0, 1))
 
 
+class NearLock(unittest.TestCase):
+    """Static offset of the detector and pump from the event charges of two copies."""
+    gain, offset = 20e-6, 5e-12
+
+    def copy(self, lag, first=-6e-15, drift=0.0):
+        charge = self.gain * (lag - self.offset)
+        return [lag] * 3, [charge + first, charge + drift, charge]
+
+    def test_known_offset_and_gain(self):
+        offset, gain = characterise.lock_offset(self.copy(-40e-12), self.copy(40e-12))
+        self.assertAlmostEqual(offset * 1e12, 5, places=6)
+        self.assertAlmostEqual(gain / 20e-6, 1, places=6)
+
+    def test_negative_offset(self):
+        self.offset = -12e-12
+        offset, _ = characterise.lock_offset(self.copy(-40e-12), self.copy(40e-12))
+        self.assertAlmostEqual(offset * 1e12, -12, places=6)
+
+    def test_copies_in_the_wrong_order_or_sign_raise(self):
+        with self.assertRaises(wave.MeasurementError):
+            characterise.lock_offset(self.copy(40e-12), self.copy(-40e-12))
+        self.gain = -20e-6
+        with self.assertRaises(wave.MeasurementError):
+            characterise.lock_offset(self.copy(-40e-12), self.copy(40e-12))
+
+    def test_unsettled_or_short_copies_raise(self):
+        with self.assertRaises(wave.MeasurementError):
+            characterise.lock_offset(self.copy(-40e-12, drift=0.2e-15), self.copy(40e-12))
+        with self.assertRaises(wave.MeasurementError):
+            characterise.lock_offset(([-40e-12] * 2, [0.0, 0.0]), self.copy(40e-12))
+
+    def test_event_charges_of_known_pulses(self):
+        t = numpy.arange(0, 40001) * 1e-12
+        window = 12.5e-9
+        fb_edges = numpy.array([2e-9, 14.5e-9, 27e-9])
+        ref = ramp(t, [(e - 20e-12 - 50e-12, e - 20e-12 + 6e-9) for e in fb_edges])
+        fb = ramp(t, [(e - 50e-12, e + 6e-9) for e in fb_edges])
+        # 10 uA for 300 ps after each fb edge: 3 fC an event
+        current = numpy.zeros_like(t)
+        for e in fb_edges:
+            current[(t >= e) & (t < e + 300e-12)] = 10e-6
+        lags, charges = characterise.event_charges(t, ref, fb, current, VDD / 2, window)
+        numpy.testing.assert_allclose(lags * 1e12, [20, 20, 20], atol=0.5)
+        numpy.testing.assert_allclose(charges * 1e15, [3, 3, 3], atol=0.05)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.event_charges(t, ref, numpy.zeros_like(t), current, VDD / 2, window)
+
+    def test_calibrated_delay_puts_the_model_on_the_offset(self):
+        reference, reset, up, dn = 470e-12, 330e-12, 20e-6, 20.6e-6
+        for offset in (1e-12, -30e-12):
+            fb_delay = characterise.calibrated_fb_delay(reference, reset, up, dn, offset)
+            # the model's charge at fb - ref = lag, with fb lagging: up from ref + reference to
+            # the clear, dn from fb + fb_delay to the clear
+            lag = offset
+            clear = max(lag + fb_delay, reference) + reset
+            charge = up * (clear - reference) - dn * (clear - lag - fb_delay)
+            self.assertAlmostEqual(charge / (up * 1e-12), 0, places=6)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.calibrated_fb_delay(reference, reset, up, 0.0, 0.0)
+
+
 class FilterValues(unittest.TestCase):
     def test_known_filter(self):
         r, c1, c2, omega = 4.7e3, 160e-12, 5.3e-12, 2 * math.pi * 100e3

@@ -29,6 +29,20 @@ PFD_STEP = 10e-12
 PFD_PLATEAU = 0.5e-9        # the lone current is read over this time before the other edge
 PLATEAU_DRIFT = 0.02
 
+# detector and pump near lock: the charge of each event at fb - ref = -LOCK_LEAD and +LOCK_LEAD
+LOCK_LEAD = 40e-12
+LOCK_EDGES = (2e-9, 27e-9, 52e-9)   # fb's rising edges, a reference period apart; the
+                            # first event is dropped and the last two must agree
+LOCK_HIGH = 6e-9            # each input stays high this long
+LOCK_WINDOW = 12.5e-9       # each event's charge is taken over this long,
+LOCK_BEFORE = 1e-9          # from this long before its fb edge
+LOCK_STEP = 20e-12
+# The detector's latches start reset, with up and dn low; from an operating point with them
+# half on, the pump's inner nodes start at the rails and bleed into vctrl for 30 ns.
+IDLE_LATCHES = ("v(xpfd_{name}.up_set)=0 v(xpfd_{name}.dn_set)=0 v(xpfd_{name}.up_latch)={vdd} "
+                "v(xpfd_{name}.dn_latch)={vdd} v(xpfd_{name}.up_n)={vdd} v(xpfd_{name}.dn_n)={vdd}")
+LOCK_SETTLED = 0.02e-15     # C, the last two events' charges agree this closely, plus 2 %
+
 # filter
 LPF_FREQUENCY = 100e3
 
@@ -254,6 +268,107 @@ def detector(env, vctrl):
         else:
             result[supply, lead] = detector_timing(t, *inputs[::-1], -current, dn, up, env.vdd / 2, value)
     return result
+
+
+def lock_deck(env, vctrl):
+    """Detector and pump at vdd, held at vctrl, with fb LOCK_LEAD before and after ref at
+    every event."""
+    stop = LOCK_EDGES[-1] + LOCK_WINDOW
+
+    def source(shift):
+        points = ["0 0"]
+        for edge in LOCK_EDGES:
+            rise = edge + shift
+            points += [f"{rise} 0 {rise + EDGE} {env.vdd}",
+                       f"{rise + LOCK_HIGH} {env.vdd} {rise + LOCK_HIGH + EDGE} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+    lines = ["vpd pd 0 0", f"vat at 0 {vctrl}", f"vdd vdd 0 {env.vdd}"]
+    vectors = []
+    for name, lag in (("early", -LOCK_LEAD), ("late", LOCK_LEAD)):
+        lines += [f"vref_{name} ref_src_{name} 0 {source(-lag)}",
+                  f"vfb_{name} fb_src_{name} 0 {source(0.0)}",
+                  f"rref_{name} ref_src_{name} ref_{name} {SOURCE_OHM}",
+                  f"rfb_{name} fb_src_{name} fb_{name} {SOURCE_OHM}",
+                  f"xbias_{name} vdd 0 pd ib_cp_{name} ib_reg_{name} vmid_{name} bias",
+                  f"rib_reg_{name} ib_reg_{name} vdd 10k",
+                  f"xpfd_{name} vdd 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
+                  f"ricp0_{name} vdd icp0_{name} 1k",
+                  f"ricp1_{name} 0 icp1_{name} 1k",
+                  f"rhold_{name} 0 hold_{name} 1k",
+                  f"xcp_{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} ib_cp_{name} "
+                  f"icp0_{name} icp1_{name} hold_{name} vmid_{name} vctrl_{name} c1_{name} cp",
+                  f"xlpf_{name} vctrl_{name} c1_{name} 0 lpf",
+                  f"vmeter_{name} at vctrl_{name} 0"]
+        vectors += [f"v(ref_{name})", f"v(fb_{name})", f"i(vmeter_{name})"]
+        lines.append(".ic " + IDLE_LATCHES.format(name=name, vdd=env.vdd))
+    lines += [".options method=trap klu", f".tran 1p {stop} 0 {LOCK_STEP}"]
+    return "\n".join(lines), vectors, stop
+
+
+def event_charges(t, ref, fb, current, level, window=LOCK_WINDOW):
+    """fb minus ref at each event, and the charge into vctrl over the window that starts
+    LOCK_BEFORE ahead of the event's fb edge."""
+    ref_edges = wave.crossings(t, ref, level, "rise")
+    fb_edges = wave.crossings(t, fb, level, "rise")
+    if ref_edges.size != fb_edges.size or fb_edges.size < 2:
+        raise MeasurementError(f"{ref_edges.size} ref and {fb_edges.size} fb edges")
+    charges = []
+    for edge in fb_edges:
+        start = edge - LOCK_BEFORE
+        charges.append(wave.mean(t, current, start, start + window) * window)
+    return fb_edges - ref_edges, numpy.array(charges)
+
+
+def lock_offset(early, late, settled=LOCK_SETTLED):
+    """fb minus ref at which the detector and pump deliver no charge, and the charge per
+    second of lag there (the pump current), from the events of a copy with fb early and a
+    copy with fb late. Each copy is (lags, charges) of three or more events; the last two
+    must agree, and their mean is taken."""
+    points = []
+    for lags, charges in (early, late):
+        lags, charges = numpy.asarray(lags, dtype=float), numpy.asarray(charges, dtype=float)
+        if lags.shape != charges.shape or lags.size < 3:
+            raise MeasurementError("each copy needs three or more events")
+        if abs(charges[-1] - charges[-2]) > settled + 0.02 * abs(charges[-1]):
+            raise MeasurementError(f"event charges {charges[-2]:.3g} and {charges[-1]:.3g} C "
+                                   f"are not settled")
+        points.append((float(numpy.mean(lags[-2:])), float(numpy.mean(charges[-2:]))))
+    (lag0, charge0), (lag1, charge1) = points
+    if not lag1 > lag0:
+        raise MeasurementError("the late copy's fb is not later than the early copy's")
+    slope = (charge1 - charge0) / (lag1 - lag0)
+    if not slope > 0:
+        raise MeasurementError("a later fb does not give more up charge")
+    return lag0 - charge0 / slope, slope
+
+
+def near_lock(env, vctrl):
+    """Static phase offset (fb minus ref) and gain of the detector and pump at vctrl."""
+    body, vectors, stop = lock_deck(env, vctrl)
+    data = spice.run(env, "detector_lock", body, vectors)
+    t = data["time"]
+    wave.written_end(t, stop)
+    copies = []
+    for name in ("early", "late"):
+        # net current into vctrl is up less dn
+        copies.append(event_charges(t, data[f"v(ref_{name})"], data[f"v(fb_{name})"],
+                                    -data[f"i(vmeter_{name})"], env.vdd / 2))
+    offset, gain = lock_offset(*copies)
+    return {"offset": offset, "gain": gain, "vctrl": vctrl}
+
+
+def calibrated_fb_delay(reference_delay, reset, up, dn, offset):
+    """fb delay that puts the model's detector at the measured static offset.
+
+    The model starts up at ref + reference_delay and dn at fb + fb_delay and clears both reset
+    after the later one, so with fb lagging it delivers up (lag + fb_delay - reference_delay)
+    + (up - dn) reset per event, which is zero at lag = reference_delay - fb_delay
+    - (1 - dn / up) reset.
+    """
+    if not (up > 0 and dn > 0 and reset > 0):
+        raise MeasurementError("the calibration needs positive currents and reset pulse")
+    return reference_delay - (1 - dn / up) * reset - offset
 
 
 def sensitivity(low, high, step=DELTA):
@@ -773,7 +888,8 @@ def blocks(env):
         if abs(currents[f"code{RESET_CODE}"][side] / numpy.interp(vmid, sweep_vctrl, sweep) - 1) > 0.01:
             raise MeasurementError("held pump and pump sweep disagree at vmid")
     return {"control": control, "sweep": (sweep_vctrl, sweep_up, sweep_dn), "lpf": lpf, "hold": held,
-            "vmid": vmid, "currents": currents, "timing": detector(env, vmid), "divider": divider(env)}
+            "vmid": vmid, "currents": currents, "timing": detector(env, vmid),
+            "near_lock": near_lock(env, vmid), "divider": divider(env)}
 
 
 def supply_paths(env, lock):
@@ -803,6 +919,16 @@ def assemble(env, block, rings, locks, paths):
     dn_sens = relative_slope(currents["low"][1], currents["high"][1], DELTA)
     grid, frequencies = rings.table()
     divides = [n for n in DIVIDES if n in locks]
+    # The turn-on delays, timed at a 1.5 ns lead, put the model's static offset 40 to 50 ps
+    # from the transistors' near lock, where the switches' turn-off and injection decide it;
+    # the fb delay is set so that the model's offset is the one measured near lock.
+    reference_delay = float(numpy.mean(both("delay", "ref")))
+    reset = float(numpy.mean(both("overlap", "ref") + both("overlap", "fb")))
+    near = block["near_lock"]
+    fb_delay = calibrated_fb_delay(reference_delay, reset,
+                                   float(numpy.interp(near["vctrl"], sweep_vctrl, sweep_up)),
+                                   float(numpy.interp(near["vctrl"], sweep_vctrl, sweep_dn)),
+                                   near["offset"])
     ordered = [locks[n] for n in divides]
     return {
         "corner": env.corner, "vdd": env.vdd, "fref": FREF, "vmid": block["vmid"],
@@ -810,11 +936,13 @@ def assemble(env, block, rings, locks, paths):
         "pump_up": sweep_up.tolist(), "pump_dn": sweep_dn.tolist(),
         "icp_ratio": trim_ratios(currents),
         "pump_sens": (up_sens + dn_sens) / 2, "pump_up_sens": up_sens, "pump_dn_sens": dn_sens,
-        "pfd_delay": float(numpy.mean(both("delay", "ref"))),
+        "pfd_delay": reference_delay,
         "pfd_sens": sensitivity(*both("delay", "ref")),
-        "pfd_fb_delay": float(numpy.mean(both("delay", "fb"))),
+        "pfd_fb_delay": fb_delay,
+        "pfd_fb_turn_on": float(numpy.mean(both("delay", "fb"))),
         "pfd_fb_sens": sensitivity(*both("delay", "fb")),
-        "pfd_reset": float(numpy.mean(both("overlap", "ref") + both("overlap", "fb"))),
+        "pfd_reset": reset,
+        "pfd_offset": near["offset"], "pfd_gain": near["gain"],
         "lpf_r": block["lpf"][0], "lpf_c1": block["lpf"][1], "lpf_c2": block["lpf"][2],
         "hold_r": held["hold_r"], "hold_start": held["hold_start"],
         "hold_error": held["error_mv"] * 1e-3, "hold_fit_error": held["fit_error_mv"] * 1e-3,

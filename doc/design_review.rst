@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers had no part in the plan,
 were given only the specification and the plan, and reported only faults that they could
 show with a concrete case. A second reading of the plan and the specification added three
-cases on the control logic (S1 to S3). Each fault below has been worked into the plan, and
-the last column names the bench or test that covers it today.
+cases on the control logic (S1 to S3). After the first closed loop a reviewer who had no part
+in the plan read the specification, the plan and the loop's measured figures and reported
+faults between the parts still to be built (SR1 to SR5); the review of the first loop added
+SR6 and SR7 from simulations of the landed design. Each fault below has been worked into the
+plan, and the last column names the bench or test that covers it today.
 
 .. list-table::
    :header-rows: 1
@@ -40,23 +43,25 @@ the last column names the bench or test that covers it today.
      - critical
      - Rejection mask of -50 dB to 3 MHz, then -50 + 20 log10(f/3 MHz) dB, capped at
        -38 dB.
-     - Not built yet: the model sweeps the ripple frequency (row ripple_jitter). The psr
-       bench measures the rejection that the model will use.
+     - model bench, row ripple_jitter: the ripple sweep of 100 kHz to 50 MHz uses the
+       rejection that the model bench measures at its corner. The psr bench holds the
+       rejection itself (rows supply_rejection, output_pole).
    * - R4
      - With Kn of 0.85 to 2.0 /V and Icp R moving by +23% and -14% over the corners, the
        bandwidth reaches 1.12 MHz with 2.26 dB of peaking at ff and 4.05 MHz at ss.
      - major
      - Loop gain window G = Icp R Kn of 0.14 to 0.30, Kn of 1.1 to 1.8 /V, and a pump
        trim.
-     - Not built yet: the model bench (rows bandwidth_low, bandwidth_high, peaking). The
-       loop bench prints Kn at its lock point.
+     - model bench, rows bandwidth_low, bandwidth_high and peaking for every N from 12 to
+       16 in the band that the search picks; the loop bench prints Kn at its lock point.
    * - R5
      - An agreement figure normalised by the step and taken over the settled tail passes a
        model with half or twice the loop gain at 10 to 14%.
      - major
      - Agreement is the rms difference over the first 20 reference cycles, over the rms of
        the transistors' response.
-     - Not built yet: the model and row model_agreement.
+     - loop bench, row model_agreement; tests/test_loop.py shows half and twice the loop
+       gain scoring 40 % or more.
    * - R6
      - From a 10 mV preset error the lock error after 60 cycles is still 425 ps at ss, and
        60 cycles on about 550 transistors take 20 to 125 minutes.
@@ -71,14 +76,16 @@ the last column names the bench or test that covers it today.
      - major
      - A free-running count of reference minus fb edges must stay within ±1 for lock, and
        loss of lock is declared at ±2.
-     - Not built yet: logic bench cases with the ring capped 1.5% and 5% low.
+     - logic bench cases capped_1p5, capped_2p5 and capped_5 (row logic_bench), and the
+       planted fault lock_without_slip.
    * - R8
      - An override to band 0 at N = 16 keeps every window at 29.6 counts and leaves the
        logic in ACQUIRE for good with every status bit at 0.
      - major
-     - ACQUIRE times out after 256 cycles, searches once more and then fails
+     - ACQUIRE times out (now after 512 cycles, SR4), searches once more and then fails
        calibration; CAL_FAIL holds vctrl at vmid and keeps detection running.
-     - Not built yet: logic bench cases, row logic_unreachable.
+     - logic bench cases override_unreachable and unreachable_n (rows logic_bench,
+       logic_unreachable).
    * - R9
      - The crossed rings also have a static state with both rings equal, and a noiseless
        transient from all zero can stay in it.
@@ -111,8 +118,8 @@ the last column names the bench or test that covers it today.
      - major
      - Every repeat search enters through a precharge state with hold and kick asserted
        for 60 cycles.
-     - Not built yet: the rule is in the logic description and the case is on the pending
-       list.
+     - logic bench cases rail_low and rail_high (a search from LOCKED with vctrl near each
+       end of the control range, through the precharge, picking the cold start's band).
    * - S2
      - Stepping N from 12 to 16 one step at a time while locked never slips far enough to
        search again, so the loop stays in the band chosen for 480 MHz, 0.3 V above vmid,
@@ -120,16 +127,73 @@ the last column names the bench or test that covers it today.
      - major
      - Every accepted DIV write that changes N goes to the precharge state and a new
        search from any active state.
-     - Not built yet: the rule is in the logic description and the case is on the pending
-       list.
+     - logic bench case div_steps (N stepped 12 to 16 in lock picks bands 2, 3, 4 and 5,
+       the bands of a cold start).
    * - S3
      - The pump trim had no reset value, and the natural value 0 selects 0.75 times the
        current, which puts the bandwidth at about 1.05 MHz at the low end of the gain
        window.
      - major
      - ICP resets to code 1 (nominal).
-     - The transistor benches run at code 1; the RTL's reset value and its reset test are
-       not built yet and are on the pending list.
+     - RTL reset test in Icarus (row logic_reset) and logic bench case icp_reset; the model
+       bench and the loop bench run at the RTL's reset code.
+   * - SR1
+     - The first loop's CI took 52 min and about 322 CPU-minutes; the model, logic, faults,
+       spacing samples, 10 more transistor cycles, the flow and an extracted netlist take it
+       past 400 CPU-minutes, about 65 min on 8 cores.
+     - critical
+     - make ci within 60 min on 8 cores; each bench within its allowance measured alone at
+       tt (block bench 10 CPU-minutes, loop 15, model 8, mismatch sample 1.5, logic and
+       flow 5), made cheaper without checking less.
+     - cpu_s printed by every bench; the README's table of CPU by bench and corner from a
+       whole CI run.
+   * - SR2
+     - About 170 fF of gate load sits on each ring node against 15 fF of estimated wire, so
+       an extracted ring at 0.48 to 0.86 of today's speed fails ring_startup at ss and
+       leaves band 7 short of 640 MHz at ss.
+     - critical
+     - One stage drawn and extracted first, wire loads set from it, the ring resized until
+       the extracted core keeps the slow-corner figures; locked row ring_top.
+     - Not built yet: the ring core's layout (ring_core_layout on the pending list).
+   * - SR3
+     - At ss band 7 at vmid runs 567 MHz and N = 16 counts 28.4 of 32; at ff band 0 runs
+       564 MHz and N = 12 counts 37.6. An out-of-range test on the end band's count sends
+       both to CAL_FAIL, though both lock.
+     - critical
+     - SEARCH always passes its band to ACQUIRE; only the ACQUIRE timeout, a second search
+       and a second timeout lead to CAL_FAIL.
+     - logic bench cases cold_ss_n16 and cold_ff_n12 on the parameters of those corners,
+       both locking.
+   * - SR4
+     - Four 32-cycle windows leave 96 to 128 of 256 cycles, and a 0.32 V slew at 60 to 80
+       mV/µs takes 4 to 5.3 µs, so ACQUIRE times out before the slew ends.
+     - major
+     - ACQUIRE timeout of 512 cycles.
+     - logic bench cases ring_offset_up and ring_offset_down (the ring 0.3 V from vmid);
+       lock_time from the model at every N and corner.
+   * - SR5
+     - At ff band 0 runs 0.71 % above 560 MHz at vmid, so with hold forced during ACQUIRE
+       lock is declared with the loop open; CAL_FAIL can show locked beside cal_fail.
+     - major
+     - Lock is declared only while hold is released; locked = 0 in CAL_FAIL.
+     - logic bench cases hold_force_near and hold_force_acquire.
+   * - SR6
+     - The ring stalls below vs of about 0.5 V, inside the pump's control range, so every
+       band's span starts at 0 Hz: band_low reads 0 MHz and band_overlap 100 % whatever the
+       bands do.
+     - major
+     - Bands judged over their usable spans, where the ring runs and Icp R Kn stays within
+       0.14 to 0.30 with Icp and R measured at the corner; stall voltage and span ends
+       printed.
+     - bands bench (rows band_low, band_high, band_overlap) and the unit tests in
+       tests/test_bands.py.
+   * - SR7
+     - Each phase buffer is on vdd outside the regulator and moves 0.5 to 0.74 ps per mV at
+       tt, spending about 30 ps of the 60 ps ripple row.
+     - major
+     - Buffers at most 0.25 ps/mV at every corner, with duty cycle and spacing kept.
+     - model bench (row ripple_jitter, with each path's share and buffer_ps_per_mv printed
+       at its corner).
 
 Figures against the fixes
 -------------------------

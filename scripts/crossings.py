@@ -41,17 +41,29 @@ def parse(text, bench, corner):
     return figures, rows
 
 
+def result_of(text, bench, corner, note=""):
+    try:
+        figures, rows = parse(text, bench, corner)
+    except ValueError as error:
+        return {"bench": bench, "corner": corner, "error": f"{error}{note}"}
+    return {"bench": bench, "corner": corner, "figures": figures, "rows": rows}
+
+
 def run(bench, corner, folder):
     out = folder / corner / bench
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / f"{corner}.{bench}.log").write_text(text)
-    try:
-        figures, rows = parse(text, bench, corner)
-    except ValueError as error:
-        return {"bench": bench, "corner": corner, "error": f"{error} (exit {result.returncode})"}
-    return {"bench": bench, "corner": corner, "figures": figures, "rows": rows}
+    return result_of(text, bench, corner, f" (exit {result.returncode})")
+
+
+def logged(bench, corner, folder):
+    """The result of an earlier run from its log; a missing log fails."""
+    path = folder / f"{corner}.{bench}.log"
+    if not path.is_file():
+        raise SystemExit(f"no log of {bench} at {corner}: {path}")
+    return result_of(path.read_text(), bench, corner)
 
 
 def table(results, run_name):
@@ -82,13 +94,22 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="name of this run, written into the table")
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--benches", default=",".join(BENCHES),
+                        help="the benches to run; the table takes the others from their logs")
+    parser.add_argument("--from-logs", action="store_true",
+                        help="run nothing, and make the table from the logs in build/crossings")
     arguments = parser.parse_args()
     folder = ROOT / "build" / "crossings"
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, corner) for corner in CROSSINGS for bench in arguments.benches.split(",")]
+    chosen = [] if arguments.from_logs else arguments.benches.split(",")
+    jobs = [(bench, corner) for corner in CROSSINGS for bench in chosen]
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda job: run(job[0], job[1], folder), jobs))
+        fresh = list(pool.map(lambda job: run(job[0], job[1], folder), jobs))
+    results = []
+    for corner in CROSSINGS:
+        for bench in BENCHES:
+            done = [r for r in fresh if r["bench"] == bench and r["corner"] == corner]
+            results.append(done[0] if done else logged(bench, corner, folder))
     (ROOT / "doc" / "crossings.rst").write_text(table(results, arguments.run))
     failed = [r for r in results if "error" in r]
     return 1 if failed else 0

@@ -37,3 +37,25 @@ class Parse(unittest.TestCase):
     def test_failed_run_is_listed(self):
         text = crossings.table([{"bench": "hold", "corner": "ss_cold", "error": "no figures"}], "x")
         self.assertIn("hold: did not finish (no figures)", text)
+
+
+class Logged(unittest.TestCase):
+    def test_log_is_read_and_a_missing_log_fails(self):
+        import pathlib
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            (folder / "ss_cold.hold.log").write_text(OUTPUT)
+            result = crossings.logged("hold", "ss_cold", folder)
+            self.assertEqual(result["figures"]["error_mv"], "9.5771")
+            self.assertEqual(result["rows"][0]["status"], "missed")
+            with self.assertRaises(SystemExit):
+                crossings.logged("psr", "ss_cold", folder)
+
+    def test_garbled_log_is_an_error_row(self):
+        import pathlib
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            (folder / "ss_cold.hold.log").write_text("hold ss_cold: error_mv 9.5\n")
+            self.assertIn("error", crossings.logged("hold", "ss_cold", folder))

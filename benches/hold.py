@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import resource
+
 import numpy
 
 from benchlib import spice
@@ -61,6 +63,8 @@ def main():
     t = data["time"]
     spice.figure("error_mv", error_at(t, data["v(vctrl)"], data["v(vmid)"], COUNT_START))
     spice.figure("c1_error_mv", error_at(t, data["v(c1)"], data["v(vmid)"], COUNT_START))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.figure("cpu_s", usage.ru_utime + usage.ru_stime)
 
 
 if __name__ == "__main__":

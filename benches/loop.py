@@ -3,6 +3,7 @@ import json
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -377,7 +378,10 @@ def cpu():
 def main():
     env = spice.Environment()
     before = cpu()
-    model = svmodel.Model(env.folder / "model", logic=False)
+    # The model builds, the supply paths run beside the preset, and the whole core runs
+    # beside the fitted ring, each in a thread of its own.
+    pool = ThreadPoolExecutor(3)
+    builder = pool.submit(svmodel.Model, env.folder / "model", logic=False)
 
     # BLOCKS AND RING POINTS
     # The model's part of this bench: the blocks that bear on a phase step, and the ring in
@@ -389,15 +393,25 @@ def main():
     lock = characterise.lock_point(points, band, TARGET)
     if lock is None:
         raise wave.MeasurementError(f"band {band} has no lock point at {TARGET / 1e6:g} MHz")
-    paths = characterise.supply_paths(env, lock)
-    params = characterise.assemble(env, block, BandTable(points, band), {N: lock}, paths)
-    (env.folder / "model_params.json").write_text(json.dumps(params, indent=1))
-    parameter_file = svmodel.write_parameters(params, env.folder / "model_params.txt")
+    paths = pool.submit(characterise.supply_paths, env, lock)
 
     # WHOLE-CORE PRESET
     vctrl, first, runs = preset(env, band, lock)
     held, frequency = runs[-1]
+    params = characterise.assemble(env, block, BandTable(points, band), {N: lock}, paths.result())
+    (env.folder / "model_params.json").write_text(json.dumps(params, indent=1))
+    parameter_file = svmodel.write_parameters(params, env.folder / "model_params.txt")
     slope = lock["kvco"] if len(runs) < 2 else secant_slope(runs)
+
+    # TRANSISTOR RUN: every block on transistors
+    # The reference meets the first fb edge and stays aligned for ALIGNED edges, while the
+    # phase buffers' coupling and the regulator settle from their start, and then steps.
+    # It needs only the preset, so it runs beside the fitted ring's runs.
+    edges = ALIGNED + AGREEMENT_CYCLES
+    starts = reference_starts(first, edges)
+    stop = starts[-1] + LAST_EDGE
+    whole = pool.submit(spice.run, env, "transistors", loop_deck(env, band, vctrl, lock["vs"], starts, stop),
+                        ["v(ref)", "v(fb)", "v(vctrl)", "v(out0)", "i(vvdd)"])
 
     # SETTLING RUN: fitted ring, everything else on transistors
     close = sorted(points, key=lambda p: abs(p["vctrl"] - lock["vctrl"]) if p["band"] == band else 9)[:2]
@@ -414,14 +428,9 @@ def main():
     numpy.savetxt(env.folder / "settling.txt", numpy.column_stack([ref, error]),
                   header="reference edge (s), fb minus reference (s)")
 
-    # TRANSISTOR RUN: every block on transistors
-    # The reference meets the first fb edge and stays aligned for ALIGNED edges, while the
-    # phase buffers' coupling and the regulator settle from their start, and then steps.
-    edges = ALIGNED + AGREEMENT_CYCLES
-    starts = reference_starts(first, edges)
-    stop = starts[-1] + LAST_EDGE
-    data = spice.run(env, "transistors", loop_deck(env, band, vctrl, lock["vs"], starts, stop),
-                     ["v(ref)", "v(fb)", "v(vctrl)", "v(out0)", "i(vvdd)"])
+    data = whole.result()
+    model = builder.result()
+    pool.shutdown()
     time = data["time"]
     wave.written_end(time, stop)
     ref = wave.crossings(time, data["v(ref)"], env.vdd / 2)

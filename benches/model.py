@@ -6,7 +6,7 @@ import sys
 
 import numpy
 
-from benchlib import characterise, linear, noise, spice, svmodel
+from benchlib import characterise, linear, noise, spice, svmodel, tuning
 from benchlib.wave import MeasurementError
 
 FREF = characterise.FREF
@@ -21,6 +21,8 @@ LONGEST = 1000              # ripple periods the model's harness takes at most
 STEP_SHIFT = 1e-9           # reference delay of the step, as in the loop bench
 STEP_FIRST_FB = 20e-9
 STEP_CYCLES = 20
+RING_JOBS = 4               # bands run four at a time after the first; a planted fault reruns
+                            # this bench alone at every corner, with the other cores idle
 PATH_FIGURES = {"ring": "ripple_ring_ps", "buffers": "ripple_buffers_ps", "divider": "ripple_divider_ps",
                 "pfd": "ripple_pfd_ps", "pump": "ripple_pump_ps"}
 
@@ -115,7 +117,7 @@ def main():
     block = characterise.blocks(env)
     spent["blocks"] = cpu() - start
     start = cpu()
-    rings = characterise.Rings(env, block["vmid"], block["control"])
+    rings = characterise.Rings(env, block["vmid"], block["control"], tuning.Sweep(env, RING_JOBS))
     candidates = {n: characterise.candidate_bands(rings.at_vmid, n * FREF) for n in DIVIDES}
     every_lock = rings.locks([(n, band) for n in DIVIDES for band in candidates[n]])
     spent["rings"] = cpu() - start

@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -887,9 +888,14 @@ def blocks(env):
     for side, sweep in ((0, sweep_up), (1, sweep_dn)):
         if abs(currents[f"code{RESET_CODE}"][side] / numpy.interp(vmid, sweep_vctrl, sweep) - 1) > 0.01:
             raise MeasurementError("held pump and pump sweep disagree at vmid")
+    # The detector, the near-lock runs and the divider need only vmid, so they run at once.
+    with ThreadPoolExecutor(3) as pool:
+        timing = pool.submit(detector, env, vmid)
+        near = pool.submit(near_lock, env, vmid)
+        divided = pool.submit(divider, env)
+        timing, near, divided = timing.result(), near.result(), divided.result()
     return {"control": control, "sweep": (sweep_vctrl, sweep_up, sweep_dn), "lpf": lpf, "hold": held,
-            "vmid": vmid, "currents": currents, "timing": detector(env, vmid),
-            "near_lock": near_lock(env, vmid), "divider": divider(env)}
+            "vmid": vmid, "currents": currents, "timing": timing, "near_lock": near, "divider": divided}
 
 
 def supply_paths(env, lock):

@@ -198,30 +198,53 @@ plan, and the last column names the bench or test that covers it today.
 Figures against the fixes
 -------------------------
 
-From the CI run of 2026-12-20 (whole ``signoff run``, schematic, tt, ss and ff):
+From the CI run of 2026-12-21 (whole ``signoff run`` of signoff/bervane.toml on a clean
+clone, schematic, tt, ss and ff), unless a line names another run:
 
-- R1: the low-threshold ring runs in every band at every corner, but Kn at vmid reads
-  2.24 to 2.57 /V, above the planned 1.1 to 1.8 /V. The ring was kept and the filter was
-  set from the measured gain (R 4.7 kΩ, C1 160 pF, C2 5.3 pF); the model rows will judge
-  the bandwidth and peaking. Listed as kn_window.
-- R2: hold_settling reads 1.07 mV at tt, 2.09 mV at ss and 0.20 mV at ff (limit 10 mV).
-  At slow devices and -40 °C, which is not a corner of the run, a separate hold run read
-  9.6 mV on vctrl; listed as crossing_bias_cold.
-- R6: a three-cycle transistor loop at ss took 112 s of CPU for 81 ns, so the loop bench
-  uses the two-run form. It locks at every corner (14.1, 26.9 and 11.0 ps over the last
-  ten of 80 cycles), and the ten transistor cycles hold 16 ring cycles per reference cycle
-  with a correction of the right sign at every corner. Each corner takes about 1200 to
-  1300 s of CPU.
-- R9: ring_startup reads 411.7, 323.1 and 562.8 MHz (limit 300 MHz); the latched case
-  shows 0 MHz before the kick and starts when the kick falls.
+- R1: the low-threshold ring runs in every band at every corner. Kn at the lock point of N =
+  16 reads 2.54, 1.99 and 2.48 /V, above the planned 1.1 to 1.8 /V; the filter was set from
+  the measured gain (R 4.7 kΩ, C1 160 pF, C2 5.3 pF), and the model rows judge the result:
+  bandwidth 2.50 to 2.61, 2.67 to 3.08 and 1.92 to 2.36 MHz, peaking 1.08, 0.90 and 1.52 dB.
+- R2: hold_settling reads 1.07 mV at tt, 2.09 mV at ss and 0.20 mV at ff (limit 10 mV). At
+  ss, 1.71 V and -40 °C (make crossings) it reads 9.58 mV; listed as crossing_ss_cold.
+- R3: ripple_jitter reads 23.0, 38.3 and 16.7 ps (limit 60 ps). At ss the worst frequency is
+  1.34 MHz and the ring path alone carries 46.0 ps there (the paths partly cancel); at tt
+  and ff it is 39.5 MHz, where the buffers carry 12.9 and 10.1 ps. At ff, 1.71 V, 125 °C
+  with low passives it reads 122.7 ps (make crossings); listed as
+  crossing_ripple_ff_hot_low.
+- R4: see R1; the gain G = Icp R Kn at N = 16 reads 0.243, 0.246 and 0.197 in the model
+  bench.
+- R5: model_agreement reads 2.4, 4.1 and 2.4 % (limit 20 %) over the 20 cycles after the
+  step, and the unit test scores half and twice the loop gain above 40 %.
+- R6: the loop bench uses the two-run form. It locks at every corner (9.8, 30.5 and 9.8 ps
+  over the last ten of 80 cycles), and the 21 transistor cycles hold 16 ring cycles per
+  reference cycle with a correction of the right sign at every corner. The fitted run needs
+  8, 8 and 27 cycles to stay within 100 ps; the design note "Slow settling at ff" explains
+  ff.
+- R7, R8, S1 to S3, SR3 to SR5: the logic bench reads failures 0 and unreachable_cases 7,
+  and the reset test unknown_outputs 0.
+- R9: ring_startup reads 394.4, 312.7 and 537.4 MHz (limit 300 MHz); the latched case shows
+  0 MHz before the kick and starts when the kick falls. At ss, 1.71 V and -40 °C it reads
+  200.9 MHz (make crossings); listed as crossing_ss_cold.
 - R10: every N divides at twice the ring's frequency in band 7 with vctrl at vdd, where the
   search stops, at every corner (limit 1.1).
-- R11: the output pole reads 30.9, 27.5 and 39.0 MHz (limit 25 MHz) and the worst rejection
-  -46.0, -42.0 and -46.5 dB (limit -35 dB); over 30 mismatch seeds at tt it lies between
-  -47.8 and -43.3 dB. At ss the rejection at 100 MHz is 4.6 dB short of the R3 mask; listed
-  as regulator_mask_ss.
+- R11: the output pole reads 31.0, 27.8 and 39.5 MHz (limit 25 MHz) and the worst rejection
+  -45.1, -41.5 and -45.2 dB (limit -35 dB); over 30 mismatch seeds at tt it lies between
+  -47.2 and -42.7 dB. At ss the rejection at 100 MHz is short of the R3 mask; listed as
+  regulator_mask_ss.
+- SR1: the CI run took 50 minutes on 8 cores; the README's table gives the CPU of
+  each bench and corner.
+- SR6: band_low reads 337.3, 308.1 and 362.6 MHz, band_high 1244, 1107 and 1395 MHz, and
+  band_overlap 91.2, 92.0 and 92.4 %, each over the usable spans (design note "Band rows on
+  usable spans").
+- SR7: the buffers move 0.151, 0.121 and 0.115 ps/mV (at most 0.25) on a quiet rail of their
+  own (design note "Phase buffer supply sensitivity"), and the divider 0.124, 0.147 and
+  0.070 ps/mV with its fb edge taken from the prescaler (design note "Divider delay against
+  the supply").
 
-The reviewers found no fault in the power (6.7 mW planned against 14 mW), the area, or the
-random jitter budget (8 to 10 ps against 15 ps). Nobody checked the regulator's open-loop
-rejection and replica mismatch at 30 to 100 MHz, the phase buffers' duty cycle and spacing
-under mismatch, the spur budget, or the layout at review time.
+The reviewers found no fault in the power (6.7 mW planned against 14 mW; the loop bench
+reads 4.62 mW at tt), the area, or the random jitter budget (8 to 10 ps against 15 ps; the
+model bench estimates 7.33, 7.67 and 6.75 ps from simulated sensitivities and device noise,
+with the regulator's share over its budget, listed as regulator_noise). Nobody checked the
+regulator's open-loop rejection and replica mismatch at 30 to 100 MHz, the phase buffers'
+duty cycle and spacing under mismatch, the spur budget, or the layout at review time.

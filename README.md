@@ -5,7 +5,9 @@ reference by N = 12 to 16 and delivers eight phases at 480 to 640 MHz to the sam
 quarter-rate, phase-averaging receiver. The ring oscillator is fed from a replica regulator
 whose reference is the loop-filter voltage, so supply ripple reaches the ring only through the
 regulator's rejection. Every analog block is a hand-written ngspice subcircuit on the kit's
-devices, with res_high_po and cap_mim_m3_1 as the passives.
+devices, with res_high_po and cap_mim_m3_1 as the passives. The control logic is synthesisable
+SystemVerilog for sky130_fd_sc_hd, and a real-number SystemVerilog model of every block runs
+around that same logic in Verilator.
 
 ```
  ref ─► pfd ─up/dn─► cp ─► lpf ──vctrl──► regulator ──vs──► ring_core ─p0..p7─► 8 × phase_buffer ─► 8 × sampler_load
@@ -15,85 +17,146 @@ devices, with res_high_po and cap_mim_m3_1 as the passives.
  bias (constant gm) ─► cp, regulator, vmid            logic at 40 MHz ─► pd, hold, kick, band, m4, a, icp
 ```
 
-This is the first closed loop. Every block is a first-cut transistor circuit, the loop locks
-at every corner, and nothing is drawn yet. The control logic and the model are not built, so
-their outputs (pd, hold, kick, band, m4, a, icp) are preset levels fed through 1 kΩ in the
-benches.
+The loop calibrates itself: the logic (rtl/, doc/logic.rst) powers the core up, holds vctrl
+at vmid while a binary search picks the ring band, releases the loop, and declares lock from
+a free-running count of reference minus fb edges. The model (model/, doc/model.rst) takes its
+parameters from block simulations made in the same bench run at the same corner, and judges
+ripple jitter, random jitter, bandwidth, peaking and lock time; the loop bench compares it
+with the transistor loop. Nothing is drawn yet: every figure below is from the schematic.
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), from the bench named, at
-the corner named, in the run named. tt is 1.8 V and 25 °C, ss is 1.71 V and 125 °C with high
-resistors and capacitors, ff is 1.89 V and -40 °C with low ones. Every figure in the table
-is from one run, "CI 2026-12-20": `bash .ci/run` on a clean clone with an empty HOME, whose
-whole `signoff run` of signoff/bervane.toml took 49 min 57 s and ended SIGNOFF OPEN (13 of
-29 rows met, the other 16 on the pending list). A second such run after a change to the
-benches' end-of-run check gave the same figures in 51 min 55 s.
+Every figure in the table comes from one run, "CI 2026-12-21": `bash .ci/run` on a clean
+clone with an empty HOME, which took 50 min 5 s on 8 cores and ended SIGNOFF OPEN (23 of 29
+rows met; the other six, phase_spacing, duty_cycle and the four flow rows, have no bench yet
+and are on the pending list; the three planted faults were caught). tt is 1.8 V and 25 °C,
+ss is 1.71 V and 125 °C with high resistors and capacitors, ff is 1.89 V and -40 °C with low
+ones. Rows marked model are the real-number model on parameters that the model bench
+simulated on the schematic at that corner in the same run.
 
 | row | figure | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|---|
-| band_low | lowest frequency of some band over the control range | ≤ 480 MHz | 0 | 0 | 0 | bands | schematic |
-| band_high | highest frequency of some band | ≥ 640 MHz | 1467 | 1133 | 1804 | bands | schematic |
-| band_overlap | smallest overlap of adjacent bands | ≥ 10 % | 100 | 100 | 100 | bands | schematic |
-| (none) | band 0 / band 7 at vmid | | 412 / 722 MHz | 319 / 567 MHz | 564 / 987 MHz | bands | schematic |
-| (none) | Kn at vmid over the eight bands | plan: 1.1 to 1.8 /V | 2.48 to 2.57 | 2.24 to 2.39 | 2.45 to 2.49 | bands | schematic |
-| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -46.0 | -42.0 | -46.5 | psr | schematic |
-| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -47.8 to -43.3 | | | psr | schematic |
-| output_pole | regulator output pole | ≥ 25 MHz | 30.9 | 27.5 | 39.0 | psr | schematic |
-| ring_startup | lowest ring frequency 1 µs after the power-up state, bands 0 and 7 and the latched state | ≥ 300 MHz | 411.7 | 323.1 | 562.8 | startup | schematic |
+| band_low | lowest frequency of the usable spans | ≤ 480 MHz | 337.3 | 308.1 | 362.6 | bands | schematic |
+| band_high | highest frequency of the usable spans | ≥ 640 MHz | 1244 | 1107 | 1395 | bands | schematic |
+| band_overlap | smallest overlap of adjacent usable spans | ≥ 10 % | 91.2 | 92.0 | 92.4 | bands | schematic |
+| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -45.1 | -41.5 | -45.2 | psr | schematic |
+| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -47.2 to -42.7 | | | psr | schematic |
+| output_pole | regulator output pole | ≥ 25 MHz | 31.0 | 27.8 | 39.5 | psr | schematic |
+| ring_startup | lowest ring frequency 1 µs after the power-up state | ≥ 300 MHz | 394.4 | 312.7 | 537.4 | startup | schematic |
 | hold_settling | vctrl from vmid at the first band count | ≤ 10 mV | 1.07 | 2.09 | 0.20 | hold | schematic |
 | divider_margin | top clock that every N divides, over band 7 at vctrl = vdd | ≥ 1.1 | ≥ 2.0 | ≥ 2.0 | ≥ 2.0 | divider | schematic (the search stops at 2.0) |
-| lock_typical | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 14.1 | | | loop | schematic, fitted ring and divider |
-| lock_all_corners | the same at every corner | ≤ 100 ps | 14.1 | 26.9 | 11.0 | loop | schematic, fitted ring and divider |
-| lock_step | phase error at the start of the run | ≥ 500 ps | 913 | 1290 | 964 | loop | schematic, fitted ring and divider |
-| (none) | cycles until the error stays within 100 ps | | 8 | 8 | 28 | loop | schematic, fitted ring and divider |
-| (none) | ten cycles on transistors alone: ring cycles per reference cycle, error first to last | 16 | 16, -1051 to +60 ps | 16, -1940 to +174 ps | 16, -1051 to +12 ps | loop | schematic |
-| power | supply power at 640 MHz in lock | ≤ 14 mW at tt | 4.21 | 4.28 | 4.61 | loop | schematic |
-| power_stretch | the same, stretch goal | ≤ 9 mW at tt | 4.21 | | | loop | schematic |
-| (none) | divider power in band 7 at vctrl = vdd | | 69 µW | 64 µW | 74 µW | divider | schematic |
-| (none) | CPU time of the loop bench | | 1195 s | 1188 s | 1314 s | loop | |
+| ripple_jitter | peak-to-peak jitter from 20 mV on vdd, 100 kHz to 50 MHz | ≤ 60 ps | 23.0 | 38.3 | 16.7 | model | model, parameters from the schematic |
+| random_jitter | rms jitter 10 kHz to 20 MHz at 640 MHz (estimate) | ≤ 15 ps | 7.33 | 7.67 | 6.75 | model | model, parameters from the schematic |
+| bandwidth_low | smallest bandwidth, N = 12 to 16 | ≥ 1.2 MHz | 2.50 | 2.67 | 1.92 | model | model, parameters from the schematic |
+| bandwidth_high | largest bandwidth, N = 12 to 16 | ≤ 3.6 MHz | 2.61 | 3.08 | 2.36 | model | model, parameters from the schematic |
+| peaking | largest closed-loop peaking | ≤ 2 dB | 1.08 | 0.90 | 1.52 | model | model, parameters from the schematic |
+| lock_time | cold start to lock, band search included, worst N | ≤ 15 µs | 7.60 | 8.97 | 6.88 | model | model, parameters from the schematic |
+| lock_typical, lock_all_corners | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 9.8 | 30.5 | 9.8 | loop | schematic, fitted ring and divider |
+| lock_step | phase error at the step | ≥ 500 ps | 1028 | 1123 | 1025 | loop | schematic, fitted ring and divider |
+| model_agreement | rms model minus transistors over 20 cycles, over rms transistors | ≤ 20 % | 2.4 | 4.1 | 2.4 | loop | model against the schematic |
+| power | supply power at 640 MHz in lock | ≤ 14 mW at tt | 4.62 | 4.63 | 5.17 | loop | schematic |
+| power_stretch | the same, stretch goal | ≤ 9 mW at tt | 4.62 | | | loop | schematic |
+| (none) | cycles until the error stays within 100 ps: fitted run |  | 8 | 8 | 27 | loop | schematic, fitted ring and divider |
+| (none) | the same, model from its lock point |  | 21 | 7 | 34 | loop | model, parameters from the schematic |
+| (none) | phase buffer delay against vdd (ps/mV) | plan: ≤ 0.25 | 0.151 | 0.121 | 0.115 | model | model, parameters from the schematic |
+| (none) | divider delay against vdd (ps/mV) |  | 0.124 | 0.147 | 0.070 | model | model, parameters from the schematic |
+| (none) | ripple: worst frequency (MHz) |  | 39.48 | 1.34 | 39.48 | model | model, parameters from the schematic |
+| (none) | ripple: model in time against the linear figure (%) | plan: within ±20 | -1.7 | -8.2 | -2.2 | model | model, parameters from the schematic |
+| (none) | Kn at the lock point of N = 16 (/V) |  | 2.54 | 1.99 | 2.48 | loop | schematic |
+| (none) | band in lock at N = 16 |  | 5 | 7 | 1 | loop | schematic |
 
-The loop locked in band 5 at tt, band 7 at ss and band 1 at ff, with vctrl 4 mV, 57 mV and
-10 mV above vmid. Rows not met or not built, with their reasons, are in signoff/pending;
-none of the rows that have a bench is unmet.
+Each path's share of the ripple jitter at the worst frequency (model bench, same run, ps peak
+to peak, tt / ss / ff): ring through the regulator 4.5 / 46.0 / 4.1, phase buffers
+12.9 / 4.6 / 10.1, divider 5.6 / 6.2 / 3.3, PFD 2.4 / 4.6 / 0.5, pump 0.1 at every corner.
+The paths partly cancel at ss. The logic bench (no corner) reads failures 0 and
+unreachable_cases 7, and the reset test in Icarus unknown_outputs 0.
+
+Rows not met or not built, with their reasons, are in signoff/pending, which CI prints after
+the sign-off. None of the rows that have a bench is unmet at tt, ss or ff.
+
+Random jitter is an estimate from simulated sensitivities and device noise (the ring's
+impulse sensitivity from 20 charge kicks in one transient, and .noise of each source through
+the linear loop, 10 kHz to 20 MHz at 640 MHz), not a noise transient.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock transient above is from `signoff sim signoff/bervane.toml loop --corner tt` on the
-schematic (same figures as the CI run): the settling run with the fitted ring and divider,
-and the ten cycles with every block on transistors, which follow it.
+The lock transient is from `signoff sim signoff/bervane.toml loop --corner tt` on the
+schematic, 2026-12-21, a run whose figures the CI run repeats: the settling run with the
+fitted ring and divider, the run with every block on transistors, and the model from the same
+preset and step.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The tuning curves are a sweep of vctrl in every band at tt on the schematic (regulator,
-ring, buffers and loads), made by scripts/plots.py on the header and cells of that loop run.
+The tuning curves are the bands bench's sweep of vctrl in every band at tt on the schematic
+(regulator, ring, buffers and loads), from `signoff sim signoff/bervane.toml bands --corner
+tt`, 2026-12-21, whose figures the CI run repeats; the usable spans are bold.
 
-Not run or not built yet: the model (ripple and random jitter, bandwidth, peaking, lock time,
-agreement), the spacing bench (phase spacing and duty cycle over mismatch), the pump bench
-(reference spur), the control logic and its flow, the ring core's layout, and the four planted
-faults. Each is a row of signoff/pending, which CI prints.
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+The phase noise by source is the model bench's noise budget at tt (an estimate from
+simulated sensitivities and .noise, as above), from `signoff sim signoff/bervane.toml model
+--corner tt`, 2026-12-21, made before the model bench ran four bands at a time (7.33 ps in
+all, as in the CI run).
+
+### Crossings
+
+`make crossings` runs each block's shortest bench and the model bench once at four crossings
+of the specification's ranges (ss and ff devices with the other supply end, temperature end
+or passives), outside CI. Its last run is in doc/crossings.rst with every miss as it came:
+at ss, 1.71 V and -40 °C band 0 starts at 200.9 MHz (ring_startup, limit 300 MHz) and the
+bands and divider benches do not finish; at ff, 1.71 V, 125 °C with low passives the ripple
+jitter reads 122.7 ps (limit 60 ps); at ss with low passives the rejection reads -30.8 dB at
+100 MHz (limit -35 dB) and the bandwidth 3.84 MHz (limit 3.6 MHz); and the model bench stops
+on its hold-path check at two crossings. Each is a row of signoff/pending.
+
+## CPU
+
+cpu_s of each bench in seconds, from the same CI run, in which signoff ran eight benches at
+a time on the 8 cores and the start-up cases and the model's ring runs ran side by side
+within their benches (the load stayed near 12). Each bench therefore reads above its time
+alone. The allowances are the plan's, for a bench alone at tt. signoff's spec checks took
+2246 s and the planted faults 722 s.
+
+| bench | tt | ss | ff | allowance (alone at tt) |
+|---|---|---|---|---|
+| bands | 679 | 713 | 1175 | 600 s |
+| startup | 741 | 494 | 2971 | 600 s |
+| hold | 4 | 3 | 6 | 600 s |
+| divider | 468 | 472 | 554 | 600 s |
+| psr | 76 | 85 | 127 | 600 s |
+| model | 531 | 580 | 696 | 480 s |
+| loop | 791 | 670 | 849 | 900 s |
+| logic | 59 |  |  | 300 s |
+| psr, 30 mismatch samples at tt | 2652 in all, 102 at most | | | 90 s a sample |
+
+Timed at tt with `signoff sim` on 2026-12-21 with few other jobs: the loop bench 821 s
+(beside five other benches, before its runs went side by side) and the model bench 464 s
+(beside the logic bench). The bands, start-up and divider benches and the rejection samples
+were not timed alone after the buffer, divider and detector changes. In CI the bands,
+start-up and model benches and the rejection samples read over their allowances, which stays
+on the pending list (cpu_allowances) until they are timed alone. At ff the start-up bench takes 2971 s in its three cases, most of it in the span
+where the ring runs on coarse steps, which still need about 40 points a cycle there.
 
 ## Commands
 
-On a fresh machine with the tools below, from the repository's root, the main job, the
-closed loop at the typical corner (about 20 minutes), is
+On a fresh machine with the tools below, from the repository's root:
 
-    make loop
+    make test          # unit tests of the measurement code and the RTL reset and unit benches (about a minute)
+    make loop          # the closed loop at tt: signoff sim signoff/bervane.toml loop --corner tt
+    make ci            # the tests, then signoff run of every configuration in signoff/, then the pending list
+    make plots         # the three plots in doc/plots, from the bands, loop and model benches at tt
+    make crossings     # the crossings, outside CI; writes doc/crossings.rst
 
-which runs `signoff sim signoff/bervane.toml loop --corner tt` and prints the loop's figures,
-and the tests of the measurement code (under a second) are
-
-    make test
-
-`bash .ci/run` installs what CI needs and runs its test command, `make ci`: the tests, then
-the whole `signoff run` of signoff/bervane.toml, then the pending list. One bench at one
-corner is `signoff sim signoff/bervane.toml BENCH --corner tt`, and `make plots` remakes the
-two plots in doc/plots.
+`bash .ci/run` installs what CI needs (apt packages if missing, and a venv with
+requirements.txt) and runs its test command, `make ci`. One bench at one corner is
+`signoff sim signoff/bervane.toml BENCH --corner tt`.
 
 ## Tools
 
 - ngspice 45 and the sky130A PDK under $PDK_ROOT (the combined model library is included
   section by section).
+- Verilator 5 (the model, built with `--binary --timing`) and Icarus Verilog (the RTL reset
+  test); .ci/run installs both if missing.
 - Python 3 with NumPy; matplotlib only for `make plots`.
 - `signoff`, the project's sign-off command. It runs every bench at tt, ss and ff and holds
   each figure to the specification's limits in signoff/bervane.limits.toml. Its last line is
@@ -102,33 +165,38 @@ two plots in doc/plots.
 
 ## The loop bench
 
-A whole transistor loop of about 770 devices takes 112 s of CPU for three reference cycles at
-ss, so the 80-cycle run would take about 50 minutes a corner. The loop bench therefore uses
-the two-run form:
+A whole transistor loop of about 770 devices takes about 25 s of CPU a reference cycle, so 80
+cycles would take about 35 minutes a corner. The loop bench therefore uses the two-run form:
 
-1. The band is found by a binary search at vmid, as the logic will do it, with the pump's hold
-   buffer driving vctrl. vctrl is then preset by a secant search on the whole transistor core
-   until it lies within 1 mV of the value that gives 640 MHz at N = 16.
+1. The band is found by a binary search at vmid, as the logic does it, with the pump's hold
+   buffer driving vctrl. vctrl is then preset by secant steps on the whole transistor core,
+   with the pump held and vctrl forced, until it lies within 2 mV of the value that gives
+   640 MHz at N = 16; the ring is timed on its own nodes after its supply has settled.
 2. The settling run keeps the bias, detector, pump, filter and regulator on transistors and
-   replaces the ring, buffers and divider by a fitted oscillator and divider: the ring's
-   frequency against vs comes from the search runs above, its current against vs from two
-   runs of the ring with its buffers and loads at held vs. The fitted ring's own lock point is
-   found first, and the reference is then shifted 1 ns after an fb edge. The run lasts 80
-   reference cycles with trap and a step of at most 30 ps. lock_error_ps, step_ps and
-   cycles_to_lock come from this run.
-3. Ten reference cycles on transistors alone start at the preset vctrl with the reference
-   shifted 1 ns after the first fb edge. The bench fails unless every reference cycle holds
-   16 ring cycles and the pump's first response moves vctrl the way that removes the error.
-   power_mw comes from this run.
+   replaces the ring, buffers and divider by a fitted oscillator counted in phase and a
+   divider: frequency against vs from the ring points around the lock point, current
+   against vs from the same runs. The fitted ring's own lock point is found first, and the
+   reference then steps 1 ns after an fb edge. The run lasts 80 reference cycles.
+   lock_error_ps, step_ps and cycles_to_lock come from this run.
+3. Every block on transistors: 21 reference cycles from the preset, the first aligned on the
+   first fb edge while the buffers' coupling settles, then the 1 ns step. The bench fails
+   unless every reference cycle holds 16 ring cycles and the pump's first response moves
+   vctrl the way that removes the error. power_mw comes from this run.
+4. The model, built from the block runs of the same bench, runs the same preset, the same
+   reference edges and the same step. agreement_pct is the rms difference of the two phase
+   errors over the 20 cycles after the step over the rms of the transistors'. The model also
+   settles from its own lock point after the settling run's step (model_cycles_to_lock).
 
 ## Layout of the tree
 
 | path | contents |
 |---|---|
 | circuits/ | one leaf cell a file, and bervane_core, the analog top that benches include |
-| benches/ | the bench scripts that signoff runs and their library |
+| rtl/ | the control logic, one module a file (doc/logic.rst) |
+| model/ | the real-number model, one module a block, and its harness (doc/model.rst); model/parameters holds the model bench's parameters of tt, ss and ff for the logic bench, written by scripts/model_parameters.py |
+| benches/ | the bench scripts that signoff runs and their library (benchlib) |
 | benches/decks/loop_behavioural.sp | the behavioural loop that set the first Icp, R, C1 and C2 |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code (`make test`) |
-| doc/ | design review, logic rules, design notes and plots |
-| scripts/plots.py | makes doc/plots/lock_tt.png from the loop bench's run folder at tt, and doc/plots/tuning_tt.png from its own sweep on that run's header and cells (`make plots`) |
+| signoff/ | the configuration, the locked limits and the pending list; signoff/crossings holds the crossings' corners for `make crossings` |
+| tests/ | unit tests of the measurement code; tests/rtl the RTL reset test in Icarus and the logic's unit bench; tests/faults the planted faults' patches |
+| doc/ | design review, logic and model descriptions, crossings, design notes and plots |
+| scripts/ | plots.py and phase_noise_plot.py (doc/plots), crossings.py (doc/crossings.rst), model_parameters.py (model/parameters) |

@@ -232,8 +232,10 @@ clone, schematic, tt, ss and ff), unless a line names another run:
   -45.1, -41.5 and -45.2 dB (limit -35 dB); over 30 mismatch seeds at tt it lies between
   -47.2 and -42.7 dB. At ss the rejection at 100 MHz is short of the R3 mask; listed as
   regulator_mask_ss.
-- SR1: the CI run took 50 minutes on 8 cores; the README's table gives the CPU of
-  each bench and corner.
+- SR1: the CI run took 50 minutes on 8 cores; the README's table gives the CPU of each
+  bench and corner. Alone at tt the bands bench took 617.6 s against its 600 s allowance
+  (listed as cpu_allowances); start-up 558 s, model 424 s and the rejection samples 74 and
+  84 s are within theirs.
 - SR6: band_low reads 337.3, 308.1 and 362.6 MHz, band_high 1244, 1107 and 1395 MHz, and
   band_overlap 91.2, 92.0 and 92.4 %, each over the usable spans (design note "Band rows on
   usable spans").

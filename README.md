@@ -129,13 +129,13 @@ alone. The allowances are the plan's, for a bench alone at tt. signoff's spec ch
 | logic | 59 |  |  | 300 s |
 | psr, 30 mismatch samples at tt | 2652 in all, 102 at most | | | 90 s a sample |
 
-Timed at tt with `signoff sim` on 2026-12-21 with few other jobs: the loop bench 821 s
-(beside five other benches, before its runs went side by side) and the model bench 464 s
-(beside the logic bench). The bands, start-up and divider benches and the rejection samples
-were not timed alone after the buffer, divider and detector changes. In CI the bands,
-start-up and model benches and the rejection samples read over their allowances, which stays
-on the pending list (cpu_allowances) until they are timed alone. At ff the start-up bench takes 2971 s in its three cases, most of it in the span
-where the ring runs on coarse steps, which still need about 40 points a cycle there.
+Timed at tt with `signoff sim` on 2026-12-21, one bench at a time after the CI run: bands
+617.6 s, start-up 558 s, model 424 s, and two rejection samples 74 and 84 s (run beside
+each other). Earlier that day the loop bench took 821 s beside five other benches, before its
+runs went side by side. The bands bench is 3 % over its allowance of 600 s and stays on the
+pending list (cpu_allowances); the divider bench reads 468 s even under CI's load. At ff the
+start-up bench takes 2971 s in its three cases, most of it in the span where the ring runs on
+coarse steps, which still need about 40 points a cycle there.
 
 ## Commands
 

@@ -263,16 +263,10 @@ def fitted_preset(env, band, vctrl, fit, slope):
 
 # TRANSISTOR RUN
 
-# The detector starts in its reset state, with up and dn low, or the operating point can
-# leave dn asserted and the pump pulls vctrl before the first edge.
-IDLE_DETECTOR = ("v(xcore.xpfd.up_set)=0 v(xcore.xpfd.dn_set)=0 v(xcore.xpfd.up_latch)={vdd} "
-                 "v(xcore.xpfd.dn_latch)={vdd} v(xcore.xpfd.up_n)={vdd} v(xcore.xpfd.dn_n)={vdd}")
-
-
 def loop_deck(env, band, vctrl, vs, starts, stop, hold=0):
     return "\n".join([
         core(env.vdd), reference(env.vdd, starts), levels(env.vdd, band, hold=hold),
-        f".ic v(vctrl)={vctrl} v(xcore.c1)={vctrl} v(vs)={vs} " + IDLE_DETECTOR.format(vdd=env.vdd),
+        f".ic v(vctrl)={vctrl} v(xcore.c1)={vctrl} v(vs)={vs} " + characterise.IDLE_LATCHES.format(pfd="xcore.xpfd", vdd=env.vdd),
         transient(stop),
         ".save v(ref) v(fb) v(vctrl) v(out0) i(vvdd) v(xcore.up) v(xcore.dn) v(xcore.p0) v(xcore.p4)"])
 

@@ -38,11 +38,12 @@ LOCK_HIGH = 6e-9            # each input stays high this long
 LOCK_WINDOW = 12.5e-9       # each event's charge is taken over this long,
 LOCK_BEFORE = 1e-9          # from this long before its fb edge
 LOCK_STEP = 20e-12
-# The detector's latches start reset, with up and dn low; from an operating point with them
-# half on, the pump's inner nodes start at the rails and bleed into vctrl for 30 ns.
-IDLE_LATCHES = ("v(xpfd_{name}.up_set)=0 v(xpfd_{name}.dn_set)=0 v(xpfd_{name}.up_latch)={vdd} "
-                "v(xpfd_{name}.dn_latch)={vdd} v(xpfd_{name}.up_n)={vdd} v(xpfd_{name}.dn_n)={vdd}")
 LOCK_SETTLED = 0.02e-15     # C, the last two events' charges agree this closely, plus 2 %
+# The detector instance pfd starts in its reset state, with up and dn low. From an operating
+# point with them half on, the pump's inner nodes start at the rails and bleed into vctrl for
+# 30 ns, or dn stays asserted and the pump pulls vctrl before the first edge.
+IDLE_LATCHES = ("v({pfd}.up_set)=0 v({pfd}.dn_set)=0 v({pfd}.up_latch)={vdd} "
+                "v({pfd}.dn_latch)={vdd} v({pfd}.up_n)={vdd} v({pfd}.dn_n)={vdd}")
 
 # filter
 LPF_FREQUENCY = 100e3
@@ -150,6 +151,23 @@ def relative_slope(low, high, step):
 
 # DETECTOR
 
+def detector_copy(name, supply, ref, fb):
+    """One copy of bias, detector, pump at code 1 and filter on supply, its inputs through
+    SOURCE_OHM from the nodes ref and fb, its vctrl held at node at through vmeter_NAME."""
+    return [f"rref_{name} {ref} ref_{name} {SOURCE_OHM}",
+            f"rfb_{name} {fb} fb_{name} {SOURCE_OHM}",
+            f"xbias_{name} {supply} 0 pd ib_cp_{name} ib_reg_{name} vmid_{name} bias",
+            f"rib_reg_{name} ib_reg_{name} {supply} 10k",
+            f"xpfd_{name} {supply} 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
+            f"ricp0_{name} {supply} icp0_{name} 1k",
+            f"ricp1_{name} 0 icp1_{name} 1k",
+            f"rhold_{name} 0 hold_{name} 1k",
+            f"xcp_{name} {supply} 0 up_{name} upb_{name} dn_{name} dnb_{name} ib_cp_{name} "
+            f"icp0_{name} icp1_{name} hold_{name} vmid_{name} vctrl_{name} c1_{name} cp",
+            f"xlpf_{name} vctrl_{name} c1_{name} 0 lpf",
+            f"vmeter_{name} at vctrl_{name} 0"]
+
+
 def detector_deck(env, vctrl):
     """Detector and pump at vdd - DELTA and vdd + DELTA, once with ref leading fb and once
     with fb leading ref.
@@ -167,19 +185,7 @@ def detector_deck(env, vctrl):
         name = f"{supply}_{lead}"
         high = f"vdd_{name}"
         ref, fb = ("first", "second") if lead == "ref" else ("second", "first")
-        lines += [f"vsupply_{name} {high} 0 {value}",
-                  f"rref_{name} {ref} ref_{name} {SOURCE_OHM}",
-                  f"rfb_{name} {fb} fb_{name} {SOURCE_OHM}",
-                  f"xbias_{name} {high} 0 pd ib_cp_{name} ib_reg_{name} vmid_{name} bias",
-                  f"rib_reg_{name} ib_reg_{name} {high} 10k",
-                  f"xpfd_{name} {high} 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
-                  f"ricp0_{name} {high} icp0_{name} 1k",
-                  f"ricp1_{name} 0 icp1_{name} 1k",
-                  f"rhold_{name} 0 hold_{name} 1k",
-                  f"xcp_{name} {high} 0 up_{name} upb_{name} dn_{name} dnb_{name} ib_cp_{name} "
-                  f"icp0_{name} icp1_{name} hold_{name} vmid_{name} vctrl_{name} c1_{name} cp",
-                  f"xlpf_{name} vctrl_{name} c1_{name} 0 lpf",
-                  f"vmeter_{name} at vctrl_{name} 0"]
+        lines += [f"vsupply_{name} {high} 0 {value}"] + detector_copy(name, high, ref, fb)
     lines += [".options method=trap", f".tran 1p {PFD_STOP} 0 {PFD_STEP}"]
     vectors = []
     for supply, lead in copies:
@@ -288,21 +294,10 @@ def lock_deck(env, vctrl):
     vectors = []
     for name, lag in (("early", -LOCK_LEAD), ("late", LOCK_LEAD)):
         lines += [f"vref_{name} ref_src_{name} 0 {source(-lag)}",
-                  f"vfb_{name} fb_src_{name} 0 {source(0.0)}",
-                  f"rref_{name} ref_src_{name} ref_{name} {SOURCE_OHM}",
-                  f"rfb_{name} fb_src_{name} fb_{name} {SOURCE_OHM}",
-                  f"xbias_{name} vdd 0 pd ib_cp_{name} ib_reg_{name} vmid_{name} bias",
-                  f"rib_reg_{name} ib_reg_{name} vdd 10k",
-                  f"xpfd_{name} vdd 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
-                  f"ricp0_{name} vdd icp0_{name} 1k",
-                  f"ricp1_{name} 0 icp1_{name} 1k",
-                  f"rhold_{name} 0 hold_{name} 1k",
-                  f"xcp_{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} ib_cp_{name} "
-                  f"icp0_{name} icp1_{name} hold_{name} vmid_{name} vctrl_{name} c1_{name} cp",
-                  f"xlpf_{name} vctrl_{name} c1_{name} 0 lpf",
-                  f"vmeter_{name} at vctrl_{name} 0"]
+                  f"vfb_{name} fb_src_{name} 0 {source(0.0)}"]
+        lines += detector_copy(name, "vdd", f"ref_src_{name}", f"fb_src_{name}")
         vectors += [f"v(ref_{name})", f"v(fb_{name})", f"i(vmeter_{name})"]
-        lines.append(".ic " + IDLE_LATCHES.format(name=name, vdd=env.vdd))
+        lines.append(".ic " + IDLE_LATCHES.format(pfd=f"xpfd_{name}", vdd=env.vdd))
     lines += [".options method=trap klu", f".tran 1p {stop} 0 {LOCK_STEP}"]
     return "\n".join(lines), vectors, stop
 

@@ -1,0 +1,29 @@
+# CI over its 60 minutes
+
+## Symptom
+
+The first whole CI run after the model and the logic went in (`bash .ci/run` on a clean clone
+with an empty HOME, 2026-12-21) passed, but took 63 min 7 s against 60. signoff's spec checks
+took 2805 s and the planted faults 939 s.
+
+## Cause
+
+- signoff starts benches in the order of the specification's rows, so the three loop benches,
+  the longest, started 1359 to 1590 s into the run, and the last one ran alone at the end.
+- The loop bench ran every simulation in turn: the whole-core run of 21 reference cycles
+  waited for the fitted ring's runs, though it needs only the preset.
+- The fault on the filter resistor reruns the model bench at every corner, and signoff ran
+  two corners at a time, so tt and then ff ran back to back with most cores idle; the model
+  bench ran its ring points two bands at a time.
+- The loop bench's settling run took a fixed 30 ps step over 2 us, though its fitted ring is
+  counted in phase and has no 640 MHz waveform.
+
+## Fix
+
+Nothing is simulated less. The loop bench runs the whole core beside the fitted ring's runs,
+the supply paths beside the preset and the model's build beside the block runs; the detector,
+near-lock and divider runs go side by side in every bench that characterises the blocks; the
+model bench runs its ring points four bands at a time; the whole-core decks use KLU (the same
+waveforms to 1e-12 V over 40 ns at tt); the settling run lets the truncation error (trtol = 1)
+set its step under a 250 ps ceiling, which tracked a tighter reference run better than the old
+fixed step did. The next whole CI run took 50 min 5 s: spec checks 2246 s, faults 722 s.

@@ -1,7 +1,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all test loop signoff ci plots crossings
+.PHONY: all test layout loop signoff ci plots crossings
 
 all: test
 
@@ -9,17 +9,28 @@ test:
 	$(PYTHON) -m unittest discover -s tests -t .
 	$(PYTHON) tests/rtl/unit_bench.py
 
+# The ring core's GDS, its Magic extraction and the same netlist with each
+# transistor's fingers joined, which the benches simulate
+layout: build/extracted/ring_core_merged.spice
+
+build/gds/ring_core.gds: layout/ring_core.py
+	mkdir -p build/gds
+	$(PYTHON) layout/ring_core.py $@
+
+build/extracted/ring_core_merged.spice: build/gds/ring_core.gds circuits/ring_core.spice scripts/merge_fingers.py
+	signoff extract signoff/ring_core.toml ring_core -D merged= --out build/extracted/log
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ring_core.spice $@
+
 loop:
 	signoff sim signoff/bervane.toml loop --corner tt
 
-signoff:
+signoff: layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 ci: test
-	mkdir -p build
 	$(MAKE) signoff
 
 # The plots of doc/plots, from the bands, loop and model benches at tt

@@ -1,7 +1,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all test layout loop signoff ci plots crossings
+.PHONY: all test layout layout-plot loop signoff ci plots crossings
 
 all: test
 
@@ -20,6 +20,10 @@ build/gds/ring_core.gds: layout/ring_core.py
 build/extracted/ring_core_merged.spice: build/gds/ring_core.gds circuits/ring_core.spice scripts/merge_fingers.py
 	signoff extract signoff/ring_core.toml ring_core -D merged= --out build/extracted/log
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ring_core.spice $@
+
+# doc/plots/ring_core_layout.png from the GDS
+layout-plot: build/gds/ring_core.gds
+	klayout -zz -r scripts/layout_plot.py -rd gds=build/gds/ring_core.gds -rd out=doc/plots/ring_core_layout.png
 
 loop:
 	signoff sim signoff/bervane.toml loop --corner tt

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import pathlib
 import resource
 
 import numpy
@@ -13,6 +14,10 @@ SETTLE = 4e-9
 STOP = 14e-9
 AGREEMENT = 0.01                  # largest share by which a phase may differ from p0
 PHASES = [f"v(p{k})" for k in range(8)]
+
+# The buffers and their loads are the row's fixture. They are not drawn, so the
+# deck takes them from their schematics and signoff hands it the ring alone.
+FIXTURES = ["phase_buffer", "sampler_load", "prescaler", "prescaler_dummy"]
 
 
 # MEASUREMENT
@@ -48,10 +53,13 @@ def check_phases(frequencies, agreement=AGREEMENT):
 
 # DECK
 
-def deck(vdd, vs):
+def deck(vdd, vs, circuits=pathlib.Path("circuits")):
     ties = "\n".join(f"Rband{bit} band_source band{bit} 1k" for bit in range(3))
     saved = " ".join(PHASES)
+    fixtures = "\n".join(f".include {(circuits / (cell + '.spice')).resolve()}" for cell in FIXTURES)
     return f"""
+* FIXTURE CELLS
+{fixtures}
 * SUPPLY, HELD VS AND BAND 7
 Vdd vdd 0 {vdd}
 Vs vs 0 {vs:.6f}

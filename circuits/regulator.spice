@@ -60,20 +60,20 @@ Xben2 en4 enb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.
 * Each leg is a fully-on PMOS and NMOS between switches like the ring's. Its
 * current follows the ring's drive current with vs, band and corner, at one
 * 6.75th of the ring's current, which is the ratio of the pass devices.
-Xqpb rpb vss vrep vrep sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ base leg switch
-Xlpb rmb vss rpb vrep sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ base leg, long to scale the current
-Xlnb rmb vrep rnb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ base leg, long to scale the current
-Xqnb rnb vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ base leg switch
-Xqp1 rp1 enb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1-unit leg switch
-Xlp1 rm1 vss rp1 vrep sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1-unit leg, long to scale the current
-Xln1 rm1 vrep rn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1-unit leg, long to scale the current
-Xqn1 rn1 en1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1-unit leg switch
-Xqp2 rp2 enb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2-unit leg switch
-Xlp2 rm2 vss rp2 vrep sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2-unit leg, long to scale the current
-Xln2 rm2 vrep rn2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2-unit leg, long to scale the current
-Xqn2 rn2 en2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2-unit leg switch
-Xqp4 rp4 enb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4-unit leg switch
-Xlp4 rm4 vss rp4 vrep sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4-unit leg, long to scale the current
-Xln4 rm4 vrep rn4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4-unit leg, long to scale the current
-Xqn4 rn4 en4 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4-unit leg switch
+Xqpb rpb vss vrep vrep sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ base leg switch
+Xlpb rmb vss rpb vrep sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.7 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ base leg, long to scale the current
+Xlnb rmb vrep rnb vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=0.6 ad=1.957 as=1.957 pd=14.08 ps=14.08 $ base leg, long to scale the current
+Xqnb rnb vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ base leg switch
+Xqp1 rp1 enb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1-unit leg switch
+Xlp1 rm1 vss rp1 vrep sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.7 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1-unit leg, long to scale the current
+Xln1 rm1 vrep rn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1-unit leg, long to scale the current
+Xqn1 rn1 en1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1-unit leg switch
+Xqp2 rp2 enb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 2-unit leg switch
+Xlp2 rm2 vss rp2 vrep sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.7 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2-unit leg, long to scale the current
+Xln2 rm2 vrep rn2 vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.6 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2-unit leg, long to scale the current
+Xqn2 rn2 en2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2-unit leg switch
+Xqp4 rp4 enb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 4-unit leg switch
+Xlp4 rm4 vss rp4 vrep sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.7 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 4-unit leg, long to scale the current
+Xln4 rm4 vrep rn4 vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 4-unit leg, long to scale the current
+Xqn4 rn4 en4 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 4-unit leg switch
 .ends regulator

@@ -84,8 +84,15 @@ class Deck(unittest.TestCase):
         self.assertIn("Vs vs 0 1.140500", text)
         self.assertIn("Xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core", text)
         self.assertIn("xprescaler vdd 0 out0 mc prescaled prescaler", text)
-        self.assertEqual(text.count("prescaler_dummy"), 7)
-        self.assertEqual(text.count("phase_buffer"), 8)
+        instances = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+        self.assertEqual(instances.count("prescaler_dummy"), 7)
+        self.assertEqual(instances.count("phase_buffer"), 8)
+
+    def test_fixtures_from_their_schematics(self):
+        includes = [line.split()[1] for line in ring.deck(1.71, 1.1405).splitlines()
+                    if line.startswith(".include")]
+        self.assertEqual([path.rsplit("/", 1)[1] for path in includes],
+                         [cell + ".spice" for cell in ring.FIXTURES])
 
 
 if __name__ == "__main__":

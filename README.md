@@ -22,7 +22,8 @@ at vmid while a binary search picks the ring band, releases the loop, and declar
 a free-running count of reference minus fb edges. The model (model/, doc/model.rst) takes its
 parameters from block simulations made in the same bench run at the same corner, and judges
 ripple jitter, random jitter, bandwidth, peaking and lock time; the loop bench compares it
-with the transistor loop. Nothing is drawn yet: every figure below is from the schematic.
+with the transistor loop. The ring core is drawn (layout/ring_core.py) and every bench
+simulates its Magic extraction; the other analog blocks are still schematics.
 
 ## Results
 
@@ -109,6 +110,41 @@ jitter reads 122.7 ps (limit 60 ps); at ss with low passives the rejection reads
 100 MHz (limit -35 dB) and the bandwidth 3.84 MHz (limit 3.6 MHz); and the model bench stops
 on its hold-path check at two crossings. Each is a row of signoff/pending.
 
+## Layout
+
+The ring core is the one drawn block. layout/ring_core.py, a klayout.db script, writes
+build/gds/ring_core.gds (`make layout`, which also extracts it). Each of the eight stages is
+a column with its NMOS below the phase bus and its PMOS above it, so every phase wire crosses
+the whole bus: the eight phase nets have the same wire length, the same taps and vss
+shields on both sides of their bus track. The band drivers sit at the left end.
+
+![Ring core layout](doc/plots/ring_core_layout.png)
+
+| figure | value | source |
+|---|---|---|
+| ring core area (ring_core.area_um2) | 8604 µm² (154 × 56 µm) | signoff lvs on the GDS |
+| wire on each phase node | 64.8 to 65.1 fF | Magic extraction, capacitance only |
+| transistors | 164 (556 fingers) | Magic extraction |
+| estimated area of the IP without the logic | 0.051 mm² | scripts/area_estimate.py (below) |
+
+The IP's area is an estimate, not a layout: `python3 scripts/area_estimate.py 8604.3` adds
+the drawn ring core to the devices of every undrawn block (each MIM capacitor with 0.5 µm
+around it, each resistor with its heads, each transistor's fingers with 0.3 µm around),
+28,222 µm² in all, half again for wiring. The regulator's capacitors and pass devices are
+14,544 µm² of it. The sampler loads are the receiver's and are left out, and so is the
+logic, whose area is to come from its flow.
+
+`signoff run signoff/ring_core.toml` checks the ring core alone: zero errors in the kit's
+KLayout deck and in Magic's full rules, an LVS match in netgen, and row ring_top (band 7
+with vs held at 0.55 vdd + 0.2 V, loaded by the eight buffers with their sampler and
+divider loads) at tt, ss and ff on the extraction. The planted fault latch_wrong_phase
+wires one latch gate to the wrong phase in a copy of the script and must fail lvs.
+
+Magic writes each gate finger as a device; scripts/merge_fingers.py joins the fingers of
+each transistor into one device with nf and keeps every capacitor, and both
+configurations simulate that netlist (the ring bench reads 855.42 MHz on it against
+855.32 MHz on Magic's, at half the CPU).
+
 ## CPU
 
 cpu_s of each bench in seconds, from the same CI run, in which signoff ran eight benches at
@@ -142,6 +178,8 @@ coarse steps, which still need about 40 points a cycle there.
 On a fresh machine with the tools below, from the repository's root:
 
     make test          # unit tests of the measurement code and the RTL reset and unit benches (about a minute)
+    make layout        # the ring core's GDS, its extraction and the netlist with joined fingers
+    make layout-plot   # doc/plots/ring_core_layout.png from the GDS
     make loop          # the closed loop at tt: signoff sim signoff/bervane.toml loop --corner tt
     make ci            # the tests, then signoff run of every configuration in signoff/, then the pending list
     make plots         # the three plots in doc/plots, from the bands, loop and model benches at tt
@@ -157,7 +195,10 @@ requirements.txt) and runs its test command, `make ci`. One bench at one corner 
   section by section).
 - Verilator 5 (the model, built with `--binary --timing`) and Icarus Verilog (the RTL reset
   test); .ci/run installs both if missing.
-- Python 3 with NumPy; matplotlib only for `make plots`.
+- Python 3 with NumPy and the klayout module (the layout script); matplotlib only for
+  `make plots`.
+- Magic and netgen with the kit's tech files (signoff's extraction, drc and lvs), and KLayout
+  (the kit's DRC deck and the layout plot).
 - `signoff`, the project's sign-off command. It runs every bench at tt, ss and ff and holds
   each figure to the specification's limits in signoff/bervane.limits.toml. Its last line is
   the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -192,11 +233,12 @@ cycles would take about 35 minutes a corner. The loop bench therefore uses the t
 | path | contents |
 |---|---|
 | circuits/ | one leaf cell a file, and bervane_core, the analog top that benches include |
+| layout/ | ring_core.py, the klayout.db script of the ring core |
 | rtl/ | the control logic, one module a file (doc/logic.rst) |
 | model/ | the real-number model, one module a block, and its harness (doc/model.rst); model/parameters holds the model bench's parameters of tt, ss and ff for the logic bench, written by scripts/model_parameters.py |
 | benches/ | the bench scripts that signoff runs and their library (benchlib) |
 | benches/decks/loop_behavioural.sp | the behavioural loop that set the first Icp, R, C1 and C2 |
-| signoff/ | the configuration, the locked limits and the pending list; signoff/crossings holds the crossings' corners for `make crossings` |
+| signoff/ | the configurations (bervane, and ring_core for the drawn ring alone), the locked limits and the pending list; signoff/crossings holds the crossings' corners for `make crossings` |
 | tests/ | unit tests of the measurement code; tests/rtl the RTL reset test in Icarus and the logic's unit bench; tests/faults the planted faults' patches |
 | doc/ | design review, logic and model descriptions, crossings, design notes and plots |
 | scripts/ | plots.py and phase_noise_plot.py (doc/plots), crossings.py (doc/crossings.rst), model_parameters.py (model/parameters) |

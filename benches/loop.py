@@ -26,6 +26,8 @@ GAIN_GUESS = 2.4        # 1/V, d(ln f)/d(vctrl) for the first step from vmid
 BRACKET = 0.03          # V, widest pair of ring points around the lock point
 PRERUN = 60e-9          # vs creeps for about 40 ns after the kick
 PRERUN_WINDOW = 20e-9
+START_RUN = 30e-9       # the first fb edge falls within one reference period
+EDGE_MATCH = 10e-12     # the transistor run's first fb edge against the start run's
 FITTED_TOLERANCE = 1e-3  # V; the step after the last run lands well inside the 2 mV preset
 # The fitted ring is counted in phase and has no 640 MHz waveform, so the truncation error
 # (trtol = 1) sets the settling run's step. At tt this tracked a run at 50 ps, trtol = 1 and
@@ -126,14 +128,13 @@ def bracket(sweep, band, points, gain=GAIN_GUESS):
 
 
 def core_frequency(env, band, vctrl, vs):
-    """First fb edge, and the settled ring frequency with the mean vctrl it ran at, from the
-    whole core with the reference held low and vctrl held by the bench.
+    """Settled ring frequency and the mean vctrl it ran at, from the whole core with the
+    reference held low and vctrl held by the bench.
 
     vctrl is held because the first fb edge sets dn, and no reference edge ends it. The pump
     is also held off (hold), because a dn held on for tens of nanoseconds moves the ring by
-    0.04 % at tt, where in lock it conducts only for the reset overlap. Up to the first fb
-    edge the transistor run starts from the same state, so that edge falls at the same time.
-    The ring is timed on its own nodes, because the AC-coupled buffers are still settling.
+    0.04 % at tt, where in lock it conducts only for the reset overlap. The ring is timed on
+    its own nodes, because the AC-coupled buffers are still settling.
     """
     body = "\n".join([loop_deck(env, band, vctrl, vs, None, PRERUN, hold=1),
                       f"vctrl_force vctrl_src 0 {vctrl}", "rctrl_force vctrl_src vctrl 10"])
@@ -142,29 +143,50 @@ def core_frequency(env, band, vctrl, vs):
                       "v(vctrl)"])
     time = data["time"]
     wave.written_end(time, PRERUN)
-    edges = wave.crossings(time, data["v(fb)"], env.vdd / 2)
-    if edges.size == 0:
-        raise wave.MeasurementError("no fb edge in the prerun")
-    idle_detector(time, data["v(xcore.up)"], data["v(xcore.dn)"], edges[0], env.vdd)
+    idle_until_fb(data, env.vdd, "prerun")
     start = PRERUN - PRERUN_WINDOW
     frequency = wave.frequency(time, data["v(xcore.p0)"] - data["v(xcore.p4)"], 0.0, start=start)
-    return edges[0], frequency, wave.mean(time, data["v(vctrl)"], start, PRERUN)
+    return frequency, wave.mean(time, data["v(vctrl)"], start, PRERUN)
+
+
+def start_edge(env, band, vctrl, vs):
+    """First fb edge of the transistor run, from its own deck with the reference held low.
+
+    The divider starts from whatever state the operating point leaves in its dynamic
+    latches, and the prerun's held vctrl and pump were enough to start it four ring cycles
+    apart from the transistor run at tt. Up to the first reference edge this run is the
+    transistor run, so its first fb edge falls at the same time.
+    """
+    data = spice.run(env, "start", loop_deck(env, band, vctrl, vs, None, START_RUN),
+                     ["v(fb)", "v(xcore.up)", "v(xcore.dn)"])
+    wave.written_end(data["time"], START_RUN)
+    return idle_until_fb(data, env.vdd, "start run")
+
+
+def idle_until_fb(data, vdd, run):
+    """First fb edge of a run, which fails unless the detector idles until it."""
+    time = data["time"]
+    edges = wave.crossings(time, data["v(fb)"], vdd / 2)
+    if edges.size == 0:
+        raise wave.MeasurementError(f"no fb edge in the {run}")
+    idle_detector(time, data["v(xcore.up)"], data["v(xcore.dn)"], edges[0], vdd)
+    return edges[0]
 
 
 def preset(env, band, lock):
     """vctrl within VCTRL_TOLERANCE of the whole core's lock point, by secant steps from the
-    ring points' estimate. Returns vctrl, the first fb edge, and every (vctrl, frequency)
-    that the core ran at, the last at the preset."""
+    ring points' estimate. Returns vctrl and every (vctrl, frequency) that the core ran at,
+    the last at the preset."""
     vctrl, runs = lock["vctrl"], []
     for _ in range(SEARCH_STEPS):
-        first, frequency, held = core_frequency(env, band, vctrl, lock["vs"])
+        frequency, held = core_frequency(env, band, vctrl, lock["vs"])
         runs.append((held, frequency))
         if frequency <= 0:
             raise wave.MeasurementError(f"the core's ring stopped at vctrl = {vctrl:.4f} V")
         slope = secant_slope(runs) if len(runs) >= 2 else lock["kvco"]
         error = (TARGET - frequency) / slope
         if abs(error) < VCTRL_TOLERANCE:
-            return vctrl, first, runs
+            return vctrl, runs
         vctrl += error
     raise wave.MeasurementError(f"core preset did not converge: {runs}")
 
@@ -390,7 +412,8 @@ def main():
     paths = pool.submit(characterise.supply_paths, env, lock)
 
     # WHOLE-CORE PRESET
-    vctrl, first, runs = preset(env, band, lock)
+    vctrl, runs = preset(env, band, lock)
+    first = start_edge(env, band, vctrl, lock["vs"])
     held, frequency = runs[-1]
     params = characterise.assemble(env, block, BandTable(points, band), {N: lock}, paths.result())
     (env.folder / "model_params.json").write_text(json.dumps(params, indent=1))
@@ -431,6 +454,8 @@ def main():
     if ref.size != edges:
         raise wave.MeasurementError(f"{ref.size} reference edges in the transistor run, {edges} sent")
     fb = wave.crossings(time, data["v(fb)"], env.vdd / 2)
+    if fb.size == 0 or abs(fb[0] - first) > EDGE_MATCH:
+        raise wave.MeasurementError("the transistor run's first fb edge left the start run's")
     clock = wave.crossings(time, data["v(out0)"], env.vdd / 2)
     counts = ring_counts(clock, fb[fb > first - 1e-12])
     transistor_error = wave.phase_errors(ref, fb)

@@ -21,8 +21,8 @@ LONGEST = 1000              # ripple periods the model's harness takes at most
 STEP_SHIFT = 1e-9           # reference delay of the step, as in the loop bench
 STEP_FIRST_FB = 20e-9
 STEP_CYCLES = 20
-RING_JOBS = 4               # bands run four at a time after the first; a planted fault reruns
-                            # this bench alone at every corner, with the other cores idle
+RING_JOBS = 8               # bands run side by side after the first; a planted fault reruns
+                            # this bench at every corner, the last corner alone on the machine
 PATH_FIGURES = {"ring": "ripple_ring_ps", "buffers": "ripple_buffers_ps", "divider": "ripple_divider_ps",
                 "pfd": "ripple_pfd_ps", "pump": "ripple_pump_ps"}
 

@@ -60,10 +60,10 @@ Xben2 en4 enb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.
 * Each leg is a fully-on PMOS and NMOS between switches like the ring's. Its
 * current follows the ring's drive current with vs, band and corner, at one
 * 6.75th of the ring's current, which is the ratio of the pass devices.
-Xqpb rpb vss vrep vrep sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ base leg switch
-Xlpb rmb vss rpb vrep sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.7 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ base leg, long to scale the current
-Xlnb rmb vrep rnb vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=0.6 ad=1.957 as=1.957 pd=14.08 ps=14.08 $ base leg, long to scale the current
-Xqnb rnb vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ base leg switch
+Xqpb rpb vss vrep vrep sky130_fd_pr__pfet_01v8_lvt w=30.4 l=0.35 ad=8.816 as=8.816 pd=61.38 ps=61.38 $ base leg switch
+Xlpb rmb vss rpb vrep sky130_fd_pr__pfet_01v8_lvt w=15.2 l=0.7 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ base leg, long to scale the current
+Xlnb rmb vrep rnb vss sky130_fd_pr__nfet_01v8_lvt w=7.6 l=0.6 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ base leg, long to scale the current
+Xqnb rnb vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=15.2 l=0.15 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ base leg switch
 Xqp1 rp1 enb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1-unit leg switch
 Xlp1 rm1 vss rp1 vrep sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.7 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1-unit leg, long to scale the current
 Xln1 rm1 vrep rn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1-unit leg, long to scale the current

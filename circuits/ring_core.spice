@@ -162,22 +162,22 @@ Xy4p4 p3 p6 sy4p4 vs sky130_fd_pr__pfet_01v8_lvt w=12.48 l=0.35 nf=4 ad=2.714 as
 Xy4sp4 sy4p4 enb4 vs vs sky130_fd_pr__pfet_01v8_lvt w=49.92 l=0.35 nf=4 ad=7.238 as=10.86 pd=1.16 ps=26.7 $ 4-unit switch, four times the leg width
 
 * LATCHES
-Xlx1n p4 p0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.25 ad=0.377 as=0.377 pd=1.88 ps=1.88 $ half the former latch, which slowed band 0 by 7 %
-Xlx1p p4 p0 vs vs sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ same ratio as the NMOS
-Xly1n p0 p4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.25 ad=0.377 as=0.377 pd=1.88 ps=1.88 $ half the former latch, which slowed band 0 by 7 %
-Xly1p p0 p4 vs vs sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ same ratio as the NMOS
-Xlx2n p1 p5 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.25 ad=0.377 as=0.377 pd=1.88 ps=1.88 $ half the former latch, which slowed band 0 by 7 %
-Xlx2p p1 p5 vs vs sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ same ratio as the NMOS
-Xly2n p5 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.25 ad=0.377 as=0.377 pd=1.88 ps=1.88 $ half the former latch, which slowed band 0 by 7 %
-Xly2p p5 p1 vs vs sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ same ratio as the NMOS
-Xlx3n p6 p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.25 ad=0.377 as=0.377 pd=1.88 ps=1.88 $ half the former latch, which slowed band 0 by 7 %
-Xlx3p p6 p2 vs vs sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ same ratio as the NMOS
-Xly3n p2 p6 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.25 ad=0.377 as=0.377 pd=1.88 ps=1.88 $ half the former latch, which slowed band 0 by 7 %
-Xly3p p2 p6 vs vs sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ same ratio as the NMOS
-Xlx4n p3 p7 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.25 ad=0.377 as=0.377 pd=1.88 ps=1.88 $ half the former latch, which slowed band 0 by 7 %
-Xlx4p p3 p7 vs vs sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ same ratio as the NMOS
-Xly4n p7 p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.25 ad=0.377 as=0.377 pd=1.88 ps=1.88 $ half the former latch, which slowed band 0 by 7 %
-Xly4p p7 p3 vs vs sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ same ratio as the NMOS
+Xlx1n p4 p0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.25 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ 1.3 times the first ring's latch; at half this width the ring stalled at vs = 0.97 V in band 0
+Xlx1p p4 p0 vs vs sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=5.78 ps=5.78 $ same ratio as the NMOS
+Xly1n p0 p4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.25 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ 1.3 times the first ring's latch; at half this width the ring stalled at vs = 0.97 V in band 0
+Xly1p p0 p4 vs vs sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=5.78 ps=5.78 $ same ratio as the NMOS
+Xlx2n p1 p5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.25 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ 1.3 times the first ring's latch; at half this width the ring stalled at vs = 0.97 V in band 0
+Xlx2p p1 p5 vs vs sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=5.78 ps=5.78 $ same ratio as the NMOS
+Xly2n p5 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.25 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ 1.3 times the first ring's latch; at half this width the ring stalled at vs = 0.97 V in band 0
+Xly2p p5 p1 vs vs sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=5.78 ps=5.78 $ same ratio as the NMOS
+Xlx3n p6 p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.25 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ 1.3 times the first ring's latch; at half this width the ring stalled at vs = 0.97 V in band 0
+Xlx3p p6 p2 vs vs sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=5.78 ps=5.78 $ same ratio as the NMOS
+Xly3n p2 p6 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.25 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ 1.3 times the first ring's latch; at half this width the ring stalled at vs = 0.97 V in band 0
+Xly3p p2 p6 vs vs sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=5.78 ps=5.78 $ same ratio as the NMOS
+Xlx4n p3 p7 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.25 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ 1.3 times the first ring's latch; at half this width the ring stalled at vs = 0.97 V in band 0
+Xlx4p p3 p7 vs vs sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=5.78 ps=5.78 $ same ratio as the NMOS
+Xly4n p7 p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.25 ad=0.754 as=0.754 pd=3.18 ps=3.18 $ 1.3 times the first ring's latch; at half this width the ring stalled at vs = 0.97 V in band 0
+Xly4p p7 p3 vs vs sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=5.78 ps=5.78 $ same ratio as the NMOS
 
 * KICK
 * kick holds p0 and p1 low against the band 7 pull-up. On release both

@@ -156,12 +156,12 @@ plan, and the last column names the bench or test that covers it today.
        the extracted core keeps the slow-corner figures; locked row ring_top.
      - The first extracted ring ran at 0.78 of its schematic at every corner (62 fF of wire
        a node; ring bench 855 / 616 / 1181 MHz at tt / ss / ff against 1100 / 792 / 1506),
-       which put band 0 at vmid near 240 MHz at ss. NMOS legs at the minimum length, half
-       latches and every ring device 1.3 times wider, with the regulator's replica widened to
-       match: on the extracted ring the start-up bench reads 309.6 MHz at ss and the ring
-       bench 1149 / 812 / 1622 MHz (signoff sim, 2026-12-21; notes ring-extraction and
-       ring-resize). Covered by the ring_core configuration (drc, lvs, ring_top) and by every
-       bench of the models configuration, which simulates the extracted ring.
+       which put band 0 at vmid near 240 MHz at ss. NMOS legs at the minimum length and
+       every ring device 1.3 times wider, with the regulator's replica widened to match
+       (half-width latches were tried and let the ring stall in band 0 at tt). Figures on
+       the extracted ring are in the README's results (CI run) and in notes ring-extraction
+       and ring-resize. Covered by the ring_core configuration (drc, lvs, ring_top) and by
+       every bench of the models configuration, which simulates the extracted ring.
    * - SR3
      - At ss band 7 at vmid runs 567 MHz and N = 16 counts 28.4 of 32; at ff band 0 runs
        564 MHz and N = 12 counts 37.6. An out-of-range test on the end band's count sends

@@ -108,7 +108,9 @@ at ss, 1.71 V and -40 °C band 0 starts at 200.9 MHz (ring_startup, limit 300 MH
 bands and divider benches do not finish; at ff, 1.71 V, 125 °C with low passives the ripple
 jitter reads 122.7 ps (limit 60 ps); at ss with low passives the rejection reads -30.8 dB at
 100 MHz (limit -35 dB) and the bandwidth 3.84 MHz (limit 3.6 MHz); and the model bench stops
-on its hold-path check at two crossings. Each is a row of signoff/pending.
+on its hold-path check at two crossings. Each is a row of signoff/pending. That run was on the
+schematic ring, before the ring core was drawn and resized; the crossings have not been rerun
+on the extracted ring.
 
 ## Layout
 

@@ -18,19 +18,18 @@ We compared candidates on the schematic at ss with wire estimates of 35 to 75 fF
 - The half-width kick held p0 only at 0.6 vs in band 7 and the ring then failed to start in one case, so the kick stayed at its strength.
 - At a fixed vs of vmid + 20 mV and 75 fF, scaling every ring device by 1.3 raised band 0 from 289 to 325 MHz. Standard-threshold PMOS legs at l = 0.15 gave the same band 0 (326 MHz) and were not taken.
 
-The ring now has NMOS legs at the minimum length, latches at half their former width and every device 1.3 times wider, and the layout was redrawn from the same script with these sizes (65 fF of wire a node, 8604 um2).
-The ring then draws 1.37 times the former current, and with the old replica vs sat 41 mV (ss) to 115 mV (ff) below vctrl in band 0.
-The replica's base leg was widened by 1.35 and its unit legs by 1.6, which put vs 25.5 mV above vctrl at ss and 23.7 and 51.4 mV below it at tt and ff in band 0 at vmid (extracted ring, 120 ns runs).
-The spread between corners is wider than before (the replica's legs keep their long devices), and no width choice brings tt and ff back to their former offsets while ss stays within 30 mV.
+The ring first took NMOS legs at the minimum length, latches at half their former width and every device 1.3 times wider, and the layout was redrawn from the same script with these sizes (65 fF of wire a node).
+In the psr bench at tt that ring stalled in band 0 at vctrl = 1.0 V (vs = 0.97 V): after the kick it made one turn and settled with p0 at 0.40 V and p4 at 0.69 V, each stage's drive held by the opposite latch.
+The same deck with latches of full width ran at once, so the latches went back to their former share of the drive (1.3 times their first width, with the rest of the ring).
+The start-up bench's cases (every node at 0, and the latched pattern) had not shown the stall.
+
+The final ring therefore has NMOS legs at l = 0.15, latches of the same share as before and every device 1.3 times wider than the first ring (66.6 fF of wire a node, 8604 um2).
+It draws about 1.4 times the former current, and with the old replica vs sat 41 mV (ss) to 115 mV (ff) below vctrl in band 0.
+Widening the replica's base leg by 1.52 and its unit legs by 1.6 puts vs about 44 mV above vctrl at ss and 5 and 32 mV below it at tt and ff in band 0 at vmid (interpolated from runs at 1.35, 1.5 and 1.65 on the extracted ring, 120 ns each).
+The spread between corners is wider than before (the replica's legs keep their long devices); at a base factor of 1.35 band 0 at vmid ran only 290 MHz at ss.
 
 On the extracted, resized ring (signoff sim of each bench alone, 2026-12-21):
-- ring bench, band 7 with vs held: 1149 / 812 / 1622 MHz at tt / ss / ff.
-- start-up bench at ss: 309.6 MHz in band 0 (latched case 309.9, band 7 567.0), against 312.7 MHz on the schematic before the resize. The margin at ss is 3 %, as it was on the schematic.
-- bands bench at ss: band_low 331.4 MHz, band_high 1068 MHz, overlap 91.1 %, band 0 at vmid 310.9 MHz.
-- psr bench at ss: worst rejection -37.0 dB at 50 MHz (was -41.5 dB), output pole 36.4 MHz.
+- ring bench, band 7 with vs held: 777.6 MHz at ss.
+- start-up bench at ss: 313.0 MHz in band 0 (latched case 313.0 MHz, band 7 560.3 MHz), against 312.7 MHz on the schematic before the resize, so the margin at ss is 4 %, as it was.
 
 NMOS legs at the minimum length add flicker noise to the ring, which the model's random-jitter estimate takes from the same extracted netlist.
-
-The loop bench on the extracted, resized ring reads Kn at the lock point of 2.13 /V at ss and 2.77 /V at ff (band 7 and band 1; the schematic had 1.99 and 2.48), and the model bench puts the bandwidth at 2.76 to 2.89 MHz at tt and 2.94 to 3.28 MHz at ss with 1.02 and 0.94 dB of peaking.
-These stay inside 1.2 to 3.6 MHz and 2 dB, so the pump current, R, C1 and C2 were kept rather than reset from the new gain.
-The ripple jitter at ss rose from 38.3 to 53.3 ps (limit 60) with the lower rejection of the heavier ring.

@@ -27,53 +27,60 @@ simulates its Magic extraction; the other analog blocks are still schematics.
 
 ## Results
 
-Every figure in the table comes from one run, "CI 2026-12-21": `bash .ci/run` on a clean
-clone with an empty HOME, which took 50 min 5 s on 8 cores and ended SIGNOFF OPEN (23 of 29
-rows met; the other six, phase_spacing, duty_cycle and the four flow rows, have no bench yet
-and are on the pending list; the three planted faults were caught). tt is 1.8 V and 25 °C,
-ss is 1.71 V and 125 °C with high resistors and capacitors, ff is 1.89 V and -40 °C with low
-ones. Rows marked model are the real-number model on parameters that the model bench
-simulated on the schematic at that corner in the same run.
+Every figure in the table comes from one run, "CI 2026-12-21, layout": `bash .ci/run` on a
+clean clone with an empty HOME, which took 62 min 17 s on 8 cores. It ended SIGNOFF FAIL with 20 of
+29 rows met: three rows were missed on the extracted ring (supply_rejection at ss by 0.03 dB,
+its mismatch samples, ripple_jitter at ss and ff; in bold) and six rows have no bench yet
+(phase_spacing, duty_cycle and the four flow rows); the four planted faults were caught. The
+three missed rows were then put on the pending list, so that the same figures give SIGNOFF
+OPEN; the whole CI was not run again after that change. tt is
+1.8 V and 25 °C, ss is 1.71 V and 125 °C with high resistors and capacitors, ff is 1.89 V and
+-40 °C with low ones. Every bench simulates the ring core's Magic extraction; the other
+blocks are schematics. Rows marked model are the real-number model on parameters that the
+model bench simulated in the same run at that corner.
 
 | row | figure | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|---|
-| band_low | lowest frequency of the usable spans | ≤ 480 MHz | 337.3 | 308.1 | 362.6 | bands | schematic |
-| band_high | highest frequency of the usable spans | ≥ 640 MHz | 1244 | 1107 | 1395 | bands | schematic |
-| band_overlap | smallest overlap of adjacent usable spans | ≥ 10 % | 91.2 | 92.0 | 92.4 | bands | schematic |
-| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -45.1 | -41.5 | -45.2 | psr | schematic |
-| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -47.2 to -42.7 | | | psr | schematic |
-| output_pole | regulator output pole | ≥ 25 MHz | 31.0 | 27.8 | 39.5 | psr | schematic |
-| ring_startup | lowest ring frequency 1 µs after the power-up state | ≥ 300 MHz | 394.4 | 312.7 | 537.4 | startup | schematic |
-| hold_settling | vctrl from vmid at the first band count | ≤ 10 mV | 1.07 | 2.09 | 0.20 | hold | schematic |
-| divider_margin | top clock that every N divides, over band 7 at vctrl = vdd | ≥ 1.1 | ≥ 2.0 | ≥ 2.0 | ≥ 2.0 | divider | schematic (the search stops at 2.0) |
-| ripple_jitter | peak-to-peak jitter from 20 mV on vdd, 100 kHz to 50 MHz | ≤ 60 ps | 23.0 | 38.3 | 16.7 | model | model, parameters from the schematic |
-| random_jitter | rms jitter 10 kHz to 20 MHz at 640 MHz (estimate) | ≤ 15 ps | 7.33 | 7.67 | 6.75 | model | model, parameters from the schematic |
-| bandwidth_low | smallest bandwidth, N = 12 to 16 | ≥ 1.2 MHz | 2.50 | 2.67 | 1.92 | model | model, parameters from the schematic |
-| bandwidth_high | largest bandwidth, N = 12 to 16 | ≤ 3.6 MHz | 2.61 | 3.08 | 2.36 | model | model, parameters from the schematic |
-| peaking | largest closed-loop peaking | ≤ 2 dB | 1.08 | 0.90 | 1.52 | model | model, parameters from the schematic |
-| lock_time | cold start to lock, band search included, worst N | ≤ 15 µs | 7.60 | 8.97 | 6.88 | model | model, parameters from the schematic |
-| lock_typical, lock_all_corners | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 9.8 | 30.5 | 9.8 | loop | schematic, fitted ring and divider |
-| lock_step | phase error at the step | ≥ 500 ps | 1028 | 1123 | 1025 | loop | schematic, fitted ring and divider |
-| model_agreement | rms model minus transistors over 20 cycles, over rms transistors | ≤ 20 % | 2.4 | 4.1 | 2.4 | loop | model against the schematic |
-| power | supply power at 640 MHz in lock | ≤ 14 mW at tt | 4.62 | 4.63 | 5.17 | loop | schematic |
-| power_stretch | the same, stretch goal | ≤ 9 mW at tt | 4.62 | | | loop | schematic |
-| (none) | cycles until the error stays within 100 ps: fitted run |  | 8 | 8 | 27 | loop | schematic, fitted ring and divider |
-| (none) | the same, model from its lock point |  | 21 | 7 | 34 | loop | model, parameters from the schematic |
-| (none) | phase buffer delay against vdd (ps/mV) | plan: ≤ 0.25 | 0.151 | 0.121 | 0.115 | model | model, parameters from the schematic |
-| (none) | divider delay against vdd (ps/mV) |  | 0.124 | 0.147 | 0.070 | model | model, parameters from the schematic |
-| (none) | ripple: worst frequency (MHz) |  | 39.48 | 1.34 | 39.48 | model | model, parameters from the schematic |
-| (none) | ripple: model in time against the linear figure (%) | plan: within ±20 | -1.7 | -8.2 | -2.2 | model | model, parameters from the schematic |
-| (none) | Kn at the lock point of N = 16 (/V) |  | 2.54 | 1.99 | 2.48 | loop | schematic |
-| (none) | band in lock at N = 16 |  | 5 | 7 | 1 | loop | schematic |
+| band_low | lowest frequency of the usable spans | ≤ 480 MHz | 357.3 | 326.4 | 381.9 | bands | schematic with the extracted ring |
+| band_high | highest frequency of the usable spans | ≥ 640 MHz | 1249 | 1027 | 1436 | bands | schematic with the extracted ring |
+| band_overlap | smallest overlap of adjacent usable spans | ≥ 10 % | 91.7 | 90.0 | 92.7 | bands | schematic with the extracted ring |
+| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -37.0 | **-34.97** | -37.0 | psr | schematic with the extracted ring |
+| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -39.27 to **-34.56** | | | psr | schematic with the extracted ring |
+| output_pole | regulator output pole | ≥ 25 MHz | 44.3 | 40.3 | 55.4 | psr | schematic with the extracted ring |
+| ring_startup | lowest ring frequency 1 µs after the power-up state | ≥ 300 MHz | 398.5 | 313.0 | 556.0 | startup | schematic with the extracted ring |
+| hold_settling | vctrl from vmid at the first band count | ≤ 10 mV | 1.07 | 2.09 | 0.20 | hold | schematic with the extracted ring |
+| divider_margin | top clock that every N divides, over band 7 at vctrl = vdd | ≥ 1.1 | 2.0 | 2.0 | 2.0 | divider | schematic with the extracted ring |
+| ripple_jitter | peak-to-peak jitter from 20 mV on vdd, 100 kHz to 50 MHz | ≤ 60 ps | 31.8 | **63.0** | **94.7** | model | model, parameters from the schematic with the extracted ring |
+| random_jitter | rms jitter 10 kHz to 20 MHz at 640 MHz (estimate) | ≤ 15 ps | 6.75 | 7.32 | 6.04 | model | model, parameters from the schematic with the extracted ring |
+| bandwidth_low | smallest bandwidth, N = 12 to 16 | ≥ 1.2 MHz | 2.68 | 2.85 | 2.07 | model | model, parameters from the schematic with the extracted ring |
+| bandwidth_high | largest bandwidth, N = 12 to 16 | ≤ 3.6 MHz | 2.78 | 3.20 | 2.49 | model | model, parameters from the schematic with the extracted ring |
+| peaking | largest closed-loop peaking | ≤ 2 dB | 1.03 | 0.91 | 1.44 | model | model, parameters from the schematic with the extracted ring |
+| lock_time | cold start to lock, band search included, worst N | ≤ 15 µs | 7.53 | 8.88 | 6.85 | model | model, parameters from the schematic with the extracted ring |
+| lock_typical, lock_all_corners | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 8.4 | 32.7 | 10.4 | loop | schematic, extracted ring, fitted ring and divider |
+| lock_step | phase error at the step | ≥ 500 ps | 1211 | 1085 | 1221 | loop | schematic, extracted ring, fitted ring and divider |
+| model_agreement | rms model minus transistors over 20 cycles, over rms transistors | ≤ 20 % | 2.6 | 2.9 | 2.5 | loop | model against the schematic with the extracted ring |
+| power | supply power at 640 MHz in lock | ≤ 14 mW at tt | 5.73 | 5.80 | 6.26 | loop | schematic with the extracted ring |
+| power_stretch | the same, stretch goal | ≤ 9 mW at tt | 5.73 | | | loop | schematic with the extracted ring |
+| (none) | cycles until the error stays within 100 ps: fitted run |  | 7 | 7 | 28 | loop | schematic, extracted ring, fitted ring and divider |
+| (none) | the same, model from its lock point |  | 19 | 6 | 32 | loop | model, parameters from the schematic with the extracted ring |
+| (none) | phase buffer delay against vdd (ps/mV) | plan: ≤ 0.25 | 0.200 | 0.100 | 0.966 | model | model, parameters from the schematic with the extracted ring |
+| (none) | divider delay against vdd (ps/mV) |  | 0.124 | 0.147 | 0.070 | model | model, parameters from the schematic with the extracted ring |
+| (none) | ripple: worst frequency (MHz) |  | 39.48 | 1.48 | 39.48 | model | model, parameters from the schematic with the extracted ring |
+| (none) | ripple: model in time against the linear figure (%) | plan: within ±20 | -1.5 | -9.0 | -1.1 | model | model, parameters from the schematic with the extracted ring |
+| (none) | Kn at the lock point of N = 16 (/V) |  | 2.69 | 2.11 | 2.67 | loop | schematic with the extracted ring |
+| (none) | band in lock at N = 16 |  | 5 | 7 | 1 | loop | schematic with the extracted ring |
 
 Each path's share of the ripple jitter at the worst frequency (model bench, same run, ps peak
-to peak, tt / ss / ff): ring through the regulator 4.5 / 46.0 / 4.1, phase buffers
-12.9 / 4.6 / 10.1, divider 5.6 / 6.2 / 3.3, PFD 2.4 / 4.6 / 0.5, pump 0.1 at every corner.
-The paths partly cancel at ss. The logic bench (no corner) reads failures 0 and
-unreachable_cases 7, and the reset test in Icarus unknown_outputs 0.
+to peak, tt / ss / ff): ring through the regulator 10.9 / 70.3 / 9.6, phase buffers
+17.0 / 4.0 / 84.1, divider 5.6 / 6.2 / 3.3, PFD 2.4 / 4.6 / 0.5, pump 0.1 at every corner.
+At ff the buffers' delay moves 0.97 ps/mV on the extracted ring against 0.11 ps/mV on the
+schematic ring, which was not run down. The logic bench (no corner) reads failures 0 and
+unreachable_cases 7, and the reset test in Icarus unknown_outputs 0. The ring core's own
+configuration passes at every corner (ring bench on the extraction, ring_top: 1099.5 / 777.5 / 1550.5 MHz at
+tt / ss / ff).
 
 Rows not met or not built, with their reasons, are in signoff/pending, which CI prints after
-the sign-off. None of the rows that have a bench is unmet at tt, ss or ff.
+the sign-off. Three rows that have a bench are unmet on the extracted ring, as above.
 
 Random jitter is an estimate from simulated sensitivities and device noise (the ring's
 impulse sensitivity from 20 charge kicks in one transient, and .noise of each source through
@@ -81,23 +88,22 @@ the linear loop, 10 kHz to 20 MHz at 640 MHz), not a noise transient.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock transient is from `signoff sim signoff/bervane.toml loop --corner tt` on the
-schematic, 2026-12-21, a run whose figures the CI run repeats: the settling run with the
+The lock transient is from `make plots` (`signoff sim signoff/bervane.toml loop --corner tt`)
+on the schematic blocks with the extracted ring, 2026-12-21, after the CI run: the settling run with the
 fitted ring and divider, the run with every block on transistors, and the model from the same
 preset and step.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The tuning curves are the bands bench's sweep of vctrl in every band at tt on the schematic
-(regulator, ring, buffers and loads), from `signoff sim signoff/bervane.toml bands --corner
-tt`, 2026-12-21, whose figures the CI run repeats; the usable spans are bold.
+The tuning curves are the bands bench's sweep of vctrl in every band at tt (regulator and
+buffers from their schematics, the extracted ring), from `make plots`, 2026-12-21, after the
+CI run; the usable spans are bold.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The phase noise by source is the model bench's noise budget at tt (an estimate from
-simulated sensitivities and .noise, as above), from `signoff sim signoff/bervane.toml model
---corner tt`, 2026-12-21, made before the model bench ran four bands at a time (7.33 ps in
-all, as in the CI run).
+simulated sensitivities and .noise, as above, with the extracted ring), from `make plots`,
+2026-12-21, after the CI run.
 
 ### Crossings
 
@@ -125,7 +131,7 @@ shields on both sides of their bus track. The band drivers sit at the left end.
 | figure | value | source |
 |---|---|---|
 | ring core area (ring_core.area_um2) | 8604 µm² (154 × 56 µm) | signoff lvs on the GDS |
-| wire on each phase node | 64.8 to 65.1 fF | Magic extraction, capacitance only |
+| wire on each phase node | 66.5 to 66.8 fF | Magic extraction, capacitance only |
 | transistors | 164 (556 fingers) | Magic extraction |
 | estimated area of the IP without the logic | 0.051 mm² | scripts/area_estimate.py (below) |
 
@@ -150,30 +156,32 @@ configurations simulate that netlist (the ring bench reads 855.42 MHz on it agai
 ## CPU
 
 cpu_s of each bench in seconds, from the same CI run, in which signoff ran eight benches at
-a time on the 8 cores and the start-up cases and the model's ring runs ran side by side
-within their benches (the load stayed near 12). Each bench therefore reads above its time
-alone. The allowances are the plan's, for a bench alone at tt. signoff's spec checks took
-2246 s and the planted faults 722 s.
+a time on the 8 cores and several benches ran their own simulations side by side (the load
+stayed between 10 and 15). Each bench therefore reads above its time alone. The allowances
+are the plan's, for a bench alone at tt. signoff's spec checks took 2890 s and the planted
+faults 780 s, most of it the model bench rerun at every corner for
+lpf_half_resistor.
 
 | bench | tt | ss | ff | allowance (alone at tt) |
 |---|---|---|---|---|
-| bands | 679 | 713 | 1175 | 600 s |
-| startup | 741 | 494 | 2971 | 600 s |
-| hold | 4 | 3 | 6 | 600 s |
-| divider | 468 | 472 | 554 | 600 s |
-| psr | 76 | 85 | 127 | 600 s |
-| model | 531 | 580 | 696 | 480 s |
-| loop | 791 | 670 | 849 | 900 s |
+| bands | 868 | 887 | 1545 | 600 s |
+| startup | 897 | 645 | 3732 | 600 s |
+| hold | 5 | 4 | 3 | 600 s |
+| divider | 532 | 454 | 478 | 600 s |
+| psr | 109 | 105 | 170 | 600 s |
+| model | 611 | 596 | 870 | 480 s |
+| loop | 938 | 884 | 1229 | 900 s |
 | logic | 59 |  |  | 300 s |
-| psr, 30 mismatch samples at tt | 2652 in all, 102 at most | | | 90 s a sample |
+| psr, 30 mismatch samples at tt | 3570 in all, 140 at most | | | 90 s a sample |
 
-Timed at tt with `signoff sim` on 2026-12-21, one bench at a time after the CI run: bands
-617.6 s, start-up 558 s, model 424 s, and two rejection samples 74 and 84 s (run beside
-each other). Earlier that day the loop bench took 821 s beside five other benches, before its
-runs went side by side. The bands bench is 3 % over its allowance of 600 s and stays on the
-pending list (cpu_allowances); the divider bench reads 468 s even under CI's load. At ff the
-start-up bench takes 2971 s in its three cases, most of it in the span where the ring runs on
-coarse steps, which still need about 40 points a cycle there.
+The whole run took 62 min 17 s, over the 60 minutes of the plan; the start-up bench at ff (3732 s
+of CPU in its three cases, each a microsecond of running ring) ends last. The benches were
+not timed alone at tt after the layout, so whether each keeps its allowance alone is not
+known; both are on the pending list (cpu_allowances). Magic's extraction writes every
+finger as a device, and joining them (scripts/merge_fingers.py) halved the ring bench's CPU
+and took the start-up bench at tt from 1097 s to 610 s (runs alone, before the final
+resize); the wire's coupling capacitors cost nothing measurable (the ring bench took the
+same CPU with all of them moved to ground).
 
 ## Commands
 
@@ -222,7 +230,9 @@ cycles would take about 35 minutes a corner. The loop bench therefore uses the t
    reference then steps 1 ns after an fb edge. The run lasts 80 reference cycles.
    lock_error_ps, step_ps and cycles_to_lock come from this run.
 3. Every block on transistors: 21 reference cycles from the preset, the first aligned on the
-   first fb edge while the buffers' coupling settles, then the 1 ns step. The bench fails
+   first fb edge (found by a 30 ns start run of the same deck with the reference held low,
+   because the divider's dynamic latches can start in another state than in the preset's
+   runs) while the buffers' coupling settles, then the 1 ns step. The bench fails
    unless every reference cycle holds 16 ring cycles and the pump's first response moves
    vctrl the way that removes the error. power_mw comes from this run.
 4. The model, built from the block runs of the same bench, runs the same preset, the same

@@ -32,4 +32,9 @@ On the extracted, resized ring (signoff sim of each bench alone, 2026-12-21):
 - ring bench, band 7 with vs held: 777.6 MHz at ss.
 - start-up bench at ss: 313.0 MHz in band 0 (latched case 313.0 MHz, band 7 560.3 MHz), against 312.7 MHz on the schematic before the resize, so the margin at ss is 4 %, as it was.
 
-NMOS legs at the minimum length add flicker noise to the ring, which the model's random-jitter estimate takes from the same extracted netlist.
+NMOS legs at the minimum length add flicker noise to the ring, which the model's random-jitter estimate takes from the same extracted netlist (6.0 to 7.3 ps against 6.8 to 7.7 ps before).
+
+In the CI run on the layout the loop bench read Kn at the lock point of 2.69, 2.11 and 2.67 /V at tt, ss and ff (2.54, 1.99 and 2.48 /V on the schematic ring), and the model bench put the bandwidth at 2.07 to 3.20 MHz with at most 1.44 dB of peaking.
+These stay inside 1.2 to 3.6 MHz and 2 dB, so the pump current, R, C1 and C2 were kept rather than reset from the new gain.
+Three rows were missed in that run and are on the pending list: supply_rejection at ss (-34.97 dB, -41.5 dB before) and over the mismatch samples (-34.56 dB at worst), and ripple_jitter at ss (63.0 ps, ring path 70.3 ps) and ff (94.7 ps, phase buffers 84.1 ps with 0.97 ps/mV).
+The heavier ring lowers the regulator's rejection; why the buffers' supply sensitivity at ff rose eightfold on the extracted ring was not run down.

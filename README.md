@@ -28,16 +28,16 @@ simulates its Magic extraction; the other analog blocks are still schematics.
 ## Results
 
 Every figure in the table comes from one run, "CI 2026-12-21, layout": `bash .ci/run` on a
-clean clone with an empty HOME, which took 62 min 17 s on 8 cores. It ended SIGNOFF FAIL with 20 of
-29 rows met: three rows were missed on the extracted ring (supply_rejection at ss by 0.03 dB,
-its mismatch samples, ripple_jitter at ss and ff; in bold) and six rows have no bench yet
-(phase_spacing, duty_cycle and the four flow rows); the four planted faults were caught. The
-three missed rows were then put on the pending list, so that the same figures give SIGNOFF
-OPEN; the whole CI was not run again after that change. tt is
-1.8 V and 25 °C, ss is 1.71 V and 125 °C with high resistors and capacitors, ff is 1.89 V and
--40 °C with low ones. Every bench simulates the ring core's Magic extraction; the other
-blocks are schematics. Rows marked model are the real-number model on parameters that the
-model bench simulated in the same run at that corner.
+clean clone with an empty HOME, which took 62 min 17 s on 8 cores. It ended SIGNOFF FAIL
+with 20 of 29 rows met: three rows were missed on the extracted ring (supply_rejection at ss
+by 0.03 dB, its mismatch samples, ripple_jitter at ss and ff; in bold) and six rows have no
+bench yet (phase_spacing, duty_cycle and the four flow rows); the four planted faults were
+caught. The three missed rows were then put on the pending list, so that the same figures
+give SIGNOFF OPEN; the whole CI was not run again after that change. tt is 1.8 V and 25 °C,
+ss is 1.71 V and 125 °C with high resistors and capacitors, ff is 1.89 V and -40 °C with low
+ones. Every bench simulates the ring core's Magic extraction; the other blocks are
+schematics. Rows marked model are the real-number model on parameters that the model bench
+simulated in the same run at that corner.
 
 | row | figure | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|---|
@@ -89,21 +89,21 @@ the linear loop, 10 kHz to 20 MHz at 640 MHz), not a noise transient.
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 The lock transient is from `make plots` (`signoff sim signoff/bervane.toml loop --corner tt`)
-on the schematic blocks with the extracted ring, 2026-12-21, after the CI run: the settling run with the
-fitted ring and divider, the run with every block on transistors, and the model from the same
+on the schematic blocks with the extracted ring, 2026-12-21, after the CI run, whose figures
+at tt it repeats: the settling run with the fitted ring and divider, the run with every block on transistors, and the model from the same
 preset and step.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 The tuning curves are the bands bench's sweep of vctrl in every band at tt (regulator and
 buffers from their schematics, the extracted ring), from `make plots`, 2026-12-21, after the
-CI run; the usable spans are bold.
+CI run, whose band figures at tt it repeats; the usable spans are bold.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The phase noise by source is the model bench's noise budget at tt (an estimate from
 simulated sensitivities and .noise, as above, with the extracted ring), from `make plots`,
-2026-12-21, after the CI run.
+2026-12-21, after the CI run (6.75 ps in all, as in the CI run).
 
 ### Crossings
 
@@ -132,6 +132,7 @@ shields on both sides of their bus track. The band drivers sit at the left end.
 |---|---|---|
 | ring core area (ring_core.area_um2) | 8604 µm² (154 × 56 µm) | signoff lvs on the GDS |
 | wire on each phase node | 66.5 to 66.8 fF | Magic extraction, capacitance only |
+| all wiring capacitance (ring_core.wiring_fF) | 1642 fF | signoff pex |
 | transistors | 164 (556 fingers) | Magic extraction |
 | estimated area of the IP without the logic | 0.051 mm² | scripts/area_estimate.py (below) |
 
@@ -150,8 +151,8 @@ wires one latch gate to the wrong phase in a copy of the script and must fail lv
 
 Magic writes each gate finger as a device; scripts/merge_fingers.py joins the fingers of
 each transistor into one device with nf and keeps every capacitor, and both
-configurations simulate that netlist (the ring bench reads 855.42 MHz on it against
-855.32 MHz on Magic's, at half the CPU).
+configurations simulate that netlist (on the first drawn ring the ring bench read
+855.42 MHz on it against 855.32 MHz on Magic's, at half the CPU).
 
 ## CPU
 
@@ -253,4 +254,4 @@ cycles would take about 35 minutes a corner. The loop bench therefore uses the t
 | signoff/ | the configurations (bervane, and ring_core for the drawn ring alone), the locked limits and the pending list; signoff/crossings holds the crossings' corners for `make crossings` |
 | tests/ | unit tests of the measurement code; tests/rtl the RTL reset test in Icarus and the logic's unit bench; tests/faults the planted faults' patches |
 | doc/ | design review, logic and model descriptions, crossings, design notes and plots |
-| scripts/ | plots.py and phase_noise_plot.py (doc/plots), crossings.py (doc/crossings.rst), model_parameters.py (model/parameters) |
+| scripts/ | plots.py, phase_noise_plot.py and layout_plot.py (doc/plots), crossings.py (doc/crossings.rst), model_parameters.py (model/parameters), merge_fingers.py (the extracted ring with joined fingers), area_estimate.py (the IP's area) |

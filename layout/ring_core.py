@@ -25,7 +25,6 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
 # RULES
 SD = 0.29          # contacted source or drain: licon and 0.06 to the gate
@@ -101,6 +100,10 @@ class Canvas:
         return self.y0 + self.sign * local
 
 
+def diffusion_width(fingers, length):
+    return fingers * (SD + length) + SD
+
+
 def count(span, size, pitch):
     return max(1, int((span - size) / pitch + 1e-6) + 1)
 
@@ -122,7 +125,7 @@ def mos(canvas, kind, x0, y0, width, fingers, length, strap, columns, implants=T
     Returns the gate pad's centre, beyond the right end of the diffusion.
     """
     pitch = SD + length
-    x1 = x0 + fingers * pitch + SD
+    x1 = x0 + diffusion_width(fingers, length)
     y1 = y0 + width
     canvas.box(DIFF, x0, y0, x1, y1)
     if implants:
@@ -218,7 +221,7 @@ class Half:
         self.height = self.rail[1] + 0.3
 
     def width(self, fingers, length):
-        return fingers * (SD + length) + SD
+        return diffusion_width(fingers, length)
 
     def pair_width(self, key):
         leg = self.width(self.legs[key][1], self.leg_length)
@@ -279,10 +282,9 @@ def driver_x(index):
     return DRIVER_LEFT + 2.1 + index * DRIVER_PITCH
 
 
-def stack(canvas, x, y, down_to_met1=True):
+def stack(canvas, x, y):
     via2(canvas, x, y)
-    if down_to_met1:
-        via1(canvas, x, y)
+    via1(canvas, x, y)
 
 
 def drivers(flat, half_n, half_p, lower, upper, n_edge, x_array):
@@ -329,8 +331,6 @@ def drivers(flat, half_n, half_p, lower, upper, n_edge, x_array):
         wires.setdefault(gate, []).append((pad_n[0], drain_y))
 
     # wires to the gate lines
-    bottom = lower.y(half_n.line_y[half_n.lines[-1]])
-    top = upper.y(half_p.line_y[half_p.lines[-1]])
     for net, points in wires.items():
         for x, y in points:
             if net in half_n.line_y:

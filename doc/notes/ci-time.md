@@ -27,3 +27,10 @@ model bench runs its ring points four bands at a time; the whole-core decks use 
 waveforms to 1e-12 V over 40 ns at tt); the settling run lets the truncation error (trtol = 1)
 set its step under a 250 ps ceiling, which tracked a tighter reference run better than the old
 fixed step did. The next whole CI run took 50 min 5 s: spec checks 2246 s, faults 722 s.
+
+## With the extracted ring
+
+The two whole CI runs on the extracted ring took 63 min 14 s and 62 min 17 s (spec 2890 s, planted faults 780 s), against 50 min 5 s on the schematic.
+Magic writes each gate finger as a device, which doubled the ring's cost until scripts/merge_fingers.py joined them; after that the bands, start-up, model and loop benches still read 10 to 30 % above their schematic figures in CI, and the start-up bench at ff (3732 s of CPU in its three cases) starts late, behind the 30 rejection samples, and ends last.
+The model bench now runs its bands eight at a time, which took the faults from 893 s to 780 s, since the planted filter fault reruns it with the last corner alone.
+Not fixed: the run is still about 2 minutes over its 60 minutes, and the benches were not timed alone after the layout (signoff/pending, cpu_allowances).

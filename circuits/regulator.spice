@@ -6,9 +6,9 @@ Xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * BIAS AND CASCODE GATE
 * The 20 uA bias sink pulls ib_reg through Xbd and Xrb, so ib_reg sits a diode
-* drop and 0.14 V below vdd and serves as the gate of both cascodes.
+* drop and 0.16 V below vdd and serves as the gate of both cascodes.
 Xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt diode, so the cascode gate follows the threshold of Xp2
-Xrb pb ib_reg vss sky130_fd_pr__res_high_po_0p35 l=7 $ about 7 kohm
+Xrb pb ib_reg vss sky130_fd_pr__res_high_po_0p35 l=8.2 $ about 8.2 kohm
 Xbm nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies the bias for the tail
 Xbn nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of the tail mirror
 Xcsc ib_reg vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, the cascode gates follow vdd above 3 MHz
@@ -17,22 +17,22 @@ Xcsc ib_reg vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, the cascode gates f
 Xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ eight units, 160 uA
 Xinr da vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ low threshold and wide, so the tail keeps some headroom at vctrl = 0.65 V
 Xinc vg vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ matched to Xinr
-Xlda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low threshold, so vg can sit within 0.6 V of vdd
-Xldo vg da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to Xlda
+Xlda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ low threshold, so vg can sit within 0.6 V of vdd; long for gain, which sets the rejection below 3 MHz
+Xldo vg da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ matched to Xlda
 Xrz vg cz vss sky130_fd_pr__res_high_po_1p41 l=1.5 $ about 600 ohm, a zero that keeps 45 degrees of phase margin at light load
 Xcc cz vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF to vdd, the pass gates follow vdd at high frequency
 Cwt tail vss 5f $ wire estimate
 Cwg vg vss 10f $ wire estimate, 80 um met2 across the pass devices
 
 * PASS DEVICES
-Xp1 x vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1080 l=0.5 nf=54 ad=156.6 as=162.4 pd=1096 ps=1136 $ 1.3 mA with 0.26 V across it at ss and vs = 1.22 V
+Xp1 x vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1520 l=0.5 nf=76 ad=220.4 as=226.2 pd=1542 ps=1583 $ 1.4 times its first size, so that 1.8 mA at ss (the resized ring) runs at the density of the first design
 * The cascode wells are tied to their sources so that no junction couples vdd
 * to vs. The cascode keeps the ring supply clear of ripple above the loop bandwidth.
-Xp2 vs ib_reg x x sky130_fd_pr__pfet_01v8_lvt w=810 l=0.35 nf=27 ad=121.8 as=121.8 pd=848.1 ps=848.1 $ cascode, narrower than Xp1 to keep its capacitance to vs small
-Xr1 xr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ Xp1 over 6.75
-Xr2 vrep ib_reg xr xr sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7 $ Xp2 over 6.75
-Xcd vs vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, output pole near 28 MHz with the ring at ss
-Cwx x vss 100f $ estimate, well of Xp2 and 100 um met2
+Xp2 vs ib_reg x x sky130_fd_pr__pfet_01v8_lvt w=1134 l=0.35 nf=38 ad=164.4 as=173.1 pd=1145 ps=1205 $ cascode, narrower than Xp1 to keep its capacitance to vs small
+Xr1 xr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=225.2 l=0.5 nf=11 ad=35.62 as=35.62 pd=249.2 ps=249.2 $ Xp1 over 6.75
+Xr2 vrep ib_reg xr xr sky130_fd_pr__pfet_01v8_lvt w=168 l=0.35 nf=6 ad=24.36 as=32.48 pd=169.7 ps=226.3 $ Xp2 over 6.75
+Xcd vs vss sky130_fd_pr__cap_mim_m3_1 w=105 l=105 $ 22 pF, rejection above 30 MHz; output pole near 29 MHz with the ring at ss
+Cwx x vss 140f $ estimate, well of Xp2 and 140 um met2
 Cwxr xr vss 15f $ estimate, well of Xr2
 Cwr vrep vss 10f $ wire estimate
 

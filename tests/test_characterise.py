@@ -386,22 +386,55 @@ class LookedUp(unittest.TestCase):
             characterise.looked_up([0.9, 1.0], [1e6], 0.95)
 
 
-class Settled(unittest.TestCase):
-    def test_exponential_either_way(self):
-        t = numpy.linspace(2e-9, 20e-9, 30)
-        for start in (40e-12, -25e-12):
-            values = 410e-12 + start * numpy.exp(-(t - t[0]) / 11e-9)
-            self.assertAlmostEqual(characterise.settled(t, values) * 1e12, 410, delta=0.2)
+class SwappedSensitivity(unittest.TestCase):
+    # 0.15 ps/mV: each buffer is 6 ps slower on vdd - 20 mV than on vdd + 20 mV
+    SLOPE = -0.15e-12 / 1e-3
 
-    def test_flat_series(self):
-        t = numpy.linspace(2e-9, 20e-9, 30)
-        self.assertAlmostEqual(characterise.settled(t, numpy.full(30, 4e-10)), 4e-10, places=18)
+    def runs(self, slope=SLOPE):
+        """Eight phases, each with its own offset and its own self-bias drift, the drift the
+        same in both runs, as when the supplies are swapped between two runs."""
+        t = numpy.linspace(8e-9, 18e-9, 7)
+        high, low = {}, {}
+        for k in range(8):
+            drift = (-1) ** k * 20e-12 * numpy.exp(-t / 14e-9) + k * 1e-12
+            base = 120e-12 + drift
+            high[k] = base + slope * characterise.DELTA
+            low[k] = base - slope * characterise.DELTA
+        return high, low
 
-    def test_short_or_garbled_series_raises(self):
+    def test_known_slope_and_delay(self):
+        high, low = self.runs()
+        delay, slope = characterise.swapped_sensitivity(high, low)
+        self.assertAlmostEqual(slope * 1e9, -0.15, places=9)
+        expected = numpy.mean([numpy.mean(v) for v in (*high.values(), *low.values())])
+        self.assertAlmostEqual(delay, expected, places=18)
+
+    def test_runs_in_the_wrong_order_flip_the_sign(self):
+        high, low = self.runs()
+        _, slope = characterise.swapped_sensitivity(low, high)
+        self.assertAlmostEqual(slope * 1e9, 0.15, places=9)
+
+    def test_rising_delay_gives_a_positive_slope(self):
+        high, low = self.runs(slope=0.4e-12 / 1e-3)
+        _, slope = characterise.swapped_sensitivity(high, low)
+        self.assertAlmostEqual(slope * 1e9, 0.4, places=9)
+
+    def test_missing_phase_few_edges_or_garbled_delays_raise(self):
+        high, low = self.runs()
+        del low[5]
         with self.assertRaises(wave.MeasurementError):
-            characterise.settled([1e-9, 2e-9], [1.0, 2.0])
+            characterise.swapped_sensitivity(high, low)
+        high, low = self.runs()
+        high[2] = high[2][:2]
         with self.assertRaises(wave.MeasurementError):
-            characterise.settled([1e-9, 2e-9, 3e-9, 4e-9], [1.0, 2.0, float("nan"), 3.0])
+            characterise.swapped_sensitivity(high, low)
+        high, low = self.runs()
+        low[7] = low[7].copy()
+        low[7][3] = float("nan")
+        with self.assertRaises(wave.MeasurementError):
+            characterise.swapped_sensitivity(high, low)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.swapped_sensitivity({}, {})
 
 
 class Delays(unittest.TestCase):

@@ -669,8 +669,9 @@ class Rings:
 
 # PHASE BUFFERS AND DIVIDER
 
-def buffers_deck(env, band, vctrl, vs):
-    """Regulator and ring at vctrl with buffers 0 to 3 on vdd + DELTA and 4 to 7 on vdd - DELTA.
+def buffers_deck(env, band, vctrl, vs, swapped=False):
+    """Regulator and ring at vctrl with buffers 0 to 3 on vdd + DELTA and 4 to 7 on vdd - DELTA,
+    or the other way round when swapped.
 
     Each buffer has its sampler and a prescaler dummy, which loads like the prescaler. The
     deck also holds psr's calibration of the kit's passives.
@@ -683,7 +684,7 @@ def buffers_deck(env, band, vctrl, vs):
     for name, supply in groups.items():
         lines.append(f"vsupply_{name} vdd_{name} 0 {supply}")
     for k in range(8):
-        name = "high" if k < 4 else "low"
+        name = "high" if (k < 4) != swapped else "low"
         lines += [f"xbuffer{k} vdd_{name} 0 p{k} out{k} phase_buffer",
                   f"xsampler{k} vdd_{name} 0 out{k} sampler_load",
                   f"cw_out{k} out{k} 0 15f",
@@ -727,24 +728,6 @@ def divider_deck(env, period):
     for name in groups:
         vectors += [f"v(out_{name})", f"v(prescaled_{name})", f"v(fb_{name})"]
     return "\n".join(lines), groups, vectors
-
-
-def settled(times, values, shortest=2e-9, longest=60e-9, count=200):
-    """Final value of a series that settles exponentially, by a fit over a grid of time constants."""
-    times = numpy.asarray(times, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or times.size < 4:
-        raise MeasurementError("a settling fit needs four or more equal-length points")
-    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(values))):
-        raise MeasurementError("settling series holds a value that is not a number")
-    best = None
-    for tau in numpy.geomspace(shortest, longest, count):
-        basis = numpy.column_stack([numpy.ones(times.size), numpy.exp(-(times - times[0]) / tau)])
-        fit, _, _, _ = numpy.linalg.lstsq(basis, values, rcond=None)
-        cost = float(numpy.sum((basis @ fit - values) ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, fit[0])
-    return float(best[1])
 
 
 def latest(edges, times):
@@ -809,27 +792,56 @@ def passives(t, data):
     return {"resistor": list(zip(psr.CAL_LENGTHS, resistances)), "capacitor": (psr.CAL_SIDE, charge)}
 
 
+def swapped_sensitivity(high, low, least=3):
+    """Mean delay and its change per volt of supply, from each phase's buffer on vdd + DELTA
+    (high) and on vdd - DELTA (low), taken from two runs with the supplies swapped.
+
+    high and low map each phase to the delays of its edges over the same window. A buffer's
+    self-bias settles for tens of nanoseconds after the start, and each phase in its own
+    way; that drift is the same in both runs, so it leaves the difference of the two means.
+    """
+    if not high or set(high) != set(low):
+        raise MeasurementError("both runs must time the same phases")
+    for delays in (*high.values(), *low.values()):
+        delays = numpy.asarray(delays, dtype=float)
+        if delays.ndim != 1 or delays.size < least or not numpy.all(numpy.isfinite(delays)):
+            raise MeasurementError(f"each phase needs {least} or more timed edges in each run")
+    means_high = [float(numpy.mean(high[k])) for k in sorted(high)]
+    means_low = [float(numpy.mean(low[k])) for k in sorted(low)]
+    delay = float(numpy.mean(means_high + means_low))
+    return delay, sensitivity(float(numpy.mean(means_low)), float(numpy.mean(means_high)))
+
+
 def buffers(env, lock):
-    """Settled buffer delay at vdd -/+ DELTA with the ring at the lock point, the ring frequency,
-    and the kit's passives."""
-    body, groups, vectors = buffers_deck(env, lock["band"], lock["vctrl"], lock["vs"])
-    data = spice.run(env, "buffers", body, vectors)
-    t = data["time"]
-    stop = wave.written_end(t, BUFFER_STOP)
-    vs = wave.mean(t, data["v(vs)"], BUFFER_START, stop)
-    ring = wave.frequency(t, data["v(p0)"], vs / 2, start=BUFFER_START)
-    target = TOP * FREF
-    if abs(ring / target - 1) > RING_CHECK:
-        raise MeasurementError(f"ring runs at {ring / 1e6:.4g} MHz at the lock point, not {target / 1e6:g}")
-    delays = {}
-    for name, supply in groups.items():
-        members = range(4) if name == "high" else range(4, 8)
-        delays[name] = float(numpy.mean([
-            settled(*stage_delays(t, data[f"v(p{k})"], data[f"v(out{k})"], vs / 2, supply / 2,
-                                  KICK_END + 1.5e-9, 1 / ring))
-            for k in members]))
-    return {"ring": ring, "buf_delay": (delays["high"] + delays["low"]) / 2,
-            "buf_sens": sensitivity(delays["low"], delays["high"]), "passives": passives(t, data)}
+    """Buffer delay and its supply sensitivity with the ring at the lock point, the ring
+    frequency, and the kit's passives. Two runs swap the buffers' supplies, so that every
+    phase is timed on vdd - DELTA and on vdd + DELTA."""
+    decks = {swapped: buffers_deck(env, lock["band"], lock["vctrl"], lock["vs"], swapped)
+             for swapped in (False, True)}
+    with ThreadPoolExecutor(2) as pool:
+        runs = {swapped: pool.submit(spice.run, env, "buffers_swapped" if swapped else "buffers", body, vectors)
+                for swapped, (body, _, vectors) in decks.items()}
+        runs = {swapped: run.result() for swapped, run in runs.items()}
+    delays = {"high": {}, "low": {}}
+    rings = []
+    for swapped, data in runs.items():
+        groups = decks[swapped][1]
+        t = data["time"]
+        stop = wave.written_end(t, BUFFER_STOP)
+        vs = wave.mean(t, data["v(vs)"], BUFFER_START, stop)
+        ring = wave.frequency(t, data["v(p0)"], vs / 2, start=BUFFER_START)
+        target = TOP * FREF
+        if abs(ring / target - 1) > RING_CHECK:
+            raise MeasurementError(f"ring runs at {ring / 1e6:.4g} MHz at the lock point, not {target / 1e6:g}")
+        rings.append(ring)
+        for k in range(8):
+            name = "high" if (k < 4) != swapped else "low"
+            _, timed = stage_delays(t, data[f"v(p{k})"], data[f"v(out{k})"], vs / 2, groups[name] / 2,
+                                    BUFFER_START, 1 / ring)
+            delays[name][k] = timed
+    delay, sens = swapped_sensitivity(delays["high"], delays["low"])
+    return {"ring": float(numpy.mean(rings)), "buf_delay": delay, "buf_sens": sens,
+            "passives": passives(runs[False]["time"], runs[False])}
 
 
 def divider(env):

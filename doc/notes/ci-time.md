@@ -34,3 +34,27 @@ The two whole CI runs on the extracted ring took 63 min 14 s and 62 min 17 s (sp
 Magic writes each gate finger as a device, which doubled the ring's cost until scripts/merge_fingers.py joined them; after that the bands, start-up, model and loop benches still read 10 to 30 % above their schematic figures in CI, and the start-up bench at ff (3732 s of CPU in its three cases) starts late, behind the 30 rejection samples, and ends last.
 The model bench now runs its bands eight at a time, which took the faults from 893 s to 780 s, since the planted filter fault reruns it with the last corner alone.
 Not fixed: the run is still about 2 minutes over its 60 minutes, and the benches were not timed alone after the layout (signoff/pending, cpu_allowances).
+
+## The start-up bench at ff
+
+In the CI run on the extracted ring the start-up bench at ff took 3732 s of CPU in its three cases, against 897 s at tt.
+Its coarse span (1.52 to 2.45 us, trtol = 50) took a median step of 49 ps at ff against 377 ps at tt in band 0 (20 steps a nanosecond against 3).
+Runs of that case's deck to 1.62 us (outside the bench, about 200 s of CPU each) located it:
+
+| change to the ff deck | steps from 1.52 to 1.62 us | CPU |
+|---|---|---|
+| none | 1726 | 200 s |
+| reltol 3e-3 or 1e-2 in the coarse span | 1633, 1701 | 233, 235 s |
+| chgtol 1e-13 in the coarse span | 1605 | 208 s |
+| itl4 40 in the coarse span | 1726 | 206 s |
+| gear integration in the coarse span | 1845 | 163 s |
+| 25 °C instead of -40 °C | 392 | 73 s |
+| prescaler replaced by its dummy | 1621 | 183 s |
+| buffers' loads taken off | 1486 | 84 s |
+| buffers taken off (300 fF on each phase) | 220 | 16 s |
+| loads off, buffers' rail from an ideal source | 1510 | 80 s |
+| loads off, buffers' kit resistors or capacitors made ideal | 1501 to 1519 | 77 to 82 s |
+| loads off, 25 °C | 304 | 29 s |
+
+So the buffers at -40 °C set the step; an output node rings in sign from one step to the next after each edge (0.17 V over vdd, then -0.11 V), the pattern of the trapezoidal rule on a stiff node, though gear integration did not take fewer steps either.
+Nothing was changed in the bench, since taking the buffers off would change the ring's load and the figure.

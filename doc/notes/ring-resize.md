@@ -36,5 +36,6 @@ NMOS legs at the minimum length add flicker noise to the ring, which the model's
 
 In the CI run on the layout the loop bench read Kn at the lock point of 2.69, 2.11 and 2.67 /V at tt, ss and ff (2.54, 1.99 and 2.48 /V on the schematic ring), and the model bench put the bandwidth at 2.07 to 3.20 MHz with at most 1.44 dB of peaking.
 These stay inside 1.2 to 3.6 MHz and 2 dB, so the pump current, R, C1 and C2 were kept rather than reset from the new gain.
-Three rows were missed in that run and are on the pending list: supply_rejection at ss (-34.97 dB, -41.5 dB before) and over the mismatch samples (-34.56 dB at worst), and ripple_jitter at ss (63.0 ps, ring path 70.3 ps) and ff (94.7 ps, phase buffers 84.1 ps with 0.97 ps/mV).
-The heavier ring lowers the regulator's rejection; why the buffers' supply sensitivity at ff rose eightfold on the extracted ring was not run down.
+Three rows were missed in that run: supply_rejection at ss (-34.97 dB, -41.5 dB before) and over the mismatch samples (-34.56 dB at worst), and ripple_jitter at ss (63.0 ps, ring path 70.3 ps) and ff (94.7 ps, phase buffers 84.1 ps with 0.97 ps/mV).
+The heavier ring lowered the regulator's rejection, which the regulator was resized for (note regulator-heavier-ring).
+The buffers' eightfold sensitivity at ff was the bench's fit of self-bias drifts that had not settled, not the buffers (note buffer-sensitivity-fit).

@@ -21,13 +21,17 @@ MAX_STEP = 2e-9
 START = 20e-9       # fine steps after the kick falls, while the ring starts
 SETTLE = 30e-9      # fine steps before the window, while vs recovers
 SEGMENT = 100e-9    # survival count across the coarse span
-FINE = "trtol=7 bypass=0"
+FINE = "trtol=7 bypass=0 method=trap"
 
 # Between START and SETTLE the ring runs on coarse steps. Its frequency reads
 # up to 15 % low there and vs up to 40 mV off, so only the cycle count is read
 # in that span, to show that the ring kept running. The window is read after
-# SETTLE on fine steps again.
-COARSE = "trtol=50 bypass=1"
+# SETTLE on fine steps again, with trapezoidal integration. The coarse span
+# uses second-order gear integration, whose numerical damping could stop a
+# marginal ring but can't keep a stalled one running. At ff and -40 C the
+# buffers' edges hold the step near 50 ps whatever the tolerances, and gear
+# ran a 100 ns span of it in about half the CPU of trapezoidal steps.
+COARSE = "trtol=50 bypass=1 method=gear maxord=2"
 
 # Ring nodes in the latched pattern: stage k of ring x equals stage k of ring y.
 # Ring x is p0 p5 p2 p7 and ring y is p4 p1 p6 p3.

@@ -158,9 +158,11 @@ plan, and the last column names the bench or test that covers it today.
        a node; ring bench 855 / 616 / 1181 MHz at tt / ss / ff against 1100 / 792 / 1506),
        which put band 0 at vmid near 240 MHz at ss. NMOS legs at the minimum length and
        every ring device 1.3 times wider, with the regulator's replica widened to match
-       (half-width latches were tried and let the ring stall in band 0 at tt). Figures on
-       the extracted ring are in the README's results (CI run) and in notes ring-extraction
-       and ring-resize. Covered by the ring_core configuration (drc, lvs, ring_top) and by
+       (half-width latches were tried and let the ring stall in band 0 at tt). The ring
+       then drew 1.4 times its former current, and the regulator lost its rejection at ss
+       (-34.97 dB); its pass devices went 1.4 times wider with 22 pF on vs (note
+       regulator-heavier-ring). Figures on the extracted ring are in the README's results
+       (CI run) and in notes ring-extraction and ring-resize. Covered by the ring_core configuration (drc, lvs, ring_top) and by
        every bench of the models configuration, which simulates the extracted ring.
    * - SR3
      - At ss band 7 at vmid runs 567 MHz and N = 16 counts 28.4 of 32; at ff band 0 runs

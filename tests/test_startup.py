@@ -99,6 +99,8 @@ class Steps(unittest.TestCase):
     def test_window_is_on_fine_steps(self):
         self.assertIn("trtol=7", startup.FINE)
         self.assertIn("bypass=0", startup.FINE)
+        # the window is read with trapezoidal steps, whatever the coarse span used
+        self.assertIn("method=trap", startup.FINE)
 
     def test_run_too_short_for_a_coarse_span_raises(self):
         with self.assertRaises(MeasurementError):

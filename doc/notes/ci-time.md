@@ -57,4 +57,15 @@ Runs of that case's deck to 1.62 us (outside the bench, about 200 s of CPU each)
 | loads off, 25 °C | 304 | 29 s |
 
 So the buffers at -40 °C set the step; an output node rings in sign from one step to the next after each edge (0.17 V over vdd, then -0.11 V), the pattern of the trapezoidal rule on a stiff node, though gear integration did not take fewer steps either.
-Nothing was changed in the bench, since taking the buffers off would change the ring's load and the figure.
+Taking the buffers off would change the ring's load and the figure, so the bench keeps them.
+Of the integration settings, gear took the fewest CPU-seconds. The CPU of these runs moved with the load beside them (the same gear deck took 163 s in one batch and 112 s in another), so the two were run again side by side, alone on the machine: 100 s with second-order gear in the coarse span against 133 s with trapezoidal steps, for the whole run to 1.62 us, of which the first 1.52 us are the same in both.
+xmu = 0.2 (151 s) and trtol = 500 (163 s) in the coarse span ran in the batch with the 112 s gear run.
+The coarse span now runs with second-order gear and the fine spans with trapezoidal steps (benches/startup.py); the window that the row reads is unchanged.
+
+| corner | min_mhz, trapezoidal | min_mhz, gear in the coarse span | cpu_s, gear |
+|---|---|---|---|
+| tt | 398.38 (CI run of 2026-12-21 on the resized regulator) | 398.19 | 1054 |
+| ss | 312.79 (run alone) | 312.67 | 768 |
+| ff | 555.82 (same CI run, 3868 s of CPU there) | 556.40 | 2756 |
+
+The gear runs were `signoff sim signoff/bervane.toml startup --corner X --samples 0` with the three corners side by side (nine ngspice processes on eight cores), so their CPU is not a bench alone at tt either.

@@ -231,13 +231,13 @@ def levels(env, band):
 
 
 def ring(env):
-    """Ring with its buffers, sampler clocks and divider loads, fed from vs through a meter."""
+    """Ring with its phase buffers, fed from vs through a meter. The buffers' sampler and
+    divider loads draw from vdd alone and are left out (spice.buffered_phases)."""
     lines = ["vring vs ring_vs 0",
              f"vkick kick_src 0 pwl(0 {env.vdd} {KICK_END} {env.vdd} {KICK_END + 100e-12} 0)",
              "rkick kick_src kick 1k",
              "xring ring_vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
-             spice.loaded_outputs()]
-    lines += ["vmc mc_src 0 0", "rmc mc_src mc 1k"]
+             spice.buffered_phases()]
     return "\n".join(lines)
 
 
@@ -284,9 +284,9 @@ class Ring:
         stop = SETTLE + WINDOW
         body = "\n".join([
             regulator(self.env, vctrl), levels(self.env, band), ring(self.env), calibration(),
-            # The prescaler's dynamic nodes float at the operating point, so every node
-            # gets a 10 Gohm shunt (under 0.2 nA) and the deck goes straight to gmin
-            # stepping. KLU halves the run time of this deck.
+            # Every node gets a 10 Gohm shunt (under 0.2 nA), first put in for the
+            # prescaler's floating nodes when this deck carried the buffers' loads, and
+            # the deck goes straight to gmin stepping. KLU halves the run time of this deck.
             ".options method=trap noopiter klu rshunt=1e10",
             # vs starts at vctrl plus the last offset seen, so that it settles in SETTLE.
             f".ic v(vs)={vctrl + self.offset:.4f}",

@@ -169,7 +169,6 @@ def deck(env, band, vctrl, vs_start, step, stop, snapshot=None, guess=None):
         "Cw_vctrl vctrl 0 15f",
         f"Vkick kick_source 0 {kick}",
         "Rkick kick_source kick 1k",
-        "Rmc 0 mc 1k",
         "Vib_cp vdd ib_cp 0",
     ]
     for bit in range(3):
@@ -183,12 +182,11 @@ def deck(env, band, vctrl, vs_start, step, stop, snapshot=None, guess=None):
         "Vring vs ring_vs 0",
         "Xring ring_vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
         "",
-        "* BUFFERS, SAMPLERS AND DIVIDER INPUTS",
-        spice.loaded_outputs(),
-        "Cw_prescaled prescaled 0 2f",
+        "* PHASE BUFFERS (their loads reach neither vs nor the ring)",
+        spice.buffered_phases(),
         "",
-        # The prescaler's dynamic nodes float at the operating point. A 10 Gohm shunt
-        # on every node lets it converge in a few hundred iterations.
+        # A 10 Gohm shunt on every node, first put in for the prescaler's floating
+        # nodes when this deck carried the buffers' loads; it draws under 0.2 nA.
         ".options method=trap klu rshunt=1e10",
         start,
         *nodeset(guess, {"vs"} | ({f"p{k}" for k in range(8)} if snapshot is not None else set())),
@@ -201,8 +199,8 @@ def deck(env, band, vctrl, vs_start, step, stop, snapshot=None, guess=None):
 def nodeset(guess, skip):
     """.nodeset lines from an earlier operating point, leaving out the nodes set by .ic.
 
-    The operating point with the prescaler's floating nodes takes up to 1800
-    iterations of gmin stepping from nothing, and a handful from a neighbour's.
+    With the prescaler in the deck the operating point took up to 1800 iterations of
+    gmin stepping from nothing, and a handful from a neighbour's.
     """
     if not guess:
         return []

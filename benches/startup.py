@@ -29,8 +29,8 @@ FINE = "trtol=7 bypass=0 method=trap"
 # SETTLE on fine steps again, with trapezoidal integration. The coarse span
 # uses second-order gear integration, whose numerical damping could stop a
 # marginal ring but can't keep a stalled one running. At ff and -40 C the
-# buffers' edges hold the step near 50 ps whatever the tolerances, and gear
-# ran a 100 ns span of it in about half the CPU of trapezoidal steps.
+# buffers' edges hold the step near 50 ps whatever the tolerances; with gear
+# in a 100 ns coarse span, the run to its end took 100 s of CPU against 133 s.
 COARSE = "trtol=50 bypass=1 method=gear maxord=2"
 
 # Ring nodes in the latched pattern: stage k of ring x equals stage k of ring y.

@@ -128,3 +128,15 @@ class Table(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RingOutputs(unittest.TestCase):
+    def test_buffered_phases_keep_every_buffer_and_drop_only_their_loads(self):
+        loaded = spice.loaded_outputs().splitlines()
+        bare = spice.buffered_phases().splitlines()
+        buffers = [line for line in loaded if line.startswith("xbuffer")]
+        self.assertEqual(len(buffers), 8)
+        self.assertEqual([line for line in bare if line.startswith("xbuffer")], buffers)
+        self.assertEqual([line for line in bare if line.startswith("cw_out")],
+                         [line for line in loaded if line.startswith("cw_out")])
+        self.assertFalse([line for line in bare if "sampler" in line or "prescaler" in line])

@@ -74,11 +74,10 @@ def buffered_phases():
     """Lines for the ring's eight phase buffers with the 15 fF wire estimate on each output,
     without the sampler clocks and divider inputs behind them.
 
-    Those loads sit on vdd behind two inverters of each buffer, so they reach neither vs
-    nor the ring's nodes: taken off, they moved the ring's frequency by 0.02 % at tt and
-    ff, and halved the CPU of a ring transient. Benches that read only the ring's
-    frequency, vs or the ring's current use this; benches that read the buffers' outputs
-    keep loaded_outputs."""
+    Those loads draw from vdd and sit behind two inverters of each buffer: taken off, they
+    moved the ring's frequency by 0.01 to 0.04 % at tt, ss and ff and took 40 to 55 % off
+    the CPU of a ring transient. Benches that read only the ring's frequency, vs or the
+    ring's current use this; benches that read the buffers' outputs keep loaded_outputs."""
     lines = []
     for k in range(8):
         lines += [f"xbuffer{k} vdd 0 p{k} out{k} phase_buffer",

@@ -27,60 +27,64 @@ simulates its Magic extraction; the other analog blocks are still schematics.
 
 ## Results
 
-Every figure in the table comes from one run, "CI 2026-12-21, layout": `bash .ci/run` on a
-clean clone with an empty HOME, which took 62 min 17 s on 8 cores. It ended SIGNOFF FAIL
-with 20 of 29 rows met: three rows were missed on the extracted ring (supply_rejection at ss
-by 0.03 dB, its mismatch samples, ripple_jitter at ss and ff; in bold) and six rows have no
-bench yet (phase_spacing, duty_cycle and the four flow rows); the four planted faults were
-caught. The three missed rows were then put on the pending list, so that the same figures
-give SIGNOFF OPEN; the whole CI was not run again after that change. tt is 1.8 V and 25 °C,
-ss is 1.71 V and 125 °C with high resistors and capacitors, ff is 1.89 V and -40 °C with low
-ones. Every bench simulates the ring core's Magic extraction; the other blocks are
-schematics. Rows marked model are the real-number model on parameters that the model bench
-simulated in the same run at that corner.
+Every figure in the table comes from one run, "CI 2026-12-21, regulator": `bash .ci/run` on
+a clean clone with an empty HOME, which took 42 min 2 s on 8 cores (signoff's spec checks
+1958 s, the planted faults 489 s). It ended SIGNOFF OPEN with 23 of 29 rows met: the six
+rows without a bench yet (phase_spacing, duty_cycle and the four flow rows) are on the
+pending list, and the four planted faults were caught. tt is 1.8 V and 25 °C, ss is 1.71 V
+and 125 °C with high resistors and capacitors, ff is 1.89 V and -40 °C with low ones. Every
+bench simulates the ring core's Magic extraction; the other blocks are schematics. Rows
+marked model are the real-number model on parameters that the model bench simulated in the
+same run at that corner.
 
 | row | figure | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|---|
-| band_low | lowest frequency of the usable spans | ≤ 480 MHz | 357.3 | 326.4 | 381.9 | bands | schematic with the extracted ring |
-| band_high | highest frequency of the usable spans | ≥ 640 MHz | 1249 | 1027 | 1436 | bands | schematic with the extracted ring |
-| band_overlap | smallest overlap of adjacent usable spans | ≥ 10 % | 91.7 | 90.0 | 92.7 | bands | schematic with the extracted ring |
-| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -37.0 | **-34.97** | -37.0 | psr | schematic with the extracted ring |
-| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -39.27 to **-34.56** | | | psr | schematic with the extracted ring |
-| output_pole | regulator output pole | ≥ 25 MHz | 44.3 | 40.3 | 55.4 | psr | schematic with the extracted ring |
-| ring_startup | lowest ring frequency 1 µs after the power-up state | ≥ 300 MHz | 398.5 | 313.0 | 556.0 | startup | schematic with the extracted ring |
+| band_low | lowest frequency of the usable spans | ≤ 480 MHz | 359.2 | 327.7 | 384.6 | bands | schematic with the extracted ring |
+| band_high | highest frequency of the usable spans | ≥ 640 MHz | 1300 | 1192 | 1516 | bands | schematic with the extracted ring |
+| band_overlap | smallest overlap of adjacent usable spans | ≥ 10 % | 91.9 | 91.8 | 92.6 | bands | schematic with the extracted ring |
+| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -42.4 | -38.7 | -43.0 | psr | schematic with the extracted ring |
+| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -43.82 to -40.61 | | | psr | schematic with the extracted ring |
+| output_pole | regulator output pole | ≥ 25 MHz | 30.6 | 27.8 | 40.0 | psr | schematic with the extracted ring |
+| ring_startup | lowest ring frequency 1 µs after the power-up state | ≥ 300 MHz | 398.2 | 312.7 | 556.4 | startup | schematic with the extracted ring |
 | hold_settling | vctrl from vmid at the first band count | ≤ 10 mV | 1.07 | 2.09 | 0.20 | hold | schematic with the extracted ring |
 | divider_margin | top clock that every N divides, over band 7 at vctrl = vdd | ≥ 1.1 | 2.0 | 2.0 | 2.0 | divider | schematic with the extracted ring |
-| ripple_jitter | peak-to-peak jitter from 20 mV on vdd, 100 kHz to 50 MHz | ≤ 60 ps | 31.8 | **63.0** | **94.7** | model | model, parameters from the schematic with the extracted ring |
-| random_jitter | rms jitter 10 kHz to 20 MHz at 640 MHz (estimate) | ≤ 15 ps | 6.75 | 7.32 | 6.04 | model | model, parameters from the schematic with the extracted ring |
-| bandwidth_low | smallest bandwidth, N = 12 to 16 | ≥ 1.2 MHz | 2.68 | 2.85 | 2.07 | model | model, parameters from the schematic with the extracted ring |
-| bandwidth_high | largest bandwidth, N = 12 to 16 | ≤ 3.6 MHz | 2.78 | 3.20 | 2.49 | model | model, parameters from the schematic with the extracted ring |
-| peaking | largest closed-loop peaking | ≤ 2 dB | 1.03 | 0.91 | 1.44 | model | model, parameters from the schematic with the extracted ring |
-| lock_time | cold start to lock, band search included, worst N | ≤ 15 µs | 7.53 | 8.88 | 6.85 | model | model, parameters from the schematic with the extracted ring |
-| lock_typical, lock_all_corners | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 8.4 | 32.7 | 10.4 | loop | schematic, extracted ring, fitted ring and divider |
-| lock_step | phase error at the step | ≥ 500 ps | 1211 | 1085 | 1221 | loop | schematic, extracted ring, fitted ring and divider |
-| model_agreement | rms model minus transistors over 20 cycles, over rms transistors | ≤ 20 % | 2.6 | 2.9 | 2.5 | loop | model against the schematic with the extracted ring |
+| ripple_jitter | peak-to-peak jitter from 20 mV on vdd, 100 kHz to 50 MHz | ≤ 60 ps | 24.6 | 37.5 | 18.2 | model | model, parameters from the schematic with the extracted ring |
+| random_jitter | rms jitter 10 kHz to 20 MHz at 640 MHz (estimate) | ≤ 15 ps | 6.82 | 7.16 | 6.23 | model | model, parameters from the schematic with the extracted ring |
+| bandwidth_low | smallest bandwidth, N = 12 to 16 | ≥ 1.2 MHz | 2.71 | 2.90 | 2.10 | model | model, parameters from the schematic with the extracted ring |
+| bandwidth_high | largest bandwidth, N = 12 to 16 | ≤ 3.6 MHz | 2.84 | 3.24 | 2.51 | model | model, parameters from the schematic with the extracted ring |
+| peaking | largest closed-loop peaking | ≤ 2 dB | 1.04 | 0.95 | 1.45 | model | model, parameters from the schematic with the extracted ring |
+| lock_time | cold start to lock, band search included, worst N | ≤ 15 µs | 7.50 | 8.90 | 6.88 | model | model, parameters from the schematic with the extracted ring |
+| lock_typical, lock_all_corners | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 9.2 | 33.1 | 11.1 | loop | schematic, extracted ring, fitted ring and divider |
+| lock_step | phase error at the step | ≥ 500 ps | 1211 | 1079 | 1222 | loop | schematic, extracted ring, fitted ring and divider |
+| model_agreement | rms model minus transistors over 20 cycles, over rms transistors | ≤ 20 % | 3.0 | 3.1 | 2.8 | loop | model against the schematic with the extracted ring |
 | power | supply power at 640 MHz in lock | ≤ 14 mW at tt | 5.73 | 5.80 | 6.26 | loop | schematic with the extracted ring |
 | power_stretch | the same, stretch goal | ≤ 9 mW at tt | 5.73 | | | loop | schematic with the extracted ring |
-| (none) | cycles until the error stays within 100 ps: fitted run |  | 7 | 7 | 28 | loop | schematic, extracted ring, fitted ring and divider |
+| (none) | cycles until the error stays within 100 ps: fitted run |  | 7 | 7 | 29 | loop | schematic, extracted ring, fitted ring and divider |
 | (none) | the same, model from its lock point |  | 19 | 6 | 32 | loop | model, parameters from the schematic with the extracted ring |
-| (none) | phase buffer delay against vdd (ps/mV) | plan: ≤ 0.25 | 0.200 | 0.100 | 0.966 | model | model, parameters from the schematic with the extracted ring |
+| (none) | phase buffer delay against vdd (ps/mV) | plan: ≤ 0.25 | 0.153 | 0.165 | 0.119 | model | model, parameters from the schematic with the extracted ring |
 | (none) | divider delay against vdd (ps/mV) |  | 0.124 | 0.147 | 0.070 | model | model, parameters from the schematic with the extracted ring |
-| (none) | ripple: worst frequency (MHz) |  | 39.48 | 1.48 | 39.48 | model | model, parameters from the schematic with the extracted ring |
-| (none) | ripple: model in time against the linear figure (%) | plan: within ±20 | -1.5 | -9.0 | -1.1 | model | model, parameters from the schematic with the extracted ring |
-| (none) | Kn at the lock point of N = 16 (/V) |  | 2.69 | 2.11 | 2.67 | loop | schematic with the extracted ring |
+| (none) | ripple: worst frequency (MHz) |  | 39.48 | 1.96 | 39.48 | model | model, parameters from the schematic with the extracted ring |
+| (none) | ripple: model in time against the linear figure (%) | plan: within ±20 | -1.6 | -14.3 | -1.9 | model | model, parameters from the schematic with the extracted ring |
+| (none) | Kn at the lock point of N = 16 (/V) |  | 2.71 | 2.13 | 2.66 | loop | schematic with the extracted ring |
 | (none) | band in lock at N = 16 |  | 5 | 7 | 1 | loop | schematic with the extracted ring |
 
 Each path's share of the ripple jitter at the worst frequency (model bench, same run, ps peak
-to peak, tt / ss / ff): ring through the regulator 10.9 / 70.3 / 9.6, phase buffers
-17.0 / 4.0 / 84.1, divider 5.6 / 6.2 / 3.3, PFD 2.4 / 4.6 / 0.5, pump 0.1 at every corner.
-At ff the buffers' delay moves 0.97 ps/mV on the extracted ring against 0.11 ps/mV on the
-schematic ring, which was not run down. The logic bench (no corner) reads failures 0 and
-unreachable_cases 7, and the reset test in Icarus unknown_outputs 0. The ring core's own
-configuration passes at every corner (ring bench on the extraction, ring_top: 1099.5 / 777.5 / 1550.5 MHz at
-tt / ss / ff).
+to peak, tt / ss / ff): ring through the regulator 6.3 / 40.2 / 5.4, phase buffers
+13.0 / 8.3 / 10.4, divider 5.6 / 5.8 / 3.3, PFD 2.4 / 4.3 / 0.5, pump 0.1 at every corner.
+The logic bench (no corner) reads failures 0 and unreachable_cases 7, and the reset test in
+Icarus unknown_outputs 0. The ring core's own configuration passes at every corner (ring
+bench on the extraction, ring_top: 1099.5 / 777.5 / 1550.5 MHz at tt / ss / ff).
+
+The run before, on the extracted ring with the first regulator (CI of 2026-12-21 on the
+layout), missed three rows: supply_rejection at ss (-34.97 dB) and over the mismatch samples
+(-34.56 dB), and ripple_jitter at ss (63.0 ps) and ff (94.7 ps). The resized ring drew 1.4
+times the regulator's design current, and the regulator was resized for it (note
+regulator-heavier-ring); the ff figure came from the bench's fit of buffer delays that had
+not settled, which two runs with the supplies swapped replace (note buffer-sensitivity-fit).
 
 Rows not met or not built, with their reasons, are in signoff/pending, which CI prints after
-the sign-off. Three rows that have a bench are unmet on the extracted ring, as above.
+the sign-off. ring_startup at ss keeps 4 % (312.7 MHz) and output_pole at ss 11 %
+(27.8 MHz) over their limits.
 
 Random jitter is an estimate from simulated sensitivities and device noise (the ring's
 impulse sensitivity from 20 charge kicks in one transient, and .noise of each source through
@@ -88,22 +92,22 @@ the linear loop, 10 kHz to 20 MHz at 640 MHz), not a noise transient.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock transient is from `make plots` (`signoff sim signoff/bervane.toml loop --corner tt`)
-on the schematic blocks with the extracted ring, 2026-12-21, after the CI run, whose figures
-at tt it repeats: the settling run with the fitted ring and divider, the run with every block on transistors, and the model from the same
-preset and step.
+The lock transient is drawn by scripts/plots.py (the plotting half of `make plots`) from the
+loop bench's folder at tt of the CI run above, on the schematic blocks with the extracted
+ring: the settling run with the fitted ring and divider, the run with every block on
+transistors, and the model from the same preset and step.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The tuning curves are the bands bench's sweep of vctrl in every band at tt (regulator and
-buffers from their schematics, the extracted ring), from `make plots`, 2026-12-21, after the
-CI run, whose band figures at tt it repeats; the usable spans are bold.
+The tuning curves are the bands bench's sweep of vctrl in every band at tt from the same CI
+run (regulator and buffers from their schematics, the extracted ring, the ring points
+without the buffers' sampler and divider loads); the usable spans are bold.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The phase noise by source is the model bench's noise budget at tt (an estimate from
-simulated sensitivities and .noise, as above, with the extracted ring), from `make plots`,
-2026-12-21, after the CI run (6.75 ps in all, as in the CI run).
+The phase noise by source is the model bench's noise budget at tt from the same CI run (an
+estimate from simulated sensitivities and .noise, as above, with the extracted ring; 6.82 ps
+in all).
 
 ### Crossings
 
@@ -134,13 +138,13 @@ shields on both sides of their bus track. The band drivers sit at the left end.
 | wire on each phase node | 66.5 to 66.8 fF | Magic extraction, capacitance only |
 | all wiring capacitance (ring_core.wiring_fF) | 1642 fF | signoff pex |
 | transistors | 164 (556 fingers) | Magic extraction |
-| estimated area of the IP without the logic | 0.051 mm² | scripts/area_estimate.py (below) |
+| estimated area of the IP without the logic | 0.057 mm² | scripts/area_estimate.py (below) |
 
 The IP's area is an estimate, not a layout: `python3 scripts/area_estimate.py 8604.3` adds
 the drawn ring core to the devices of every undrawn block (each MIM capacitor with 0.5 µm
 around it, each resistor with its heads, each transistor's fingers with 0.3 µm around),
-28,222 µm² in all, half again for wiring. The regulator's capacitors and pass devices are
-14,544 µm² of it. The sampler loads are the receiver's and are left out, and so is the
+32,575 µm² in all, half again for wiring. The regulator is 18,897 µm² of it, most of that its
+capacitors and pass devices. The sampler loads are the receiver's and are left out, and so is the
 logic, whose area is to come from its flow.
 
 `signoff run signoff/ring_core.toml` checks the ring core alone: zero errors in the kit's
@@ -157,32 +161,38 @@ configurations simulate that netlist (on the first drawn ring the ring bench rea
 ## CPU
 
 cpu_s of each bench in seconds, from the same CI run, in which signoff ran eight benches at
-a time on the 8 cores and several benches ran their own simulations side by side (the load
-stayed between 10 and 15). Each bench therefore reads above its time alone. The allowances
-are the plan's, for a bench alone at tt. signoff's spec checks took 2890 s and the planted
-faults 780 s, most of it the model bench rerun at every corner for
-lpf_half_resistor.
+a time on the 8 cores and several benches ran their own simulations side by side. Each bench
+therefore reads above its time alone. The allowances are the plan's, for a bench alone at
+tt. signoff's spec checks took 1958 s and the planted faults 489 s, most of it the model
+bench rerun at every corner for lpf_half_resistor.
 
 | bench | tt | ss | ff | allowance (alone at tt) |
 |---|---|---|---|---|
-| bands | 868 | 887 | 1545 | 600 s |
-| startup | 897 | 645 | 3732 | 600 s |
-| hold | 5 | 4 | 3 | 600 s |
-| divider | 532 | 454 | 478 | 600 s |
-| psr | 109 | 105 | 170 | 600 s |
-| model | 611 | 596 | 870 | 480 s |
-| loop | 938 | 884 | 1229 | 900 s |
+| bands | 441 | 503 | 476 | 600 s |
+| startup | 864 | 637 | 2466 | 600 s |
+| hold | 4 | 5 | 4 | 600 s |
+| divider | 463 | 424 | 498 | 600 s |
+| psr | 72 | 52 | 97 | 600 s |
+| model | 387 | 361 | 562 | 480 s |
+| loop | 771 | 711 | 927 | 900 s |
 | logic | 59 |  |  | 300 s |
-| psr, 30 mismatch samples at tt | 3570 in all, 140 at most | | | 90 s a sample |
+| psr, 30 mismatch samples at tt | 2130 in all, 98 at most | | | 90 s a sample |
 
-The whole run took 62 min 17 s, over the 60 minutes of the plan; the start-up bench at ff (3732 s
-of CPU in its three cases, each a microsecond of running ring) ends last. The benches were
-not timed alone at tt after the layout, so whether each keeps its allowance alone is not
-known; both are on the pending list (cpu_allowances). Magic's extraction writes every
-finger as a device, and joining them (scripts/merge_fingers.py) halved the ring bench's CPU
-and took the start-up bench at tt from 1097 s to 610 s (runs alone, before the final
-resize); the wire's coupling capacitors cost nothing measurable (the ring bench took the
-same CPU with all of them moved to ground).
+The whole run took 42 min 2 s against the plan's 60 minutes; the run before on the same
+design took 65 min 5 s. Two changes took the difference, neither of which reads a figure
+differently (notes ci-time and ring-runs-without-buffer-loads): the ring points of the
+bands, model, loop and rejection benches carry the phase buffers without the sampler and
+divider loads behind them, which reach neither vs nor the ring (0.01 to 0.04 % in frequency,
+half the CPU), and the start-up bench's coarse span, where only the cycles are counted, runs
+with second-order gear integration. At ff and -40 °C the buffers' edges hold every ring
+transient's step near 50 ps, which is why the start-up bench at ff still takes 2466 s.
+Timed alone at tt after these changes, the start-up bench read 519 s of CPU
+(`signoff sim signoff/bervane.toml startup --corner tt --samples 0`, nothing else on the
+machine); the bands and rejection benches, run together at tt, read 330 s and 63 s. The
+other benches were not timed alone; each read under its allowance at tt in the CI run above,
+under load, except the rejection samples (up to 98 s against 90 s a sample). Sample 4, run
+alone from the CI run's header and netlist (`python3 benches/psr.py` with that sample's
+SIGNOFF_ variables), read 34 s of CPU and the same -40.811 dB (76 s in CI).
 
 ## Commands
 

@@ -182,7 +182,7 @@ def deck(env, band, vctrl, vs_start, step, stop, snapshot=None, guess=None):
         "Vring vs ring_vs 0",
         "Xring ring_vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
         "",
-        "* PHASE BUFFERS (their loads reach neither vs nor the ring)",
+        "* PHASE BUFFERS (their loads are left out: spice.buffered_phases)",
         spice.buffered_phases(),
         "",
         # A 10 Gohm shunt on every node, first put in for the prescaler's floating

@@ -179,13 +179,15 @@ bench rerun at every corner for lpf_half_resistor.
 | psr, 30 mismatch samples at tt | 2130 in all, 98 at most | | | 90 s a sample |
 
 The whole run took 42 min 2 s against the plan's 60 minutes; the run before on the same
-design took 65 min 5 s. Two changes took the difference, neither of which reads a figure
-differently (notes ci-time and ring-runs-without-buffer-loads): the ring points of the
-bands, model, loop and rejection benches carry the phase buffers without the sampler and
-divider loads behind them, which reach neither vs nor the ring (0.01 to 0.04 % in frequency,
-half the CPU), and the start-up bench's coarse span, where only the cycles are counted, runs
-with second-order gear integration. At ff and -40 °C the buffers' edges hold every ring
-transient's step near 50 ps, which is why the start-up bench at ff still takes 2466 s.
+design took 65 min 5 s. Two changes took the difference (notes ci-time and
+ring-runs-without-buffer-loads). The ring points of the bands, model, loop and rejection
+benches carry the phase buffers without the sampler and divider loads behind them, which
+draw from vdd behind two inverters of each buffer: taking them off moved the ring's
+frequency by 0.01 to 0.04 % at four points at tt, ss and ff and took 40 to 55 % off the CPU.
+The start-up bench's coarse span, where only the cycles are counted, runs with second-order
+gear integration; its figures moved by 0.05 % at tt and ss and 0.1 % at ff. At ff and
+-40 °C the buffers' edges hold every ring transient's step near 50 ps, which is why the
+start-up bench at ff still takes 2466 s.
 Timed alone at tt after these changes, the start-up bench read 519 s of CPU
 (`signoff sim signoff/bervane.toml startup --corner tt --samples 0`, nothing else on the
 machine); the bands and rejection benches, run together at tt, read 330 s and 63 s. The

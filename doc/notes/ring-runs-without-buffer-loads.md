@@ -8,7 +8,7 @@ Of its 20,200 CPU-seconds of spec benches, the ring transients of the bands benc
 ## Cause
 
 These runs carried the whole output side of the ring: eight phase buffers, and behind each a sampler clock load, a 15 fF wire and a prescaler or its dummy.
-Those loads sit on vdd behind two inverters of each buffer, so they reach neither vs nor the ring's nodes, and these benches read only the ring's frequency, vs and the ring's current.
+Those loads draw from vdd and sit behind two inverters of each buffer, and these benches read only the ring's frequency, vs and the ring's current.
 At ff and -40 °C the buffers' sharp edges hold the step short (note ci-time), and the loads' devices made every step dearer.
 
 ## Fix

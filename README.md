@@ -113,14 +113,16 @@ in all).
 
 `make crossings` runs each block's shortest bench and the model bench once at four crossings
 of the specification's ranges (ss and ff devices with the other supply end, temperature end
-or passives), outside CI. Its last run is in doc/crossings.rst with every miss as it came:
-at ss, 1.71 V and -40 °C band 0 starts at 200.9 MHz (ring_startup, limit 300 MHz) and the
-bands and divider benches do not finish; at ff, 1.71 V, 125 °C with low passives the ripple
-jitter reads 122.7 ps (limit 60 ps); at ss with low passives the rejection reads -30.8 dB at
-100 MHz (limit -35 dB) and the bandwidth 3.84 MHz (limit 3.6 MHz); and the model bench stops
-on its hold-path check at two crossings. Each is a row of signoff/pending. That run was on the
-schematic ring, before the ring core was drawn and resized; the crossings have not been rerun
-on the extracted ring.
+or passives), outside CI. Its last run, on the extracted ring and the resized regulator
+(2026-12-21), is in doc/crossings.rst with every miss as it came: at ss, 1.71 V and -40 °C
+band 0 starts at 187.5 MHz (ring_startup, limit 300 MHz); at ff, 1.71 V, 125 °C with low
+passives the ripple jitter reads 102.9 ps (limit 60 ps); at ss, 1.71 V, 125 °C with low
+passives the rejection reads -30.5 dB at 100 MHz (limit -35 dB), the bandwidth 3.64 to
+4.13 MHz (limit 3.6 MHz), and the ring did not run in band 7 with vctrl at vdd, so the
+divider bench measured nothing; and the model bench stops on its hold-path check at two
+crossings. Each is a row of signoff/pending. The bands and divider benches at ss, 1.71 V and
+-40 °C, which did not finish on the schematic ring, now do (band_low 316.6 MHz, divider
+margin 1.96).
 
 ## Layout
 

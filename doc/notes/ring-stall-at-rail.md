@@ -9,7 +9,7 @@ At the sign-off corner ss (high passives) the divider bench's ring run in band 7
 
 ## Cause
 
-Not run down. vs was not saved in that run, so whether the ring stopped at the highest vs the regulator gives (vs near vctrl = 1.71 V, with 0.2 V over the pass devices) or latched in one of its states is not known.
+Not run down. vs was not saved in that run, so whether the ring stopped at the highest vs that the regulator gives (p0's 1.49 V is about where vs can go) or latched in one of its states is not known.
 
 ## Why it matters
 

@@ -33,7 +33,7 @@ fixed step did. The next whole CI run took 50 min 5 s: spec checks 2246 s, fault
 The two whole CI runs on the extracted ring took 63 min 14 s and 62 min 17 s (spec 2890 s, planted faults 780 s), against 50 min 5 s on the schematic.
 Magic writes each gate finger as a device, which doubled the ring's cost until scripts/merge_fingers.py joined them; after that the bands, start-up, model and loop benches still read 10 to 30 % above their schematic figures in CI, and the start-up bench at ff (3732 s of CPU in its three cases) starts late, behind the 30 rejection samples, and ends last.
 The model bench now runs its bands eight at a time, which took the faults from 893 s to 780 s, since the planted filter fault reruns it with the last corner alone.
-Not fixed: the run is still about 2 minutes over its 60 minutes, and the benches were not timed alone after the layout (signoff/pending, cpu_allowances).
+That left the run about 2 minutes over its 60 minutes; with the resized regulator and the buffer runs with swapped supplies it took 65 min 5 s (spec 3155 s, faults 662 s).
 
 ## The start-up bench at ff
 
@@ -69,3 +69,9 @@ The coarse span now runs with second-order gear and the fine spans with trapezoi
 | ff | 555.82 (same CI run, 3868 s of CPU there) | 556.40 | 2756 |
 
 The gear runs were `signoff sim signoff/bervane.toml startup --corner X --samples 0` with the three corners side by side (nine ngspice processes on eight cores), so their CPU is not a bench alone at tt either.
+
+## Result
+
+With the coarse span on gear and the ring points without the buffers' loads (note ring-runs-without-buffer-loads), the whole CI took 42 min 2 s (spec 1958 s, faults 489 s; CI of 2026-12-21 on the resized regulator).
+The bands bench at ff fell from 1600 s to 476 s of CPU, the rejection samples from 3650 s to 2130 s in all, and the start-up bench at ff from 3868 s to 2466 s, each in CI under load.
+Alone at tt the start-up bench took 519 s of CPU (allowance 600 s), and one rejection sample 34 s (allowance 90 s).

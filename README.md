@@ -27,9 +27,10 @@ simulates its Magic extraction; the other analog blocks are still schematics.
 
 ## Results
 
-Every figure in the table comes from one run, "CI 2026-12-21, regulator": `bash .ci/run` on
-a clean clone with an empty HOME, which took 42 min 2 s on 8 cores (signoff's spec checks
-1958 s, the planted faults 489 s). It ended SIGNOFF OPEN with 23 of 29 rows met: the six
+Every figure in the table comes from one run, "CI 2026-12-21, final": `bash .ci/run` on a
+clean clone with an empty HOME, which took 36 min 34 s on 8 cores (signoff's spec checks
+1629 s, the planted faults 502 s); the run before it on the same benches and circuits gave
+the same value for every row. It ended SIGNOFF OPEN with 23 of 29 rows met: the six
 rows without a bench yet (phase_spacing, duty_cycle and the four flow rows) are on the
 pending list, and the four planted faults were caught. tt is 1.8 V and 25 °C, ss is 1.71 V
 and 125 °C with high resistors and capacitors, ff is 1.89 V and -40 °C with low ones. Every
@@ -165,23 +166,23 @@ configurations simulate that netlist (on the first drawn ring the ring bench rea
 cpu_s of each bench in seconds, from the same CI run, in which signoff ran eight benches at
 a time on the 8 cores and several benches ran their own simulations side by side. Each bench
 therefore reads above its time alone. The allowances are the plan's, for a bench alone at
-tt. signoff's spec checks took 1958 s and the planted faults 489 s, most of it the model
+tt. signoff's spec checks took 1629 s and the planted faults 502 s, most of it the model
 bench rerun at every corner for lpf_half_resistor.
 
 | bench | tt | ss | ff | allowance (alone at tt) |
 |---|---|---|---|---|
-| bands | 441 | 503 | 476 | 600 s |
-| startup | 864 | 637 | 2466 | 600 s |
-| hold | 4 | 5 | 4 | 600 s |
-| divider | 463 | 424 | 498 | 600 s |
-| psr | 72 | 52 | 97 | 600 s |
-| model | 387 | 361 | 562 | 480 s |
-| loop | 771 | 711 | 927 | 900 s |
-| logic | 59 |  |  | 300 s |
-| psr, 30 mismatch samples at tt | 2130 in all, 98 at most | | | 90 s a sample |
+| bands | 285 | 313 | 306 | 600 s |
+| startup | 791 | 541 | 2132 | 600 s |
+| hold | 4 | 3 | 3 | 600 s |
+| divider | 402 | 372 | 434 | 600 s |
+| psr | 50 | 34 | 54 | 600 s |
+| model | 342 | 329 | 493 | 480 s |
+| loop | 681 | 618 | 868 | 900 s |
+| logic | 44 |  |  | 300 s |
+| psr, 30 mismatch samples at tt | 1397 in all, 67 at most | | | 90 s a sample |
 
-The whole run took 42 min 2 s against the plan's 60 minutes; the run before on the same
-design took 65 min 5 s. Two changes took the difference (notes ci-time and
+The whole run took 36 min 34 s against the plan's 60 minutes (42 min 2 s the run before it,
+with the same benches); the last run before the two changes below took 65 min 5 s. Two changes took the difference (notes ci-time and
 ring-runs-without-buffer-loads). The ring points of the bands, model, loop and rejection
 benches carry the phase buffers without the sampler and divider loads behind them, which
 draw from vdd behind two inverters of each buffer: taking them off moved the ring's
@@ -189,14 +190,14 @@ frequency by 0.01 to 0.04 % at four points at tt, ss and ff and took 40 to 55 % 
 The start-up bench's coarse span, where only the cycles are counted, runs with second-order
 gear integration; its figures moved by 0.05 % at tt and ss and 0.1 % at ff. At ff and
 -40 °C the buffers' edges hold every ring transient's step near 50 ps, which is why the
-start-up bench at ff still takes 2466 s.
+start-up bench at ff still takes 2132 s.
 Timed alone at tt after these changes, the start-up bench read 519 s of CPU
 (`signoff sim signoff/bervane.toml startup --corner tt --samples 0`, nothing else on the
 machine); the bands and rejection benches, run together at tt, read 330 s and 63 s. The
 other benches were not timed alone; each read under its allowance at tt in the CI run above,
-under load, except the rejection samples (up to 98 s against 90 s a sample). Sample 4, run
-alone from the CI run's header and netlist (`python3 benches/psr.py` with that sample's
-SIGNOFF_ variables), read 34 s of CPU and the same -40.811 dB (76 s in CI).
+under load (the rejection samples at most 67 s). Sample 4, run alone from the header and
+netlist of the run before (`python3 benches/psr.py` with that sample's SIGNOFF_ variables),
+read 34 s of CPU and the same -40.811 dB.
 
 ## Commands
 

@@ -31,7 +31,7 @@ Xp1 x vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1520 l=0.5 nf=76 ad=220.4 as=226.
 Xp2 vs ib_reg x x sky130_fd_pr__pfet_01v8_lvt w=1134 l=0.35 nf=38 ad=164.4 as=173.1 pd=1145 ps=1205 $ cascode, narrower than Xp1 to keep its capacitance to vs small
 Xr1 xr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=225.2 l=0.5 nf=11 ad=35.62 as=35.62 pd=249.2 ps=249.2 $ Xp1 over 6.75
 Xr2 vrep ib_reg xr xr sky130_fd_pr__pfet_01v8_lvt w=168 l=0.35 nf=6 ad=24.36 as=32.48 pd=169.7 ps=226.3 $ Xp2 over 6.75
-Xcd vs vss sky130_fd_pr__cap_mim_m3_1 w=105 l=105 $ 22 pF, rejection above 30 MHz; output pole near 29 MHz with the ring at ss
+Xcd vs vss sky130_fd_pr__cap_mim_m3_1 w=105 l=105 $ 22 pF, rejection above 30 MHz; output pole 27.8 MHz with the ring at ss
 Cwx x vss 140f $ estimate, well of Xp2 and 140 um met2
 Cwxr xr vss 15f $ estimate, well of Xr2
 Cwr vrep vss 10f $ wire estimate

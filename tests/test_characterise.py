@@ -419,6 +419,12 @@ class SwappedSensitivity(unittest.TestCase):
         _, slope = characterise.swapped_sensitivity(high, low)
         self.assertAlmostEqual(slope * 1e9, 0.4, places=9)
 
+    def test_every_phase_sits_once_on_each_supply_across_the_two_runs(self):
+        for k in range(8):
+            self.assertEqual({characterise.buffer_supply(k), characterise.buffer_supply(k, True)},
+                             {"high", "low"})
+        self.assertEqual([characterise.buffer_supply(k) for k in range(8)].count("high"), 4)
+
     def test_missing_phase_few_edges_or_garbled_delays_raise(self):
         high, low = self.runs()
         del low[5]

@@ -669,6 +669,12 @@ class Rings:
 
 # PHASE BUFFERS AND DIVIDER
 
+def buffer_supply(phase, swapped=False):
+    """Which supply of the buffer runs feeds phase's buffer: high for 0 to 3, low for 4 to 7,
+    the other way round when swapped."""
+    return "high" if (phase < 4) != swapped else "low"
+
+
 def buffers_deck(env, band, vctrl, vs, swapped=False):
     """Regulator and ring at vctrl with buffers 0 to 3 on vdd + DELTA and 4 to 7 on vdd - DELTA,
     or the other way round when swapped.
@@ -684,7 +690,7 @@ def buffers_deck(env, band, vctrl, vs, swapped=False):
     for name, supply in groups.items():
         lines.append(f"vsupply_{name} vdd_{name} 0 {supply}")
     for k in range(8):
-        name = "high" if (k < 4) != swapped else "low"
+        name = buffer_supply(k, swapped)
         lines += [f"xbuffer{k} vdd_{name} 0 p{k} out{k} phase_buffer",
                   f"xsampler{k} vdd_{name} 0 out{k} sampler_load",
                   f"cw_out{k} out{k} 0 15f",
@@ -824,18 +830,18 @@ def buffers(env, lock):
         runs = {swapped: run.result() for swapped, run in runs.items()}
     delays = {"high": {}, "low": {}}
     rings = []
+    target = TOP * FREF
     for swapped, data in runs.items():
         groups = decks[swapped][1]
         t = data["time"]
         stop = wave.written_end(t, BUFFER_STOP)
         vs = wave.mean(t, data["v(vs)"], BUFFER_START, stop)
         ring = wave.frequency(t, data["v(p0)"], vs / 2, start=BUFFER_START)
-        target = TOP * FREF
         if abs(ring / target - 1) > RING_CHECK:
             raise MeasurementError(f"ring runs at {ring / 1e6:.4g} MHz at the lock point, not {target / 1e6:g}")
         rings.append(ring)
         for k in range(8):
-            name = "high" if (k < 4) != swapped else "low"
+            name = buffer_supply(k, swapped)
             _, timed = stage_delays(t, data[f"v(p{k})"], data[f"v(out{k})"], vs / 2, groups[name] / 2,
                                     BUFFER_START, 1 / ring)
             delays[name][k] = timed

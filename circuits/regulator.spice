@@ -11,29 +11,29 @@ Xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.5
 Xrb pb ib_reg vss sky130_fd_pr__res_high_po_0p35 l=8.2 $ about 8.2 kohm
 Xbm nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies the bias for the tail
 Xbn nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of the tail mirror
-Xcsc ib_reg vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, the cascode gates follow vdd above 3 MHz
+Xcsc ib_reg vdd sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF, the cascode gates follow vdd above 3 MHz
 
 * ERROR AMPLIFIER
-Xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ eight units, 160 uA
-Xinr da vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ low threshold and wide, so the tail keeps some headroom at vctrl = 0.65 V
-Xinc vg vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ matched to Xinr
-Xlda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ low threshold, so vg can sit within 0.6 V of vdd; long for gain, which sets the rejection below 3 MHz
-Xldo vg da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ matched to Xlda
-Xrz vg cz vss sky130_fd_pr__res_high_po_1p41 l=1.5 $ about 600 ohm, a zero that keeps 45 degrees of phase margin at light load
-Xcc cz vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF to vdd, the pass gates follow vdd at high frequency
+Xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ sixteen units, 320 uA for the doubled pass devices
+Xinr da vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ low threshold and wide, so the tail keeps some headroom at vctrl = 0.65 V
+Xinc vg vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ matched to Xinr
+Xlda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.75 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ low threshold, so vg can sit within 0.6 V of vdd; long for gain, which sets the rejection below 3 MHz
+Xldo vg da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.75 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ matched to Xlda
+Xrz vg cz vss sky130_fd_pr__res_high_po_2p85 l=1.5 $ about 300 ohm, a zero that keeps 45 degrees of phase margin at light load
+Xcc cz vdd sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ 8 pF to vdd, the pass gates follow vdd at high frequency
 Cwt tail vss 5f $ wire estimate
-Cwg vg vss 10f $ wire estimate, 80 um met2 across the pass devices
+Cwg vg vss 20f $ wire estimate, 160 um met2 across the pass devices
 
 * PASS DEVICES
-Xp1 x vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1520 l=0.5 nf=76 ad=220.4 as=226.2 pd=1542 ps=1583 $ 1.4 times its first size, so that 1.8 mA at ss (the resized ring) runs at the density of the first design
+Xp1 x vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3040 l=0.5 nf=152 ad=440.8 as=446.6 pd=3084.08 ps=3124.66 $ 2.8 times its first size, so that the ring at twice its width runs at the current density of the first design
 * The cascode wells are tied to their sources so that no junction couples vdd
 * to vs. The cascode keeps the ring supply clear of ripple above the loop bandwidth.
-Xp2 vs ib_reg x x sky130_fd_pr__pfet_01v8_lvt w=1134 l=0.35 nf=38 ad=164.4 as=173.1 pd=1145 ps=1205 $ cascode, narrower than Xp1 to keep its capacitance to vs small
-Xr1 xr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=225.2 l=0.5 nf=11 ad=35.62 as=35.62 pd=249.2 ps=249.2 $ Xp1 over 6.75
-Xr2 vrep ib_reg xr xr sky130_fd_pr__pfet_01v8_lvt w=168 l=0.35 nf=6 ad=24.36 as=32.48 pd=169.7 ps=226.3 $ Xp2 over 6.75
-Xcd vs vss sky130_fd_pr__cap_mim_m3_1 w=105 l=105 $ 22 pF, rejection above 30 MHz; output pole 27.8 MHz with the ring at ss
-Cwx x vss 140f $ estimate, well of Xp2 and 140 um met2
-Cwxr xr vss 15f $ estimate, well of Xr2
+Xp2 vs ib_reg x x sky130_fd_pr__pfet_01v8_lvt w=2268 l=0.35 nf=76 ad=328.86 as=337.514 pd=2290.04 ps=2350.304 $ cascode, narrower than Xp1 to keep its capacitance to vs small
+Xr1 xr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=450.4 l=0.5 nf=22 ad=65.308 as=71.245 pd=456.78 ps=498.305 $ Xp1 over 6.75
+Xr2 vrep ib_reg xr xr sky130_fd_pr__pfet_01v8_lvt w=336 l=0.35 nf=12 ad=48.72 as=56.84 pd=339.48 ps=396.06 $ Xp2 over 6.75
+Xcd vs vss sky130_fd_pr__cap_mim_m3_1 w=148.5 l=148.5 $ 44 pF, twice the capacitance for twice the ring, rejection above 30 MHz
+Cwx x vss 280f $ estimate, well of Xp2 and 280 um met2
+Cwxr xr vss 30f $ estimate, well of Xr2
 Cwr vrep vss 10f $ wire estimate
 
 * POWER-DOWN CLAMPS
@@ -60,20 +60,20 @@ Xben2 en4 enb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.
 * Each leg is a fully-on PMOS and NMOS between switches like the ring's. Its
 * current follows the ring's drive current with vs, band and corner, at one
 * 6.75th of the ring's current, which is the ratio of the pass devices.
-Xqpb rpb vss vrep vrep sky130_fd_pr__pfet_01v8_lvt w=30.4 l=0.35 ad=8.816 as=8.816 pd=61.38 ps=61.38 $ base leg switch
-Xlpb rmb vss rpb vrep sky130_fd_pr__pfet_01v8_lvt w=15.2 l=0.7 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ base leg, long to scale the current
-Xlnb rmb vrep rnb vss sky130_fd_pr__nfet_01v8_lvt w=7.6 l=0.6 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ base leg, long to scale the current
-Xqnb rnb vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=15.2 l=0.15 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ base leg switch
-Xqp1 rp1 enb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1-unit leg switch
-Xlp1 rm1 vss rp1 vrep sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.7 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1-unit leg, long to scale the current
-Xln1 rm1 vrep rn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.6 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1-unit leg, long to scale the current
-Xqn1 rn1 en1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1-unit leg switch
-Xqp2 rp2 enb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 2-unit leg switch
-Xlp2 rm2 vss rp2 vrep sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.7 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2-unit leg, long to scale the current
-Xln2 rm2 vrep rn2 vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.6 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2-unit leg, long to scale the current
-Xqn2 rn2 en2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2-unit leg switch
-Xqp4 rp4 enb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 4-unit leg switch
-Xlp4 rm4 vss rp4 vrep sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.7 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 4-unit leg, long to scale the current
-Xln4 rm4 vrep rn4 vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 4-unit leg, long to scale the current
-Xqn4 rn4 en4 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 4-unit leg switch
+Xqpb rpb vss vrep vrep sky130_fd_pr__pfet_01v8_lvt w=60.8 l=0.35 ad=17.632 as=17.632 pd=122.18 ps=122.18 $ base leg switch
+Xlpb rmb vss rpb vrep sky130_fd_pr__pfet_01v8_lvt w=30.4 l=0.7 ad=8.816 as=8.816 pd=61.38 ps=61.38 $ base leg, long to scale the current
+Xlnb rmb vrep rnb vss sky130_fd_pr__nfet_01v8_lvt w=15.2 l=0.6 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ base leg, long to scale the current
+Xqnb rnb vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=30.4 l=0.15 ad=8.816 as=8.816 pd=61.38 ps=61.38 $ base leg switch
+Xqp1 rp1 enb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 1-unit leg switch
+Xlp1 rm1 vss rp1 vrep sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.7 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1-unit leg, long to scale the current
+Xln1 rm1 vrep rn1 vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.6 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1-unit leg, long to scale the current
+Xqn1 rn1 en1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1-unit leg switch
+Xqp2 rp2 enb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 2-unit leg switch
+Xlp2 rm2 vss rp2 vrep sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.7 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 2-unit leg, long to scale the current
+Xln2 rm2 vrep rn2 vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2-unit leg, long to scale the current
+Xqn2 rn2 en2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 2-unit leg switch
+Xqp4 rp4 enb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=25.6 l=0.35 ad=7.424 as=7.424 pd=51.78 ps=51.78 $ 4-unit leg switch
+Xlp4 rm4 vss rp4 vrep sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 4-unit leg, long to scale the current
+Xln4 rm4 vrep rn4 vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.6 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 4-unit leg, long to scale the current
+Xqn4 rn4 en4 vss vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 4-unit leg switch
 .ends regulator

@@ -39,6 +39,9 @@ LINE_PITCH = 0.6
 TRACK = 0.3        # met3 bus track
 TRACK_PITCH = 1.1  # 0.8 to the shields: half the coupling of the least spacing
 VERTICAL = 0.3     # met2 wire across the bus
+RAIL = 1.6         # met1 rail, with met2 on it and a met3 strap over it and the lines
+VIA1_PITCH = 0.5
+VIA2_PITCH = 0.6
 GAP = 0.15         # between devices, past the gate pad
 IMPLANT = 0.125
 LVT = 0.18
@@ -46,14 +49,14 @@ WELL = 0.18
 
 # SIZES (w of one finger, number of fingers); units of the legs are 1, 2, 4
 # and the always-on base of 9, each switch four times its leg's width
-N_LEG = {"b": (1.56, 9), "4": (1.56, 4), "2": (1.56, 2), "1": (1.56, 1)}
-N_SWITCH = {"b": (6.24, 9), "4": (6.24, 4), "2": (6.24, 2), "1": (6.24, 1)}
-P_LEG = {"b": (3.12, 9), "4": (3.12, 4), "2": (3.12, 2), "1": (3.12, 1)}
-P_SWITCH = {"b": (12.48, 9), "4": (12.48, 4), "2": (12.48, 2), "1": (12.48, 1)}
+N_LEG = {"b": (3.12, 9), "4": (3.12, 4), "2": (3.12, 2), "1": (3.12, 1)}
+N_SWITCH = {"b": (12.48, 9), "4": (12.48, 4), "2": (12.48, 2), "1": (12.48, 1)}
+P_LEG = {"b": (6.24, 9), "4": (6.24, 4), "2": (6.24, 2), "1": (6.24, 1)}
+P_SWITCH = {"b": (24.96, 9), "4": (24.96, 4), "2": (24.96, 2), "1": (24.96, 1)}
 L_NLEG, L_NSWITCH, L_P = 0.15, 0.15, 0.35
-LATCH_N = (2.6, 1, 0.25)
-LATCH_P = (5.2, 1, 0.35)
-KICK = (3.9, 2, 0.15)
+LATCH_N = (5.2, 2, 0.25)
+LATCH_P = (5.2, 4, 0.35)
+KICK = (7.8, 2, 0.15)
 DRIVER_N = (0.42, 1, 0.15)
 DRIVER_P = (0.42, 1, 0.35)
 
@@ -198,7 +201,7 @@ class Half:
     OUT_BAR = (0.3, 0.8)
     LEG = 1.5
 
-    def __init__(self, kind, legs, switches, leg_length, switch_length, lines, gates):
+    def __init__(self, kind, legs, switches, leg_length, switch_length, lines, gates, mid_tap=False):
         self.kind = kind
         self.legs = legs
         self.switches = switches
@@ -211,11 +214,18 @@ class Half:
         self.leg_top = self.LEG + leg_w
         self.s_bar = (self.leg_top + 0.7, self.leg_top + 1.0)
         self.switch = self.leg_top + 1.25
+        self.mid_tap = self.mid_li = None
+        if mid_tap:
+            # Tall switches need a well tap between them and the legs for
+            # latch-up distance; its li keeps clear of the legs' gate straps.
+            self.mid_tap = (self.leg_top + 0.65, self.leg_top + 1.05)
+            self.mid_li = (self.leg_top + 0.69, self.leg_top + 1.05)
+            self.switch = self.leg_top + 1.35
         self.switch_top = self.switch + switch_w
         self.line0 = self.switch_top + 0.355
         self.line_y = {name: self.line0 + i * LINE_PITCH for i, name in enumerate(lines)}
         last = self.line0 + (len(lines) - 1) * LINE_PITCH
-        self.rail = (last + 0.2 + 0.3, last + 0.2 + 1.1)
+        self.rail = (last + 0.2 + 0.3, last + 0.2 + 0.3 + RAIL)
         self.tap = (self.rail[0] + 0.15, self.rail[1] - 0.15)
         self.in_y = self.leg_top + 0.355
         self.height = self.rail[1] + 0.3
@@ -363,12 +373,26 @@ def drivers(flat, half_n, half_p, lower, upper, n_edge, x_array):
         canvas.box(MET1, DRIVER_LEFT, half.rail[0], x_array, half.rail[1])
 
 
+# RAIL STRAPS
+# The rails carry the whole ring current to the far stage, so each has met2 on
+# it and a met3 strap over it and the gate lines, joined along its length.
+
+def strap(canvas, half, x_array, x_end):
+    low, high = half.rail
+    canvas.box(MET2, x_array - 0.5, low, x_end + 1.5, high)
+    for x in cuts_along(x_array + 0.2, x_end + 1.3, 0.15, VIA1_PITCH):
+        canvas.cut(VIA1, x, low + 0.4, 0.15)
+    for x in cuts_along(x_array + 0.2, x_end + 1.3, 0.2, VIA2_PITCH):
+        canvas.cut(VIA2, x, high - 0.4, 0.2)
+    canvas.box(MET3, x_array, half.line0 - LINE / 2, x_end + 1.5, high)
+
+
 # THE CORE
 
 def stage_layout(half_n, half_p):
     """x positions in a stage: kick, latch and the four units, with the wires across the bus."""
     kick_w = half_n.width(KICK[1], KICK[2]) + 0.27 + PAD[0] / 2
-    latch_w = max(half_n.width(1, LATCH_N[2]), half_p.width(1, LATCH_P[2])) + 0.27 + PAD[0] / 2
+    latch_w = max(half_n.width(*LATCH_N[1:]), half_p.width(*LATCH_P[1:])) + 0.27 + PAD[0] / 2
     x = 0.0
     places = {"kick": x}
     x += kick_w + GAP
@@ -386,7 +410,7 @@ def build():
     top = layout.create_cell("ring_core")
 
     half_n = Half("n", N_LEG, N_SWITCH, L_NLEG, L_NSWITCH, N_LINES, SWITCH_GATE_N)
-    half_p = Half("p", P_LEG, P_SWITCH, L_P, L_P, P_LINES, SWITCH_GATE_P)
+    half_p = Half("p", P_LEG, P_SWITCH, L_P, L_P, P_LINES, SWITCH_GATE_P, mid_tap=True)
     places, stage_w = stage_layout(half_n, half_p)
 
     tracks = ["vss"]
@@ -421,6 +445,8 @@ def build():
         upper.box(MET2, pads_p[0] - PAD[0] / 2, half_p.in_y - LINE / 2, pads_p[-1] + PAD[0] / 2, half_p.in_y + LINE / 2)
         latch_p = half_p.draw_latch(upper, x0 + places["latch"], LATCH_P)
         via1(upper, latch_p[0], latch_p[1])
+        # the PMOS latch has two fingers, so its gate pad sits right of the wire
+        upper.box(MET2, latch_n[0] - PAD[0] / 2, latch_p[1] - PAD[1] / 2, latch_p[0] + PAD[0] / 2, latch_p[1] + PAD[1] / 2)
 
         # out bars and the three wires across the bus
         for canvas in (lower, upper):
@@ -440,19 +466,24 @@ def build():
 
     x_end = x_array + len(STAGES) * stage_w
 
-    # implants and threshold over each half's devices, one shape each
+    # implants and threshold over each half's devices, split at a middle tap
     for canvas, kind in ((lower, "n"), (upper, "p")):
         half = half_n if kind == "n" else half_p
         top_edge = max(half.switch_top, Half.LEG + max(LATCH_N[0], LATCH_P[0], KICK[0]))
-        canvas.box(NSDM if kind == "n" else PSDM, x_array - IMPLANT, Half.LEG - IMPLANT,
-                   x_end + IMPLANT, top_edge + IMPLANT)
-        canvas.box(LVTN, x_array - LVT, Half.LEG - LVT, x_end + LVT, top_edge + LVT)
+        spans = [(Half.LEG, top_edge)]
+        if half.mid_tap:
+            spans = [(Half.LEG, max(half.leg_top, Half.LEG + LATCH_P[0])), (half.switch, half.switch_top)]
+        for low, high in spans:
+            canvas.box(NSDM if kind == "n" else PSDM, x_array - IMPLANT, low - IMPLANT,
+                       x_end + IMPLANT, high + IMPLANT)
+            canvas.box(LVTN, x_array - LVT, low - LVT, x_end + LVT, high + LVT)
 
     # lines, rails, taps and wells along the array
     for half, canvas in ((half_n, lower), (half_p, upper)):
         for name, y in half.line_y.items():
             canvas.box(MET2, x_array, y - LINE / 2, x_end, y + LINE / 2)
         canvas.box(MET1, x_array - 0.5, half.rail[0], x_end + 1.5, half.rail[1])
+        strap(canvas, half, x_array, x_end)
         canvas.box(TAP, x_array - 0.3, half.tap[0], x_end + 1.3, half.tap[1])
         canvas.box(PSDM if half.kind == "n" else NSDM, x_array - 0.3 - IMPLANT, half.tap[0] - IMPLANT,
                    x_end + 1.3 + IMPLANT, half.tap[1] + IMPLANT)
@@ -462,16 +493,20 @@ def build():
         for x in cuts_along(x_array - 0.2, x_end + 1.2, CUT, MCON_PITCH):
             canvas.cut(MCON, x, sum(half.tap) / 2, CUT)
 
-    # A second well tap in the bus gap keeps every PMOS within latch-up
-    # distance; its li runs to the right end and up to the vs rail.
+    # More taps in the bus gap and the PMOS half keep every device within
+    # latch-up distance; their li runs to the right end and over to the rail.
     well_tap = (-0.55, -0.15)
-    upper.box(TAP, x_array - 0.3, well_tap[0], x_end + 1.3, well_tap[1])
-    upper.box(NSDM, x_array - 0.3 - IMPLANT, well_tap[0] - IMPLANT, x_end + 1.3 + IMPLANT, well_tap[1] + IMPLANT)
-    for x in cuts_along(x_array - 0.2, x_end + 1.2, CUT, LICON_PITCH):
-        upper.cut(LICON, x, sum(well_tap) / 2, CUT)
-    upper.box(LI, x_array - 0.25, well_tap[0], x_end + 1.25, well_tap[1])
     well_x = x_end + 1.0
-    upper.cut(MCON, well_x, sum(well_tap) / 2, CUT)
+    rows = [(lower, PSDM, well_tap, well_tap), (upper, NSDM, well_tap, well_tap),
+            (upper, NSDM, half_p.mid_tap, half_p.mid_li)]
+    for canvas, implant, tap, li in rows:
+        canvas.box(TAP, x_array - 0.3, tap[0], x_end + 1.3, tap[1])
+        canvas.box(implant, x_array - 0.3 - IMPLANT, tap[0] - IMPLANT, x_end + 1.3 + IMPLANT, tap[1] + IMPLANT)
+        for x in cuts_along(x_array - 0.2, x_end + 1.2, CUT, LICON_PITCH):
+            canvas.cut(LICON, x, sum(tap) / 2, CUT)
+        canvas.box(LI, x_array - 0.25, li[0], x_end + 1.25, li[1])
+        canvas.cut(MCON, well_x, sum(li) / 2, CUT)
+    lower.box(MET1, well_x - 0.15, well_tap[0] - 0.05, well_x + 0.15, sum(half_n.rail) / 2)
     upper.box(MET1, well_x - 0.15, well_tap[0] - 0.05, well_x + 0.15, sum(half_p.rail) / 2)
     upper.box(NWELL, x_array - 0.3 - WELL - 0.2, well_tap[0] - WELL - 0.2, x_end + 1.3 + WELL + 0.2, half_p.height)
 
@@ -496,6 +531,9 @@ def build():
         label(MET3, phase, x_array + 0.5, y)
     label(MET1, "vss", x_array, rail_y)
     label(MET1, "vs", x_array, upper.y(sum(half_p.rail) / 2))
+    # the rails are pins at both ends, for a feed from both sides
+    label(MET3, "vss", x_end + 1.0, rail_y)
+    label(MET3, "vs", x_end + 1.0, upper.y(sum(half_p.rail) / 2))
     label(MET2, "kick", DRIVER_LEFT + 0.2, lower.y(half_n.line_y["kick"]))
     for k, band in enumerate(("band0", "band1", "band2")):
         label(MET3, band, driver_x(2 * k) + 1.0, n_edge + 1.4)

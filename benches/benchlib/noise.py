@@ -24,13 +24,15 @@ JOBS = 2
 KICKS = 20                     # kick phases, evenly over the cycle
 STRIDE = 17                    # phase step between kicks, in 1/KICKS of a cycle
 CHECKS = 3                     # phases kicked again with twice the charge
-CHARGE = 5e-15                 # C
+CHARGE = 10e-15                # C, twice the first ring's kick for the ring at twice its width
 KICK_WIDTH = 10e-12            # half width of the triangular current pulse
 SETTLE = 0.75                  # periods after a kick before its edges count
 LEAST_EDGES = 4
 FIRST_KICK = 6e-9
 KICK_RELEASE = 1e-9
-KICK_STEP = 30e-12             # reads the ring 7 % above a 10 ps step at tt, for 40 % of the CPU
+# At 30 ps the double kicks of the ring at twice its width missed the single ones by 6.3 %
+# at ff, a step error: 10 and 15 ps read 1.05 and 0.80 %, and 15 ps 0.71 % at tt.
+KICK_STEP = 15e-12
 LINEARITY_LIMIT = 5.0          # %, of the largest shift
 FREQUENCY_TOLERANCE = 0.05     # held ring against the carrier
 VS_STEP = 0.02                 # V, for the ring's conductance

@@ -1,0 +1,42 @@
+# Phase spacing under mismatch
+
+## Symptom
+
+The first runs of the spacing bench (30 mismatch samples at tt, ring, buffers and loads at 640 MHz with the counters running, `signoff sim signoff/bervane.toml spacing --corner tt --samples 30`) read a worst single-cycle error of 7.43 ps against 6 ps, with 6 of 30 samples over the limit. Duty cycle was met (worst 0.93 %).
+
+## Cause
+
+Each miss is a fixed offset of one phase, the same in every cycle; the cycle-to-cycle part is 0.6 to 1.2 ps, of which 0.3 to 0.7 ps is out0's delay moving with the prescaler's state. The kit's mismatch is a threshold shift of each device, scaled by 1/sqrt(l w mult), and mult enters nothing else. Copies of the saved runs with mult raised on one group of devices at a time (mismatch of that group removed, the draws of every other device unchanged) split the error of the six worst samples:
+
+| group | rms share over six samples and seven phases (ps) |
+|---|---|
+| ring, NMOS band legs | 1.49 |
+| ring, NMOS base legs | 1.27 |
+| ring, PMOS base legs | 0.66 |
+| ring, PMOS band legs | 0.52 |
+| ring, latches | 0.30 (0.76 in one sample) |
+| buffers, second-stage NMOS (Xn2) | 1.13 |
+| buffers, first-stage PMOS (Xp1) | 0.81 |
+| buffers, rail follower (Xf) | 0.69 |
+| buffers, output PMOS (Xp3) | 0.43 |
+| series devices, switches, kick, drivers, regulator, bias, loads, divider, detector | 0.1 or less each |
+
+The groups add up to the total within 0.11 ps rms. Over the 30 samples the ring's part was 1.4 to 2.5 ps rms a phase and the buffers' part 1.6 to 2.1 ps, uncorrelated. The odd phases carry the skew between the ring's two edge chains (the falling edges of p0, p2, p4, p6 with the rising edges of the odd nodes, against the other chain), 3.2 ps rms at the ring's nodes, of which the AC-coupled buffers pass about 0.65. Neither the ring nor the buffers alone could reach 6 ps: a linear model from these runs gave 6.08 ps with four times the ring's area and 6.82 ps with four times the buffers'.
+
+## Attempts
+
+Each attempt is the whole spacing bench at tt over the same 30 seeds, on the extracted ring. The extraction numbers its devices anew when the layout changes, so a given seed draws differently on each layout, and only the 30 together compare.
+
+| attempt | design | worst (ps) | over 6 ps | mean (ps) | worst duty (%) |
+|---|---|---|---|---|---|
+| before | as landed | 7.43 | 6 | 4.79 | 0.93 |
+| 1 | every phase-buffer transistor at twice its width, rail capacitor doubled | 6.59 | 2 | 3.81 | 0.46 |
+| 2 | as 1, and the ring core at twice its width throughout (legs, switches, latches, kick), the regulator at twice its width with 44 pF on vs | 6.21 | 1 | 3.56 | 0.34 |
+| 3 | as 2, and the latches at twice their ratio to the legs | 7.37 | 1 | 3.01 | 0.72 |
+
+- Attempt 2 ran 20 % faster than the first ring at a held vs (the fixed wire and buffer load became a smaller share), so 640 MHz moved from band 5 to band 3, where fewer band legs are on and the legs match worse.
+- Attempt 3 pulls the two edge chains together and slows the ring back to 5 % above the first ring (ring bench: 1158.6, 825.6 and 1620.8 MHz at tt, ss and ff), so 640 MHz is in band 5 again. The mean fell by 15 %, and 29 of 30 samples read under 5.1 ps, but one sample reads 7.37 ps. Removing the mismatch of the ring's NMOS legs in that sample takes its worst phase from 6.98 to 2.04 ps: one leg in the stage that drives phase 0 puts it 3 ps early, and every other phase is measured from it.
+
+## Status
+
+phase_spacing stays on signoff/pending with its figure from the CI run. The design keeps attempt 3, which has the lowest spread of the three. What remains is the NMOS legs at minimum length, which the slow corner's start-up needs. A longer NMOS leg at the same current (w and l both 1.4 times, twice the area) would cost about a fifth of the ring's speed, which the start-up row at ss cannot give, and a ring at three times the first width would take the power to about 12 mW at tt.

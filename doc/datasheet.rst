@@ -1,0 +1,319 @@
+Bervane datasheet
+=================
+
+Bervane is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 40 MHz
+reference by N = 12 to 16 and delivers eight phases, 45 degrees apart, at 480 to 640 MHz to
+the clock inputs of a quarter-rate, phase-averaging receiver's samplers. The ring oscillator
+runs from a replica regulator whose reference is the loop-filter voltage, so supply ripple
+reaches the ring only through the regulator's rejection. The loop calibrates itself: after
+power-up it holds the filter at vmid, picks one of eight ring bands by a binary search on
+fb counts, releases the loop and reports lock.
+
+::
+
+   ref ─► pfd ─up/dn─► cp ─► lpf ──vctrl──► regulator ──vs──► ring_core ─p0..p7─► 8 × phase_buffer ─► out0..out7
+           ▲           ▲ hold, icp             ▲ band           ▲ band, kick          │ (out0)
+           │           vmid                                                          ▼
+           └──── fb ◄── swallow (M, A) ◄── mc/out ──► prescaler (4/5, TSPC) ◄────────┘
+   bias (constant gm) ─► cp, regulator, vmid            logic at 40 MHz ─► pd, hold, kick, band, m4, a, icp
+
+The IP is two parts that are delivered together: the analog core (bervane_core, a SPICE
+subcircuit of the kit's devices) and the control logic (bervane_logic, synthesisable
+SystemVerilog for sky130_fd_sc_hd).
+
+Operating conditions
+--------------------
+
+=====================  ====================================================================
+supply                 1.8 V ± 5 % on vdd, one supply for the analog core and the logic
+temperature            -40 to 125 °C
+reference              40 MHz square wave at vdd levels (ref); it also clocks the logic (clk)
+division               N = 4 M + A, M = 3 or 4, A = 0 to 3, so N = 12 to 16
+output frequency       N × 40 MHz, 480 to 640 MHz
+output load            one receiver sampler clock input (a StrongARM tail and precharge
+                       devices) and 15 fF of route on each of out0 to out7
+=====================  ====================================================================
+
+Ports
+-----
+
+Analog core (bervane_core):
+
+==========  =========  ==============================================================
+port        direction  function
+==========  =========  ==============================================================
+vdd, vss    supply     1.8 V supply and ground
+ref         in         40 MHz reference, through the detector's input buffer
+out0..out7  out        the eight phases, out_k k × T/8 after out0, rail to rail on vdd
+pd          in         power-down of the bias and the regulator, which takes the ring's supply
+hold        in         pump off and vctrl held at vmid, from the logic
+kick        in         holds the ring in its differential start state, from the logic
+band0..2    in         ring band, from the logic
+icp0, icp1  in         pump current trim, from the logic
+m4, a0, a1  in         division ratio, from the logic
+fb          out        divider output to the logic's fb counter
+vctrl, vs   analog     filter voltage and ring supply, brought out for test only
+==========  =========  ==============================================================
+
+Control logic (bervane_logic):
+
+========================  =========  ==================================================
+port                      direction  function
+========================  =========  ==================================================
+clk                       in         the 40 MHz reference
+rst_n                     in         asynchronous reset, active low
+fb                        in         divider output, a clock of its own
+addr[2:0], wdata[7:0],    in         register bus, synchronous to clk
+we
+rdata[7:0]                out        register read data
+pd, hold, kick,           out        to the analog core, each from a flop
+band[2:0], m4, a[1:0],
+icp[1:0]
+locked, cal_fail, lol     out        status, also in the STATUS register
+========================  =========  ==================================================
+
+Registers
+---------
+
+The bus is synchronous to clk. A register is written when we is high at a rising clk edge,
+and rdata reads the register at addr combinationally. wdata bits 7 to 4 are ignored.
+
+=======  ======  ======================================================  ===============
+address  name    fields                                                  reset
+=======  ======  ======================================================  ===============
+0        CTRL    [0] enable, [1] restart (reads 0), [2] band_override,   0
+                 [3] hold_force
+1        DIV     [0] m4, [2:1] a; N = 4 (3 + m4) + a                     m4 = 1, a = 0
+                                                                         (N = 16)
+2        BAND    [2:0] override band on write, band in use on read       0
+3        ICP     [1:0] pump current 0.75, 1, 1.25, 1.5 × 20 µA           1
+4        STATUS  [0] locked, [1] cal_fail, [2] lol, [3] div_error,       0
+                 [6:4] state
+5 to 7   none    read 0
+=======  ======  ======================================================  ===============
+
+A DIV write that gives N outside 12 to 16 is refused and sets div_error. lol and div_error
+are sticky and are cleared by any write to STATUS. The benches and the model run at the ICP
+reset code.
+
+Modes
+-----
+
+=========  =====  ==========================================================================
+state      code   behaviour
+=========  =====  ==========================================================================
+OFF        0      pd, hold and kick asserted; the bias, regulator and ring are off, the
+                  phase buffers are not
+POWER      1      bias and regulator start while the hold buffer brings vctrl and C1 to
+                  vmid, 60 cycles (1.5 µs)
+PRECHARGE  2      the same before every later search, 60 cycles
+SEARCH     3      vctrl held at vmid; three steps of 8 settling and 32 counting cycles pick
+                  the band (3 µs)
+ACQUIRE    4      hold released; lock is declared after four good 32-cycle windows; after
+                  512 cycles a second search, then CAL_FAIL
+LOCKED     5      lock and slip detection run; a loss of lock sets lol and starts a new
+                  search through PRECHARGE
+CAL_FAIL   6      vctrl held at vmid in the last band, cal_fail set; left by restart or a
+                  DIV write
+=========  =====  ==========================================================================
+
+Setting enable starts the sequence from OFF. A DIV write that changes N, a restart or a loss
+of lock goes through PRECHARGE to a new search. band_override makes SEARCH take the BAND
+register's value. hold_force holds vctrl at vmid in every state, which opens the loop.
+doc/logic.rst describes the sequencer, the lock rules and the logic's own tests.
+
+Performance
+-----------
+
+Every figure below comes from one run, the CI run of 2026-12-21 on 66ebda2 (`bash .ci/run`
+on a clean clone), unless its line says otherwise. tt is 1.8 V and 25 °C; ss is 1.71 V and
+125 °C with high resistors and capacitors; ff is 1.89 V and -40 °C with low ones. The
+source column says what was simulated: the ring core is always its Magic extraction
+(capacitance only) and the other analog blocks are schematics with estimated wire loads;
+"model" is the real-number model on parameters that the same bench simulated at that corner.
+
+================================  ==========  =================  ========  ========  ========  ========================================
+row                               limit       figure             tt        ss        ff        source
+================================  ==========  =================  ========  ========  ========  ========================================
+band_low                          ≤ 480       MHz                342.7     311.8     360.5     bands bench, transistors
+band_high                         ≥ 640       MHz                1305      1230      1484      bands bench, transistors
+band_overlap                      ≥ 10        %                  91.1      91.8      91.6      bands bench, transistors
+supply_rejection                  ≤ -35       dB                 -39.1     -37.2     -39.0     psr bench, transistor .ac
+supply_rejection_mismatch         ≤ -35       dB, 30 seeds       -37.9                         psr bench, transistor .ac
+output_pole                       ≥ 25        MHz                32.2      29.4      41.8      psr bench, transistor .ac
+phase_spacing                     ≤ 6         ps, 30 seeds       7.37                          spacing bench, transistors; **missed**
+duty_cycle                        ≤ 3         %, 30 seeds        0.72                          spacing bench, transistors
+ring_startup                      ≥ 300       MHz                401.0     314.8     557.8     startup bench, transistors
+hold_settling                     ≤ 10        mV                 1.07      2.09      0.20      hold bench, transistors
+divider_margin                    ≥ 1.1                          2.0       2.0       2.0       divider bench, transistors
+ripple_jitter                     ≤ 60        ps peak to peak    24.7      28.6      18.5      model
+random_jitter                     ≤ 15        ps rms             5.53      5.97      5.00      model, estimate
+bandwidth_low                     ≥ 1.2       MHz                2.55      2.88      1.98      model
+bandwidth_high                    ≤ 3.6       MHz                2.76      3.16      2.38      model
+peaking                           ≤ 2         dB                 1.06      0.92      1.49      model
+lock_time                         ≤ 15        µs                 7.65      8.70      6.75      model
+lock_typical, lock_all_corners    ≤ 100       ps                 9.1       32.5      11.1      loop bench, settling run
+lock_step                         ≥ 500       ps                 1170      1082      1205      loop bench, settling run
+model_agreement                   ≤ 20        %                  1.7       3.7       4.8       loop bench, model against transistors
+power                             ≤ 14 at tt  mW                 9.97      10.24     11.02     loop bench, every block on transistors
+================================  ==========  =================  ========  ========  ========  ========================================
+
+- The three rows over 30 seeds are mismatch runs at tt alone, each seed judged, the worst
+  printed.
+- The bands rows are judged on each band's usable span: vctrl inside the pump's control
+  range where the ring runs and the loop gain Icp R Kn stays within 0.14 to 0.30.
+- Random jitter and phase noise are estimates from simulated sensitivities (the ring's
+  impulse sensitivity from charge kicks in one transient) and .noise of each source through
+  the linear loop. ngspice's devices are silent in a transient, so no figure here is the
+  jitter of a noiseless run.
+- The loop bench runs in two parts: 80 reference cycles with the ring and divider replaced by
+  an oscillator fitted to transistor runs at that corner (lock error and step), and 21 cycles
+  with every block on transistors (power, the count of 16 ring cycles a reference cycle, the
+  sign of the correction, and the model's agreement).
+- The phase spacing is the worst single cycle of 16 with the prescaler and counters running,
+  untrimmed. 29 of the 30 seeds read 5.07 ps or less; one reads 7.37 ps, where mismatch in
+  the ring's NMOS legs puts phase 0 about 3 ps early. The row is on the pending list, and
+  doc/notes/phase-spacing-mismatch.md records three design attempts.
+
+The logic:
+
+==============================  =========  ======================================  ==================================
+row                             limit      figure                                  source
+==============================  =========  ======================================  ==================================
+logic_bench                     0          0 failures                              logic bench around the model
+logic_unreachable               ≥ 1        7 cases                                 logic bench around the model
+logic_reset                     0          0 unknown outputs                       reset test in Icarus
+flow_setup                      ≥ 0 ns     12.07 ns                                stock OpenROAD flow, routed
+flow_hold                       ≥ 0 ns     0.092 ns                                stock OpenROAD flow, routed
+flow_routing                    0          0 violations                            stock OpenROAD flow, routed
+flow_derate                     ≥ 5 %      5.0 %                                   stock OpenROAD flow, read back
+==============================  =========  ======================================  ==================================
+
+The flow times the routed logic at the kit's ss_100C_1v60 and ff_n40C_1v95 libraries, which
+lie beyond the project's corners in supply because the kit has no Liberty at 1.71 V and
+1.89 V, on one nominal-RC extraction. fb is a second 40 MHz clock, asynchronous to the
+reference.
+
+Stretch rows
+~~~~~~~~~~~~
+
+Two rows are goals that gate nothing.
+
+================  ==========  =========  =========  =========  ==========================================
+row               limit       tt         ss         ff         source
+================  ==========  =========  =========  =========  ==========================================
+reference_spur    ≤ -35 dBc   -84.3      -85.5      -77.6      pump bench, transistors, with the ring's
+                                                               gain and the regulator's response measured
+power_stretch     ≤ 9 mW      9.97                             loop bench; **missed**
+================  ==========  =========  =========  =========  ==========================================
+
+The spur comes from the pump's event each reference cycle and is set by its first harmonic;
+taken without the regulator's low-pass it reads -81.1, -81.2 and -75.3 dBc. Coupling from the
+ring and the divider into vctrl is not in that bench (doc/notes/pump-spur.md). The 9 mW goal
+was given up for phase spacing: the ring, regulator and buffers at twice their width added
+about 4.2 mW.
+
+Other figures
+~~~~~~~~~~~~~
+
+==============================================  =========  =========  =========  =======================
+figure                                          tt         ss         ff         source
+==============================================  =========  =========  =========  =======================
+band in lock at 640 MHz                         5          7          1          loop bench
+Kn at that lock point (/V)                      2.66       2.12       2.59       loop bench
+phase buffer delay against vdd (ps/mV)          0.128      0.158      0.095      model bench
+divider delay against vdd (ps/mV)               0.124      0.147      0.070      model bench
+worst ripple frequency (MHz)                    39.5       39.3       39.5       model
+regulator output noise at 1 MHz (nV/√Hz)        7.2        9.5        6.3        model bench, .noise
+cycles until the error stays within 100 ps      7          7          29         loop bench, settling run
+==============================================  =========  =========  =========  =======================
+
+Power and area
+--------------
+
+==========================================================  ==========  ==========  ==========
+analog core at 640 MHz in lock, eight sampler loads         tt          ss          ff
+==========================================================  ==========  ==========  ==========
+supply power                                                9.97 mW     10.24 mW    11.02 mW
+==========================================================  ==========  ==========  ==========
+
+The analog figure is the supply power of the transistor run of the loop bench, every block
+on transistors, averaged from its first to its last reference edge (20 reference cycles
+from the preset, the 1 ns step among them). The logic reads 0.27 mW at the
+flow's slow corner (ss, 100 °C, 1.60 V) and 0.39 mW at its fast corner (ff, -40 °C, 1.95 V),
+from report_power on the routed logic with OpenSTA's default activity; it was not powered at
+tt. With the larger logic figure the IP draws 10.4 mW at tt, against 14 mW.
+
+======================================  ==================  ===========================================
+area                                    figure              source
+======================================  ==================  ===========================================
+ring core (drawn)                       13,706 µm²          signoff lvs on the GDS, CI run
+analog core (estimate)                  0.222 mm²           scripts/area_estimate.py 13706
+logic                                   115.5 × 115.5 µm    flow bench, 5004 µm² of cells, 542 cells
+======================================  ==================  ===========================================
+
+The analog core's area is an estimate, not a layout. It counts every unit of every device of
+the undrawn blocks with a margin around it and half again for wiring, and adds the drawn
+ring core. The filter takes 0.087 mm², most of it C1's 88 MIM units of 30 × 30 µm. A MIM
+capacitor sits between metal 3 and metal 4 and may be placed over other circuits, which the
+estimate does not assume. The receiver's sampler loads are not counted.
+
+Plots
+-----
+
+.. image:: plots/tuning_tt.png
+
+The bands bench's sweep of vctrl in every band at tt (CI run); the usable spans are bold.
+
+.. image:: plots/lock_tt.png
+
+The loop bench at tt (CI run): the settling run, the run with every block on transistors,
+and the model from the same preset and 1 ns step.
+
+.. image:: plots/phase_noise_tt.png
+
+The model bench's phase noise by source at tt (CI run), an estimate; 5.53 ps rms from 10 kHz
+to 20 MHz.
+
+.. image:: plots/ring_core_layout.png
+
+The ring core's GDS from layout/ring_core.py: the band drivers at the left, eight stage
+columns with the NMOS below and the PMOS above the phase bus.
+
+Range
+-----
+
+The specification binds from -40 to 125 °C at 1.8 V ± 5 %. CI holds every row at tt, ss and
+ff. Four crossings of the range (ss at 1.71 V and -40 °C; ff at 1.71 V and 125 °C with low
+passives; ss at 1.71 V and 125 °C with low passives; ff at 1.89 V and -40 °C with high
+passives) were run outside CI by `make crossings` on 2026-12-21, before the ring, regulator
+and buffers were doubled, and were not rerun on this design. doc/crossings.rst has every
+figure of that run. It missed:
+
+- ring_startup at ss, 1.71 V, -40 °C: band 0 starts at 187.5 MHz (limit 300);
+- ripple_jitter at ff, 1.71 V, 125 °C, low passives: 102.9 ps (limit 60), through the
+  regulator's rejection below 3 MHz;
+- supply_rejection at ss, 1.71 V, 125 °C, low passives: -30.5 dB at 100 MHz (limit -35),
+  and bandwidth_high there at 4.13 MHz (limit 3.6);
+- at the same crossing the ring did not run in band 7 with vctrl at vdd, so the divider
+  margin was not measured;
+- the model bench stopped on its hold-path check at two crossings, so their model rows were
+  not measured.
+
+Each is on the pending list.
+
+What was not run
+----------------
+
+- Layout of every block but the ring core; their areas are estimates, and their wire loads
+  are estimates in the schematics.
+- A resistive extraction of the ring core; CI simulates its capacitance-only extraction.
+- The crossings on this design (above), and the supply paths from vdd to the phases beyond
+  those the model carries (the regulator's rejection, the phase buffers' and divider's delay
+  against vdd, the detector and the pump).
+- A noise transient: random jitter and phase noise are estimates.
+- The reference's own phase noise, which is outside the IP.
+- A standby current with pd asserted; the phase buffers have no power-down yet.
+- The logic at tt in the flow, and its gate-level simulation.
+- The logic's bench runs on model parameters written from model bench runs of an earlier
+  schematic ring (model/parameters); it was not rerun on this design's parameters.

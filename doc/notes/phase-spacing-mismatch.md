@@ -35,8 +35,12 @@ Each attempt is the whole spacing bench at tt over the same 30 seeds, on the ext
 | 3 | as 2, and the latches at twice their ratio to the legs | 7.37 | 1 | 3.01 | 0.72 |
 
 - Attempt 2 ran 20 % faster than the first ring at a held vs (the fixed wire and buffer load became a smaller share), so 640 MHz moved from band 5 to band 3, where fewer band legs are on and the legs match worse.
-- Attempt 3 pulls the two edge chains together and slows the ring back to 5 % above the first ring (ring bench: 1158.6, 825.6 and 1620.8 MHz at tt, ss and ff), so 640 MHz is in band 5 again. The mean fell by 15 %, and 29 of 30 samples read under 5.1 ps, but one sample reads 7.37 ps. Removing the mismatch of the ring's NMOS legs in that sample takes its worst phase from 6.98 to 2.04 ps: one leg in the stage that drives phase 0 puts it 3 ps early, and every other phase is measured from it.
+- Attempt 3 pulls the two edge chains together and slows the ring back to 5 % above the first ring (ring bench: 1158.6, 825.6 and 1620.8 MHz at tt, ss and ff), so 640 MHz is in band 5 again. The mean fell by 15 %, and 29 of 30 samples read under 5.1 ps, but one sample reads 7.37 ps. In that sample phase 0 comes about 3 ps early and every other phase is measured from it. Removing the mismatch of the ring's NMOS legs (every leg, in a copy of the run) takes its worst phase from 6.98 to 2.04 ps and the common 3 ps with it; removing the PMOS legs' or the latches' leaves 6.15 and 7.10 ps, and the buffers' 5.67 ps.
 
 ## Status
 
-phase_spacing stays on signoff/pending with its figure from the CI run. The design keeps attempt 3, which has the lowest spread of the three. What remains is the NMOS legs at minimum length, which the slow corner's start-up needs. A longer NMOS leg at the same current (w and l both 1.4 times, twice the area) would cost about a fifth of the ring's speed, which the start-up row at ss cannot give, and a ring at three times the first width would take the power to about 12 mW at tt.
+The design keeps attempt 3, which has the lowest spread of the three. The CI run of 2026-12-21 on 66ebda2 read the same figures seed for seed (worst 7.37 ps, the other 29 seeds at 5.07 ps or less, duty 0.45 to 0.72 %), and phase_spacing stays on signoff/pending with them.
+
+What remains is the ring's NMOS legs at minimum length, which the start-up at ss needs (314.8 MHz against 300 MHz in the same run). A longer NMOS leg at the same current (w and l both 1.4 times, twice the area) would double the NMOS gate capacitance on every ring node, which by hand is a fifth to a third more load on the node and more than that 5 % margin; it was not simulated. A ring at three times the first width, with the regulator scaled with it, would add about half of the 4.2 mW that the doubling cost, near 12 mW at tt against the 14 mW limit, and was not tried.
+
+The doubling's cost in the CI run: power at tt 9.97 mW (5.73 mW before; the 9 mW stretch goal is missed), the ring core 13,706 um2 (8,604 before), rejection at ss -37.2 dB (-38.7 dB before) with the output pole at 29.4 MHz (27.8 MHz before). Random jitter fell to 5.0 to 6.0 ps (6.2 to 7.2 before) and the ripple jitter at ss to 28.6 ps (37.5 before).

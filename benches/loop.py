@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import json
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -386,14 +385,9 @@ class BandTable:
         return grid, rows
 
 
-def cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     env = spice.Environment()
-    before = cpu()
+    before = spice.cpu_seconds()
     # The model builds, the supply paths run beside the preset, and the whole core runs
     # beside the fitted ring, each in a thread of its own.
     pool = ThreadPoolExecutor(3)
@@ -504,7 +498,7 @@ def main():
     spice.figure("model_lock_error_ps", model_figures["lock_error_ps"])
     spice.figure("agreement_pct", score)
     spice.figure("power_mw", power)
-    spice.figure("cpu_s", cpu() - before)
+    spice.figure("cpu_s", spice.cpu_seconds() - before)
     if counts.min() != N or counts.max() != N:
         print(f"transistor run counted {sorted(set(counts.tolist()))} ring cycles per fb cycle, not {N}")
         return 1

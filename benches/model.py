@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import json
 import math
-import resource
 import sys
 
 import numpy
@@ -25,11 +24,6 @@ RING_JOBS = 8               # bands run side by side after the first; a planted 
                             # this bench at every corner, the last corner alone on the machine
 PATH_FIGURES = {"ring": "ripple_ring_ps", "buffers": "ripple_buffers_ps", "divider": "ripple_divider_ps",
                 "pfd": "ripple_pfd_ps", "pump": "ripple_pump_ps"}
-
-
-def cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # LINEAR LOOP
@@ -106,21 +100,21 @@ def write(env, params):
 
 def main():
     env = spice.Environment()
-    before = cpu()
+    before = spice.cpu_seconds()
     spent = {}
     # Built first, so that a tree without the control logic fails before any simulation.
     model = svmodel.Model(env.folder / "model", logic=True)
     spent["build"] = model.build_cpu
 
     # BLOCKS AND RING TABLES
-    start = cpu()
+    start = spice.cpu_seconds()
     block = characterise.blocks(env)
-    spent["blocks"] = cpu() - start
-    start = cpu()
+    spent["blocks"] = spice.cpu_seconds() - start
+    start = spice.cpu_seconds()
     rings = characterise.Rings(env, block["vmid"], block["control"], tuning.Sweep(env, RING_JOBS))
     candidates = {n: characterise.candidate_bands(rings.at_vmid, n * FREF) for n in DIVIDES}
     every_lock = rings.locks([(n, band) for n in DIVIDES for band in candidates[n]])
-    spent["rings"] = cpu() - start
+    spent["rings"] = spice.cpu_seconds() - start
 
     # BANDS THE LOGIC PICKS
     # The logic's count can read either way near a band's edge, so every candidate band has
@@ -132,9 +126,9 @@ def main():
     for _ in range(2):
         locks = {n: every_lock[n, picked[n]] for n in DIVIDES}
         if paths is None or paths["lock"] is not locks[TOP]:
-            start = cpu()
+            start = spice.cpu_seconds()
             paths = characterise.supply_paths(env, locks[TOP])
-            spent["paths"] = spent.get("paths", 0.0) + cpu() - start
+            spent["paths"] = spent.get("paths", 0.0) + spice.cpu_seconds() - start
         params = characterise.assemble(env, block, rings, locks, paths)
         parameter_file = write(env, params)
         cold = cold_starts(model, parameter_file)
@@ -169,11 +163,11 @@ def main():
     step_difference = rms(errors - expected) / rms(errors)
 
     # RANDOM JITTER
-    start = cpu()
+    start = spice.cpu_seconds()
     lock = locks[TOP]
     budget = noise.budget(env, {"band": lock["band"], "vctrl": lock["vctrl"], "vs": lock["vs"],
                                 "kvs": lock["kvs"], "pfd_reset": params["pfd_reset"]}, loop_at(params, TOP))
-    spent["noise"] = cpu() - start
+    spent["noise"] = spice.cpu_seconds() - start
 
     # FIGURES
     print(f"# random jitter: {budget['basis']}")
@@ -203,7 +197,7 @@ def main():
     spent["model"] = sum(run["cpu"] for run in model.runs)
     for stage, seconds in spent.items():
         spice.figure(f"cpu_{stage}_s", seconds)
-    spice.figure("cpu_s", cpu() - before)
+    spice.figure("cpu_s", spice.cpu_seconds() - before)
 
     if abs(agreement) > AGREEMENT:
         print(f"the model gives {timed['tie_pp'] * 1e12:.4g} ps of ripple at "

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -254,7 +253,7 @@ def ring_gain(rings, band, vctrl):
 
 def main():
     env = spice.Environment()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spice.cpu_seconds()
 
     rings = psr.Ring(env)
     band, start = rings.searched_band(TARGET)
@@ -308,8 +307,7 @@ def main():
         spice.figure(f"lag_ps_{index}", run["lag"] * 1e12)
         spice.figure(f"drift_uv_per_cycle_{index}", run["drift"] / FREF * 1e6)
     spice.figure("ring_runs", rings.count)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.figure("cpu_s", usage.ru_utime + usage.ru_stime - before.ru_utime - before.ru_stime)
+    spice.figure("cpu_s", spice.cpu_seconds() - before)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import resource
 import sys
 
 import numpy
@@ -243,14 +242,9 @@ def timed_run(env, point, name="timed", max_step=MAX_STEP):
     return result
 
 
-def cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     env = spice.Environment()
-    before = cpu()
+    before = spice.cpu_seconds()
 
     rings = psr.Ring(env)
     band, points = rings.searched_band(TARGET)
@@ -275,7 +269,7 @@ def main():
     spice.figure("coupling_drift_mv", result["drift"] * 1e3)
     spice.figure("cycles", result["cycles"])
     spice.figure("ring_runs", rings.count)
-    spice.figure("cpu_s", cpu() - before)
+    spice.figure("cpu_s", spice.cpu_seconds() - before)
     if abs(frequency / TARGET - 1) > RING_CHECK:
         print(f"the timed run's ring runs at {frequency / 1e6:.2f} MHz, not within "
               f"{RING_CHECK:.0%} of {TARGET / 1e6:g} MHz")

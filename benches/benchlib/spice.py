@@ -1,6 +1,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 import numpy
@@ -145,3 +146,9 @@ def figure(name, value):
     if not numpy.isfinite(value):
         raise SimulationError(f"{name} is not a number")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    """User and system CPU seconds of every finished child process: the simulations."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -445,7 +445,7 @@ def build():
         upper.box(MET2, pads_p[0] - PAD[0] / 2, half_p.in_y - LINE / 2, pads_p[-1] + PAD[0] / 2, half_p.in_y + LINE / 2)
         latch_p = half_p.draw_latch(upper, x0 + places["latch"], LATCH_P)
         via1(upper, latch_p[0], latch_p[1])
-        # the PMOS latch has two fingers, so its gate pad sits right of the wire
+        # the PMOS latch has several fingers, so its gate pad sits right of the wire
         upper.box(MET2, latch_n[0] - PAD[0] / 2, latch_p[1] - PAD[1] / 2, latch_p[0] + PAD[0] / 2, latch_p[1] + PAD[1] / 2)
 
         # out bars and the three wires across the bus

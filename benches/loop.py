@@ -6,7 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
-from benchlib import characterise, spice, svmodel, tuning, wave
+import model as model_bench
+from benchlib import characterise, linear, spice, svmodel, tuning, wave
 
 FREF = 40e6
 N = 16
@@ -35,6 +36,10 @@ FITTED_TOLERANCE = 1e-3  # V; the step after the last run lands well inside the 
 SETTLING_STEP = 250e-12
 BANDS = 3               # band bits
 ICP_CODE = 1            # trim code after reset
+RIPPLE = 20e-3          # V of ripple on vdd in the ripple run
+RIPPLE_SETTLE = 1       # ripple periods before the window
+RIPPLE_PERIODS = 1      # fewest whole ripple periods in the window
+RIPPLE_LOW = 0.5        # share of the loop bandwidth where the ripple frequency search starts
 
 
 # SOURCES
@@ -75,9 +80,11 @@ def reference_starts(first, edges, aligned=ALIGNED, shift=SHIFT):
     return [first + k / FREF + (shift if k >= aligned else 0.0) for k in range(edges)]
 
 
-def core(vdd):
+def core(vdd, ripple=None):
+    """The whole core on vdd, with a sine of RIPPLE on it at the given frequency from t = 0."""
+    supply = f"{vdd}" if ripple is None else f"dc {vdd} sin({vdd} {RIPPLE} {ripple:.6e} 0 0 0)"
     return "\n".join([
-        f"vvdd vdd 0 {vdd}",
+        f"vvdd vdd 0 {supply}",
         "xcore vdd 0 ref pd hold kick band0 band1 band2 icp0 icp1 m4 a0 a1 fb vctrl vs "
         "out0 out1 out2 out3 out4 out5 out6 out7 bervane_core"])
 
@@ -284,10 +291,14 @@ def fitted_preset(env, band, vctrl, fit, slope):
 
 # TRANSISTOR RUN
 
-def loop_deck(env, band, vctrl, vs, starts, stop, hold=0):
+def loop_deck(env, band, vctrl, vs, starts, stop, hold=0, ripple=None):
     return "\n".join([
-        core(env.vdd), reference(env.vdd, starts), levels(env.vdd, band, hold=hold),
-        f".ic v(vctrl)={vctrl} v(xcore.c1)={vctrl} v(vs)={vs} " + characterise.IDLE_LATCHES.format(pfd="xcore.xpfd", vdd=env.vdd),
+        core(env.vdd, ripple), reference(env.vdd, starts), levels(env.vdd, band, hold=hold),
+        # The buffers start near their running charge, so that the prescaler is clocked
+        # from the first ring cycles (at ff the first fb edge came after 30 ns without it).
+        f".ic v(vctrl)={vctrl} v(xcore.c1)={vctrl} v(vs)={vs} "
+        + characterise.IDLE_LATCHES.format(pfd="xcore.xpfd", vdd=env.vdd) + " "
+        + characterise.buffer_start(vs, env.vdd, "xcore."),
         transient(stop),
         ".save v(ref) v(fb) v(vctrl) v(out0) i(vvdd) v(xcore.up) v(xcore.dn) v(xcore.p0) v(xcore.p4)"])
 
@@ -368,6 +379,53 @@ def correction(time, vctrl, edge, error, window=5e-9):
     return 1 if (error > 0) == (moved > 0) else -1
 
 
+# SUPPLY RIPPLE
+
+def ripple_target(params):
+    """Frequency of the model's largest ripple figure from half the loop bandwidth to fref/2,
+    and that figure (s peak to peak)."""
+    frequency, total, _ = model_bench.ripple_sweep(params)
+    bandwidth, _ = linear.bandwidth(model_bench.loop_at(params, N))
+    near = (frequency >= RIPPLE_LOW * bandwidth) & (frequency <= FREF / 2)
+    if not near.any():
+        raise wave.MeasurementError("the ripple sweep holds no frequency near the loop bandwidth")
+    worst, at = linear.worst(frequency[near], total[near])
+    return at, worst
+
+
+def ripple_window(frequency, stop, settle=RIPPLE_SETTLE, least=RIPPLE_PERIODS):
+    """Start and end of the whole ripple periods after settle periods that end by stop."""
+    if not (frequency > 0 and stop > 0):
+        raise wave.MeasurementError("ripple frequency and run length must be positive")
+    periods = math.floor(stop * frequency + 1e-9) - settle
+    if periods < least:
+        raise wave.MeasurementError(f"the run holds {periods} whole ripple periods after the "
+                                    f"settling, {least} needed")
+    return settle / frequency, (settle + periods) / frequency
+
+
+def ripple_deviation(quiet, rippled, start, stop, period):
+    """Peak-to-peak difference of matched edge times from start to stop (s).
+
+    quiet and rippled are the same run's out0 edges without and with the ripple; the edges
+    are matched in order from the first, and must stay within a quarter period.
+    """
+    quiet = numpy.asarray(quiet, dtype=float)
+    rippled = numpy.asarray(rippled, dtype=float)
+    if quiet.ndim != 1 or rippled.ndim != 1 or min(quiet.size, rippled.size) < 2:
+        raise wave.MeasurementError("each run needs two or more edges")
+    if not (numpy.all(numpy.isfinite(quiet)) and numpy.all(numpy.isfinite(rippled))):
+        raise wave.MeasurementError("edge times hold a value that is not a number")
+    count = min(quiet.size, rippled.size)
+    difference = rippled[:count] - quiet[:count]
+    if numpy.any(numpy.abs(difference) > period / 4):
+        raise wave.MeasurementError("the runs' edges are more than a quarter period apart")
+    inside = (quiet[:count] >= start) & (quiet[:count] <= stop)
+    if inside.sum() < 2:
+        raise wave.MeasurementError("fewer than two edges in the ripple window")
+    return float(numpy.ptp(difference[inside]))
+
+
 class BandTable:
     """Ring runs of one band, as the model's table: the other bands are left out."""
 
@@ -390,7 +448,7 @@ def main():
     before = spice.cpu_seconds()
     # The model builds, the supply paths run beside the preset, and the whole core runs
     # beside the fitted ring, each in a thread of its own.
-    pool = ThreadPoolExecutor(3)
+    pool = ThreadPoolExecutor(4)
     builder = pool.submit(svmodel.Model, env.folder / "model", logic=False)
 
     # BLOCKS AND RING POINTS
@@ -414,15 +472,21 @@ def main():
     parameter_file = svmodel.write_parameters(params, env.folder / "model_params.txt")
     slope = lock["kvco"] if len(runs) < 2 else secant_slope(runs)
 
-    # TRANSISTOR RUN: every block on transistors
+    # TRANSISTOR RUNS: every block on transistors
     # The reference meets the first fb edge and stays aligned for ALIGNED edges, while the
     # phase buffers' coupling and the regulator settle from their start, and then steps.
-    # It needs only the preset, so it runs beside the fitted ring's runs.
-    edges = ALIGNED + AGREEMENT_CYCLES
+    # The same run with ripple on vdd is long enough for the settling and whole ripple
+    # periods. Both need only the preset, so they run beside the fitted ring's runs.
+    ripple_frequency, ripple_model = ripple_target(params)
+    ripple_span = (RIPPLE_SETTLE + RIPPLE_PERIODS) / ripple_frequency
+    edges = ALIGNED + max(AGREEMENT_CYCLES, int(math.ceil((ripple_span - SHIFT) * FREF)) + 1)
     starts = reference_starts(first, edges)
     stop = starts[-1] + LAST_EDGE
     whole = pool.submit(spice.run, env, "transistors", loop_deck(env, band, vctrl, lock["vs"], starts, stop),
                         ["v(ref)", "v(fb)", "v(vctrl)", "v(out0)", "i(vvdd)"])
+    rippled = pool.submit(spice.run, env, "transistors_ripple",
+                          loop_deck(env, band, vctrl, lock["vs"], starts, stop, ripple=ripple_frequency),
+                          ["v(ref)", "v(fb)", "v(out0)"])
 
     # SETTLING RUN: fitted ring, everything else on transistors
     close = sorted(points, key=lambda p: abs(p["vctrl"] - lock["vctrl"]) if p["band"] == band else 9)[:2]
@@ -440,6 +504,7 @@ def main():
                   header="reference edge (s), fb minus reference (s)")
 
     data = whole.result()
+    ripple_data = rippled.result()
     model = builder.result()
     pool.shutdown()
     time = data["time"]
@@ -454,6 +519,14 @@ def main():
     counts = ring_counts(clock, fb[fb > first - 1e-12])
     transistor_error = wave.phase_errors(ref, fb)
     sign = correction(time, data["v(vctrl)"], ref[ALIGNED], transistor_error[ALIGNED])
+
+    # RIPPLE AGAINST THE MODEL
+    ripple_time = ripple_data["time"]
+    wave.written_end(ripple_time, stop)
+    window = ripple_window(ripple_frequency, min(stop, clock[-1]))
+    ripple_transistors = ripple_deviation(
+        clock, wave.crossings(ripple_time, ripple_data["v(out0)"], env.vdd / 2), *window, 1 / TARGET)
+    ripple_agreement = abs(ripple_model / ripple_transistors - 1) * 100
     power = env.vdd * abs(wave.mean(time, data["i(vvdd)"], ref[0], ref[-1])) * 1e3
 
     # MODEL FROM THE SAME PRESET AND STEP
@@ -498,6 +571,10 @@ def main():
     spice.figure("model_lock_error_ps", model_figures["lock_error_ps"])
     spice.figure("agreement_pct", score)
     spice.figure("power_mw", power)
+    spice.figure("ripple_mhz", ripple_frequency / 1e6)
+    spice.figure("ripple_transistor_ps", ripple_transistors * 1e12)
+    spice.figure("ripple_model_ps", ripple_model * 1e12)
+    spice.figure("ripple_agreement_pct", ripple_agreement)
     spice.figure("cpu_s", spice.cpu_seconds() - before)
     if counts.min() != N or counts.max() != N:
         print(f"transistor run counted {sorted(set(counts.tolist()))} ring cycles per fb cycle, not {N}")

@@ -22,7 +22,8 @@ STEP_FIRST_FB = 20e-9
 STEP_CYCLES = 20
 RING_JOBS = 8               # bands run side by side after the first; a planted fault reruns
                             # this bench at every corner, the last corner alone on the machine
-PATH_FIGURES = {"ring": "ripple_ring_ps", "buffers": "ripple_buffers_ps", "divider": "ripple_divider_ps",
+PATH_FIGURES = {"ring": "ripple_ring_ps", "load": "ripple_load_ps", "vctrl": "ripple_vctrl_ps",
+                "buffers": "ripple_buffers_ps", "divider": "ripple_divider_ps",
                 "pfd": "ripple_pfd_ps", "pump": "ripple_pump_ps"}
 
 
@@ -55,18 +56,33 @@ def ripple_model(params):
     # up and dn unequally leaves charge that the detector answers like an fb offset.
     pump = params["pfd_reset"] * (up * params["pump_up_sens"] - dn * params["pump_dn_sens"]) / loop.icp
     return linear.Ripple(loop, params["kvs"], params["buf_sens"], params["div_sens"],
-                         params["pfd_fb_sens"] - params["pfd_sens"], pump, AMPLITUDE)
+                         params["pfd_fb_sens"] - params["pfd_sens"], pump, AMPLITUDE,
+                         kvdd=params["kvdd"], kvdd_slow=params["kvdd_slow"],
+                         kvdd_pole=params["kvdd_pole"])
+
+
+def complex_list(params, name):
+    return numpy.asarray(params[f"{name}_mag"]) * numpy.exp(1j * numpy.asarray(params[f"{name}_phase"]))
 
 
 def ripple_sweep(params):
     """The total and each path's share at every frequency of the rejection run, N = 16."""
     frequency = numpy.asarray(params["psr_f"], dtype=float)
-    rejection = numpy.asarray(params["psr_mag"]) * numpy.exp(1j * numpy.asarray(params["psr_phase"]))
+    rejection = complex_list(params, "psr")
+    coupling = complex_list(params, "ctrl")
     per_decade = (frequency.size - 1) / math.log10(frequency[-1] / frequency[0])
     if per_decade < characterise.RIPPLE_PER_DECADE - 0.5:
         raise MeasurementError(f"ripple sweep has {per_decade:.1f} points a decade")
-    total, shares = ripple_model(params).sweep(frequency, rejection)
+    total, shares = ripple_model(params).sweep(frequency, rejection, coupling)
     return frequency, total, shares
+
+
+def vctrl_coupling(params):
+    """Capacitance from vdd into vctrl that gives the measured coupling at the sweep's first
+    frequency, where the filter is C1 + C2 alone."""
+    loop = loop_at(params, TOP)
+    first = params["psr_f"][0]
+    return params["ctrl_mag"][0] / abs(loop.impedance(first)) / (2 * math.pi * first)
 
 
 def ripple_periods(frequency):
@@ -191,6 +207,11 @@ def main():
         spice.figure(f"peaking_db_n{n}", figures[n]["peaking"])
         spice.figure(f"lock_us_n{n}", cold[n]["lock_time"] * 1e6)
     spice.figure("buffer_ps_per_mv", abs(params["buf_sens"]) * 1e9)
+    spice.figure("ring_ppm_per_mv", params["kvdd"] / (TOP * FREF) * 1e3)
+    spice.figure("ring_slow_ppm_per_mv", params["kvdd_slow"] / (TOP * FREF) * 1e3)
+    spice.figure("ring_current_ua_per_mv", params["gvdd"] * 1e3)
+    spice.figure("ring_slow_current_ua_per_mv", params["gvdd_slow"] * 1e3)
+    spice.figure("vctrl_coupling_ff", vctrl_coupling(params) * 1e15)
     spice.figure("divider_ps_per_mv", abs(params["div_sens"]) * 1e9)
     spice.figure("step_difference_pct", step_difference * 100)
     spice.figure("ring_runs", params["ring_runs"])

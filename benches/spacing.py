@@ -4,7 +4,7 @@ import sys
 import numpy
 
 import psr
-from benchlib import spice, wave
+from benchlib import characterise, spice, wave
 from benchlib.wave import MeasurementError
 
 FREF = 40e6
@@ -18,13 +18,8 @@ RING_CHECK = 0.01       # largest share the timed run may stray from the target
 SWING = 0.1             # each output must reach within this share of vdd of both rails
 KICK_END = 10e-12       # the held ring's crowbar current pulls vs down, so the kick ends at once
 MAX_STEP = 15e-12       # halving it moved error_ps by 0.12 ps at tt
-SETTLE = 28e-9          # error_ps came within 0.11 ps of its value after 50 ns at tt, nominal and two seeds
+SETTLE = 40e-9          # the coupling capacitors settle within 3 mV at tt, ss and ff; error_ps moved 0.11 ps from 28 to 50 ns at tt
 RUN_CYCLES = LEAST_CYCLES + 3   # after SETTLE: the first edge, the timed cycles and the closing one
-# The buffers' self-bias settles in about 9 ns. Held at vs / 2 for the operating point, the
-# ring phases leave each coupling capacitor 38 mV off its running charge at tt (the phases'
-# mean sits 5 mV under vs / 2 and the self-bias 33 mV over its trip point), so the phases
-# start that much lower.
-START_OFFSET = 0.038
 BYPASS_START = 0.2e-9   # device bypass took 18 % off the CPU and moved error_ps by 0.05 to 0.08 ps at tt
 DRIFT = 3e-3            # V over the timed cycles, about 0.3 ps of spacing left to settle
 
@@ -136,8 +131,8 @@ def divider_counts(clock, prescaled, feedback, first, last, n=N, modulus=N // 4)
 
 
 def coupling_drift(t, phases, gates, first, last):
-    """Largest change of phase minus gate voltage of any buffer's coupling capacitor from
-    first to last, both taken at the same point of the ring's cycle."""
+    """Largest change of input stage output minus gate voltage of any buffer's coupling
+    capacitor from first to last, both taken at the same point of the ring's cycle."""
     t = numpy.asarray(t, dtype=float)
     if len(phases) != PHASES or len(gates) != PHASES:
         raise MeasurementError(f"{len(phases)} phases and {len(gates)} gates, expected {PHASES}")
@@ -181,7 +176,7 @@ def deck(env, point, stop, max_step=MAX_STEP):
     the same mismatch as the search did.
     """
     vdd, vs = env.vdd, point["vs"]
-    phases = " ".join(f"v(p{k})={vs / 2 - START_OFFSET:.4f}" for k in range(PHASES))
+    phases = characterise.buffer_start(vs, vdd)
     return "\n".join([
         psr.regulator(env, point["vctrl"]), psr.levels(env, point["band"]),
         f"vkick kick_src 0 pwl(0 {vdd} {KICK_END} {vdd} {KICK_END + 100e-12} 0)",
@@ -202,7 +197,8 @@ def deck(env, point, stop, max_step=MAX_STEP):
 OUTPUTS = [f"v(out{k})" for k in range(PHASES)]
 RING = [f"v(p{k})" for k in range(PHASES)]
 GATES = [f"v(xbuffer{k}.g)" for k in range(PHASES)]
-VECTORS = ["v(vs)", "v(fb)", "v(prescaled)"] + OUTPUTS + RING + GATES
+INPUTS = [f"v(xbuffer{k}.pin)" for k in range(PHASES)]
+VECTORS = ["v(vs)", "v(fb)", "v(prescaled)"] + OUTPUTS + RING + GATES + INPUTS
 
 
 def commands():
@@ -231,14 +227,15 @@ def timed_run(env, point, name="timed", max_step=MAX_STEP):
     prescaled = wave.crossings(t, data["v(prescaled)"], env.vdd / 2, "rise")
     result["divider"] = divider_counts(rises[0], prescaled, fb, first, last)
     result["vs"] = wave.mean(t, data["v(vs)"], first, last)
-    result["drift"] = coupling_drift(t, [data[vector] for vector in RING],
+    result["drift"] = coupling_drift(t, [data[vector] for vector in INPUTS],
                                      [data[vector] for vector in GATES], first, last)
-    # For the designer: the falling edges, and the ring's own phases, whose falling edges
+    result["input_mean"] = numpy.mean([wave.mean(t, data[vector], first, last) for vector in INPUTS])
+    # For the designer: the falling edges, and the ring's own phases, whose rising edges
     # start the outputs' rising ones
     result["falling"] = spacing(falls, rises, SETTLE)
     level = result["vs"] / 2
-    result["ring"] = spacing([wave.crossings(t, data[vector], level, "fall") for vector in RING],
-                             [wave.crossings(t, data[vector], level, "rise") for vector in RING], SETTLE)
+    result["ring"] = spacing([wave.crossings(t, data[vector], level, "rise") for vector in RING],
+                             [wave.crossings(t, data[vector], level, "fall") for vector in RING], SETTLE)
     return result
 
 
@@ -267,6 +264,7 @@ def main():
     spice.figure("ring_error_ps", result["ring"]["error"] * 1e12)
     spice.figure("ring_worst_phase", result["ring"]["worst_phase"])
     spice.figure("coupling_drift_mv", result["drift"] * 1e3)
+    spice.figure("input_mean_offset_mv", (result["input_mean"] - result["vs"] / 2) * 1e3)
     spice.figure("cycles", result["cycles"])
     spice.figure("ring_runs", rings.count)
     spice.figure("cpu_s", spice.cpu_seconds() - before)

@@ -15,14 +15,28 @@ Xcsc ib_reg vdd sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF, the cascode ga
 
 * ERROR AMPLIFIER
 Xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ sixteen units, 320 uA for the doubled pass devices
-Xinr da vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ low threshold and wide, so the tail keeps some headroom at vctrl = 0.65 V
-Xinc vg vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ matched to Xinr
+Xinr dr vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ low threshold and wide, so the tail keeps some headroom at vctrl = 0.65 V
+Xinc dc vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ matched to Xinr
 Xlda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.75 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ low threshold, so vg can sit within 0.6 V of vdd; long for gain, which sets the rejection below 3 MHz
 Xldo vg da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.75 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ matched to Xlda
 Xrz vg cz vss sky130_fd_pr__res_high_po_2p85 l=1.5 $ about 300 ohm, a zero that keeps 45 degrees of phase margin at light load
 Xcc cz vdd sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ 8 pF to vdd, the pass gates follow vdd at high frequency
 Cwt tail vss 5f $ wire estimate
 Cwg vg vss 20f $ wire estimate, 160 um met2 across the pass devices
+
+* INPUT CASCODES
+* vg follows vdd through Xcc, and Xinc's gate-drain capacitance carried a 50 mV
+* step on vdd into vctrl as a 0.38 mV kick at tt (about 40 fF into C2). Native
+* cascodes hold both input drains near vs - 0.3 V, so vdd no longer reaches the
+* input gates; their gate sits 0.3 V under vs so that they stay saturated up
+* to vctrl of about 1.25 V at tt.
+Xkr da gc dr vss sky130_fd_pr__nfet_03v3_nvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ native, so that its source sits near its gate; as wide as the input devices
+Xkc vg gc dc vss sky130_fd_pr__nfet_03v3_nvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ matched to Xkr
+Xrg vs gc vss sky130_fd_pr__res_high_po_0p35 l=7.5 $ about 7.5 kohm, 0.15 V at one tail unit
+Xsg gc nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of the tail mirror, 20 uA; off in power-down
+Xcg2 gc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, keeps the cascodes' kick on gc near 1 mV
+Cwdc dc vss 5f $ wire estimate
+Cwdr dr vss 5f $ wire estimate
 
 * PASS DEVICES
 Xp1 x vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3040 l=0.5 nf=152 ad=440.8 as=446.6 pd=3084.08 ps=3124.66 $ 2.8 times its first size, so that the ring at twice its width runs at the current density of the first design

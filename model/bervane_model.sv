@@ -89,6 +89,8 @@ module bervane_model (
   real divider_ripple;
   real pfd_ripple;
   real pump_ripple;
+  real load_ripple;
+  real ctrl_ripple;
 
   always_comb begin
     ring_ripple = setup.ripple_paths[PATH_RING] ? setup.ripple_amplitude : 0.0;
@@ -96,6 +98,8 @@ module bervane_model (
     divider_ripple = setup.ripple_paths[PATH_DIVIDER] ? setup.ripple_amplitude : 0.0;
     pfd_ripple = setup.ripple_paths[PATH_PFD] ? setup.ripple_amplitude : 0.0;
     pump_ripple = setup.ripple_paths[PATH_PUMP] ? setup.ripple_amplitude : 0.0;
+    load_ripple = setup.ripple_paths[PATH_LOAD] ? setup.ripple_amplitude : 0.0;
+    ctrl_ripple = setup.ripple_paths[PATH_CTRL] ? setup.ripple_amplitude : 0.0;
   end
 
   // BLOCKS
@@ -137,6 +141,7 @@ module bervane_model (
   ring_model oscillator (
     .start, .operating, .revision(operating_revision),
     .vs_amplitude, .vs_phase, .ripple_frequency(setup.ripple_frequency),
+    .load_ripple, .ctrl_ripple,
     .band, .kick, .pd, .n, .locked,
     .start_phase(setup.ring_phase),
     .cap(setup.ring_cap), .scale(setup.ring_scale), .offset(setup.ring_offset), .drift(setup.ring_drift),

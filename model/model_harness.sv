@@ -242,7 +242,7 @@ module model_harness;
     setup.ripple_amplitude = real_arg("amplitude", 0, 1);
     setup.ripple_frequency = real_arg("frequency", 0, 1);
     if (setup.ripple_frequency <= 0) fail("+frequency must be positive");
-    setup.ripple_paths = 5'(int_arg("paths", 31, 0, 31));
+    setup.ripple_paths = 7'(int_arg("paths", 127, 0, 127));
     start_ring(n_value, first_fb);
     window = periods / setup.ripple_frequency;
     length = settle + window;

@@ -12,6 +12,8 @@ package model_pkg;
   localparam int PATH_DIVIDER = 2;
   localparam int PATH_PFD = 3;
   localparam int PATH_PUMP = 4;
+  localparam int PATH_LOAD = 5;    // the ring's frequency against vdd at a held vs
+  localparam int PATH_CTRL = 6;    // vdd into vctrl
 
   // A voltage from origin on: offset + slope (t - origin) + sum of amplitude exp(rate (t - origin))
   typedef struct {
@@ -37,7 +39,7 @@ package model_pkg;
     int       first_count;       // out0 rising edges up to the first fb
     real      ripple_amplitude;  // V on vdd
     real      ripple_frequency;  // Hz
-    bit [4:0] ripple_paths;
+    bit [6:0] ripple_paths;
     real      ring_cap;          // largest ring frequency over N fref, 0 for none
     real      ring_scale;
     real      ring_offset;       // V added to the ring's vctrl
@@ -58,6 +60,8 @@ package model_pkg;
   real ring_ceiling;              // V, where the ring's tables stop rising
   real psr_f[$];
   real psr_mag[$];
+  real ctrl_mag[$];               // vctrl over vdd on the psr grid, where the file gives it
+  real ctrl_phase[$];
   real psr_phase[$];
   real icp_ratio[$];
 
@@ -191,6 +195,11 @@ package model_pkg;
     if (problem != "") return problem;
     foreach (psr_f[k])
       if (psr_f[k] <= 0 || psr_mag[k] <= 0) return $sformatf("psr point %0d is not positive", k);
+    if (values.exists("ctrl_mag_0")) begin
+      problem = read_list("ctrl_mag", count, ctrl_mag);
+      if (problem == "") problem = read_list("ctrl_phase", count, ctrl_phase);
+      if (problem != "") return problem;
+    end
 
     return read_list("icp_ratio", 4, icp_ratio);
   endfunction
@@ -270,23 +279,36 @@ package model_pkg;
     return found;
   endfunction
 
-  // vs over vdd at a frequency: magnitude on log-log scales, phase on a log frequency scale
-  function automatic void psr_at(real frequency, output real magnitude, output real phase);
+  // A complex table on the psr grid at a frequency: magnitude on log-log scales, phase on a
+  // log frequency scale
+  function automatic void table_at(const ref real magnitudes[$], const ref real phases[$],
+                                   input real frequency, output real magnitude, output real phase);
     int k;
     int last = psr_f.size() - 1;
     real share;
     if (frequency <= psr_f[0]) begin
-      magnitude = psr_mag[0];
-      phase = psr_phase[0];
+      magnitude = magnitudes[0];
+      phase = phases[0];
     end else if (frequency >= psr_f[last]) begin
-      magnitude = psr_mag[last];
-      phase = psr_phase[last];
+      magnitude = magnitudes[last];
+      phase = phases[last];
     end else begin
       k = segment(psr_f, frequency);
       share = $ln(frequency / psr_f[k]) / $ln(psr_f[k + 1] / psr_f[k]);
-      magnitude = psr_mag[k] * $pow(psr_mag[k + 1] / psr_mag[k], share);
-      phase = psr_phase[k] + (psr_phase[k + 1] - psr_phase[k]) * share;
+      magnitude = magnitudes[k] * $pow(magnitudes[k + 1] / magnitudes[k], share);
+      phase = phases[k] + (phases[k + 1] - phases[k]) * share;
     end
+  endfunction
+
+  // vs over vdd
+  function automatic void psr_at(real frequency, output real magnitude, output real phase);
+    table_at(psr_mag, psr_phase, frequency, magnitude, phase);
+  endfunction
+
+  // vctrl over vdd, with the pump off
+  function automatic void ctrl_at(real frequency, output real magnitude, output real phase);
+    if (ctrl_mag.size() == 0) $fatal(1, "the parameters give no vdd-to-vctrl coupling");
+    table_at(ctrl_mag, ctrl_phase, frequency, magnitude, phase);
   endfunction
 
   // vctrl span around vmid where up and dn both stay within 10% of their vmid values

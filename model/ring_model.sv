@@ -8,6 +8,8 @@ module ring_model (
   input  real                  vs_amplitude,  // V
   input  real                  vs_phase,      // rad
   input  real                  ripple_frequency,
+  input  real                  load_ripple,   // V on vdd through the ring's load
+  input  real                  ctrl_ripple,   // V on vdd through vctrl
   input  logic [2:0]           band,
   input  logic                 kick,
   input  logic                 pd,
@@ -30,8 +32,14 @@ module ring_model (
   localparam real NODE[3] = '{-0.7745966692414834, 0.0, 0.7745966692414834};
   localparam real WEIGHT[3] = '{0.5555555555555556, 0.8888888888888888, 0.5555555555555556};
 
+  localparam real SLOPE_SPAN = 5e-3;   // V either side of the point for the local ring gain
+
   real fref;
   real kvs;
+  real load_amplitude = 0;            // Hz
+  real load_phase = 0;                // rad
+  real ctrl_amplitude = 0;            // V in vctrl terms, past the regulator's pole
+  real ctrl_phase = 0;                // rad
   logic ready = 0;
 
   // STATE IN USE
@@ -55,6 +63,7 @@ module ring_model (
     wait (start);
     fref = parameter_of("fref");
     kvs = parameter_of("kvs");
+    paths();
     phase = start_phase - $floor(start_phase);
     next_phase = phase < 0.5 ? 0.5 : 1.0;
     clock = phase < 0.5;
@@ -64,14 +73,49 @@ module ring_model (
     plan();
   end
 
+  // SUPPLY PATHS BESIDE VS
+  // The ring's load follows vdd at once and through one pole. vdd's share of vctrl reaches
+  // the ring through the regulator's pole and the band's local gain.
+  function automatic void paths();
+    real ratio;
+    real magnitude;
+    real angle;
+    real slow;
+    real in_phase;
+    real quadrature;
+    if (load_ripple != 0) begin
+      ratio = ripple_frequency / parameter_of("kvdd_pole");
+      slow = parameter_of("kvdd_slow") / (1 + ratio * ratio);
+      in_phase = parameter_of("kvdd") + slow;
+      quadrature = -slow * ratio;
+      load_amplitude = load_ripple * $sqrt(in_phase * in_phase + quadrature * quadrature);
+      load_phase = $atan2(quadrature, in_phase);
+    end
+    if (ctrl_ripple != 0) begin
+      ctrl_at(ripple_frequency, magnitude, angle);
+      ratio = ripple_frequency / parameter_of("reg_pole");
+      ctrl_amplitude = ctrl_ripple * magnitude / $sqrt(1 + ratio * ratio);
+      ctrl_phase = angle - $atan(ratio);
+    end
+  endfunction
+
   // FREQUENCY
   function automatic real frequency_at(real t);
     real f;
+    real level;
+    real gain;
     if (held || !ring_known[band_used]) return 0;
-    f = ring_table(band_used, value_at(wave, t) + offset_used);
+    level = value_at(wave, t) + offset_used;
+    f = ring_table(band_used, level);
     if (f <= 0) return 0;
+    if (ctrl_amplitude != 0) begin
+      gain = (ring_table(band_used, level + SLOPE_SPAN) - ring_table(band_used, level - SLOPE_SPAN))
+             / (2 * SLOPE_SPAN);
+      f += gain * ctrl_amplitude * $sin(2 * PI * ripple_frequency * t + ctrl_phase);
+    end
     f *= scale_used;
     if (vs_amplitude != 0) f += kvs * vs_amplitude * $sin(2 * PI * ripple_frequency * t + vs_phase);
+    if (load_amplitude != 0) f += load_amplitude * $sin(2 * PI * ripple_frequency * t + load_phase);
     if (drift_origin >= 0 && t > drift_origin) f = f * (1 + drift_used * (t - drift_origin));
     if (cap_used > 0 && f > cap_used * target_used) f = cap_used * target_used;
     return f > 0 ? f : 0;

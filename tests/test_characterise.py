@@ -484,5 +484,50 @@ class Delays(unittest.TestCase):
                                      1e-9, self.period)
 
 
+
+class RingLoad(unittest.TestCase):
+    def test_known_parts_either_sign(self):
+        elapsed = numpy.linspace(1e-9, 250e-9, 200)
+        for prompt, late in ((-30e-6, 12e-6), (5e-6, -40e-6)):
+            shift = (characterise.load_shift(elapsed, prompt, 0)
+                     + characterise.load_shift(elapsed, late, characterise.LOAD_SLOW))
+            found = characterise.fit_parts(elapsed, shift, characterise.load_shift)
+            numpy.testing.assert_allclose(found, (prompt, late), rtol=1e-6)
+
+    def test_shift_of_a_slower_ring_grows_late(self):
+        # A longer period puts the edges later, by the ratio times the time once settled.
+        shift = characterise.load_shift(numpy.array([1e-6]), 1e-4, 10e-9)
+        self.assertAlmostEqual(shift[0] / (1e-4 * (1e-6 - 10e-9)), 1, places=9)
+
+    def test_bad_input_fails(self):
+        elapsed = numpy.linspace(1e-9, 2.5e-7, 50)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.fit_parts(elapsed[:3], elapsed[:3], characterise.load_shift)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.fit_parts(elapsed, numpy.full(50, numpy.nan), characterise.load_shift)
+        with self.assertRaises(wave.MeasurementError):
+            characterise.fit_parts(elapsed[::-1], elapsed, characterise.load_shift)
+        with self.assertRaises(wave.MeasurementError):
+            # too short a run for the slow part
+            characterise.fit_parts(elapsed[:20], elapsed[:20], characterise.load_shift)
+
+
+class CurrentRise(unittest.TestCase):
+    def test_known_rise_either_sign(self):
+        elapsed = numpy.linspace(2e-9, 250e-9, 150)
+        for prompt, late in ((1.8e-6, 1.5e-6), (-1e-6, 0.4e-6)):
+            values = characterise.rise(elapsed, prompt, 0) + characterise.rise(elapsed, late, characterise.LOAD_SLOW)
+            found = characterise.fit_parts(elapsed, values, characterise.rise)
+            numpy.testing.assert_allclose(found, (prompt, late), rtol=1e-6)
+
+    def test_cycle_means(self):
+        t = numpy.linspace(0, 10e-9, 10001)
+        value = 1e-3 + 2e-4 * numpy.sin(2 * numpy.pi * t / 1e-9)
+        means = characterise.cycle_means(t, value, numpy.array([1e-9, 2e-9, 4e-9]))
+        numpy.testing.assert_allclose(means, [1e-3, 1e-3], rtol=1e-6)
+        ramp = characterise.cycle_means(t, t, numpy.array([0.0, 2e-9, 6e-9]))
+        numpy.testing.assert_allclose(ramp, [1e-9, 4e-9], rtol=1e-9)
+
+
 if __name__ == "__main__":
     unittest.main()

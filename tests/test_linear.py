@@ -156,8 +156,47 @@ class Ripple(unittest.TestCase):
         numpy.testing.assert_allclose(self.share(pump, "pump", frequency),
                                       self.share(divider, "divider", frequency))
 
+    def test_ring_load_above_its_pole_falls(self):
+        # Open loop well above the bandwidth: kvdd v / (2 pi f f_out), times the pole's share
+        kvdd = 0.4e6
+        frequency = 12 * linear.bandwidth(typical())[0]
+        open_loop = 2 * kvdd * 20e-3 / (2 * math.pi * frequency * N * FREF)
+        flat = self.share(self.ripple(kvdd=kvdd), "load", frequency)[0]
+        self.assertAlmostEqual(flat / open_loop, 1, delta=0.1)
+        poled = self.share(self.ripple(kvdd_slow=kvdd, kvdd_pole=frequency / 3), "load", frequency)[0]
+        self.assertAlmostEqual(poled / flat, 1 / math.sqrt(10), delta=0.01)
+        both = self.share(self.ripple(kvdd=kvdd, kvdd_slow=kvdd, kvdd_pole=1e15), "load", frequency)[0]
+        self.assertAlmostEqual(both / flat, 2, delta=0.01)
+
+    def test_ring_load_has_the_sign_of_the_ring_through_vs(self):
+        # kvdd at a held vs acts as kvs times a rejection of one
+        frequency = numpy.array([2e6, 8e6])
+        load = self.ripple(kvdd=1e6)
+        ring = self.ripple(kvs=1e6)
+        numpy.testing.assert_allclose(load.terms(frequency, numpy.zeros(2, dtype=complex))["load"][0],
+                                      ring.terms(frequency, numpy.ones(2, dtype=complex))["ring"][0])
+
+    def test_vctrl_coupling_moves_the_ring_through_the_regulator(self):
+        # A coupling of vctrl over vdd of c gives the ring kvco c reg(f) v, against the
+        # ring path's kvs r v with kvs r = kvco c reg(f).
+        loop = typical()
+        ripple = self.ripple(loop)
+        frequency = numpy.array([0.5e6, 3e6, 20e6])
+        coupling = numpy.full(3, 2e-3 * numpy.exp(0.3j))
+        found = ripple.terms(frequency, numpy.zeros(3, dtype=complex), coupling)["vctrl"][0]
+        same = self.ripple(loop, kvs=loop.kvco).terms(frequency, coupling * loop.regulator(frequency))["ring"][0]
+        numpy.testing.assert_allclose(found, same)
+        doubled = ripple.terms(frequency, numpy.zeros(3, dtype=complex), 2 * coupling)["vctrl"][0]
+        numpy.testing.assert_allclose(doubled, 2 * found)
+
     def test_garbled_input_raises(self):
         ripple = self.ripple(kvs=1e9)
+        with self.assertRaises(wave.MeasurementError):
+            ripple.terms(numpy.array([1e6]), numpy.array([1e-3]), numpy.array([1e-3, 1e-3]))
+        with self.assertRaises(wave.MeasurementError):
+            ripple.terms(numpy.array([1e6]), numpy.array([1e-3]), numpy.array([complex("nan")]))
+        with self.assertRaises(wave.MeasurementError):
+            self.ripple(kvdd_pole=0.0)
         with self.assertRaises(wave.MeasurementError):
             ripple.terms(numpy.array([1e6, 2e6]), numpy.array([1e-3]))
         with self.assertRaises(wave.MeasurementError):

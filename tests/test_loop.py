@@ -130,5 +130,40 @@ class IdleDetector(unittest.TestCase):
             loop.idle_detector(self.time, self.low, self.low, 0.1e-9, 1.8)
 
 
+
+class Ripple(unittest.TestCase):
+    def test_window_after_the_settling_period(self):
+        self.assertEqual(loop.ripple_window(2e6, 1.3e-6), (0.5e-6, 1.0e-6))
+        self.assertEqual(loop.ripple_window(2e6, 1.0e-6), (0.5e-6, 1.0e-6))
+        with self.assertRaises(wave.MeasurementError):
+            loop.ripple_window(2e6, 0.9e-6)
+
+    def test_known_deviation(self):
+        period = 1 / 640e6
+        quiet = numpy.arange(1000) * period
+        frequency = 2e6
+        rippled = quiet + 15e-12 * numpy.sin(2 * numpy.pi * frequency * quiet)
+        found = loop.ripple_deviation(quiet, rippled, 0.5e-6, 1.0e-6, period)
+        self.assertAlmostEqual(found / 30e-12, 1, delta=0.01)
+        # the window leaves out a larger disturbance before it, in either order of the runs
+        rippled[:100] += 40e-12
+        self.assertAlmostEqual(loop.ripple_deviation(quiet, rippled, 0.5e-6, 1.0e-6, period) / 30e-12, 1, delta=0.01)
+        self.assertAlmostEqual(loop.ripple_deviation(rippled, quiet, 0.5e-6, 1.0e-6, period) / 30e-12, 1, delta=0.01)
+
+    def test_bad_input_fails(self):
+        period = 1 / 640e6
+        quiet = numpy.arange(100) * period
+        with self.assertRaises(wave.MeasurementError):
+            loop.ripple_deviation(quiet, quiet + period / 2, 0, 1e-7, period)
+        with self.assertRaises(wave.MeasurementError):
+            loop.ripple_deviation(quiet, quiet, 1e-6, 2e-6, period)
+        with self.assertRaises(wave.MeasurementError):
+            loop.ripple_deviation(quiet[:1], quiet[:1], 0, 1e-7, period)
+        broken = quiet.copy()
+        broken[5] = numpy.nan
+        with self.assertRaises(wave.MeasurementError):
+            loop.ripple_deviation(quiet, broken, 0, 1e-7, period)
+
+
 if __name__ == "__main__":
     unittest.main()

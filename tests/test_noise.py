@@ -383,5 +383,17 @@ class Budget(unittest.TestCase):
                 noise.load(pathlib.Path(folder) / "missing.json")
 
 
+
+class RingCopy(unittest.TestCase):
+    def test_copies_share_the_supplies_and_vs(self):
+        text = noise.ring_copy("_a", "0 0 1e-9 1e-6")
+        buffers = [line.split() for line in text.splitlines() if line.startswith("xbuffer")]
+        self.assertEqual(len(buffers), 8)
+        for words in buffers:
+            self.assertEqual(words[1:4], ["vdd", "0", "vs"])
+            self.assertTrue(words[5].endswith("_a"))
+        self.assertIn("xring_a vs 0 band0 band1 band2 kick", text)
+
+
 if __name__ == "__main__":
     unittest.main()

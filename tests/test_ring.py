@@ -83,7 +83,8 @@ class Deck(unittest.TestCase):
             self.assertIn(f"Rband{bit} band_source band{bit} 1k", text)
         self.assertIn("Vs vs 0 1.140500", text)
         self.assertIn("Xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core", text)
-        self.assertIn("xprescaler vdd 0 out0 mc prescaled prescaler", text)
+        self.assertIn("xprescaler vdd 0 tap0 mc prescaled prescaler", text)
+        self.assertIn("xbuffer0 vdd 0 vs 0 p0 out0 tap0 phase_buffer", text)
         instances = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
         self.assertEqual(instances.count("prescaler_dummy"), 7)
         self.assertEqual(instances.count("phase_buffer"), 8)

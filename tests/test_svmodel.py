@@ -130,6 +130,36 @@ class ParameterText(unittest.TestCase):
                 svmodel.parameter_text(values)
 
 
+class SupplyPaths(unittest.TestCase):
+    def supplied(self):
+        values = parameters()
+        count = len(values["psr_f"])
+        values.update(kvdd=-0.4e6, kvdd_slow=0.2e6, kvdd_pole=1.5e6, ctrl_mag=[3e-5] * count,
+                      ctrl_phase=[1.5, 3.1, -3.1, -3.0, -2.9, -2.8, -2.7][:count])
+        return values
+
+    def test_written_with_the_psr_table(self):
+        pairs = dict(line.split() for line in svmodel.parameter_text(self.supplied()).splitlines())
+        self.assertAlmostEqual(float(pairs["kvdd"]), -0.4e6)
+        self.assertAlmostEqual(float(pairs["kvdd_slow"]), 0.2e6)
+        self.assertAlmostEqual(float(pairs["kvdd_pole"]), 1.5e6)
+        self.assertAlmostEqual(float(pairs["ctrl_mag_0"]), 3e-5)
+        # unwrapped like the rejection's phase
+        self.assertAlmostEqual(float(pairs["ctrl_phase_2"]), 2 * math.pi - 3.1, places=9)
+
+    def test_none_or_all(self):
+        self.assertNotIn("kvdd", svmodel.parameter_text(parameters()))
+        for key, value in (("kvdd_pole", None), ("kvdd_slow", None), ("ctrl_mag", None), ("kvdd_pole", 0.0),
+                           ("ctrl_mag", [0.0] * 7), ("ctrl_phase", [0.0, 0.0])):
+            values = self.supplied()
+            if value is None:
+                del values[key]
+            else:
+                values[key] = value
+            with self.subTest(key=key), self.assertRaises(svmodel.ModelError):
+                svmodel.parameter_text(values)
+
+
 class Parse(unittest.TestCase):
     def test_known_lines(self):
         lines = svmodel.parse("edge 1.1e-08 -1e-09\n- model_harness.sv:9: Verilog $finish\n"

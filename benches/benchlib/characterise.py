@@ -66,12 +66,29 @@ BUFFER_STOP = 18e-9
 BUFFER_STEP = 30e-12
 BUFFER_START = 8e-9         # vs and the ring frequency are read after this time
 KICK_END = 1e-9
+# The buffers' input stages run at 40 % duty, and their self-biased first stages at 60 %, so
+# the coupling capacitors run with their input side near 0.4 vs and their gate side near
+# 0.57 to 0.59 vdd (tt, ss and ff). Benches start them there.
+INPUT_SHARE = 0.4
+GATE_SHARE = 0.58
 RING_CHECK = 0.02           # largest relative error of the ring from its target in that run
 CLOCK_EDGE = 60e-12
 CLOCK_DELAY = 0.5e-9
 DIVIDER_STOP = 11e-9
 DIVIDER_STEP = 20e-12
 DIVIDER_START = 2e-9        # fb edges after this time are read
+
+# ring against vdd at a held vs
+LOAD_STEP = 0.05            # V on vdd
+LOAD_AT = 40e-9             # s, when vdd steps
+LOAD_SPAN = 250e-9          # s timed after the step
+LOAD_MAX_STEP = 30e-12
+# The buffers follow vdd promptly and through their quiet rail, whose gate filter (200 kohm,
+# 520 fF) gives the slow part its time constant
+LOAD_SLOW = 104e-9
+
+# vdd into vctrl
+COUPLING_L = 1e6            # H from the lock level to vctrl: a short at DC, open over the sweep
 
 # rejection
 RIPPLE_START, RIPPLE_STOP = 100e3, 50e6
@@ -675,11 +692,18 @@ def buffer_supply(phase, swapped=False):
     return "high" if (phase < 4) != swapped else "low"
 
 
+def buffer_start(vs, vdd, within=""):
+    """.ic terms that start the ring phases at vs / 2 and every buffer's coupling capacitor
+    near its running charge; within names the instance that holds them (with its dot)."""
+    return " ".join(f"v({within}p{k})={vs / 2:.4f} v({within}xbuffer{k}.pin)={vs * INPUT_SHARE:.4f} "
+                    f"v({within}xbuffer{k}.g)={vdd * GATE_SHARE:.4f}" for k in range(8))
+
+
 def buffers_deck(env, band, vctrl, vs, swapped=False):
     """Regulator and ring at vctrl with buffers 0 to 3 on vdd + DELTA and 4 to 7 on vdd - DELTA,
     or the other way round when swapped.
 
-    Each buffer has its sampler and a prescaler dummy, which loads like the prescaler. The
+    Each buffer has its sampler and a prescaler dummy on its tap, which loads like the prescaler. The
     deck also holds psr's calibration of the kit's passives.
     """
     groups = {"high": env.vdd + DELTA, "low": env.vdd - DELTA}
@@ -691,13 +715,14 @@ def buffers_deck(env, band, vctrl, vs, swapped=False):
         lines.append(f"vsupply_{name} vdd_{name} 0 {supply}")
     for k in range(8):
         name = buffer_supply(k, swapped)
-        lines += [f"xbuffer{k} vdd_{name} 0 p{k} out{k} phase_buffer",
+        lines += [f"xbuffer{k} vdd_{name} 0 vs 0 p{k} out{k} tap{k} phase_buffer",
                   f"xsampler{k} vdd_{name} 0 out{k} sampler_load",
-                  f"cw_out{k} out{k} 0 15f",
-                  f"xdummy{k} vdd_{name} 0 out{k} prescaler_dummy"]
-    # Every ring phase starts at its mean level, so that the buffers' coupling capacitors
-    # start with their running charge and their self-bias has nothing left to settle.
-    phases = " ".join(f"v(p{k})={vs / 2:.4f}" for k in range(8))
+                  f"cw_out{k} out{k} 0 10f",
+                  f"cw_tap{k} tap{k} 0 4f",
+                  f"xdummy{k} vdd_{name} 0 tap{k} prescaler_dummy"]
+    # Every ring phase and input stage output starts at its mean level, so that the buffers'
+    # coupling capacitors start near their running charge.
+    phases = buffer_start(vs, env.vdd)
     lines.append(psr.calibration())
     lines += [".options method=trap noopiter klu rshunt=1e10",
               f".ic v(vs)={vs:.4f} {phases}",
@@ -866,14 +891,28 @@ def divider(env):
 
 # REGULATOR
 
-def regulator(env, lock, calibration):
-    """vs over vdd (complex) and the vctrl-to-vs pole, with psr's ring stand-in at the lock point."""
+def supply_current(load):
+    """Lines that draw the ring and buffers' current against vdd from vs in an .ac: vdd's AC
+    part into a transconductance for the prompt part and through the slow pole for the
+    other. The 1 F block keeps it out of the operating point."""
+    tau = 1 / (2 * math.pi * load["load_pole"])
+    return "\n".join(["cblock vdd ripple 1", "rblock ripple 0 1",
+                      "rpole ripple pole 1k", f"cpole pole 0 {tau / 1e3:.6e}",
+                      f"gprompt vs 0 ripple 0 {load['gvdd']:.6e}",
+                      f"glate vs 0 pole 0 {load['gvdd_slow']:.6e}"])
+
+
+def regulator(env, lock, calibration, load):
+    """vs over vdd (complex) and the vctrl-to-vs pole, with psr's ring stand-in at the lock
+    point. The stand-in's current follows vs alone, so the ring and buffers' current against
+    vdd at a held vs (load) is added to it for the rejection."""
     point = dict(lock, frequency=TOP * FREF)
     if not point["conductance"] > 0:
         raise MeasurementError(f"ring conductance {point['conductance']:.3g} S is not positive")
     size = psr.size_load(point, calibration)
     common = [psr.levels(env, lock["band"]), psr.load(size)]
     body = "\n".join([psr.regulator(env, lock["vctrl"], supply=f"dc {env.vdd} ac 1"), *common,
+                      supply_current(load),
                       f".ac dec {RIPPLE_PER_DECADE} {RIPPLE_START} {RIPPLE_STOP}"])
     data = spice.run(env, "rejection", body, ["vr(vs)", "vi(vs)"])
     frequency = data["frequency"]
@@ -887,6 +926,135 @@ def regulator(env, lock, calibration):
     return {"frequency": frequency, "rejection": rejection,
             "reg_pole": psr.pole(data["frequency"], data["vdb(vs)"]),
             "output_pole": psr.pole(data["frequency"], data["vdb(vs)"] - data["vdb(xreg.vg)"])}
+
+
+# RING AGAINST VDD AND VDD INTO VCTRL
+
+def ring_load_deck(env, lock, step):
+    """Ring and phase buffers in the lock point's band at its vs, held by a source, with vdd
+    stepping by LOAD_STEP at LOAD_AT or not at all."""
+    vdd = env.vdd
+    supply = (f"pwl(0 {vdd} {LOAD_AT:.6e} {vdd} {LOAD_AT + 1e-9:.6e} {vdd + LOAD_STEP})"
+              if step else f"dc {vdd}")
+    vs = lock["vs"]
+    phases = buffer_start(vs, env.vdd)
+    stop = LOAD_AT + LOAD_SPAN
+    lines = [f"vvdd vdd 0 {supply}", f"vvs vs 0 {vs:.6f}", psr.levels(env, lock["band"]),
+             f"vkick kick_src 0 pwl(0 {vdd} {KICK_END} {vdd} {KICK_END + 100e-12} 0)",
+             "rkick kick_src kick 1k",
+             "xring vs 0 band0 band1 band2 kick p0 p1 p2 p3 p4 p5 p6 p7 ring_core",
+             spice.buffered_phases(),
+             ".options method=trap noopiter klu rshunt=1e10",
+             f".ic {phases}",
+             f".tran 5p {stop:.6e} 0 {LOAD_MAX_STEP}"]
+    return "\n".join(lines), stop
+
+
+def load_shift(elapsed, ratio, tau):
+    """Edge time shift (s) per unit of period ratio at elapsed times after a step, for a
+    period change ratio (1 - exp(-elapsed / tau)); tau = 0 is a prompt change."""
+    if tau == 0:
+        return ratio * elapsed
+    return ratio * (elapsed - tau * (1 - numpy.exp(-elapsed / tau)))
+
+
+def rise(elapsed, ratio, tau):
+    """A one-pole step response of final value ratio at elapsed times after the step;
+    tau = 0 is a prompt step."""
+    if tau == 0:
+        return ratio * numpy.ones_like(elapsed)
+    return ratio * (1 - numpy.exp(-elapsed / tau))
+
+
+def fit_parts(elapsed, values, response, slow=LOAD_SLOW):
+    """Prompt and slow parts of a step response, from values at elapsed times after the
+    step, by least squares on response(elapsed, 1, 0) and response(elapsed, 1, slow)."""
+    elapsed = numpy.asarray(elapsed, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if elapsed.shape != values.shape or elapsed.ndim != 1 or elapsed.size < 4:
+        raise MeasurementError("the fit needs four or more matched values")
+    if not (numpy.all(numpy.isfinite(elapsed)) and numpy.all(numpy.isfinite(values))):
+        raise MeasurementError("the fit's input holds a value that is not a number")
+    if numpy.any(elapsed < 0) or numpy.any(numpy.diff(elapsed) <= 0):
+        raise MeasurementError("times must rise from the step on")
+    if elapsed[-1] < 2 * slow:
+        raise MeasurementError(f"the fit needs {2 * slow:.3g} s after the step")
+    basis = numpy.column_stack([response(elapsed, 1.0, 0), response(elapsed, 1.0, slow)])
+    (prompt, late), *_ = numpy.linalg.lstsq(basis, values, rcond=None)
+    return float(prompt), float(late)
+
+
+def cycle_means(t, value, edges):
+    """Mean of value over each interval between successive edges."""
+    t = numpy.asarray(t, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    total = numpy.concatenate([[0.0], numpy.cumsum((value[1:] + value[:-1]) / 2 * numpy.diff(t))])
+    at = numpy.interp(edges, t, total)
+    return numpy.diff(at) / numpy.diff(edges)
+
+
+def ring_load(env, lock):
+    """Ring frequency (Hz/V, positive where the ring speeds up) and the ring and buffers' vs
+    current (A/V, positive where it rises) per volt of vdd at a held vs, each as a prompt
+    part and a part through the quiet rail's pole (Hz)."""
+    decks = {step: ring_load_deck(env, lock, step) for step in (True, False)}
+    with ThreadPoolExecutor(2) as pool:
+        runs = {step: pool.submit(spice.run, env, "ring_load_step" if step else "ring_load",
+                                  decks[step][0], ["v(p0)", "i(vvs)"]) for step in decks}
+        runs = {step: run.result() for step, run in runs.items()}
+    edges = {}
+    for step, data in runs.items():
+        t = data["time"]
+        stop = wave.written_end(t, decks[step][1])
+        edges[step] = wave.crossings(t, data["v(p0)"], lock["vs"] / 2, "rise")
+        edges[step] = edges[step][edges[step] <= stop]
+    before = edges[False][(edges[False] > LOAD_AT - 20e-9) & (edges[False] < LOAD_AT)]
+    if before.size < 3:
+        raise MeasurementError("the ring did not run before the step")
+    period = float(numpy.mean(numpy.diff(before)))
+    count = min(edges[True].size, edges[False].size)
+    stepped, still = edges[True][:count], edges[False][:count]
+    if numpy.any(numpy.abs(stepped - still) > period / 4):
+        raise MeasurementError("the two runs' edges are more than a quarter period apart")
+    after = still > LOAD_AT
+    prompt, late = fit_parts(still[after] - LOAD_AT, stepped[after] - still[after], load_shift)
+
+    # The source's current flows into vs, so the ring draws its negative.
+    windows = still[still > LOAD_AT + 2e-9]
+    drawn = [-cycle_means(data["time"], data["i(vvs)"], windows) for data in (runs[True], runs[False])]
+    middles = (windows[1:] + windows[:-1]) / 2 - LOAD_AT
+    current, current_late = fit_parts(middles, drawn[0] - drawn[1], rise)
+    # A longer period is a slower ring.
+    scale = -1 / period / LOAD_STEP
+    return {"kvdd": prompt * scale, "kvdd_slow": late * scale,
+            "gvdd": current / LOAD_STEP, "gvdd_slow": current_late / LOAD_STEP,
+            "load_pole": 1 / (2 * math.pi * LOAD_SLOW), "load_frequency": 1 / period}
+
+
+def coupling(env, lock, calibration):
+    """vctrl over vdd (complex) with the pump off and the filter on vctrl, over the ripple
+    sweep, with the regulator on psr's ring stand-in at the lock point."""
+    vdd = env.vdd
+    point = dict(lock, frequency=TOP * FREF)
+    size = psr.size_load(point, calibration)
+    # The detector's outputs and the logic's levels follow vdd.
+    logic = {"upb": vdd, "dnb": vdd, "icp0": vdd if RESET_CODE & 1 else 0,
+             "icp1": vdd if RESET_CODE & 2 else 0, "up": 0, "dn": 0, "hold": 0}
+    lines = [f"vvdd vdd 0 dc {vdd} ac 1",
+             "xbias vdd 0 pd ib_cp ib_reg vmid bias",
+             "xreg vdd 0 pd ib_reg vctrl band0 band1 band2 vs regulator",
+             "xcp vdd 0 up upb dn dnb ib_cp icp0 icp1 hold vmid vctrl c1 cp",
+             "xlpf vctrl c1 0 lpf",
+             f"vset set 0 {lock['vctrl']:.6f}",
+             f"lset set vctrl {COUPLING_L:g}",
+             psr.levels(env, lock["band"]), psr.load(size)]
+    lines += [f"v{node} {node} 0 dc {level} ac {1 if level else 0}" for node, level in logic.items()]
+    lines.append(f".ac dec {RIPPLE_PER_DECADE} {RIPPLE_START} {RIPPLE_STOP}")
+    data = spice.run(env, "coupling", "\n".join(lines), ["vr(vctrl)", "vi(vctrl)"])
+    frequency = data["frequency"]
+    if frequency[0] > RIPPLE_START * 1.0001 or frequency[-1] < RIPPLE_STOP * 0.9999:
+        raise MeasurementError("coupling sweep does not cover the ripple band")
+    return frequency, data["vr(vctrl)"] + 1j * data["vi(vctrl)"]
 
 
 # PARAMETERS
@@ -912,9 +1080,17 @@ def blocks(env):
 
 
 def supply_paths(env, lock):
-    """Buffers and regulator with the ring at the lock point of N = 16."""
-    phases = buffers(env, lock)
-    return {"lock": lock, "buffers": phases, "regulator": regulator(env, lock, phases["passives"])}
+    """Buffers, regulator, the ring against vdd and vdd into vctrl at the lock point of N = 16."""
+    with ThreadPoolExecutor(2) as pool:
+        loaded = pool.submit(ring_load, env, lock)
+        phases = buffers(env, lock)
+        frequency, vctrl = coupling(env, lock, phases["passives"])
+        loaded = loaded.result()
+        supply = regulator(env, lock, phases["passives"], loaded)
+    if frequency.shape != supply["frequency"].shape or not numpy.allclose(frequency, supply["frequency"]):
+        raise MeasurementError("the coupling and rejection sweeps have different frequencies")
+    return {"lock": lock, "buffers": phases, "regulator": supply, "load": loaded,
+            "coupling": vctrl}
 
 
 def icp_at(block, vctrl):
@@ -969,6 +1145,11 @@ def assemble(env, block, rings, locks, paths):
         "ring_count": len(grid), "ring_v": grid, "ring_f": frequencies,
         "ring_runs": len(rings.points), "ring_at_vmid": rings.at_vmid,
         "kvs": locks[TOP]["kvs"],
+        "kvdd": paths["load"]["kvdd"], "kvdd_slow": paths["load"]["kvdd_slow"],
+        "kvdd_pole": paths["load"]["load_pole"],
+        "gvdd": paths["load"]["gvdd"], "gvdd_slow": paths["load"]["gvdd_slow"],
+        "ctrl_mag": numpy.abs(paths["coupling"]).tolist(),
+        "ctrl_phase": numpy.angle(paths["coupling"]).tolist(),
         "psr_count": len(supply["frequency"]), "psr_f": supply["frequency"].tolist(),
         "psr_mag": numpy.abs(supply["rejection"]).tolist(),
         "psr_phase": numpy.angle(supply["rejection"]).tolist(),

@@ -157,7 +157,7 @@ def step_error(loop, step, times, span=None, points=1 << 18):
 
 # SUPPLY RIPPLE
 
-PATHS = ("ring", "buffers", "divider", "pfd", "pump")
+PATHS = ("ring", "load", "vctrl", "buffers", "divider", "pfd", "pump")
 
 
 def fold(frequency, fref):
@@ -171,40 +171,56 @@ class Ripple:
     """Output timing deviation at the loop's output frequency from a sine on vdd.
 
     Each path gives a direct deviation of the output edges and a deviation seen by the
-    detector at fb. kvs: ring frequency per volt of vs (Hz/V); buf_sens: phase buffer
+    detector at fb. kvs: ring frequency per volt of vs (Hz/V); kvdd and kvdd_slow: ring
+    frequency per volt of vdd at a held vs (Hz/V), at once and through one pole at
+    kvdd_pole (Hz); buf_sens: phase buffer
     delay per volt (s/V); div_sens: out0-to-fb delay per volt; pfd_sens: fb path minus
     reference path delay of the detector per volt; pump_sens: pump charge mismatch per
     volt over Icp (s/V), a timing offset seen by the detector. Deviations are in seconds,
     positive where the output edges come later.
     """
 
-    def __init__(self, loop, kvs, buf_sens, div_sens, pfd_sens, pump_sens, amplitude=20e-3):
-        values = [kvs, buf_sens, div_sens, pfd_sens, pump_sens, amplitude]
+    def __init__(self, loop, kvs, buf_sens, div_sens, pfd_sens, pump_sens, amplitude=20e-3,
+                 kvdd=0.0, kvdd_slow=0.0, kvdd_pole=math.inf):
+        values = [kvs, buf_sens, div_sens, pfd_sens, pump_sens, amplitude, kvdd, kvdd_slow]
         if not all(numpy.isfinite(v) for v in values) or not amplitude > 0:
             raise MeasurementError(f"ripple parameters must be numbers: {values}")
+        if not kvdd_pole > 0:
+            raise MeasurementError(f"ring load pole {kvdd_pole!r} must be positive")
         self.loop = loop
         self.kvs, self.buf_sens, self.div_sens = kvs, buf_sens, div_sens
         self.pfd_sens, self.pump_sens, self.amplitude = pfd_sens, pump_sens, amplitude
+        self.kvdd, self.kvdd_slow, self.kvdd_pole = kvdd, kvdd_slow, kvdd_pole
 
-    def terms(self, frequency, rejection):
+    def terms(self, frequency, rejection, coupling=None):
         """Direct and detected deviation of every path, as complex amplitudes.
 
-        rejection is vs over vdd (complex) at each frequency.
+        rejection is vs over vdd (complex) at each frequency with vctrl held; coupling is
+        vctrl over vdd with the pump off and the filter on vctrl, none where it was not
+        measured.
         """
         frequency = numpy.asarray(frequency, dtype=float)
         rejection = numpy.asarray(rejection, dtype=complex)
-        if frequency.shape != rejection.shape or frequency.ndim != 1 or frequency.size == 0:
-            raise MeasurementError("frequency and rejection must be equal 1-D arrays")
-        if not numpy.all(numpy.isfinite(rejection)):
-            raise MeasurementError("rejection holds a value that is not a number")
+        coupling = numpy.zeros(frequency.shape, dtype=complex) if coupling is None else \
+            numpy.asarray(coupling, dtype=complex)
+        if not (frequency.shape == rejection.shape == coupling.shape) or frequency.ndim != 1 \
+                or frequency.size == 0:
+            raise MeasurementError("frequency, rejection and coupling must be equal 1-D arrays")
+        if not (numpy.all(numpy.isfinite(rejection)) and numpy.all(numpy.isfinite(coupling))):
+            raise MeasurementError("rejection or coupling holds a value that is not a number")
         s = self.loop._s(frequency)
         output = self.loop.n * self.loop.fref
         v = self.amplitude
-        # A faster ring advances the edges: the phase in cycles is the integral of kvs vs.
+        # A faster ring advances the edges: the phase in cycles is the integral of its
+        # frequency change.
         ring = -self.kvs * rejection * v / (s * output)
+        load = -(self.kvdd + self.kvdd_slow / (1 + s / (2 * math.pi * self.kvdd_pole))) * v / (s * output)
+        vctrl = -self.loop.kvco * self.loop.regulator(frequency) * coupling * v / (s * output)
         zero = numpy.zeros(frequency.size, dtype=complex)
         buffers = numpy.full(frequency.size, self.buf_sens * v, dtype=complex)
         return {"ring": (ring, ring),
+                "load": (load, load),
+                "vctrl": (vctrl, vctrl),
                 "buffers": (buffers, buffers),
                 "divider": (zero, numpy.full(frequency.size, self.div_sens * v, dtype=complex)),
                 "pfd": (zero, numpy.full(frequency.size, self.pfd_sens * v, dtype=complex)),
@@ -237,9 +253,9 @@ class Ripple:
             result[folded] = 2 * (numpy.abs(direct[folded]) + follow * numpy.abs(seen[folded]))
         return result
 
-    def sweep(self, frequency, rejection):
+    def sweep(self, frequency, rejection, coupling=None):
         """Peak-to-peak deviation of the complex sum of every path, and of each path alone."""
-        terms = self.terms(frequency, rejection)
+        terms = self.terms(frequency, rejection, coupling)
         direct = sum(part[0] for part in terms.values())
         seen = sum(part[1] for part in terms.values())
         shares = {name: self.peak_to_peak(frequency, *terms[name]) for name in PATHS}

@@ -579,7 +579,7 @@ def renamed(text, suffix, keep=SUPPLIES):
 def ring_copy(suffix, inject):
     ring = (f"xring{suffix} vs 0 band0 band1 band2 kick "
             + " ".join(f"p{k}{suffix}" for k in range(RING_NODES)) + " ring_core")
-    return "\n".join([ring, renamed(spice.loaded_outputs(), suffix),
+    return "\n".join([ring, renamed(spice.loaded_outputs(), suffix, keep=SUPPLIES | {"vs"}),
                       f"vmc{suffix} mc{suffix}_src 0 0", f"rmc{suffix} mc{suffix}_src mc{suffix} 1k",
                       f"ikick{suffix} 0 p0{suffix} pwl({inject})"])
 
@@ -598,7 +598,7 @@ def ring_kicks(env, params, carrier):
     step_at = times[-1] + (SETTLE + 1.25) * period
     stop = step_at + 3.5 * period
     vs = params["vs"]
-    buffer_nodes = ["xbuffer0_b.g", "xbuffer0_b.a", "xbuffer0_b.b", "out0_b"]
+    buffer_nodes = ["xbuffer0_b.pin", "xbuffer0_b.g", "xbuffer0_b.a", "xbuffer0_b.b", "out0_b"]
     vectors = ([f"v(p{k}_a)" for k in range(RING_NODES)] + [f"v(p{k}_b)" for k in range(RING_NODES)]
                + [f"v({n})" for n in buffer_nodes]
                + ["i(vring)", "i(vcal0)", "i(vcal1)", "i(vcalc)"])
@@ -723,7 +723,7 @@ def pump_noise(env, params):
 LOGIC = {"xpfd": ("pfd", ["vdd", "0", "ref", "fb", "up", "upb", "dn", "dnb"]),
          "xprescaler": ("prescaler", ["vdd", "0", "clk", "mc", "prescaled"]),
          "xswallow": ("swallow", ["vdd", "0", "prescaled", "m4", "a0", "a1", "mc", "fb"])}
-BUFFER = {"xbuffer0_b": ("phase_buffer", ["vdd", "0", "p0_b", "out0_b"])}
+BUFFER = {"xbuffer0_b": ("phase_buffer", ["vdd", "0", "vs", "0", "p0_b", "out0_b", "tap0_b"])}
 
 
 def logic_deck(env, params, sources):
@@ -841,8 +841,8 @@ def buffer_noise(env, run, carrier, frequency):
     """
     data = run["data"]
     time = data["time"]
-    waves = {node: data[f"v({node})"] for node in ("p0_b", "xbuffer0_b.g", "xbuffer0_b.a",
-                                                   "xbuffer0_b.b", "out0_b")}
+    waves = {node: data[f"v({node})"] for node in ("p0_b", "xbuffer0_b.pin", "xbuffer0_b.g",
+                                                   "xbuffer0_b.a", "xbuffer0_b.b", "out0_b")}
     devices = flatten(read_cells(env.netlist), BUFFER)
     drivers, owners = drivers_of(devices)
     edges = wave.crossings(time, waves["out0_b"], env.vdd / 2, "rise")
@@ -851,7 +851,8 @@ def buffer_noise(env, run, carrier, frequency):
         raise MeasurementError("no buffer edge before the first kick")
     path = critical_path(drivers, waves, time, "out0_b", edges[-1])
     body = "\n".join([f"vvdd vdd 0 dc {env.vdd} ac 1",
-                      "xbuffer0_b vdd 0 p0_b out0_b phase_buffer"])
+                      f"vvs vs 0 {run['vs']}",
+                      "xbuffer0_b vdd 0 vs 0 p0_b out0_b tap0_b phase_buffer"])
     return edge_noise(env, "buffer_noise", body, waves, time, sorted(waves), path, owners,
                       carrier, frequency)
 

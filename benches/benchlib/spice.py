@@ -58,31 +58,36 @@ class Environment:
 
 def loaded_outputs():
     """Lines for the ring's outputs as bervane_core has them: the eight phase buffers
-    (inputs p0 to p7), a sampler clock load and a 15 fF wire estimate on each output,
-    the prescaler on out0 (its mode input on node mc, its output on node prescaled) and
-    a prescaler dummy on each other output."""
+    (inputs p0 to p7, input stages on vs, powered up), a sampler clock load and a 10 fF
+    wire estimate on each output, the prescaler on buffer 0's tap (its mode input on node
+    mc, its output on node prescaled) and a prescaler dummy on each other tap, with a 4 fF
+    wire estimate on each tap."""
     lines = []
     for k in range(8):
-        lines += [f"xbuffer{k} vdd 0 p{k} out{k} phase_buffer",
+        lines += [f"xbuffer{k} vdd 0 vs 0 p{k} out{k} tap{k} phase_buffer",
                   f"xsampler{k} vdd 0 out{k} sampler_load",
-                  f"cw_out{k} out{k} 0 15f"]
-    lines.append("xprescaler vdd 0 out0 mc prescaled prescaler")
-    lines += [f"xdummy{k} vdd 0 out{k} prescaler_dummy" for k in range(1, 8)]
+                  f"cw_out{k} out{k} 0 10f",
+                  f"cw_tap{k} tap{k} 0 4f"]
+    lines.append("xprescaler vdd 0 tap0 mc prescaled prescaler")
+    lines += [f"xdummy{k} vdd 0 tap{k} prescaler_dummy" for k in range(1, 8)]
     return "\n".join(lines)
 
 
 def buffered_phases():
-    """Lines for the ring's eight phase buffers with the 15 fF wire estimate on each output,
-    without the sampler clocks and divider inputs behind them.
+    """Lines for the ring's eight phase buffers (input stages on vs, powered up) with the
+    wire estimates on each output and tap, without the sampler clocks and divider inputs
+    behind them.
 
-    Those loads draw from vdd and sit behind two inverters of each buffer: taken off, they
+    Those loads draw from vdd and sit behind three inverters of each buffer: taken off, they
     moved the ring's frequency by 0.01 to 0.04 % at tt, ss and ff and took 40 to 55 % off
-    the CPU of a ring transient. Benches that read only the ring's frequency, vs or the
+    the CPU of a ring transient (measured before the buffers had their input stage on vs).
+    Benches that read only the ring's frequency, vs or the
     ring's current use this; benches that read the buffers' outputs keep loaded_outputs."""
     lines = []
     for k in range(8):
-        lines += [f"xbuffer{k} vdd 0 p{k} out{k} phase_buffer",
-                  f"cw_out{k} out{k} 0 15f"]
+        lines += [f"xbuffer{k} vdd 0 vs 0 p{k} out{k} tap{k} phase_buffer",
+                  f"cw_out{k} out{k} 0 10f",
+                  f"cw_tap{k} tap{k} 0 4f"]
     return "\n".join(lines)
 
 

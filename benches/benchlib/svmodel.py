@@ -22,11 +22,14 @@ SCALARS = ("fref", "vmid", "pump_up_sens", "pump_dn_sens", "pfd_delay", "pfd_res
            "div_sens", "buf_delay", "buf_sens")
 POSITIVE = ("fref", "vmid", "pfd_reset", "lpf_r", "lpf_c1", "lpf_c2", "hold_r", "reg_pole")
 TABLES = {"pump": ("pump_v", "pump_up", "pump_dn"), "psr": ("psr_f", "psr_mag", "psr_phase")}
+# The ring against vdd at a held vs and vdd into vctrl, on the psr grid; the ripple runs need
+# them, the logic bench's parameter files predate them
+SUPPLY = ("kvdd", "kvdd_slow", "kvdd_pole", "ctrl_mag", "ctrl_phase")
 BANDS = 8
 ICP_CODES = 4
 
 # Ripple paths, as bits of the model's path mask
-PATHS = {"ring": 1, "buffer": 2, "divider": 4, "pfd": 8, "pump": 16}
+PATHS = {"ring": 1, "buffer": 2, "divider": 4, "pfd": 8, "pump": 16, "load": 32, "vctrl": 64}
 
 # Output lines of the harness and their count of numbers
 LINES = {"edge": 2, "preset": 2, "ripple": 3, "release": 1, "cold": 3, "unlocked": 1,
@@ -77,6 +80,27 @@ def _array(parameters, name, count=None):
     return values
 
 
+def supply_lines(parameters, count):
+    """Lines of the supply paths beside vs, all of them or none."""
+    given = [name for name in SUPPLY if name in parameters or f"{name}_0" in parameters]
+    if not given:
+        return []
+    if len(given) != len(SUPPLY):
+        raise ModelError("the supply paths need " + ", ".join(SUPPLY))
+    pole = _number("kvdd_pole", parameters["kvdd_pole"])
+    if pole <= 0:
+        raise ModelError(f"parameter kvdd_pole = {pole} must be positive")
+    magnitude = _array(parameters, "ctrl_mag", count)
+    if min(magnitude) <= 0:
+        raise ModelError("ctrl magnitudes must be positive")
+    phase = list(numpy.unwrap(_array(parameters, "ctrl_phase", count)))
+    lines = [f"kvdd {_number('kvdd', parameters['kvdd'])!r}",
+             f"kvdd_slow {_number('kvdd_slow', parameters['kvdd_slow'])!r}", f"kvdd_pole {pole!r}"]
+    lines += [f"ctrl_mag_{k} {value!r}" for k, value in enumerate(magnitude)]
+    lines += [f"ctrl_phase_{k} {float(value)!r}" for k, value in enumerate(phase)]
+    return lines
+
+
 def _count(parameters, name):
     if name not in parameters:
         return None
@@ -113,6 +137,8 @@ def parameter_text(parameters):
         lines.append(f"{group}_count {count}")
         for name, column in zip(names, columns):
             lines += [f"{name}_{k} {float(value)!r}" for k, value in enumerate(column)]
+        if group == "psr":
+            lines += supply_lines(parameters, count)
 
     count = _count(parameters, "ring_count")
     grid = _array(parameters, "ring_v", count)

@@ -1,0 +1,85 @@
+# Supply paths to the phases
+
+The ripple budget first counted the ring only through the regulator's rejection, and the phase buffers, divider, detector and pump by their own delay against vdd.
+Stepping vdd by 50 mV in transistor runs, each against the same run without the step, found three more paths.
+Each was large enough to break the ripple row, so we removed most of each in the circuit and the model carries what is left.
+
+## The ring's frequency followed vdd at a held vs
+
+With vs held by a source at 1.0 V in band 5, the ring slowed after the step and was still slowing 290 ns later.
+
+| corner | ring, old buffer (ppm at 10 / 50 / 100 / 200 / 290 ns after the step) | ring, input stage on vs (ppm at 290 ns) |
+|---|---|---|
+| tt | +84 / +309 / +471 / +636 / +691 | -30 |
+| ss | +243 / +364 / +440 / +526 / +563 | -28 |
+| ff | +24 / +290 / +474 / +606 / +647 | -94 |
+
+A positive figure is a longer period.
+The ring drove each buffer's 295 fF coupling capacitor, behind which sat the self-biased first stage on the quiet rail.
+The rail follows vdd through its native follower, fully at DC and through a 1.5 MHz gate filter (200 kohm, 520 fF), and the first stage's gate-drain charge moves with it on every edge.
+The ring saw that charge almost whole through the much larger coupling capacitor.
+
+Each buffer now starts with an inverter (nfet_01v8_lvt 14/0.15 um, pfet_01v8_lvt 4/0.35 um) that drives the coupling capacitor, so the ring is loaded only by that inverter's gate.
+The ratio of 14 to 4 puts the input stage's trip point under the middle of the ring's swing, which brings the output duty to 48.3, 51.3 and 48.2 % at tt, ss and ff (spacing bench, nominal).
+The input stage runs at 40 % duty and the self-biased first stage at 60 %, so the benches start the coupling capacitors near 0.4 vs and 0.58 vdd, and the spacing bench now settles for 40 ns.
+
+## The ring's supply current followed vdd
+
+With the input stage on vs, the same mechanism moved into the current that the ring and buffers draw from vs.
+Each edge of the first stage's output moves its gate-drain charge through the coupling capacitor, and that output swings the rail, which follows vdd.
+At a held vs of 1.0 V at tt the eight input stages drew 1.8 uA more at once and 3.3 uA more after 250 ns for the 50 mV step.
+The regulator feeds the ring open-loop through its pass devices, so its output resistance (about 75 ohm with the ring) turned this into ripple on vs.
+In the transistor loop at tt, with 20 mV at 1.77 MHz on vdd, vs moved 0.10 mV against vdd, -46.8 dB, where the .ac with psr's ring stand-in gave -57 dB, and out0 moved 55.8 ps peak to peak against the model's 23.1 ps (ripple_agreement 59 %).
+A transient of the regulator with the real ring and buffers, vctrl held, read -46.5 dB at 1.77 MHz.
+The stand-in draws a current that follows vs alone.
+
+Three circuit answers were tried, each with the model bench at tt.
+
+| buffer input stage | vs current against vdd (uA/mV, prompt and slow) | ripple_jitter (ps) | buffer delay (ps/mV) |
+|---|---|---|---|
+| on vs | 0.036 and 0.066 (step runs) | 76.3 at 0.93 MHz | 0.09 |
+| on vs, with a neutralising inverter and 11 fF from the rail back to g | 0.018 and 0.005 | 54.5 at 0.96 MHz | 0.40 |
+| on a native follower from vdd with its gate on vs | 0.016 and 0.007 | 41.7 at 1.12 MHz | 0.26 |
+
+We kept the follower (nfet_03v3_nvt 8/0.5 um with 2 pF on its output, vb).
+The input stage's charge then comes from vdd, and vs only sets vb's level through the follower's gate.
+The neutralising capacitor, tried on the old buffer without the input stage, moved the ring from +587 ppm to -485 ppm at 2.0 um, too steep to trim over the corners.
+The follower's drain-induced lowering lets vb move 7 % of vdd, which takes the buffers' delay against vdd from 0.09 to 0.26 ps/mV, just over the plan's 0.25.
+A longer native (l = 0.8 um, where the kit's native model has a bin) moved vb 4 % but sat 0.18 V lower and did not lower the total.
+
+## vdd into vctrl
+
+With the pump off, the filter on vctrl and the regulator on the ring, the same step kicked vctrl at once and the kick decayed with R C2 into C1.
+
+| corner | old: vctrl 1 ns after the step (mV) | with the input cascodes (mV) |
+|---|---|---|
+| tt | +0.45 (regulator alone +0.38, pump alone +0.07) | +0.14 |
+| ss | +0.41 | +0.15 |
+| ff | +0.50 | +0.14 |
+
+The regulator's input device Xinc (lvt, 144/0.5 um) has its drain on vg, and vg follows vdd through the 8 pF compensation capacitor by design, so that the pass devices' gate-source voltage holds.
+Its gate-drain capacitance carried the step into C2 (about 40 fF once the regulator was doubled).
+Native cascodes (nfet_03v3_nvt, as wide as the input devices) now hold both input drains near vs - 0.2 V, with their gate 0.15 V under vs from 7.5 kohm and one 20 uA unit of the tail mirror, decoupled by 2 pF.
+At vctrl = 0.955 V at tt the input device keeps 0.42 V across it and the cascode 0.51 V, and at 1.25 V 0.37 and 0.17 V.
+Above about 1.25 V the cascode leaves saturation and the coupling returns, but the loop locks near vmid.
+What is left is the pump's output devices and a slower dip as the tail moves with the regulator's recovery, about 5 fF in all at 100 kHz.
+With the cascodes and the buffers' input stage on vs, the psr bench's worst rejection at tt read -44.2 dB (at 100 MHz), where it had read -39.1 dB.
+
+## In the model
+
+The model bench now measures, at the lock point of N = 16:
+
+- the ring's frequency against vdd at a held vs, and the vs current of the ring and buffers against vdd, from two transient runs with and without a 50 mV step. Each is fitted as a prompt part and a part through the quiet rail's gate filter (104 ns); both parts are linear in the fit, so a path near zero gives a figure near zero rather than an undecided time constant.
+- the rejection (vs over vdd) in an .ac of the regulator on psr's stand-in, with the measured vs current against vdd drawn from vs by a transconductance through the same two parts.
+- vctrl over vdd in an .ac of bias, pump, filter, regulator and the stand-in, with vctrl set through 1 MH from its lock level (a short at DC, open over the sweep) and the detector's outputs and the logic's levels following vdd.
+
+The linear ripple sweep and the real-number model carry the ring through vs, the ring's load and vctrl beside the buffers, the divider, the detector and the pump.
+At tt the model bench reads ripple_jitter 41.7 ps at 1.12 MHz: the ring through vs 31.9 ps, the buffers 8.0 ps, the divider 5.3 ps, the detector 2.2 ps, vctrl 1.7 ps and the ring's load 1.3 ps (paths alone, peak to peak; they add as complex numbers).
+
+The loop bench runs the whole transistor loop again with 20 mV on vdd at the model's worst frequency from half the bandwidth to fref/2, from the same preset and step, for two ripple periods, and compares out0 edge by edge with the same run without ripple over the second period.
+At tt it read 43.0 ps at 1.37 MHz on transistors against the model's 42.6 ps (ripple_agreement 0.97 %), where the model without these paths gave 23.1 ps against 55.8 ps.
+
+## Runs
+
+The step runs were scratch decks outside the repository: the extracted ring, eight buffers with samplers, prescaler, dummies and counters on a held vs (ring paths), and bias, pump, filter, regulator and ring (vctrl path), 50 mV on vdd at 100 ns in 1 ns against the same run without it, at tt, ss and ff with vctrl at 0.955 V.
+The model and loop figures are from `signoff sim signoff/bervane.toml model --corner tt` and `... loop --corner tt` on the tree as committed with this note; the CI run in the README gives every corner.

@@ -1,9 +1,15 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+# The environment that make setup builds, where it exists
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all test layout layout-plot loop signoff ci plots crossings
+.PHONY: all setup test layout layout-plot loop signoff ci plots crossings ring-rc
 
 all: test
+
+# System packages and build/venv, as CI has them
+setup:
+	bash scripts/setup.sh
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t .
@@ -25,7 +31,7 @@ build/extracted/ring_core_merged.spice: build/gds/ring_core.gds circuits/ring_co
 layout-plot: build/gds/ring_core.gds
 	klayout -zz -r scripts/layout_plot.py -rd gds=build/gds/ring_core.gds -rd out=doc/plots/ring_core_layout.png
 
-loop:
+loop: layout
 	signoff sim signoff/bervane.toml loop --corner tt
 
 signoff: layout
@@ -38,7 +44,7 @@ ci: test
 	$(MAKE) signoff
 
 # The plots of doc/plots, from the bands, loop and model benches at tt
-plots:
+plots: layout
 	signoff sim signoff/bervane.toml bands loop model --corner tt --samples 0 --out build/plots
 	$(PYTHON) scripts/plots.py lock build/plots/spec/loop/tt
 	$(PYTHON) scripts/plots.py tuning build/plots/spec/bands/tt
@@ -47,5 +53,11 @@ plots:
 # Each block's shortest bench and the model bench at the crossings of the
 # specification's ranges, outside CI; writes doc/crossings.rst
 CROSSINGS_RUN ?= crossings
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py --run "$(CROSSINGS_RUN)"
+
+# Magic's resistive extraction of the ring core, and the spacing bench's nominal
+# run at tt on it against the capacitance-only one, outside CI
+RING_RC ?= build/ring_rc
+ring-rc: build/extracted/ring_core_merged.spice
+	$(PYTHON) scripts/ring_rc.py --gds build/gds/ring_core.gds --out $(RING_RC)

@@ -1,17 +1,23 @@
 # Bervane
 
+```
+make setup loop    # packages and build/venv, the ring core's layout and extraction, the loop bench at tt
+make setup test    # packages and build/venv, the unit tests and the logic's unit bench
+```
+
 Bervane is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 40 MHz
 reference by N = 12 to 16 and delivers eight phases at 480 to 640 MHz to the samplers of a
 quarter-rate, phase-averaging receiver. The ring oscillator is fed from a replica regulator
-whose reference is the loop-filter voltage, so supply ripple reaches the ring only through the
-regulator's rejection. Every analog block is a hand-written ngspice subcircuit on the kit's
+whose reference is the loop-filter voltage, and each phase buffer's input stage runs from a
+copy of the ring's supply, so supply ripple reaches the ring mainly through the regulator's
+rejection. Every analog block is a hand-written ngspice subcircuit on the kit's
 devices, with res_high_po and cap_mim_m3_1 as the passives. The control logic is synthesisable
 SystemVerilog for sky130_fd_sc_hd, and a real-number SystemVerilog model of every block runs
 around that same logic in Verilator.
 
 ```
  ref ─► pfd ─up/dn─► cp ─► lpf ──vctrl──► regulator ──vs──► ring_core ─p0..p7─► 8 × phase_buffer ─► 8 × sampler_load
-         ▲           ▲ hold, icp             ▲ band           ▲ band, kick          │ (out0)
+         ▲           ▲ hold, icp             ▲ band           ▲ band, kick          │ (tap0)
          │           vmid                                                          ▼
          └──── fb ◄── swallow (M, A) ◄── mc/out ──► prescaler (4/5, TSPC) ◄────────┘
  bias (constant gm) ─► cp, regulator, vmid            logic at 40 MHz ─► pd, hold, kick, band, m4, a, icp

@@ -4,15 +4,16 @@ Bervane datasheet
 Bervane is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 40 MHz
 reference by N = 12 to 16 and delivers eight phases, 45 degrees apart, at 480 to 640 MHz to
 the clock inputs of a quarter-rate, phase-averaging receiver's samplers. The ring oscillator
-runs from a replica regulator whose reference is the loop-filter voltage, so supply ripple
-reaches the ring only through the regulator's rejection. The loop calibrates itself: after
+runs from a replica regulator whose reference is the loop-filter voltage, and each phase
+buffer's input stage runs from a copy of the ring's supply, so supply ripple reaches the ring
+mainly through the regulator's rejection. The loop calibrates itself: after
 power-up it holds the filter at vmid, picks one of eight ring bands by a binary search on
 fb counts, releases the loop and reports lock.
 
 ::
 
    ref ─► pfd ─up/dn─► cp ─► lpf ──vctrl──► regulator ──vs──► ring_core ─p0..p7─► 8 × phase_buffer ─► out0..out7
-           ▲           ▲ hold, icp             ▲ band           ▲ band, kick          │ (out0)
+           ▲           ▲ hold, icp             ▲ band           ▲ band, kick          │ (tap0)
            │           vmid                                                          ▼
            └──── fb ◄── swallow (M, A) ◄── mc/out ──► prescaler (4/5, TSPC) ◄────────┘
    bias (constant gm) ─► cp, regulator, vmid            logic at 40 MHz ─► pd, hold, kick, band, m4, a, icp
@@ -31,7 +32,7 @@ reference              40 MHz square wave at vdd levels (ref); it also clocks th
 division               N = 4 M + A, M = 3 or 4, A = 0 to 3, so N = 12 to 16
 output frequency       N × 40 MHz, 480 to 640 MHz
 output load            one receiver sampler clock input (a StrongARM tail and precharge
-                       devices) and 15 fF of route on each of out0 to out7
+                       devices) and 10 fF of route on each of out0 to out7
 =====================  ====================================================================
 
 Ports
@@ -45,7 +46,8 @@ port        direction  function
 vdd, vss    supply     1.8 V supply and ground
 ref         in         40 MHz reference, through the detector's input buffer
 out0..out7  out        the eight phases, out_k k × T/8 after out0, rail to rail on vdd
-pd          in         power-down of the bias and the regulator, which takes the ring's supply
+pd          in         power-down of the bias, the regulator (which takes the ring's supply)
+                       and the phase buffers, whose outputs park low
 hold        in         pump off and vctrl held at vmid, from the logic
 kick        in         holds the ring in its differential start state, from the logic
 band0..2    in         ring band, from the logic
@@ -102,8 +104,8 @@ Modes
 =========  =====  ==========================================================================
 state      code   behaviour
 =========  =====  ==========================================================================
-OFF        0      pd, hold and kick asserted; the bias, regulator and ring are off, the
-                  phase buffers are not
+OFF        0      pd, hold and kick asserted; the bias, regulator, ring and phase buffers
+                  are off and out0 to out7 are low
 POWER      1      bias and regulator start while the hold buffer brings vctrl and C1 to
                   vmid, 60 cycles (1.5 µs)
 PRECHARGE  2      the same before every later search, 60 cycles

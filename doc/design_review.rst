@@ -7,8 +7,11 @@ show with a concrete case. A second reading of the plan and the specification ad
 cases on the control logic (S1 to S3). After the first closed loop a reviewer who had no part
 in the plan read the specification, the plan and the loop's measured figures and reported
 faults between the parts still to be built (SR1 to SR5); the review of the first loop added
-SR6 and SR7 from simulations of the landed design. Each fault below has been worked into the
-plan, and the last column names the bench or test that covers it today.
+SR6 and SR7 from simulations of the landed design. A third reading, at the review of the logic,
+the model and the ring's layout, added TR1 to TR9 from the crossings, the area script, the
+layout script and transistor runs with a disturbance on vdd. Each fault below has been worked
+into the plan, and the last column names the bench or test that covers it today; TR4, TR5,
+TR7 and TR9 belong to the range work and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +206,73 @@ plan, and the last column names the bench or test that covers it today.
      - Buffers at most 0.25 ps/mV at every corner, with duty cycle and spacing kept.
      - model bench (row ripple_jitter, with each path's share and buffer_ps_per_mv printed
        at its corner).
+   * - TR1
+     - The ring's vs and vss were single 0.8 µm met1 rails fed from one end, so the far
+       stages sat 11 to 22 mV low at 1 to 2 mA, several ps of systematic phase error that the
+       capacitance-only extraction can't show.
+     - critical
+     - Rails strapped over the columns and fed from both ends; a resistive extraction
+       outside CI shows the drop and the spacing with it.
+     - layout/ring_core.py (1.6 µm met1 rails with met2, met3 and met4 straps, pins at both
+       ends and in the middle); ``make ring-rc`` and the design note "Ring core rails".
+   * - TR2
+     - out0 clocked the prescaler, whose clock devices' charge follows its count, so
+       sampler 0 carried 2 to 5 ps of pattern jitter that an averaged spacing figure hides.
+     - major
+     - The prescaler is clocked from a tap inverter on buffer 0's internal node, with the
+       same tap and a dummy on every buffer; spacing judged cycle by cycle with the divider
+       running.
+     - circuits/phase_buffer.spice and bervane_core.spice (tap); spacing bench (worst single
+       cycle of 16 with the prescaler and counters running) and its unit test with a 3 ps
+       shift on every fourth edge.
+   * - TR3
+     - pd left the phase buffers biased at their trip points, about 1 mA for the eight at
+       tt.
+     - major
+     - Every phase buffer powers down: g held at vdd, the self-bias opened, out and tap
+       low.
+     - standby bench (standby_ua at every corner).
+   * - TR4
+     - At ss, 1.71 V, -40 °C every usable span starts above vmid, so the search picks band 7
+       for every N and the bandwidth later reaches 4 to 5 MHz.
+     - major
+     - The search level follows the ring; a status bit for vctrl leaving the usable span;
+       the model at every crossing.
+     - not built yet (range work).
+   * - TR5
+     - The crossings and the spacing samples take CI to 72 to 80 minutes.
+     - major
+     - CI within 75 minutes on 8 cores with both configurations; buffers start at their
+       settled charge; the longest benches first.
+     - the README's CPU table; the second configuration is not built yet (range work).
+   * - TR6
+     - With 20 mV at 3 MHz on vdd the transistor loop moved out0 by 52 to 55 ps peak to peak
+       where the model gave 18.9 ps: the ring slowed 17 ppm/mV at a held vs through the
+       buffers' input, and a vdd step kicked vctrl through a node that follows vdd.
+     - critical
+     - Every path from vdd to the ring's frequency and to vctrl removed in the circuit or
+       carried by the model; the transistor loop with ripple against the model within 20 %.
+     - loop bench (ripple_transistor_ps, ripple_agreement_pct, row ripple_agreement); model
+       bench (ripple_jitter with the shares of the ring's load, its supply current and
+       vctrl); the design note "Supply paths to the phases".
+   * - TR7
+     - Three rows miss at crossings inside the specified range.
+     - critical
+     - A second configuration with three crossings in CI.
+     - not built yet (range work); signoff/bervane_range.limits.toml is in place.
+   * - TR8
+     - The area script counted one unit of each multiplied device.
+     - major
+     - Every unit counted; MIM over circuits stated, not assumed.
+     - scripts/area_estimate.py and its unit tests (m and mult on each kind of device); the
+       README's area table.
+   * - TR9
+     - The bandwidth sits at 2.7 to 2.8 MHz at tt against the customer's 2 MHz, and Icp R
+       moves from 0.068 to 0.150 V over the corners and crossings.
+     - major
+     - The pump's reference is a voltage over a res_high_po resistor matched to R;
+       bandwidth 2.0 MHz ±10 % at tt.
+     - not built yet (range work).
 
 Figures against the fixes
 -------------------------

@@ -21,10 +21,12 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # RULES
 SD = 0.29          # contacted source or drain: licon and 0.06 to the gate
@@ -39,9 +41,11 @@ LINE_PITCH = 0.6
 TRACK = 0.3        # met3 bus track
 TRACK_PITCH = 1.1  # 0.8 to the shields: half the coupling of the least spacing
 VERTICAL = 0.3     # met2 wire across the bus
-RAIL = 1.6         # met1 rail, with met2 on it and a met3 strap over it and the lines
+RAIL = 1.6         # met1 rail, with met2 on it and met3 and met4 straps over it and the lines
 VIA1_PITCH = 0.5
 VIA2_PITCH = 0.6
+VIA3_PITCH = 0.6
+VIA3_ROWS = 2
 GAP = 0.15         # between devices, past the gate pad
 IMPLANT = 0.125
 LVT = 0.18
@@ -374,8 +378,9 @@ def drivers(flat, half_n, half_p, lower, upper, n_edge, x_array):
 
 
 # RAIL STRAPS
-# The rails carry the whole ring current to the far stage, so each has met2 on
-# it and a met3 strap over it and the gate lines, joined along its length.
+# The rails carry the whole ring current to the stages, so each has met2 on
+# it and met3 and met4 straps over it and the gate lines, joined along its
+# length. The met4 strap also takes the feed at the middle of the rail.
 
 def strap(canvas, half, x_array, x_end):
     low, high = half.rail
@@ -384,7 +389,15 @@ def strap(canvas, half, x_array, x_end):
         canvas.cut(VIA1, x, low + 0.4, 0.15)
     for x in cuts_along(x_array + 0.2, x_end + 1.3, 0.2, VIA2_PITCH):
         canvas.cut(VIA2, x, high - 0.4, 0.2)
-    canvas.box(MET3, x_array, half.line0 - LINE / 2, x_end + 1.5, high)
+    bottom = half.line0 - LINE / 2
+    canvas.box(MET3, x_array, bottom, x_end + 1.5, high)
+    canvas.box(MET4, x_array, bottom, x_end + 1.5, high)
+
+    # via3 rows clear of the via2 row, over the gate lines
+    for row in range(VIA3_ROWS):
+        y = bottom + 0.4 + row * VIA3_PITCH
+        for x in cuts_along(x_array + 0.2, x_end + 1.3, 0.2, VIA3_PITCH):
+            canvas.cut(VIA3, x, y, 0.2)
 
 
 # THE CORE
@@ -531,9 +544,12 @@ def build():
         label(MET3, phase, x_array + 0.5, y)
     label(MET1, "vss", x_array, rail_y)
     label(MET1, "vs", x_array, upper.y(sum(half_p.rail) / 2))
-    # the rails are pins at both ends, for a feed from both sides
+    # the rails are pins at both ends and on met4 at the middle, for a feed at three points
     label(MET3, "vss", x_end + 1.0, rail_y)
     label(MET3, "vs", x_end + 1.0, upper.y(sum(half_p.rail) / 2))
+    middle = (x_array + x_end + 1.0) / 2
+    label(MET4, "vss", middle, rail_y)
+    label(MET4, "vs", middle, upper.y(sum(half_p.rail) / 2))
     label(MET2, "kick", DRIVER_LEFT + 0.2, lower.y(half_n.line_y["kick"]))
     for k, band in enumerate(("band0", "band1", "band2")):
         label(MET3, band, driver_x(2 * k) + 1.0, n_edge + 1.4)

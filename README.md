@@ -164,8 +164,10 @@ build/gds/ring_core.gds (`make layout`, which also extracts it). Each of the eig
 a column with its NMOS below the phase bus and its PMOS above it, so every phase wire crosses
 the whole bus: the eight phase nets have the same wire length, the same taps and vss
 shields on both sides of their bus track. The band drivers sit at the left end. The vs and
-vss rails are 1.6 µm of met1 with met2 and met3 straps along their length and pins at both
-ends, and two tap rows keep every device within the latch-up spacing.
+vss rails are 1.6 µm of met1 with met2, met3 and met4 straps along their length and pins at
+both ends and in the middle, and two tap rows keep every device within the latch-up spacing.
+`make ring-rc` runs a resistive extraction of the core and the spacing bench's nominal run
+on it, outside CI (doc/notes/ring-rails.md).
 
 ![Ring core layout](doc/plots/ring_core_layout.png)
 

@@ -27,12 +27,13 @@ Cwg vg vss 20f $ wire estimate, 160 um met2 across the pass devices
 * INPUT CASCODES
 * vg follows vdd through Xcc, and Xinc's gate-drain capacitance carried a 50 mV
 * step on vdd into vctrl as a 0.38 mV kick at tt (about 40 fF into C2). Native
-* cascodes hold both input drains near vs - 0.3 V, so vdd no longer reaches the
-* input gates; their gate sits 0.3 V under vs so that they stay saturated up
-* to vctrl of about 1.25 V at tt.
+* cascodes hold both input drains near vs - 0.25 V, so vdd no longer reaches the
+* input gates. Their gate sits 0.22 V under vs: at 0.15 V the cascodes left
+* saturation at the 480 MHz point at ss (vctrl 1.16 V) and the rejection there
+* fell to -34.5 dB at 100 kHz.
 Xkr da gc dr vss sky130_fd_pr__nfet_03v3_nvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ native, so that its source sits near its gate; as wide as the input devices
 Xkc vg gc dc vss sky130_fd_pr__nfet_03v3_nvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ matched to Xkr
-Xrg vs gc vss sky130_fd_pr__res_high_po_0p35 l=7.5 $ about 7.5 kohm, 0.15 V at one tail unit
+Xrg vs gc vss sky130_fd_pr__res_high_po_0p35 l=11 $ about 11 kohm, 0.22 V at one tail unit
 Xsg gc nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of the tail mirror, 20 uA; off in power-down
 Xcg2 gc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, keeps the cascodes' kick on gc near 1 mV
 Cwdc dc vss 5f $ wire estimate

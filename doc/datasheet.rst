@@ -168,10 +168,13 @@ power                             ≤ 14 at tt  mW                 9.97      10.
   impulse sensitivity from charge kicks in one transient) and .noise of each source through
   the linear loop. ngspice's devices are silent in a transient, so no figure here is the
   jitter of a noiseless run.
-- The loop bench runs in two parts: 80 reference cycles with the ring and divider replaced by
-  an oscillator fitted to transistor runs at that corner (lock error and step), and 21 cycles
-  with every block on transistors (power, the count of 16 ring cycles a reference cycle, the
-  sign of the correction, and the model's agreement).
+- The loop bench runs in three parts: 80 reference cycles with the ring and divider replaced
+  by an oscillator fitted to transistor runs at that corner (lock error and step); the same
+  preset and step with every block on transistors for two periods of a ripple frequency near
+  the loop bandwidth, at least 21 cycles (power, the count of 16 ring cycles a reference
+  cycle, the sign of the correction, and the model's agreement); and that run again with
+  20 mV of ripple on vdd, compared edge by edge with it over the second ripple period
+  (ripple_transistor_ps, and ripple_agreement against the model's figure at that frequency).
 - The phase spacing is the worst single cycle of 16 with the prescaler and counters running,
   untrimmed. 29 of the 30 seeds read 5.07 ps or less; one reads 7.37 ps, where mismatch in
   the ring's NMOS legs puts phase 0 about 3 ps early. The row is on the pending list, and
@@ -309,13 +312,14 @@ What was not run
 
 - Layout of every block but the ring core; their areas are estimates, and their wire loads
   are estimates in the schematics.
-- A resistive extraction of the ring core; CI simulates its capacitance-only extraction.
-- The crossings on this design (above), and the supply paths from vdd to the phases beyond
-  those the model carries (the regulator's rejection, the phase buffers' and divider's delay
-  against vdd, the detector and the pump).
+- The resistive extraction of the ring core in CI; CI simulates its capacitance-only
+  extraction, and ``make ring-rc`` (doc/notes/ring-rails.md) ran the spacing bench's nominal
+  run on the resistive one outside CI.
+- The crossings on this design (above).
 - A noise transient: random jitter and phase noise are estimates.
 - The reference's own phase noise, which is outside the IP.
-- A standby current with pd asserted; the phase buffers have no power-down yet.
+- The divider's current in the hundreds of microseconds after pd rises, except in two runs
+  outside the standby bench (doc/notes/standby-current.md).
 - The logic at tt in the flow, and its gate-level simulation.
 - The logic's bench runs on model parameters written from model bench runs of an earlier
   schematic ring (model/parameters); it was not rerun on this design's parameters.

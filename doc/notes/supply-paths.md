@@ -59,11 +59,22 @@ With the pump off, the filter on vctrl and the regulator on the ring, the same s
 
 The regulator's input device Xinc (lvt, 144/0.5 um) has its drain on vg, and vg follows vdd through the 8 pF compensation capacitor by design, so that the pass devices' gate-source voltage holds.
 Its gate-drain capacitance carried the step into C2 (about 40 fF once the regulator was doubled).
-Native cascodes (nfet_03v3_nvt, as wide as the input devices) now hold both input drains near vs - 0.2 V, with their gate 0.15 V under vs from 7.5 kohm and one 20 uA unit of the tail mirror, decoupled by 2 pF.
-At vctrl = 0.955 V at tt the input device keeps 0.42 V across it and the cascode 0.51 V, and at 1.25 V 0.37 and 0.17 V.
-Above about 1.25 V the cascode leaves saturation and the coupling returns, but the loop locks near vmid.
+Native cascodes (nfet_03v3_nvt, as wide as the input devices) now hold both input drains near vs - 0.25 V, with their gate 0.22 V under vs from 11 kohm and one 20 uA unit of the tail mirror, decoupled by 2 pF.
+With the gate 0.15 V under vs, at vctrl = 0.955 V at tt the input device kept 0.42 V across it and the cascode 0.51 V, and at 1.25 V 0.37 and 0.17 V.
+At ss, though, vg sits lower, and the cascodes left saturation at the psr bench's 480 MHz point (band 0, vctrl 1.16 V): the rejection there fell to -34.5 dB at 100 kHz, against the -35 dB row.
+With 0.22 V the same point reads -37.3 dB (at 100 MHz), and 0.30 V read -35.8 dB, where the input devices run short of drain voltage.
+Above the cascodes' range the coupling returns, but the loop locks near vmid.
 What is left is the pump's output devices and a slower dip as the tail moves with the regulator's recovery, about 5 fF in all at 100 kHz.
 With the cascodes and the buffers' input stage on vs, the psr bench's worst rejection at tt read -44.2 dB (at 100 MHz), where it had read -39.1 dB.
+
+## What the model can't resolve
+
+The ring and buffers' supply current against vdd that is left with the follower is small, and the step runs don't resolve it.
+At tt, on the same netlists, the prompt and slow parts read -0.005 and +0.024 uA/mV with the step at 40 ns, -0.006 and +0.026 uA/mV with it at 47 ns, and -0.0015 and +0.0057 uA/mV for a step of 100 mV instead of 50 mV.
+The same bench at tt in the CI run read +0.024 and -0.010 uA/mV at its own lock point.
+With the regulator's output resistance of about 75 ohm, 0.02 uA/mV is about 30 uV of vs for 20 mV of ripple, which is as large as the regulator's own feedthrough near 1 MHz, so the model's ring path moves with the figure.
+psr's stand-in load, whose current follows vs alone, is itself uncertain here: at ff its .ac reads -50.6 dB at 1 MHz, and the transistor loop there moved half as much as a model on that figure predicts.
+A transient of the regulator with the real ring and buffers at a few frequencies below 3 MHz would settle both, at about 500 s of CPU at each corner, which the model bench's allowance does not hold.
 
 ## In the model
 

@@ -98,7 +98,7 @@ regulator (3.71 / 4.17 / 3.43 ps), whose output noise reads 7.2 / 9.5 / 6.3 nV/â
 ### Phase spacing
 
 The spacing bench runs the regulator, the extracted ring and the eight buffers with their
-sampler loads at 640 MHz, with the prescaler and counters dividing by 16 behind out0, and
+sampler loads at 640 MHz, with the prescaler and counters dividing by 16 behind buffer 0's tap, and
 judges every one of 16 consecutive cycles, untrimmed, over the 30 mismatch seeds. 29 seeds
 read 5.07 ps or less and one reads 7.37 ps. In that seed phase 0 comes about 3 ps early, and
 every other phase is measured from it; with the mismatch of the ring's NMOS legs removed (in a
@@ -234,6 +234,7 @@ longest bench; its allowance is for tt.
 
 On a fresh machine with the tools below, from the repository's root:
 
+    make setup         # system packages if missing, and build/venv with requirements.txt
     make test          # unit tests of the measurement code and the RTL reset and unit benches (about a minute)
     make layout        # the ring core's GDS, its extraction and the netlist with joined fingers
     make layout-plot   # doc/plots/ring_core_layout.png from the GDS
@@ -241,6 +242,7 @@ On a fresh machine with the tools below, from the repository's root:
     make ci            # the tests, then signoff run of every configuration in signoff/, then the pending list
     make plots         # the three plots in doc/plots, from the bands, loop and model benches at tt
     make crossings     # the crossings, outside CI; writes doc/crossings.rst
+    make ring-rc       # a resistive extraction of the ring core and the spacing bench's nominal run on it, outside CI
 
 `bash .ci/run` installs what CI needs (apt packages if missing, and a venv with
 requirements.txt) and runs its test command, `make ci`. One bench at one corner is
@@ -252,8 +254,8 @@ requirements.txt) and runs its test command, `make ci`. One bench at one corner 
   section by section).
 - Verilator 5 (the model, built with `--binary --timing`) and Icarus Verilog (the RTL reset
   test); .ci/run installs both if missing.
-- Python 3 with NumPy and the klayout module (the layout script); matplotlib only for
-  `make plots`.
+- Python 3 with NumPy and the klayout module (the layout script), and matplotlib for
+  `make plots` (requirements.txt).
 - Magic and netgen with the kit's tech files (signoff's extraction, drc and lvs), and KLayout
   (the kit's DRC deck and the layout plot).
 - OpenROAD-flow-scripts under $FLOW_HOME (platform sky130hd) with Yosys and OpenROAD, for
@@ -278,16 +280,22 @@ cycles would take about 35 minutes a corner. The loop bench therefore uses the t
    against vs from the same runs. The fitted ring's own lock point is found first, and the
    reference then steps 1 ns after an fb edge. The run lasts 80 reference cycles.
    lock_error_ps, step_ps and cycles_to_lock come from this run.
-3. Every block on transistors: 21 reference cycles from the preset, the first aligned on the
+3. Every block on transistors from the preset, the first reference edge aligned on the
    first fb edge (found by a 30 ns start run of the same deck with the reference held low,
    because the divider's dynamic latches can start in another state than in the preset's
-   runs) while the buffers' coupling settles, then the 1 ns step. The bench fails
-   unless every reference cycle holds 16 ring cycles and the pump's first response moves
-   vctrl the way that removes the error. power_mw comes from this run.
+   runs), then the 1 ns step, for two periods of the ripple frequency below and at least 21
+   reference cycles. The buffers' coupling capacitors start near their running charge. The
+   bench fails unless every reference cycle holds 16 ring cycles and the pump's first
+   response moves vctrl the way that removes the error. power_mw comes from this run.
 4. The model, built from the block runs of the same bench, runs the same preset, the same
    reference edges and the same step. agreement_pct is the rms difference of the two phase
    errors over the 20 cycles after the step over the rms of the transistors'. The model also
    settles from its own lock point after the settling run's step (model_cycles_to_lock).
+5. The run of step 3 again with 20 mV of ripple on vdd from t = 0, at the frequency of the
+   model's largest ripple figure from half the loop bandwidth to fref/2. out0's edges are
+   compared one by one with step 3's over the second ripple period: ripple_transistor_ps is
+   their peak-to-peak difference, and ripple_agreement_pct its distance from the model's
+   linear figure at that frequency.
 
 ## Layout of the tree
 

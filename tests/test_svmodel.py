@@ -92,6 +92,18 @@ def rms(values):
     return math.sqrt(numpy.mean(numpy.square(values)))
 
 
+def refused(test, make, cases):
+    """Each (key, value) case, the key removed where value is None, must stop the writer."""
+    for key, value in cases:
+        values = make()
+        if value is None:
+            del values[key]
+        else:
+            values[key] = value
+        with test.subTest(key=key), test.assertRaises(svmodel.ModelError):
+            svmodel.parameter_text(values)
+
+
 class ParameterText(unittest.TestCase):
     def test_lists_and_keys_give_one_text(self):
         whole = parameters()
@@ -120,14 +132,7 @@ class ParameterText(unittest.TestCase):
         cases = [("kvs", None), ("lpf_r", float("nan")), ("lpf_c2", -1.0), ("pump_up", [1e-6] * 3),
                  ("ring_v", list(range(37, 0, -1))), ("icp_ratio", [1.0, 1.0]),
                  ("psr_mag", [0.0] * 7), ("fref", "forty")]
-        for key, value in cases:
-            values = parameters()
-            if value is None:
-                del values[key]
-            else:
-                values[key] = value
-            with self.subTest(key=key), self.assertRaises(svmodel.ModelError):
-                svmodel.parameter_text(values)
+        refused(self, parameters, cases)
 
 
 class SupplyPaths(unittest.TestCase):
@@ -149,15 +154,8 @@ class SupplyPaths(unittest.TestCase):
 
     def test_none_or_all(self):
         self.assertNotIn("kvdd", svmodel.parameter_text(parameters()))
-        for key, value in (("kvdd_pole", None), ("kvdd_slow", None), ("ctrl_mag", None), ("kvdd_pole", 0.0),
-                           ("ctrl_mag", [0.0] * 7), ("ctrl_phase", [0.0, 0.0])):
-            values = self.supplied()
-            if value is None:
-                del values[key]
-            else:
-                values[key] = value
-            with self.subTest(key=key), self.assertRaises(svmodel.ModelError):
-                svmodel.parameter_text(values)
+        refused(self, self.supplied, [("kvdd_pole", None), ("kvdd_slow", None), ("ctrl_mag", None),
+                                      ("kvdd_pole", 0.0), ("ctrl_mag", [0.0] * 7), ("ctrl_phase", [0.0, 0.0])])
 
 
 class Parse(unittest.TestCase):

@@ -127,7 +127,7 @@ doc/logic.rst describes the sequencer, the lock rules and the logic's own tests.
 Performance
 -----------
 
-Every figure below comes from one run, the CI run of 2026-12-21 on 66ebda2 (`bash .ci/run`
+Every figure below comes from one run, the CI run of 2026-12-22 on 56b022e (`bash .ci/run`
 on a clean clone), unless its line says otherwise. tt is 1.8 V and 25 °C; ss is 1.71 V and
 125 °C with high resistors and capacitors; ff is 1.89 V and -40 °C with low ones. The
 source column says what was simulated: the ring core is always its Magic extraction
@@ -137,27 +137,27 @@ source column says what was simulated: the ring core is always its Magic extract
 ================================  ==========  =================  ========  ========  ========  ========================================
 row                               limit       figure             tt        ss        ff        source
 ================================  ==========  =================  ========  ========  ========  ========================================
-band_low                          ≤ 480       MHz                342.7     311.8     360.5     bands bench, transistors
-band_high                         ≥ 640       MHz                1305      1230      1484      bands bench, transistors
-band_overlap                      ≥ 10        %                  91.1      91.8      91.6      bands bench, transistors
-supply_rejection                  ≤ -35       dB                 -39.1     -37.2     -39.0     psr bench, transistor .ac
-supply_rejection_mismatch         ≤ -35       dB, 30 seeds       -37.9                         psr bench, transistor .ac
-output_pole                       ≥ 25        MHz                32.2      29.4      41.8      psr bench, transistor .ac
-phase_spacing                     ≤ 6         ps, 30 seeds       7.37                          spacing bench, transistors; **missed**
-duty_cycle                        ≤ 3         %, 30 seeds        0.72                          spacing bench, transistors
-ring_startup                      ≥ 300       MHz                401.0     314.8     557.8     startup bench, transistors
-hold_settling                     ≤ 10        mV                 1.07      2.09      0.20      hold bench, transistors
+band_low                          ≤ 480       MHz                330.2     304.9     350.5     bands bench, transistors
+band_high                         ≥ 640       MHz                1306      1204      1470      bands bench, transistors
+band_overlap                      ≥ 10        %                  91.3      91.9      91.8      bands bench, transistors
+supply_rejection                  ≤ -35       dB                 -44.1     -37.3     -44.3     psr bench, transistor .ac
+supply_rejection_mismatch         ≤ -35       dB, 30 seeds       -42.1                         psr bench, transistor .ac
+output_pole                       ≥ 25        MHz                32.1      29.3      41.4      psr bench, transistor .ac
+phase_spacing                     ≤ 6         ps, 30 seeds       22.78                         spacing bench, transistors; **missed**
+duty_cycle                        ≤ 3         %, 30 seeds        2.33                          spacing bench, transistors
+ring_startup                      ≥ 300       MHz                397.9     311.6     553.7     startup bench, transistors
+hold_settling                     ≤ 10        mV                 1.07      2.10      0.20      hold bench, transistors
 divider_margin                    ≥ 1.1                          2.0       2.0       2.0       divider bench, transistors
-ripple_jitter                     ≤ 60        ps peak to peak    24.7      28.6      18.5      model
-random_jitter                     ≤ 15        ps rms             5.53      5.97      5.00      model, estimate
-bandwidth_low                     ≥ 1.2       MHz                2.55      2.88      1.98      model
-bandwidth_high                    ≤ 3.6       MHz                2.76      3.16      2.38      model
-peaking                           ≤ 2         dB                 1.06      0.92      1.49      model
-lock_time                         ≤ 15        µs                 7.65      8.70      6.75      model
-lock_typical, lock_all_corners    ≤ 100       ps                 9.1       32.5      11.1      loop bench, settling run
-lock_step                         ≥ 500       ps                 1170      1082      1205      loop bench, settling run
-model_agreement                   ≤ 20        %                  1.7       3.7       4.8       loop bench, model against transistors
-power                             ≤ 14 at tt  mW                 9.97      10.24     11.02     loop bench, every block on transistors
+ripple_jitter                     ≤ 60        ps peak to peak    35.4      28.3      47.3      model
+random_jitter                     ≤ 15        ps rms             5.52      5.73      4.94      model, estimate
+bandwidth_low                     ≥ 1.2       MHz                2.54      2.84      1.94      model
+bandwidth_high                    ≤ 3.6       MHz                2.71      3.12      2.32      model
+peaking                           ≤ 2         dB                 1.06      0.90      1.51      model
+lock_time                         ≤ 15        µs                 7.58      8.95      6.80      model
+lock_typical, lock_all_corners    ≤ 100       ps                 8.8       32.8      11.0      loop bench, settling run
+lock_step                         ≥ 500       ps                 1199      1089      1234      loop bench, settling run
+model_agreement                   ≤ 20        %                  1.7       1.7       2.2       loop bench, model against transistors
+power                             ≤ 14 at tt  mW                 10.60     10.83     11.75     loop bench, every block on transistors
 ================================  ==========  =================  ========  ========  ========  ========================================
 
 - The three rows over 30 seeds are mismatch runs at tt alone, each seed judged, the worst
@@ -176,9 +176,16 @@ power                             ≤ 14 at tt  mW                 9.97      10.
   20 mV of ripple on vdd, compared edge by edge with it over the second ripple period
   (ripple_transistor_ps, and ripple_agreement against the model's figure at that frequency).
 - The phase spacing is the worst single cycle of 16 with the prescaler and counters running,
-  untrimmed. 29 of the 30 seeds read 5.07 ps or less; one reads 7.37 ps, where mismatch in
-  the ring's NMOS legs puts phase 0 about 3 ps early. The row is on the pending list, and
-  doc/notes/phase-spacing-mismatch.md records three design attempts.
+  untrimmed. 25 of the 30 seeds miss the limit (mean 10.4 ps) while the ring's own phases
+  read 0.9 to 3.6 ps: the phase buffers' input stage, which keeps supply ripple off the ring,
+  drives the coupling capacitor slowly and its mismatch moves both edges of a phase. Before it
+  the worst seed read 7.37 ps. The row is on the pending list (doc/notes/supply-paths.md,
+  doc/notes/phase-spacing-mismatch.md).
+- Two rows are the project's own: ripple_agreement (at most 20 %) holds the model's ripple
+  figure against the transistor loop with 20 mV on vdd near the loop bandwidth, and reads
+  23.6, 2.6 and 76.4 % (missed at tt and ff, on the pending list); standby_current (at most
+  10 µA, pd asserted with the reference running, samplers not counted) reads 0.91, 3.58 and
+  0.86 µA.
 
 The logic:
 
@@ -207,16 +214,16 @@ Two rows are goals that gate nothing.
 ================  ==========  =========  =========  =========  ==========================================
 row               limit       tt         ss         ff         source
 ================  ==========  =========  =========  =========  ==========================================
-reference_spur    ≤ -35 dBc   -84.3      -85.5      -77.6      pump bench, transistors, with the ring's
+reference_spur    ≤ -35 dBc   -80.8      -85.5      -78.1      pump bench, transistors, with the ring's
                                                                gain and the regulator's response measured
-power_stretch     ≤ 9 mW      9.97                             loop bench; **missed**
+power_stretch     ≤ 9 mW      10.60                            loop bench; **missed**
 ================  ==========  =========  =========  =========  ==========================================
 
 The spur comes from the pump's event each reference cycle and is set by its first harmonic;
-taken without the regulator's low-pass it reads -81.1, -81.2 and -75.3 dBc. Coupling from the
+taken without the regulator's low-pass it reads -77.8, -81.3 and -75.8 dBc. Coupling from the
 ring and the divider into vctrl is not in that bench (doc/notes/pump-spur.md). The 9 mW goal
 was given up for phase spacing: the ring, regulator and buffers at twice their width added
-about 4.2 mW.
+about 4.2 mW, and the buffers' input stages about 0.6 mW more.
 
 Other figures
 ~~~~~~~~~~~~~
@@ -225,12 +232,14 @@ Other figures
 figure                                          tt         ss         ff         source
 ==============================================  =========  =========  =========  =======================
 band in lock at 640 MHz                         5          7          1          loop bench
-Kn at that lock point (/V)                      2.66       2.12       2.59       loop bench
-phase buffer delay against vdd (ps/mV)          0.128      0.158      0.095      model bench
+Kn at that lock point (/V)                      2.61       2.09       2.51       loop bench
+phase buffer delay against vdd (ps/mV)          0.260      0.173      0.188      model bench
 divider delay against vdd (ps/mV)               0.124      0.147      0.070      model bench
-worst ripple frequency (MHz)                    39.5       39.3       39.5       model
-regulator output noise at 1 MHz (nV/√Hz)        7.2        9.5        6.3        model bench, .noise
-cycles until the error stays within 100 ps      7          7          29         loop bench, settling run
+worst ripple frequency (MHz)                    2.03       39.3       0.77       model
+ripple on transistors at the loop's frequency   32.3       24.6       26.8       loop bench, ps
+regulator output noise at 1 MHz (nV/√Hz)        6.7        8.6        6.2        model bench, .noise
+standby current, pd asserted (µA)               0.91       3.58       0.86       standby bench
+cycles until the error stays within 100 ps      7          7          30         loop bench, settling run
 ==============================================  =========  =========  =========  =======================
 
 Power and area

@@ -323,6 +323,31 @@ clone, schematic, tt, ss and ff), unless a line names another run:
   0.070 ps/mV with its fb edge taken from the prescaler (design note "Divider delay against
   the supply").
 
+From the CI run of 2026-12-22 on 56b022e (the design as it stands), for the third round:
+
+- TR1: the rails have met2, met3 and met4 straps and pins at both ends and in the middle; by
+  hand the lowest stage sits 0.49 mV under the pins at 10.78 mA (ff, band 7), and the
+  resistive extraction puts the stages within 0.49 mV of each other there but 5.14 mV under
+  the pins, most of it common to every stage (``make ring-rc``, design note "Ring core
+  rails"; on the pending list as ring_rail_drop). With the rails resistive the spacing error
+  at tt moves by 0.33 ps.
+- TR2: the prescaler is clocked from buffer 0's tap, and each buffer has the same tap and a
+  dummy. The spacing bench judges every single cycle of 16 with the divider running: 3.03 to
+  22.78 ps over 30 seeds (phase_spacing, pending), worse than before because of the buffers'
+  input stage added for TR6 (design note "Supply paths to the phases", section Cost).
+- TR3: standby_current reads 0.91, 3.58 and 0.86 µA with pd asserted (row of the project's
+  own, at most 10 µA); the divider draws more for some hundreds of microseconds after pd while
+  its floating nodes drift (pending, design note "Standby current").
+- TR6: every path found is removed in the circuit or carried by the model: the buffers' input
+  stage on a copy of vs (the ring's frequency against vdd at a held vs from 690 ppm to 30 ppm
+  for 50 mV at tt), native cascodes on the regulator's input (the vdd kick into vctrl from
+  0.45 to 0.14 mV), and the model bench measuring the ring's load and supply current against
+  vdd and vdd into vctrl. ripple_jitter reads 35.4, 28.3 and 47.3 ps; the transistor loop
+  with 20 mV near the bandwidth reads 32.3, 24.6 and 26.8 ps against the model's 40.0, 25.3
+  and 47.3 ps (ripple_agreement, missed at tt and ff, pending).
+- TR8: scripts/area_estimate.py counts every unit; the analog core is estimated at
+  0.238 mm².
+
 The reviewers found no fault in the power (6.7 mW planned against 14 mW; the loop bench
 reads 4.62 mW at tt), the area, or the random jitter budget (8 to 10 ps against 15 ps; the
 model bench estimates 7.33, 7.67 and 6.75 ps from simulated sensitivities and device noise,

@@ -37,11 +37,12 @@ with its source and run.
 
 ## Results
 
-Every figure in the table comes from one run, "CI of 2026-12-21 on 66ebda2": `bash .ci/run`
-on a clean clone with an empty HOME, which took 21 min 56 s on 8 cores (signoff's spec
-checks 1053 s, the planted faults 218 s). It ended SIGNOFF OPEN with 28 of 29 rows met and
-SIGNOFF PASS for the ring core alone. The one row missed is phase_spacing, on signoff/pending
-with three design attempts (below). The four planted faults were caught. tt is 1.8 V and
+Every figure in the table comes from one run, "CI of 2026-12-22 on 56b022e": `bash .ci/run`
+on a clean clone with an empty HOME, which took 42 min 40 s on 8 cores (signoff's spec checks
+2145 s, the planted faults 379 s). It ended SIGNOFF OPEN with 29 of 31 rows met and
+SIGNOFF PASS for the ring core alone. The rows missed are phase_spacing, which the phase
+buffers' new input stage made worse (below), and ripple_agreement at tt and ff, a row of the
+project's own; both are on signoff/pending. The four planted faults were caught. tt is 1.8 V and
 25 °C, ss is 1.71 V and 125 °C with high resistors and capacitors, ff is 1.89 V and -40 °C
 with low ones. Every bench simulates the ring core's Magic extraction; the other blocks are
 schematics. Rows marked model are the real-number model on parameters that the model bench
@@ -49,40 +50,43 @@ simulated in the same run at that corner.
 
 | row | figure | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|---|
-| band_low | lowest frequency of the usable spans | ≤ 480 MHz | 342.7 | 311.8 | 360.5 | bands | schematic with the extracted ring |
-| band_high | highest frequency of the usable spans | ≥ 640 MHz | 1305 | 1230 | 1484 | bands | schematic with the extracted ring |
-| band_overlap | smallest overlap of adjacent usable spans | ≥ 10 % | 91.1 | 91.8 | 91.6 | bands | schematic with the extracted ring |
-| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -39.1 | -37.2 | -39.0 | psr | schematic with the extracted ring |
-| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -40.04 to -37.93 | | | psr | schematic with the extracted ring |
-| output_pole | regulator output pole | ≥ 25 MHz | 32.2 | 29.4 | 41.8 | psr | schematic with the extracted ring |
-| phase_spacing | worst single-cycle spacing error at 640 MHz, 30 mismatch seeds at tt | ≤ 6 ps | 1.32 to 7.37 (missed in one seed) | | | spacing | schematic with the extracted ring |
-| duty_cycle | worst single-cycle duty error, the same seeds | ≤ 3 % | 0.45 to 0.72 | | | spacing | schematic with the extracted ring |
-| ring_startup | lowest ring frequency 1 µs after the power-up state | ≥ 300 MHz | 401.0 | 314.8 | 557.8 | startup | schematic with the extracted ring |
-| hold_settling | vctrl from vmid at the first band count | ≤ 10 mV | 1.07 | 2.09 | 0.20 | hold | schematic with the extracted ring |
+| band_low | lowest frequency of the usable spans | ≤ 480 MHz | 330.2 | 304.9 | 350.5 | bands | schematic with the extracted ring |
+| band_high | highest frequency of the usable spans | ≥ 640 MHz | 1306 | 1204 | 1470 | bands | schematic with the extracted ring |
+| band_overlap | smallest overlap of adjacent usable spans | ≥ 10 % | 91.3 | 91.9 | 91.8 | bands | schematic with the extracted ring |
+| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -44.1 | -37.3 | -44.3 | psr | schematic with the extracted ring |
+| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -45.55 to -42.09 | | | psr | schematic with the extracted ring |
+| output_pole | regulator output pole | ≥ 25 MHz | 32.1 | 29.3 | 41.4 | psr | schematic with the extracted ring |
+| phase_spacing | worst single-cycle spacing error at 640 MHz, 30 mismatch seeds at tt | ≤ 6 ps | 3.03 to 22.78 (missed in 25 seeds) | | | spacing | schematic with the extracted ring |
+| duty_cycle | worst single-cycle duty error, the same seeds | ≤ 3 % | 1.59 to 2.33 | | | spacing | schematic with the extracted ring |
+| ring_startup | lowest ring frequency 1 µs after the power-up state | ≥ 300 MHz | 397.9 | 311.6 | 553.7 | startup | schematic with the extracted ring |
+| hold_settling | vctrl from vmid at the first band count | ≤ 10 mV | 1.07 | 2.10 | 0.20 | hold | schematic with the extracted ring |
 | divider_margin | top clock that every N divides, over band 7 at vctrl = vdd | ≥ 1.1 | 2.0 | 2.0 | 2.0 | divider | schematic with the extracted ring |
-| ripple_jitter | peak-to-peak jitter from 20 mV on vdd, 100 kHz to 50 MHz | ≤ 60 ps | 24.7 | 28.6 | 18.5 | model | model, parameters from the schematic with the extracted ring |
-| random_jitter | rms jitter 10 kHz to 20 MHz at 640 MHz (estimate) | ≤ 15 ps | 5.53 | 5.97 | 5.00 | model | model, parameters from the schematic with the extracted ring |
-| bandwidth_low | smallest bandwidth, N = 12 to 16 | ≥ 1.2 MHz | 2.55 | 2.88 | 1.98 | model | model, parameters from the schematic with the extracted ring |
-| bandwidth_high | largest bandwidth, N = 12 to 16 | ≤ 3.6 MHz | 2.76 | 3.16 | 2.38 | model | model, parameters from the schematic with the extracted ring |
-| peaking | largest closed-loop peaking | ≤ 2 dB | 1.06 | 0.92 | 1.49 | model | model, parameters from the schematic with the extracted ring |
-| lock_time | cold start to lock, band search included, worst N | ≤ 15 µs | 7.65 | 8.70 | 6.75 | model | model, parameters from the schematic with the extracted ring |
-| lock_typical, lock_all_corners | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 9.1 | 32.5 | 11.1 | loop | schematic, extracted ring, fitted ring and divider |
-| lock_step | phase error at the step | ≥ 500 ps | 1170 | 1082 | 1205 | loop | schematic, extracted ring, fitted ring and divider |
-| model_agreement | rms model minus transistors over 20 cycles, over rms transistors | ≤ 20 % | 1.7 | 3.7 | 4.8 | loop | model against the schematic with the extracted ring |
-| power | supply power at 640 MHz in lock | ≤ 14 mW at tt | 9.97 | 10.24 | 11.02 | loop | schematic with the extracted ring |
-| power_stretch | the same, stretch goal (gates nothing) | ≤ 9 mW at tt | 9.97 (missed) | | | loop | schematic with the extracted ring |
-| reference_spur | reference spur at 640 MHz, stretch goal (gates nothing) | ≤ -35 dBc | -84.3 | -85.5 | -77.6 | pump | schematic with the extracted ring's measured gain |
+| ripple_jitter | peak-to-peak jitter from 20 mV on vdd, 100 kHz to 50 MHz | ≤ 60 ps | 35.4 | 28.3 | 47.3 | model | model, parameters from the schematic with the extracted ring |
+| random_jitter | rms jitter 10 kHz to 20 MHz at 640 MHz (estimate) | ≤ 15 ps | 5.52 | 5.73 | 4.94 | model | model, parameters from the schematic with the extracted ring |
+| bandwidth_low | smallest bandwidth, N = 12 to 16 | ≥ 1.2 MHz | 2.54 | 2.84 | 1.94 | model | model, parameters from the schematic with the extracted ring |
+| bandwidth_high | largest bandwidth, N = 12 to 16 | ≤ 3.6 MHz | 2.71 | 3.12 | 2.32 | model | model, parameters from the schematic with the extracted ring |
+| peaking | largest closed-loop peaking | ≤ 2 dB | 1.06 | 0.90 | 1.51 | model | model, parameters from the schematic with the extracted ring |
+| lock_time | cold start to lock, band search included, worst N | ≤ 15 µs | 7.58 | 8.95 | 6.80 | model | model, parameters from the schematic with the extracted ring |
+| lock_typical, lock_all_corners | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 8.8 | 32.8 | 11.0 | loop | schematic, extracted ring, fitted ring and divider |
+| lock_step | phase error at the step | ≥ 500 ps | 1199 | 1089 | 1234 | loop | schematic, extracted ring, fitted ring and divider |
+| model_agreement | rms model minus transistors over 20 cycles, over rms transistors | ≤ 20 % | 1.7 | 1.7 | 2.2 | loop | model against the schematic with the extracted ring |
+| power | supply power at 640 MHz in lock | ≤ 14 mW at tt | 10.60 | 10.83 | 11.75 | loop | schematic with the extracted ring |
+| power_stretch | the same, stretch goal (gates nothing) | ≤ 9 mW at tt | 10.60 (missed) | | | loop | schematic with the extracted ring |
+| reference_spur | reference spur at 640 MHz, stretch goal (gates nothing) | ≤ -35 dBc | -80.8 | -85.5 | -78.1 | pump | schematic with the extracted ring's measured gain |
+| ripple_agreement (project) | the model's ripple against the transistor loop's, 20 mV near the loop bandwidth | ≤ 20 % | 23.6 (missed) | 2.6 | 76.4 (missed) | loop | model against the schematic with the extracted ring |
+| standby_current (project) | supply current with pd asserted, reference running, samplers not counted | ≤ 10 µA | 0.91 | 3.58 | 0.86 | standby | schematic with the extracted ring |
 | logic_bench, logic_unreachable | failed checks; cases where calibration can't succeed | 0; ≥ 1 | 0; 7 | | | logic | RTL around the model |
 | logic_reset | outputs unknown after reset in Icarus | 0 | 0 | | | logic | RTL |
 | flow_setup, flow_hold | worst slack at the slow and fast corners, 5 % derate | ≥ 0 ns | 12.07; 0.092 | | | flow | routed logic, stock flow |
 | flow_routing, flow_derate | violations after detailed routing; derate applied | 0; ≥ 5 % | 0; 5.0 | | | flow | routed logic, stock flow |
-| (none) | cycles until the error stays within 100 ps: fitted run |  | 7 | 7 | 29 | loop | schematic, extracted ring, fitted ring and divider |
-| (none) | the same, model from its lock point |  | 19 | 6 | 33 | loop | model, parameters from the schematic with the extracted ring |
-| (none) | phase buffer delay against vdd (ps/mV) | plan: ≤ 0.25 | 0.128 | 0.158 | 0.095 | model | model, parameters from the schematic with the extracted ring |
+| (none) | cycles until the error stays within 100 ps: fitted run |  | 7 | 7 | 30 | loop | schematic, extracted ring, fitted ring and divider |
+| (none) | the same, model from its lock point |  | 20 | 6 | 34 | loop | model, parameters from the schematic with the extracted ring |
+| (none) | phase buffer delay against vdd (ps/mV) | plan: ≤ 0.25 | 0.260 | 0.173 | 0.188 | model | model, parameters from the schematic with the extracted ring |
 | (none) | divider delay against vdd (ps/mV) |  | 0.124 | 0.147 | 0.070 | model | model, parameters from the schematic with the extracted ring |
-| (none) | ripple: worst frequency (MHz) |  | 39.48 | 39.26 | 39.48 | model | model, parameters from the schematic with the extracted ring |
-| (none) | ripple: model in time against the linear figure (%) | plan: within ±20 | -1.8 | -2.5 | -2.0 | model | model, parameters from the schematic with the extracted ring |
-| (none) | Kn at the lock point of N = 16 (/V) |  | 2.66 | 2.12 | 2.59 | loop | schematic with the extracted ring |
+| (none) | ripple: worst frequency (MHz) |  | 2.03 | 39.26 | 0.77 | model | model, parameters from the schematic with the extracted ring |
+| (none) | ripple: model in time against the linear figure (%) | plan: within ±20 | -10.6 | -2.8 | -2.4 | model | model, parameters from the schematic with the extracted ring |
+| (none) | ripple on transistors at the loop bench's frequency, and the model there (ps; MHz) |  | 32.3 against 40.0 (1.35) | 24.6 against 25.3 (2.68) | 26.8 against 47.3 (1.01) | loop | schematic with the extracted ring, and the model |
+| (none) | Kn at the lock point of N = 16 (/V) |  | 2.61 | 2.09 | 2.51 | loop | schematic with the extracted ring |
 | (none) | band in lock at N = 16 |  | 5 | 7 | 1 | loop | schematic with the extracted ring |
 
 The flow rows are timed on the routed logic with the kit's ss_100C_1v60 and ff_n40C_1v95
@@ -90,24 +94,29 @@ libraries, which lie beyond the project's corners in supply because the kit has 
 1.71 V and 1.89 V; both corners are timed on one nominal-RC extraction.
 
 Each path's share of the ripple jitter at the worst frequency (model bench, same run, ps peak
-to peak, tt / ss / ff): ring through the regulator 8.0 / 7.4 / 7.5, phase buffers
-10.9 / 13.3 / 8.3, divider 5.6 / 6.5 / 3.3, PFD 2.4 / 4.9 / 0.5, pump 0.1 at every corner.
-The random jitter's largest parts are the filter resistor (3.89 / 4.03 / 3.45 ps) and the
-regulator (3.71 / 4.17 / 3.43 ps), whose output noise reads 7.2 / 9.5 / 6.3 nV/√Hz at 1 MHz.
+to peak, tt / ss / ff): the ring through the regulator 23.6 / 4.5 / 34.0, the ring's load
+against vdd 4.3 / 0.3 / 8.2, vdd into vctrl 4.2 / 0.9 / 2.5, phase buffers 12.4 / 14.6 / 5.0,
+divider 4.4 / 6.5 / 3.2, PFD 1.8 / 4.9 / 0.5, pump 0.1 at every corner. The worst frequency
+is 2.0, 39.3 and 0.77 MHz. doc/notes/supply-paths.md describes every path and how the model
+bench measures it, and what it does not resolve: the model's ripple misses the transistor
+loop's by 23.6 % at tt and 76 % at ff (too high at both), and agrees within 2.6 % at ss.
+The random jitter's largest parts are the filter resistor (4.00 / 4.00 / 3.43 ps) and the
+regulator (3.56 / 3.84 / 3.37 ps), whose output noise reads 6.7 / 8.6 / 6.2 nV/√Hz at 1 MHz.
 
 ### Phase spacing
 
 The spacing bench runs the regulator, the extracted ring and the eight buffers with their
-sampler loads at 640 MHz, with the prescaler and counters dividing by 16 behind buffer 0's tap, and
-judges every one of 16 consecutive cycles, untrimmed, over the 30 mismatch seeds. 29 seeds
-read 5.07 ps or less and one reads 7.37 ps. In that seed phase 0 comes about 3 ps early, and
-every other phase is measured from it; with the mismatch of the ring's NMOS legs removed (in a
-copy of the run) its worst phase reads 2.04 ps instead of 6.98 ps. The error was
-found to sit in the ring's legs and the buffers in about equal parts, and the ring core, the
-regulator and the buffers were doubled in width for it, which took the mean over the seeds
-from 4.79 to 3.01 ps and the power from 5.73 to 9.97 mW at tt. Three attempts and their
-figures are in doc/notes/phase-spacing-mismatch.md. What remains is the ring's NMOS legs at
-the minimum length that start-up at ss needs.
+sampler loads at 640 MHz, with the prescaler and counters dividing by 16 behind buffer 0's
+tap, and judges every one of 16 consecutive cycles, untrimmed, over the 30 mismatch seeds.
+It reads 3.03 to 22.78 ps, 25 seeds over the 6 ps limit, mean 10.4 ps, while the ring's own
+phases read 0.9 to 3.6 ps in the same seeds. This is a regression that the buffers' input
+stage brought with it: the small inverter on the copy of vs drives the 295 fF coupling
+capacitor from about 1 V, so its edges are slow and its drive mismatch moves both edges of
+a phase together (the falling-edge error reads the same). Before it the bench read 7.37 ps in
+one seed and 5.07 ps or less in the rest, mean 3.0 ps, after the ring core, the regulator and
+the buffers were doubled for it (doc/notes/phase-spacing-mismatch.md). A follower four times
+wider moved the worst of eight seeds only from 22.8 to 20.3 ps. A smaller coupling capacitor
+and a stronger input stage were not tried; the row is on the pending list with these figures.
 
 Random jitter is an estimate from simulated sensitivities and device noise (the ring's
 impulse sensitivity from 20 charge kicks in one transient, and .noise of each source through
@@ -129,19 +138,25 @@ without the buffers' sampler and divider loads); the usable spans are bold.
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The phase noise by source is the model bench's noise budget at tt from the same CI run (an
-estimate from simulated sensitivities and .noise, as above, with the extracted ring; 5.53 ps
+estimate from simulated sensitivities and .noise, as above, with the extracted ring; 5.52 ps
 in all).
 
 ### Power
 
 | part | tt | ss | ff | source |
 |---|---|---|---|---|
-| analog core at 640 MHz in lock, with the eight sampler loads | 9.97 mW | 10.24 mW | 11.02 mW | loop bench, every block on transistors, same CI run |
+| analog core at 640 MHz in lock, with the eight sampler loads | 10.60 mW | 10.83 mW | 11.75 mW | loop bench, every block on transistors, same CI run |
+| analog core with pd asserted, reference running, samplers not counted | 0.91 µA | 3.58 µA | 0.86 µA | standby bench, same CI run |
 | logic | | 0.267 mW (slow corner) | 0.385 mW (fast corner) | flow bench, report_power on the routed logic with OpenSTA's default activity, same CI run |
 
 The logic was not timed or powered at tt; its figure at the fast corner is the larger one.
 The power row (14 mW at tt) holds with the logic's larger figure added. The stretch goal of
-9 mW is missed: the doubled ring, regulator and buffers added about 4.2 mW.
+9 mW is missed: the doubled ring, regulator and buffers added about 4.2 mW. In standby nearly
+all of the current at tt and ff is the detector's input buffers switching on the reference,
+and at ss the regulator's (doc/notes/standby-current.md); after pd rises from a running core
+the divider draws up to 38 µA at tt for some hundreds of microseconds while its floating
+nodes drift, which is on the pending list. The start-up bench does not record a supply
+current profile.
 
 ### Crossings
 
@@ -175,23 +190,24 @@ on it, outside CI (doc/notes/ring-rails.md).
 |---|---|---|
 | ring core area (ring_core.area_um2) | 13,706 µm² (169.0 × 81.1 µm) | signoff lvs on the GDS, CI run above |
 | wire on each phase node | 95.1 to 95.4 fF | Magic extraction, capacitance only |
-| all wiring capacitance (ring_core.wiring_fF) | 2763 fF | signoff pex |
+| all wiring capacitance (ring_core.wiring_fF) | 2771 fF | signoff pex |
 | transistors | 164 (588 fingers) | Magic extraction |
 | logic | 5004 µm² of cells in a 115.5 × 115.5 µm die at 30 % utilisation, 542 cells | flow bench, CI run above |
-| estimated area of the analog core | 0.222 mm² | scripts/area_estimate.py (below) |
+| estimated area of the analog core | 0.238 mm² | scripts/area_estimate.py (below) |
 
 The analog core's area is an estimate, not a layout: `python3 scripts/area_estimate.py
 13706` adds the drawn ring core to the devices of every undrawn block, every unit of a
 device with m counted (each MIM capacitor with 0.5 µm around it, each resistor with its
-heads, each transistor's fingers with 0.3 µm around), 139,181 µm² in all, half again for
-wiring. The filter is 87,424 µm² of it (C1 is 88 MIM units) and the regulator 37,320 µm². A
+heads, each transistor's fingers with 0.3 µm around), 149,693 µm² in all, half again for
+wiring. The filter is 87,424 µm² of it (C1 is 88 MIM units), the regulator 38,705 µm² and
+the eight phase buffers 20,267 µm². A
 MIM capacitor sits between metal 3 and metal 4 and may be placed over other circuits, which
 the estimate does not assume. The sampler loads are the receiver's and are left out.
 
 `signoff run signoff/ring_core.toml` checks the ring core alone: zero errors in the kit's
 KLayout deck and in Magic's full rules, an LVS match in netgen, and row ring_top (band 7
 with vs held at 0.55 vdd + 0.2 V, loaded by the eight buffers with their sampler and
-divider loads) at tt, ss and ff on the extraction (1158.6 / 825.6 / 1620.8 MHz in the CI
+divider loads) at tt, ss and ff on the extraction (1151.8 / 819.6 / 1612.3 MHz in the CI
 run above). The planted fault latch_wrong_phase
 wires one latch gate to the wrong phase in a copy of the script and must fail lvs.
 
@@ -209,26 +225,28 @@ tt.
 
 | bench | tt | ss | ff | allowance (alone at tt) |
 |---|---|---|---|---|
-| bands | 206 | 211 | 221 | 600 s |
-| startup | 421 | 285 | 1325 | 600 s |
-| hold | 2 | 2 | 2 | 600 s |
-| divider | 164 | 149 | 197 | 600 s |
-| psr | 32 | 23 | 38 | 600 s |
-| model | 222 | 208 | 263 | 480 s |
-| loop | 323 | 264 | 384 | 900 s |
-| pump | 73 | 73 | 73 | 600 s |
-| logic | 25 |  |  | 300 s |
-| flow | 94 |  |  | 300 s |
-| psr, 30 mismatch samples at tt | 991 in all, 38 at most | | | 90 s a sample |
-| spacing, 30 mismatch samples at tt | 1262 in all, 50 at most | | | 90 s a sample |
+| bands | 178 | 205 | 209 | 600 s |
+| startup | 351 | 263 | 1776 | 600 s |
+| hold | 1 | 1 | 1 | 600 s |
+| divider | 171 | 160 | 200 | 600 s |
+| psr | 29 | 24 | 41 | 600 s |
+| model | 305 | 291 | 474 | 480 s |
+| loop | 1611 | 863 | 2530 | 1500 s |
+| pump | 82 | 81 | 88 | 600 s |
+| standby | 95 | 88 | 106 | 600 s |
+| logic | 27 |  |  | 300 s |
+| flow | 99 |  |  | 300 s |
+| psr, 30 mismatch samples at tt | 893 in all, 35 at most | | | 90 s a sample |
+| spacing, 30 mismatch samples at tt | 1336 in all, 53 at most | | | 90 s a sample |
 
-The whole run took 21 min 56 s against the plan's 60 minutes. The run before, on the first
-ring and without the spacing, pump and flow benches, took 36 min 34 s; the logic bench, whose
-RTL and parameters did not change, read 44 s of CPU there against 25 s here, so CPU figures
-compare within one run only. The benches were not timed
-alone at tt on this design; each read under its allowance at tt in the run above, under
-load. The start-up bench at ff, whose buffers at -40 °C hold every step near 50 ps, is the
-longest bench; its allowance is for tt.
+The whole run took 42 min 40 s against the plan's 75 minutes; signoff's spec checks took
+2145 s of it. The loop bench now runs the whole transistor loop twice for two periods of its
+ripple frequency (1.0 to 2.7 MHz), which took its CPU from 323 to 1611 s at tt. Alone at tt
+it read 1437 s in a run before the last regulator change (allowance 1500 s); in CI it read
+1611 s under load, and 2530 s at ff, where the ripple frequency is lowest. The start-up
+bench at ff, whose buffers at -40 °C hold every step near 50 ps, is the other long bench.
+The other benches were not timed alone at tt on this design; each read under its allowance
+at tt in the run above, under load.
 
 ## Commands
 

@@ -64,31 +64,45 @@ With the gate 0.15 V under vs, at vctrl = 0.955 V at tt the input device kept 0.
 At ss, though, vg sits lower, and the cascodes left saturation at the psr bench's 480 MHz point (band 0, vctrl 1.16 V): the rejection there fell to -34.5 dB at 100 kHz, against the -35 dB row.
 With 0.22 V the same point reads -37.3 dB (at 100 MHz), and 0.30 V read -35.8 dB, where the input devices run short of drain voltage.
 Above the cascodes' range the coupling returns, but the loop locks near vmid.
-What is left is the pump's output devices and a slower dip as the tail moves with the regulator's recovery, about 5 fF in all at 100 kHz.
+What is left is the pump's output devices and a slower dip as the tail moves with the regulator's recovery: 8.1, 6.9 and 9.2 fF at 100 kHz at tt, ss and ff as an equivalent capacitance (vctrl_coupling_ff, CI run of 2026-12-22 on 56b022e).
 With the cascodes and the buffers' input stage on vs, the psr bench's worst rejection at tt read -44.2 dB (at 100 MHz), where it had read -39.1 dB.
 
 ## What the model can't resolve
 
 The ring and buffers' supply current against vdd that is left with the follower is small, and the step runs don't resolve it.
 At tt, on the same netlists, the prompt and slow parts read -0.005 and +0.024 uA/mV with the step at 40 ns, -0.006 and +0.026 uA/mV with it at 47 ns, and -0.0015 and +0.0057 uA/mV for a step of 100 mV instead of 50 mV.
-The same bench at tt in the CI run read +0.024 and -0.010 uA/mV at its own lock point.
+The model bench in the CI run of 2026-12-22 on 56b022e read +0.030 and -0.027 uA/mV at tt, +0.023 and +0.010 at ss and 0.000 and -0.007 at ff, each at its own lock point.
 With the regulator's output resistance of about 75 ohm, 0.02 uA/mV is about 30 uV of vs for 20 mV of ripple, which is as large as the regulator's own feedthrough near 1 MHz, so the model's ring path moves with the figure.
 psr's stand-in load, whose current follows vs alone, is itself uncertain here: at ff its .ac reads -50.6 dB at 1 MHz, and the transistor loop there moved half as much as a model on that figure predicts.
 A transient of the regulator with the real ring and buffers at a few frequencies below 3 MHz would settle both, at about 500 s of CPU at each corner, which the model bench's allowance does not hold.
 
 ## In the model
 
-The model bench now measures, at the lock point of N = 16:
-
-- the ring's frequency against vdd at a held vs, and the vs current of the ring and buffers against vdd, from two transient runs with and without a 50 mV step. Each is fitted as a prompt part and a part through the quiet rail's gate filter (104 ns); both parts are linear in the fit, so a path near zero gives a figure near zero rather than an undecided time constant.
-- the rejection (vs over vdd) in an .ac of the regulator on psr's stand-in, with the measured vs current against vdd drawn from vs by a transconductance through the same two parts.
-- vctrl over vdd in an .ac of bias, pump, filter, regulator and the stand-in, with vctrl set through 1 MH from its lock level (a short at DC, open over the sweep) and the detector's outputs and the logic's levels following vdd.
-
-The linear ripple sweep and the real-number model carry the ring through vs, the ring's load and vctrl beside the buffers, the divider, the detector and the pump.
-At tt the model bench reads ripple_jitter 41.7 ps at 1.12 MHz: the ring through vs 31.9 ps, the buffers 8.0 ps, the divider 5.3 ps, the detector 2.2 ps, vctrl 1.7 ps and the ring's load 1.3 ps (paths alone, peak to peak; they add as complex numbers).
+The linear ripple sweep and the real-number model both carry the ring through vs, the ring's load and vctrl beside the buffers, the divider, the detector and the pump.
+In the CI run of 2026-12-22 on 56b022e the model bench reads ripple_jitter 35.4, 28.3 and 47.3 ps at tt, ss and ff (at 2.0, 39.3 and 0.77 MHz).
+At tt the ring through vs gives 23.6 ps of it, the buffers 12.4 ps, the divider 4.4 ps, the ring's load 4.3 ps, vctrl 4.2 ps and the detector 1.8 ps (paths alone, peak to peak; they add as complex numbers).
 
 The loop bench runs the whole transistor loop again with 20 mV on vdd at the model's worst frequency from half the bandwidth to fref/2, from the same preset and step, for two ripple periods, and compares out0 edge by edge with the same run without ripple over the second period.
-At tt it read 43.0 ps at 1.37 MHz on transistors against the model's 42.6 ps (ripple_agreement 0.97 %), where the model without these paths gave 23.1 ps against 55.8 ps.
+
+| corner | ripple frequency (MHz) | transistors (ps) | model (ps) | ripple_agreement (%) |
+|---|---|---|---|---|
+| tt | 1.35 | 32.3 | 40.0 | 23.6 |
+| ss | 2.68 | 24.6 | 25.3 | 2.6 |
+| ff | 1.01 | 26.8 | 47.3 | 76.4 |
+
+The same comparison at tt gave 55.8 ps on transistors against 23.1 ps in the model before the model had the new paths and the buffers their input stage, and 43.0 against 42.6 ps with the paths on one-pole fits.
+The model is now too high at tt and ff, through the ring's path (previous section), and ripple_agreement is on the pending list.
+The transistor runs read under 60 ps at their frequencies at the three corners; the ripple_jitter row is judged on the model's sweep.
+
+## Cost
+
+The input stage costs phase spacing.
+It drives the 295 fF coupling capacitor from about 1 V through 14/0.15 and 4/0.35 um devices, so its edges are slow and its drive mismatch moves both edges of a phase together.
+Over the 30 mismatch seeds at tt the spacing bench reads 3.0 to 22.8 ps (mean 10.4 ps), where it read 7.37 ps at worst (mean 3.0 ps) before, and the ring's own phases read 0.9 to 3.6 ps.
+A follower four times wider moved the worst of eight seeds only from 22.8 to 20.3 ps, so the follower's threshold is not the main part.
+A smaller coupling capacitor, which the input stage's full swing allows, with a stronger input stage is the next step; it was not tried.
+Duty cycle stays within 1.6 to 2.3 % over the same seeds.
+The eight input stages, followers and taps add about 0.35 mA, and power at tt reads 10.60 mW (9.97 before).
 
 ## Runs
 

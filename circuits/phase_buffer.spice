@@ -10,7 +10,7 @@
 * capacitor: fed from vs itself, the eight inverters drew 0.055 uA more from vs per
 * mV of vdd, which the regulator's output resistance turned into ripple on vs.
 Xvf vdd vs vb vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native, so vb sits near vs; its gate draws no current from vs
-Xvb vb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vb within about 30 mV on each edge of the input stage
+Xvb vb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF; by charge sharing with the coupling capacitor and g, about 30 mV of droop on each edge (an estimate, not simulated)
 Xin pin in vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ low threshold to switch from a low vs; wide, to pull the trip point down to the ring's mid-swing
 Xip pin in vb vb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the kit's shortest low-threshold PMOS; 14 to 4 puts the output duty within 2 % of 50 % at tt, ss and ff
 Cwp pin vss 2f $ wire estimate, 20 um met1

@@ -27,7 +27,7 @@ Cwg vg vss 20f $ wire estimate, 160 um met2 across the pass devices
 * INPUT CASCODES
 * vg follows vdd through Xcc, and Xinc's gate-drain capacitance carried a 50 mV
 * step on vdd into vctrl as a 0.38 mV kick at tt (about 40 fF into C2). Native
-* cascodes hold both input drains near vs - 0.25 V, so vdd no longer reaches the
+* cascodes hold both input drains about 0.25 V under vs, so vdd no longer reaches the
 * input gates. Their gate sits 0.22 V under vs: at 0.15 V the cascodes left
 * saturation at the 480 MHz point at ss (vctrl 1.16 V) and the rejection there
 * fell to -34.5 dB at 100 kHz.

@@ -50,8 +50,9 @@ plots: layout
 	$(PYTHON) scripts/plots.py tuning build/plots/spec/bands/tt
 	$(PYTHON) scripts/phase_noise_plot.py build/plots/spec/model/tt/noise_budget.json
 
-# Each block's shortest bench and the model bench at the crossings of the
-# specification's ranges, outside CI; writes doc/crossings.rst
+# Each block's shortest bench and the model bench at the fourth crossing of the
+# specification's ranges (ff, 1.89 V, -40 C, high passives), outside CI; the other
+# three are corners of signoff/bervane_range.toml. Writes doc/crossings.rst
 CROSSINGS_RUN ?= crossings
 crossings: layout
 	$(PYTHON) scripts/crossings.py --run "$(CROSSINGS_RUN)"

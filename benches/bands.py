@@ -5,6 +5,7 @@ import sys
 import numpy
 
 from benchlib import pumprange, spice, tuning, wave
+from benchlib.characterise import DIVIDES, FREF, candidate_bands, searched_band
 from benchlib.wave import MeasurementError
 
 BANDS = range(8)
@@ -13,7 +14,7 @@ STEP = 0.1               # V between tuning points
 STAGES = 8               # rounds of added tuning points
 FINE = 0.5e-3            # V, spacing at which Kn is read off the interpolated curve
 STALL_STEP = 0.025       # V, width of a stall bracket
-STALL_ROUNDS = 8
+STALL_ROUNDS = 12
 JOBS = 2
 LEAST_CYCLES = 3
 
@@ -244,6 +245,75 @@ def stall_bracket(vctrl, frequency):
     return (float(stalled.max()) if stalled.size else None), float(lowest)
 
 
+# SEARCH AT VMID
+
+def lock_level(vctrl, frequency, target, fine=FINE):
+    """vctrl at which the band's tuning curve reaches target, read off the cubic of ln f.
+    None when no running stretch of three points or more holds target."""
+    vctrl, frequency = check_sweep(vctrl, frequency)
+    if not target > 0:
+        raise MeasurementError("the target must be positive")
+    for first, last in stretches(frequency):
+        if last - first < 2:
+            continue
+        x, f = vctrl[first:last + 1], frequency[first:last + 1]
+        if not f[0] <= target <= f[-1]:
+            continue
+        if numpy.any(numpy.diff(f) <= 0):
+            raise MeasurementError("the ring does not speed up with vctrl")
+        k = min(int(numpy.searchsorted(f, target, side="right")) - 1, f.size - 2)
+        levels = numpy.linspace(x[k], x[k + 1], max(2, int(numpy.ceil((x[k + 1] - x[k]) / fine)) + 1))
+        logs, _ = tuning_curve(x, f, levels)
+        if numpy.any(numpy.diff(logs) <= 0):
+            raise MeasurementError("the tuning curve folds between two points")
+        return float(numpy.interp(numpy.log(target), logs, levels))
+    return None
+
+
+def span_margin(lock, low, high):
+    """Distance of lock from the nearer end of the span [low, high], negative outside it."""
+    values = numpy.array([lock, low, high], dtype=float)
+    if not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("lock level and span ends must be numbers")
+    if not low < high:
+        raise MeasurementError(f"span {low:g} to {high:g} V is empty")
+    return float(min(lock - low, high - lock))
+
+
+def search_margins(at_vmid, curves, spans, divides=DIVIDES, fref=FREF):
+    """For every N: the band the search at vmid picks, and the smallest span margin of the
+    bands it can end in (the count of 32 may read either way near a window edge).
+
+    at_vmid holds each band's frequency at vmid (0 when stalled), curves each band's
+    (vctrl, frequency) sweep and spans each band's usable span (low, high) or None.
+    Returns {N: (band, lock, margin)}, lock and margin in V from the worst band.
+    """
+    rows = {}
+    for n in divides:
+        target = n * fref
+        worst = None
+        for band in candidate_bands(at_vmid, target):
+            if spans[band] is None:
+                raise MeasurementError(f"N = {n}: band {band} has no usable span")
+            lock = lock_level(*curves[band], target)
+            if lock is None:
+                raise MeasurementError(f"N = {n}: band {band} does not reach "
+                                       f"{target / 1e6:g} MHz in its sweep")
+            margin = span_margin(lock, *spans[band])
+            if worst is None or margin < worst[1]:
+                worst = (lock, margin)
+        rows[n] = (searched_band(at_vmid, target), *worst)
+    return rows
+
+
+def smallest_margin(rows):
+    """Smallest margin over N, and its N."""
+    if not rows:
+        raise MeasurementError("no divide ratios")
+    n = min(rows, key=lambda key: rows[key][2])
+    return rows[n][2], n
+
+
 # SWEEP
 
 def next_levels(vctrl, frequency, kn_low, kn_high, control, step=STEP):
@@ -322,10 +392,11 @@ def next_probe(levels, frequency, start):
         return None
     if stalled is None:
         probed = any(f > 0 and v < start + STALL_STEP for v, f in zip(levels, frequency))
-        level = running - STALL_STEP if probed else min(start, running - STALL_STEP)
+        # the walk down doubles its step, because a hot ff ring runs 0.2 V below the estimate
+        level = running - max(STALL_STEP, start - running) if probed else min(start, running - STALL_STEP)
     elif running - stalled <= STALL_STEP + 1e-9:
         return None
-    elif running - stalled <= 2 * STALL_STEP + 1e-9:
+    elif running - stalled <= 2 * STALL_STEP + 1e-9 or running < start - 1e-9:
         level = (running + stalled) / 2
     else:
         level = stalled + STALL_STEP
@@ -333,7 +404,7 @@ def next_probe(levels, frequency, start):
 
 
 def find_stalls(sweep, measured):
-    """Stall probes of every band: a walk from the first estimate, then one halving."""
+    """Stall probes of every band: a walk from the first estimate, then halving."""
     probes = {band: {} for band in BANDS}
     starts = {}
     for band in BANDS:
@@ -387,7 +458,7 @@ def main():
             for level, point in sorted(measured[band].items())]
     numpy.savetxt(env.folder / "tuning.txt", rows, header="band vctrl_v frequency_hz")
 
-    spans, empty = [], []
+    spans, span_levels, empty = [], [], []
     for band in BANDS:
         levels, frequency = band_sweep(measured[band])
         stalled, running = stall_bracket(*band_sweep(measured[band], probes[band]))
@@ -404,6 +475,7 @@ def main():
             print(f"band {band}: no usable span", file=sys.stderr)
             empty.append(band)
             spans.append(None)
+            span_levels.append(None)
             continue
         if span.open_low or span.open_high:
             raise MeasurementError(f"band {band}: the usable span ends on the last point measured")
@@ -414,6 +486,7 @@ def main():
         spice.figure(f"span_low_mhz_b{band}", span.f_low / 1e6)
         spice.figure(f"span_high_mhz_b{band}", span.f_high / 1e6)
         spans.append((span.f_low, span.f_high))
+        span_levels.append(span)
 
     spice.figure("empty_bands", len(empty))
     found = [span for span in spans if span is not None]
@@ -428,6 +501,21 @@ def main():
     spice.figure("tuning_points", sum(len(measured[band]) for band in BANDS))
     spice.figure("stall_probes", sum(len(probes[band]) for band in BANDS))
     spice.figure("ring_runs", sweep.runs)
+
+    # SEARCH AT VMID
+    at_vmid = [measured[band][round(control.vmid, 6)]["frequency"] for band in BANDS]
+    curves = {band: band_sweep(measured[band]) for band in BANDS}
+    spans_v = {band: None if span is None else (span.low, span.high)
+               for band, span in zip(BANDS, span_levels)}
+    rows = search_margins(at_vmid, curves, spans_v)
+    for n, (band, lock, margin) in rows.items():
+        spice.figure(f"search_band_n{n}", band)
+        spice.figure(f"lock_v_n{n}", lock)
+        spice.figure(f"search_margin_mv_n{n}", 1e3 * margin)
+    margin, n = smallest_margin(rows)
+    spice.figure("search_span_margin_mv", 1e3 * margin)
+    spice.figure("search_span_worst_n", n)
+
     spice.figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 

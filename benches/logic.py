@@ -10,13 +10,16 @@ import sys
 from dataclasses import dataclass, field
 from typing import Callable, NamedTuple
 
-from benchlib import svmodel
+from benchlib import linear, svmodel
+from benchlib.wave import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARAMETERS = ROOT / "model" / "parameters"
 PROBE = ROOT / "benches" / "logic_probe.sv"
 RESET_TEST = ROOT / "tests" / "rtl" / "reset_test.py"
 CORNERS = ("tt", "ss", "ff")
+# Crossings whose parameters the warming cases need; without them those cases fail
+CROSSINGS = ("ss_cold", "ss_hot_low_passives")
 
 FREF = 40e6
 CYCLE = 1 / FREF
@@ -37,6 +40,18 @@ BUS_SLACK = 12               # cycles between a bus time and its write seen from
 
 # The ring at vmid reads within this many counts of a window edge only by the sampling phase.
 COUNT_MARGIN = 0.05
+
+# The loop's gain window and largest bandwidth at every corner and crossing
+GAIN_LOW, GAIN_HIGH = 0.14, 0.30
+BANDWIDTH_MAX = 3.6e6
+KN_SPAN = 5e-3               # V either side of the lock point for the ring's gain
+WARM_DELAY = 2e-6            # from the first lock to the other corner's parameters
+
+# span_monitor's balance points under and over vmid (V), from a slow vctrl ramp on the
+# schematic at each corner (see the span monitor's design note)
+SPAN_MONITOR = {"tt": (0.0569, 0.1507), "ss": (0.0552, 0.1461), "ff": (0.0595, 0.1577),
+                "ss_cold": (0.0494, 0.1309), "ss_hot_low_passives": (0.0537, 0.1425),
+                "ff_hot_low": (0.0565, 0.1485)}
 
 
 class BenchError(RuntimeError):
@@ -77,6 +92,7 @@ class Tables:
         self.pump_dn = [values[f"pump_dn_{k}"] for k in range(count)]
         self.icp = values["icp_ratio_1"]
         self.r, self.c1, self.c2 = values["lpf_r"], values["lpf_c1"], values["lpf_c2"]
+        self.reg_pole = values["reg_pole"]
         self.low, self.high = self.control_range()
         self.ceiling = max(self.high, self.ring_v[-1])
 
@@ -102,6 +118,23 @@ class Tables:
 
     def top(self, band):
         return self.frequency(band, self.ceiling)
+
+    def loop_gain(self, band, vctrl, n):
+        """G = Icp R Kn and the bandwidth (Hz) of the linear loop locked at N fref with the
+        ring at vctrl in band: Kn is the table's slope there over N fref, and Icp the mean of
+        up and dn at the reset code, as the model bench takes them."""
+        f = self.frequency(band, vctrl)
+        slope = (self.frequency(band, vctrl + KN_SPAN)
+                 - self.frequency(band, vctrl - KN_SPAN)) / (2 * KN_SPAN)
+        if not f > 0 or not slope > 0:
+            raise BenchError(f"{self.corner}: band {band} gives no ring gain at {vctrl:.3f} V")
+        icp = self.icp * sum(self.pump(vctrl)) / 2
+        try:
+            loop = linear.Loop(icp, self.r, self.c1, self.c2, slope, self.reg_pole, n, FREF)
+            bandwidth, _ = linear.bandwidth(loop)
+        except MeasurementError as error:
+            raise BenchError(f"{self.corner}: {error}") from None
+        return loop.gain, bandwidth
 
     def lock_point(self, band, target, scale=1.0, offset=0.0):
         """vctrl at which band runs at target, nearest vmid, or None. The end segments go on
@@ -189,6 +222,7 @@ class Sample(NamedTuple):
     cal_fail: int
     lol: int
     div_error: int
+    span_exit: int
     m4: int
     a: int
     icp: int
@@ -303,6 +337,7 @@ class Run:
     lock_time: float | None      # phase error last enters 100 ps, from pd release
     band: int | None
     trace: Trace
+    warm: float | None = None    # when the second parameter file was loaded
 
 
 @dataclass
@@ -494,6 +529,34 @@ def judge_refused(n, writes_at):
     return judge
 
 
+def judge_warming(n, after):
+    """After the first lock the die moves to the corner of the tables after. The loop must
+    end locked, with G and the bandwidth there inside their limits, or span_exit set in
+    lock so that the receiver can ask for a new search."""
+    def judge(run, results):
+        trace = run.trace
+        if run.warm is None:
+            return Verdict(False, {"warmed": False}, "warmed")
+        final = trace.final()
+        exits = trace.rises("span_exit")
+        figures = {"band_searched": trace.at(run.warm).band, "band": final.band,
+                   "vctrl_v": round(final.vctrl, 3), "g": None, "bw_mhz": None,
+                   "span_exit_us": us(exits[0]) if exits else None, "warm_us": us(run.warm),
+                   "searches": len(trace.entries(SEARCH))}
+        if final.locked:
+            gain, bandwidth = after.loop_gain(final.band, final.vctrl, n)
+            figures.update(g=round(gain, 3), bw_mhz=round(bandwidth / 1e6, 2))
+            inside = GAIN_LOW <= gain <= GAIN_HIGH and bandwidth <= BANDWIDTH_MAX
+        else:
+            inside = False
+        flagged = any(trace.at(time).locked for time in exits)
+        return check(figures,
+                     divide=divide_ratio(final.m4, final.a) == n,
+                     locked=final.locked == 1,
+                     inside_or_flagged=inside or flagged)
+    return judge
+
+
 def same_search(band, cold_band, possible):
     """A later search agrees with the cold start when it picks the same band, or when the
     ring at vmid lies so near a window edge that the search can pick either of the two."""
@@ -648,6 +711,25 @@ def planned(name, make):
         return Case(name, "tt", 16, 0.0, None, problem=str(error))
 
 
+def warming_cases(tables, files):
+    """Search on one corner's parameters and lock, then the other's: the die warming after
+    the search, and cooling."""
+    label = {"ss_cold": "cold", "ss": "ss", "ss_hot_low_passives": "hot"}
+    result = []
+    for before, after in (("ss_cold", "ss"), ("ss_cold", "ss_hot_low_passives"),
+                          ("ss_hot_low_passives", "ss_cold")):
+        for n in range(12, 17):
+            name = f"warm_{label[before]}_to_{label[after]}_n{n}"
+            missing = [corner for corner in (before, after) if corner not in tables]
+            if missing:
+                result.append(Case(name, before, n, 0.0, None,
+                                   problem="no parameters of " + " and ".join(missing)))
+                continue
+            result.append(Case(name, before, n, 45e-6, judge_warming(n, tables[after]),
+                               hooks={"warm": files[after], "warm_delay": WARM_DELAY}))
+    return result
+
+
 def cases(tables):
     tt = tables["tt"]
     target = 16 * FREF
@@ -793,7 +875,10 @@ def run_case(model, folder, parameter_file, case):
     if not probe.is_file():
         raise BenchError(f"{case.name}: the probe wrote no file")
     trace = parse_probe(probe.read_text(), release[0], end[0])
-    return Run(release[0], lock_time, band, trace)
+    warm = [values[0] - release[0] for kind, values in lines if kind == "warm"]
+    if len(warm) > 1:
+        raise BenchError(f"{case.name}: {len(warm)} parameter loads after the first")
+    return Run(release[0], lock_time, band, trace, warm[0] if warm else None)
 
 
 def judge_case(case, run, results):
@@ -858,6 +943,17 @@ def load_parameters(corner):
     return parameters
 
 
+def with_monitor(parameters, corner):
+    """The parameters with the span monitor's thresholds at the corner, unless they give
+    their own."""
+    if "span_below" in parameters or "span_above" in parameters:
+        return parameters
+    if corner not in SPAN_MONITOR:
+        raise BenchError(f"no span monitor thresholds for corner {corner}")
+    below, above = SPAN_MONITOR[corner]
+    return {**parameters, "span_below": below, "span_above": above}
+
+
 def cpu():
     total = 0.0
     for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
@@ -872,8 +968,14 @@ def main():
         raise BenchError("SIGNOFF_DIR is not set")
 
     parameters = {corner: load_parameters(corner) for corner in CORNERS}
+    for corner in CROSSINGS:
+        try:
+            parameters[corner] = load_parameters(corner)
+        except BenchError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
     tables = {corner: Tables(values) for corner, values in parameters.items()}
-    files = {corner: svmodel.write_parameters(values, folder / f"parameters_{corner}.txt")
+    files = {corner: svmodel.write_parameters(with_monitor(values, corner),
+                                              folder / f"parameters_{corner}.txt")
              for corner, values in parameters.items()}
 
     # BUILD
@@ -888,7 +990,7 @@ def main():
     print(f"model build: {model.build_cpu:.1f} s CPU")
 
     # CASES
-    plan = cases(tables)
+    plan = cases(tables) + warming_cases(tables, files)
     runs = {}
     verdicts = {}
     for case in plan:

@@ -9,6 +9,7 @@ module logic_probe (
   input logic                 cal_fail,
   input logic                 lol,
   input logic                 div_error,
+  input logic                 span_exit,
   input logic                 m4,
   input logic [1:0]           a,
   input logic [1:0]           logic_icp,
@@ -23,8 +24,8 @@ module logic_probe (
   localparam real VCTRL_STEP = 5e-3;  // V moved since the last sample that forces a new one
 
   int file = 0;
-  logic [28:0] last;
-  logic [28:0] now;
+  logic [29:0] last;
+  logic [29:0] now;
   real level;
   real logged_level;
   bit first = 1;
@@ -47,12 +48,13 @@ module logic_probe (
   // Values are taken at the reference's rising edge, before the edge's own updates, as a
   // synchronous bus master would read them.
   always @(posedge reference) begin
-    now = {state, band, locked, cal_fail, lol, div_error, m4, a, logic_icp, pump_icp, addr, we, rdata};
+    now = {state, band, locked, cal_fail, lol, div_error, span_exit, m4, a, logic_icp, pump_icp,
+           addr, we, rdata};
     level = value_at(vctrl, seconds($realtime));
     if (first || now != last || absolute(level - logged_level) > VCTRL_STEP) begin
-      $fwrite(file, "%.12e %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.6f\n",
-              seconds($realtime), state, band, locked, cal_fail, lol, div_error, m4, a, logic_icp,
-              pump_icp, addr, we, rdata, level);
+      $fwrite(file, "%.12e %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.6f\n",
+              seconds($realtime), state, band, locked, cal_fail, lol, div_error, span_exit, m4, a,
+              logic_icp, pump_icp, addr, we, rdata, level);
       $fflush(file);
       logged_level = level;
     end
@@ -84,6 +86,6 @@ endmodule
 
 bind bervane_model logic_probe probe (
   .reference, .state(control.state_code), .band, .locked, .cal_fail, .lol,
-  .div_error(control.registers.div_error), .m4, .a, .logic_icp, .pump_icp(icp), .addr, .we,
-  .rdata, .vctrl
+  .div_error(control.registers.div_error), .span_exit, .m4, .a, .logic_icp, .pump_icp(icp),
+  .addr, .we, .rdata, .vctrl
 );

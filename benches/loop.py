@@ -86,7 +86,7 @@ def core(vdd, ripple=None):
     return "\n".join([
         f"vvdd vdd 0 {supply}",
         "xcore vdd 0 ref pd hold kick band0 band1 band2 icp0 icp1 m4 a0 a1 fb vctrl vs "
-        "out0 out1 out2 out3 out4 out5 out6 out7 bervane_core"])
+        "out0 out1 out2 out3 out4 out5 out6 out7 span_low span_high bervane_core"])
 
 
 def transient(stop):

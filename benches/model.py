@@ -198,6 +198,7 @@ def main():
     spice.figure("bw_min_mhz", min(f["bw"] for f in figures.values()) / 1e6)
     spice.figure("bw_max_mhz", max(f["bw"] for f in figures.values()) / 1e6)
     spice.figure("peaking_db", max(f["peaking"] for f in figures.values()))
+    spice.figure("icp_r_v", characterise.icp_r(block["currents"], params["lpf_r"]))
     spice.figure("lock_us", max(result["lock_time"] for result in cold.values()) * 1e6)
     for n in DIVIDES:
         spice.figure(f"band_n{n}", figures[n]["band"])

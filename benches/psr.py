@@ -20,7 +20,7 @@ MAX_STEP = 30e-12       # about 50 points a cycle at 640 MHz
 KICK_END = 10e-12
 SEARCH_STEPS = 5        # secant runs on vctrl for each target
 TOLERANCE = 0.01        # relative frequency error that ends the search
-MIDDLE = 0.55           # vmid over vdd, where the logic searches the band
+VMID_DRIFT = 1e-3       # V, largest move of vmid over the control range
 FIRST_STEP = 0.4        # largest second step of a search that starts from one point
 GAIN_GUESS = 1.5        # /V, normalised ring gain assumed for that step from the top of the range
 GAIN_MIDDLE = 2.2       # /V, the same from vmid, just under the bands bench's Kn of 2.24 to 2.57 /V
@@ -210,6 +210,16 @@ def db_at(frequency, db, at):
 
 # DECKS
 
+def steady(values, drift=VMID_DRIFT):
+    """Mean of a level that must not move by more than drift over a sweep."""
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not numpy.all(numpy.isfinite(values)):
+        raise wave.MeasurementError("a level needs two finite values or more")
+    if numpy.ptp(values) > drift:
+        raise wave.MeasurementError(f"the level moves by {numpy.ptp(values) * 1e3:.3g} mV over the sweep")
+    return float(numpy.mean(values))
+
+
 def regulator(env, vctrl, vctrl_ac=0, supply=None):
     """Bias and regulator, placed first so that every deck draws the same mismatch."""
     supply = supply or f"dc {env.vdd}"
@@ -263,6 +273,15 @@ def load(size):
 
 # RUNS
 
+def bias_vmid(env):
+    """vmid of the bias cell over a DC sweep of vctrl across the control range."""
+    low, high = LOW_VCTRL, env.vdd - HEADROOM
+    body = "\n".join([regulator(env, low), levels(env, 0),
+                      f".dc vvctrl {low} {high} {(high - low) / 4:.6f}"])
+    data = spice.run(env, "vmid", body, ["v(vmid)"])
+    return steady(data["v(vmid)"])
+
+
 class Ring:
     """Transient operating points of the ring fed by the regulator."""
 
@@ -272,6 +291,7 @@ class Ring:
         self.calibration = None
         self.points = {}
         self.offset = 0.0
+        self.vmid = None
 
     def point(self, band, vctrl):
         key = (band, round(vctrl, 6))
@@ -315,9 +335,16 @@ class Ring:
                 return band, [top]
         raise wave.MeasurementError(f"no band reaches {target / 1e6:g} MHz")
 
-    def searched_band(self, target):
-        """Band that the logic's binary search picks with vctrl at vmid."""
-        middle = MIDDLE * self.env.vdd
+    def level(self):
+        """vmid of the bias cell, simulated once."""
+        if self.vmid is None:
+            self.vmid = bias_vmid(self.env)
+        return self.vmid
+
+    def searched_band(self, target, middle=None):
+        """Band that the logic's binary search picks with vctrl at vmid (middle, by default
+        the bias cell's)."""
+        middle = self.level() if middle is None else middle
         band = 0
         for bit in reversed(range(3)):
             trial = band | 1 << bit
@@ -396,13 +423,14 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     rings = Ring(env)
+    vmid = rings.level()
     points, sizes, results = {}, {}, {}
     for name, target in TARGETS:
         if name == "480":
             band, start = rings.lowest_band(target)
             points[name] = rings.operating_point(target, band, start)
         else:
-            band, start = rings.searched_band(target)
+            band, start = rings.searched_band(target, vmid)
             points[name] = rings.operating_point(target, band, start, GAIN_MIDDLE)
         sizes[name] = size_load(points[name], rings.calibration)
         frequency, db = rejection(env, name, points[name], sizes[name])
@@ -435,6 +463,7 @@ def main():
         spice.figure(f"ring_ms_{name}", point["conductance"] * 1e3)
         spice.figure(f"load_ohm_{name}", size["resistance"])
         spice.figure(f"load_pf_{name}", size["capacitance"] * 1e12)
+    spice.figure("vmid", vmid)
     spice.figure("ripple_db", measured)
     spice.figure("ripple_ac_db", expected)
     spice.figure("ring_runs", rings.count)

@@ -38,7 +38,7 @@ CHECK_OPTIONS = f"method=gear maxord=2 gmin={GMIN_CHECK} klu"
 # The ring runs in band 0 with vctrl held at vmid, as in the search, until the logic's reset
 # raises pd and kick together.
 KICK_END = 10e-12
-RESET = 60e-9
+RESET = 90e-9          # band 0 at vmid runs near 200 MHz at ss, so 60 ns before reset counts ten cycles
 AFTER_RESET = 100       # reference cycles from reset to the end of the run
 RESET_OPTIONS = f"method=trap gmin={GMIN} klu"
 LEAST_RING_CYCLES = 10  # on the ring's own nodes before reset
@@ -55,7 +55,8 @@ LEVELS = {"hold": 1, "band0": 0, "band1": 0, "band2": 0, "icp0": 1, "icp1": 0,
 # vs, so their current is in the regulator's.
 GROUPS = [("bias", r"xbias"), ("pfd", r"xpfd"), ("pump", r"xcp"),
           ("regulator", r"xregulator"), ("buffers", r"xbuffer\d"),
-          ("divider", r"xprescaler|xdummy\d|xswallow"), ("samplers", r"xsampler\d")]
+          ("divider", r"xprescaler|xdummy\d|xswallow"), ("span_monitor", r"xspan"),
+          ("samplers", r"xsampler\d")]
 CUSTOMER = ("samplers",)  # the receiver's clock inputs and their input dividers
 
 

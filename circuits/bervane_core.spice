@@ -1,5 +1,5 @@
 .subckt bervane_core vdd vss ref pd hold kick band0 band1 band2 icp0 icp1 m4 a0 a1 fb vctrl vs
-+ out0 out1 out2 out3 out4 out5 out6 out7
++ out0 out1 out2 out3 out4 out5 out6 out7 span_low span_high
 
 * BIAS AND FILTER PATH
 xbias vdd vss pd ib_cp ib_reg vmid bias
@@ -38,9 +38,14 @@ xdummy6 vdd vss tap6 prescaler_dummy
 xdummy7 vdd vss tap7 prescaler_dummy
 xswallow vdd vss prescaled m4 a0 a1 mc fb swallow
 
+* SPAN MONITOR
+xspan vdd vss pd vctrl vmid span_low span_high span_monitor
+
 * WIRE ESTIMATES
 Cw_vctrl vctrl vss 15f $ 150 um of met2 from the filter to the regulator
 Cw_fb fb vss 20f $ 200 um of met2 from the counters to the detector
+Cw_span_low span_low vss 20f $ 200 um of met2 to the logic
+Cw_span_high span_high vss 20f
 Cw_out0 out0 vss 10f $ 100 um of met2 to the sampler
 Cw_out1 out1 vss 10f
 Cw_out2 out2 vss 10f

@@ -5,22 +5,26 @@ Xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 Xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
 
 * BIAS AND CASCODE GATE
-* The 20 uA bias sink pulls ib_reg through Xbd and Xrb, so ib_reg sits a diode
-* drop and 0.16 V below vdd and serves as the gate of both cascodes.
+* The bias sink pulls ib_reg through Xbd and Xrb, so ib_reg sits a diode drop and
+* 0.23 V below vdd and serves as the gate of both cascodes. The sink is a share of vdd
+* over units of res_high_po_1p41 in the bias cell, and Xrb is three of the same units,
+* so its drop is 6/7 of that share (0.23 V at 1.8 V) at every corner and temperature.
 Xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt diode, so the cascode gate follows the threshold of Xp2
-Xrb pb ib_reg vss sky130_fd_pr__res_high_po_0p35 l=8.2 $ about 8.2 kohm
+Xrb0 pb rb1 vss sky130_fd_pr__res_high_po_1p41 l=15.2 $ the bias cell's unit, 3.8 kohm at tt; three keep Xp1 and Xp2 each 60 mV or more in saturation at every corner and crossing
+Xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 l=15.2
+Xrb2 rb2 ib_reg vss sky130_fd_pr__res_high_po_1p41 l=15.2
 Xbm nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies the bias for the tail
 Xbn nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of the tail mirror
 Xcsc ib_reg vdd sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF, the cascode gates follow vdd above 3 MHz
 
 * ERROR AMPLIFIER
-Xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ sixteen units, 320 uA for the doubled pass devices
+Xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ sixteen units for the doubled pass devices, about 470 uA at tt because Xbm runs 1.5 times the bias
 Xinr dr vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ low threshold and wide, so the tail keeps some headroom at vctrl = 0.65 V
 Xinc dc vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ matched to Xinr
-Xlda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.75 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ low threshold, so vg can sit within 0.6 V of vdd; long for gain, which sets the rejection below 3 MHz
-Xldo vg da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.75 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ matched to Xlda
-Xrz vg cz vss sky130_fd_pr__res_high_po_2p85 l=1.5 $ about 300 ohm, a zero that keeps 45 degrees of phase margin at light load
-Xcc cz vdd sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ 8 pF to vdd, the pass gates follow vdd at high frequency
+Xlda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.75 nf=16 ad=17.4 as=19.575 pd=124.64 ps=140.22 $ low threshold, so vg can sit within 0.6 V of vdd; long for gain, which sets the rejection below 3 MHz; wide, so Xldo stays near saturation at 125 C and 1.71 V, where vg is 0.3 V under vdd
+Xldo vg da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.75 nf=16 ad=17.4 as=19.575 pd=124.64 ps=140.22 $ matched to Xlda
+Xrz vg cz vss sky130_fd_pr__res_high_po_2p85 l=0.6 $ about 210 ohm; with the wide load's mirror pole, 300 ohm left the replica 25 to 34 % of overshoot at ff
+Xcc cz vdd sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF to vdd, the pass gates follow vdd at high frequency; twice the first size for phase margin with the wide load
 Cwt tail vss 5f $ wire estimate
 Cwg vg vss 20f $ wire estimate, 160 um met2 across the pass devices
 
@@ -28,12 +32,16 @@ Cwg vg vss 20f $ wire estimate, 160 um met2 across the pass devices
 * vg follows vdd through Xcc, and Xinc's gate-drain capacitance carried a 50 mV
 * step on vdd into vctrl as a 0.38 mV kick at tt (about 40 fF into C2). Native
 * cascodes hold both input drains about 0.25 V under vs, so vdd no longer reaches the
-* input gates. Their gate sits 0.22 V under vs: at 0.15 V the cascodes left
+* input gates. Their gate sits 0.27 to 0.37 V under vs: at 0.15 V the cascodes left
 * saturation at the 480 MHz point at ss (vctrl 1.16 V) and the rejection there
-* fell to -34.5 dB at 100 kHz.
+* fell to -34.5 dB at 100 kHz. Xsg's current is Xbm's copy of the bias, which runs
+* 1.5 times the bias at tt because Xbm's drain sits far lower than Xbd's, so this
+* drop still moves with the mirror's ratio.
 Xkr da gc dr vss sky130_fd_pr__nfet_03v3_nvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ native, so that its source sits near its gate; as wide as the input devices
 Xkc vg gc dc vss sky130_fd_pr__nfet_03v3_nvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54 $ matched to Xkr
-Xrg vs gc vss sky130_fd_pr__res_high_po_0p35 l=11 $ about 11 kohm, 0.22 V at one tail unit
+Xrg0 vs rg1 vss sky130_fd_pr__res_high_po_1p41 l=15.2 $ three of the bias cell's units, 0.34 V at one tail unit at tt; two left Xkr in triode at the 480 MHz point at ss_cold and ss_hot_low_passives
+Xrg1 rg1 rg2 vss sky130_fd_pr__res_high_po_1p41 l=15.2
+Xrg2 rg2 gc vss sky130_fd_pr__res_high_po_1p41 l=15.2
 Xsg gc nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of the tail mirror, 20 uA; off in power-down
 Xcg2 gc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, keeps the cascodes' kick on gc near 1 mV
 Cwdc dc vss 5f $ wire estimate

@@ -6,7 +6,7 @@ with vctrl held at vmid, releases the loop and then watches its lock. It runs on
 reference (clk), and every output that reaches the analog core (pd, hold, kick, band, m4, a,
 icp) and every status flag comes straight from a flop. rst_n resets every flop
 asynchronously, and its release reaches the reference domain through a two-flop
-synchronizer. The whole block holds 72 flops.
+synchronizer. The whole block holds 77 flops.
 
 Counting fb edges
 -----------------
@@ -117,6 +117,23 @@ CAL_FAIL keeps the band of the last search, which is the nearest band below the 
 vmid (or an end band), asserts hold so that vctrl sits at vmid, and clears locked.
 Detection keeps running there, but lock is never declared.
 
+Span monitor
+------------
+
+The span monitor (circuits/span_monitor.spice) compares vctrl with vmid - dL and vmid + dH
+and drives span_low and span_high, full-swing levels on vdd that are low in power-down.
+Each level reaches the reference domain through two flops. While the state is LOCKED,
+either synchronized level sets span_exit in STATUS, and span_exit stays set until a write
+to STATUS. The logic takes no action of its own, because a new search leaves the phases
+unusable for several microseconds. The receiver reads span_exit and asks for a search (a
+restart) in an idle gap of its own.
+
+The thresholds lie inside the usable span of every band at tt, ss and ff, except below
+vmid at ss, where the spans of this design start 6 to 11 mV under vmid. Every lock point that the
+search gives at those corners lies between them. The design note Span monitor gives the
+figures. Outside LOCKED the comparators are ignored, so the travel of vctrl through
+PRECHARGE and ACQUIRE sets nothing.
+
 Control
 -------
 
@@ -151,7 +168,7 @@ address  name      fields                                                 reset
 2        BAND      [2:0] override value on write, band in use on read     0
 3        ICP       [1:0] icp, pump current 0.75, 1, 1.25, 1.5 × 20 µA     1
 4        STATUS    [0] locked, [1] cal_fail, [2] lol, [3] div_error,      0
-                   [6:4] state code
+                   [6:4] state code, [7] span_exit
 5 to 7   none      read 0
 =======  ========  =====================================================  ==============
 
@@ -160,19 +177,21 @@ and changes nothing else. ICP resets to code 1 (20 µA), the code at which the t
 benches run, and the model and the loop bench must take their trim code from this reset
 value.
 
-==========  ==========================  ===========================
-status bit  set                         cleared
-==========  ==========================  ===========================
-locked      in LOCKED                   on leaving LOCKED
-cal_fail    in CAL_FAIL                 on leaving CAL_FAIL
-lol         on each loss of lock        by any write to STATUS
-div_error   on each refused DIV write   by any write to STATUS
-==========  ==========================  ===========================
+==========  ==================================  ===========================
+status bit  set                                 cleared
+==========  ==================================  ===========================
+locked      in LOCKED                           on leaving LOCKED
+cal_fail    in CAL_FAIL                         on leaving CAL_FAIL
+lol         on each loss of lock                by any write to STATUS
+div_error   on each refused DIV write           by any write to STATUS
+span_exit   in LOCKED, each cycle that either   by any write to STATUS
+            synchronized comparator is high
+==========  ==================================  ===========================
 
 When a flag is set in the same cycle as a write to STATUS, it stays set.
 
 In reset the outputs are pd = 1, hold = 1, kick = 1, band = 0, m4 = 1, a = 0, icp = 1, and
-every status bit is 0.
+every status bit is 0. span_exit is also an output of the block, beside lol.
 
 Timing
 ------
@@ -202,15 +221,20 @@ bervane_fb_sync        synchronizer, decode and edges per cycle                 
 bervane_fb_window      32-cycle window count, saturating at 63                  11
 bervane_lock_detector  slip count, good windows, lock, loss and confirmation    7
 bervane_sequencer      states, timer, band search, retries, analog controls     23
-bervane_registers      bus registers and sticky flags                           13
+bervane_level_sync     synchronizer of span_low and span_high                   4
+bervane_registers      bus registers and sticky flags                           14
 =====================  =======================================================  =====
 
-The flow must treat fb as a clock asynchronous to clk. The only crossing is the first
-synchronizer stage in bervane_fb_sync.
+The flow must treat fb as a clock asynchronous to clk. The crossings are the first
+synchronizer stages in bervane_fb_sync and bervane_level_sync. span_low and span_high are
+timed like the bus inputs, which costs nothing, since they only reach the first flop.
 
-``verilator --lint-only -Wall`` is clean. Yosys (read_slang, synth, then dfflibmap and abc
-on the tt library of sky130_fd_sc_hd) maps the block with no latch to 377 cells, of which
-72 are flops (67 dfrtp, 5 dfstp), in 3648 µm².
+Yosys (read_slang, synth, then dfflibmap and abc on the tt library of sky130_fd_sc_hd)
+mapped the block before the span monitor with no latch to 377 cells, of which 72 were
+flops (67 dfrtp, 5 dfstp), in 3648 µm². That count was not repeated. The flow's own
+synthesis of this RTL (flow bench, area mapping) gives 468 cells, of which 77 are flops
+(72 dfrtp, 5 dfstp), in 4025 µm², and the routed block has 538 cells with 11.86 ns of
+setup slack and 0.099 ns of hold slack. ``verilator --lint-only -Wall`` is clean.
 
 Verification
 ------------
@@ -221,7 +245,7 @@ Reset test
 ``tests/rtl/reset_test.py`` builds ``tests/rtl/reset_test.sv`` with the RTL in Icarus and
 prints ``unknown_outputs``. The testbench holds two copies of the block in reset from time
 zero, one with every input at a known level and one with an idle bus (we = 0) whose addr,
-wdata and fb are x. It releases reset and counts every output bit that is ever x or z in
+wdata, fb, span_low and span_high are x. It releases reset and counts every output bit that is ever x or z in
 the next eight cycles, and then reads every address. rdata of the idle copy is counted only
 once addr is driven. The script fails on a build error, a crash or an unparsed line.
 
@@ -244,10 +268,11 @@ band 7.
 
 A monitor checks every cycle of every case: legal state changes only, POWER of 60 cycles,
 PRECHARGE of at least 60, SEARCH of 120 (1 with band_override), no band change outside
-SEARCH, and pd, hold, kick, locked and cal_fail as the state table gives them.
+SEARCH, pd, hold, kick, locked and cal_fail as the state table gives them, and span_exit
+set only from LOCKED.
 
 The results below are from ``python3 tests/rtl/unit_bench.py`` on this RTL, with the
-stand-in fb source (no model, schematic or layout): 19 cases, 0 failures, 7 unreachable
+stand-in fb source (no model, schematic or layout): 21 cases, 0 failures, 8 unreachable
 cases.
 
 .. list-table::
@@ -299,8 +324,64 @@ cases.
    * - restart and enable
      - restart goes to PRECHARGE and locks again without lol, enable cleared goes to OFF
      - pass
+   * - span_exit in lock
+     - span_low high from enable: nothing set before LOCKED, set within 3 cycles of it,
+       sticky once span_low falls, cleared by a STATUS write. A one-cycle pulse of
+       span_high sets it. A pulse whose set cycle meets the write stays set, one a cycle
+       before the write is cleared, one a cycle after it stays. After a restart with
+       span_high high nothing is set until LOCKED
+     - pass
+   * - span_exit in CAL_FAIL
+     - both comparators high, band 0 forced at N = 16: CAL_FAIL after two searches and
+       span_exit never set
+     - pass
 
 Two cases need the analog model and are run by the logic bench around it
 (``benches/logic.py``, bench logic): a search entered from LOCKED with vctrl near either rail,
 which must choose the cold-start band, and acquisition with the ring 0.3 V from vmid. That
 bench also repeats the cases above on the model's parameters at tt, ss and ff.
+
+Logic bench: warming after the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These cases search and lock on one corner's parameters, and the model loads another
+corner's parameter file 2 µs after the first lock (the harness's warm and warm_delay). The
+ring, pump and regulator tables, vmid and the span monitor's thresholds follow the new
+file, while the filter keeps the values it started with, which changes only how the loop
+settles. The run lasts 45 µs from pd release. A case passes when the loop ends locked at
+its N, and either G = Icp R Kn at the final vctrl lies within 0.14 to 0.30 with a bandwidth
+of at most 3.6 MHz, both from the second corner's tables and filter, or span_exit was set
+while locked. Each corner's span thresholds are the span monitor's own at that corner,
+from the design note Span monitor.
+
+The bench reads model/parameters/ss_cold.json and model/parameters/ss_hot_low_passives.json
+beside tt, ss and ff. Without either file its cases fail with the reason given, and the
+other cases still run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - case
+     - search on
+     - lock after 2 µs on
+     - result
+   * - warm_cold_to_ss_n12 to _n16
+     - ss, 1.71 V, -40 °C
+     - ss (1.71 V, 125 °C)
+     - fail, no ss_cold parameters
+   * - warm_cold_to_hot_n12 to _n16
+     - ss, 1.71 V, -40 °C
+     - ss, 1.71 V, 125 °C, low passives
+     - fail, no ss_cold parameters
+   * - warm_hot_to_cold_n12 to _n16
+     - ss, 1.71 V, 125 °C, low passives
+     - ss, 1.71 V, -40 °C
+     - fail, no ss_cold parameters
+
+The results are from the logic bench (``signoff sim signoff/bervane.toml logic``) on the
+committed model/parameters of tt, ss and ff and a model bench run at ss, 1.71 V, 125 °C
+with low passives. The model bench did not run at ss, 1.71 V, -40 °C: it stops on its
+hold-fit agreement (6.84 mV in the model against 9.6 mV on transistors at the first count),
+and with that check set aside it stops again on the phase buffers' delay fit. All 22 other
+cases passed (failures = 15, unreachable_cases = 7, unknown_outputs = 0).

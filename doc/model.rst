@@ -33,9 +33,12 @@ pump_model        I = k (up Iup(vctrl) (1 + pump_up_sens dv) - dn Idn(vctrl) (1 
                   zero in hold and in pd.
 filter_model      C2 at vctrl, R in series with C1. With the pump alone the charge on
                   C1 + C2 ramps with I, and vctrl - c1 relaxes with R C1 C2 / (C1 + C2) towards
-                  I R C1 / (C1 + C2). In hold the buffer drives vctrl and C1 each from vmid
-                  through hold_r, which gives two real modes. The hold drive starts hold_start
-                  after pd falls.
+                  I R C1 / (C1 + C2). In hold the buffer drives C1 from vmid through hold_r_c1
+                  and vctrl through hold_r_vctrl, but its current is limited to
+                  hold_slew (C1 + C2): while (vmid - c1) / hold_r_c1 + (vmid - vctrl) /
+                  hold_r_vctrl asks for more, both nodes move towards vmid at hold_slew. Once
+                  the demand falls to that limit the two resistances take over, which gives two
+                  real modes. The hold drive starts hold_start after pd falls.
 regulator_model   The ring's operating point follows vctrl through one pole at reg_pole, mode by
                   mode. The supply tone reaches vs as psr_mag and psr_phase at the tone's
                   frequency, interpolated on log scales.
@@ -60,6 +63,14 @@ fb edge agreed within the 1 fs time resolution.
 
 The control range that the lock assertion uses is the span around vmid where both pump
 currents stay within 10% of their vmid values, taken from the pump tables.
+
+The hold parameters come from the hold bench's deck, run by the model bench at its corner.
+hold_slew is c1's rate between 20% and 60% of its last value, and hold_start is where that
+line leaves c1's starting level, less the 110 ps before pd falls. hold_r_c1, hold_r_vctrl and
+vmid are fitted by least squares to both nodes from where c1 first reaches 99% of its end. The
+bench stops when the fitted vctrl misses the transistors' at the first band count (1.7 µs) by
+more than 1 mV. vctrl has its own switch, a sixth the width of c1's, so it gets its own
+resistance.
 
 Assertions
 ----------

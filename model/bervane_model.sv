@@ -13,6 +13,7 @@ module bervane_model (
   output logic                 locked,
   output logic                 cal_fail,
   output logic                 lol,
+  output logic                 span_exit,
   output logic                 pd,
   output logic                 hold,
   output logic                 kick,
@@ -39,6 +40,8 @@ module bervane_model (
   logic       logic_m4;
   logic [1:0] logic_a;
   logic [1:0] logic_icp;
+  logic       span_low;
+  logic       span_high;
 
 `ifdef MODEL_WITHOUT_LOGIC
   // Built before the RTL exists: its reset levels, so only preset runs can work.
@@ -46,6 +49,7 @@ module bervane_model (
   assign locked = 0;
   assign cal_fail = 0;
   assign lol = 0;
+  assign span_exit = 0;
   assign logic_pd = 1;
   assign logic_hold = 1;
   assign logic_kick = 1;
@@ -61,6 +65,8 @@ module bervane_model (
     .addr,
     .wdata,
     .we,
+    .span_low,
+    .span_high,
     .rdata,
     .pd(logic_pd),
     .hold(logic_hold),
@@ -71,7 +77,8 @@ module bervane_model (
     .icp(logic_icp),
     .locked,
     .cal_fail,
-    .lol
+    .lol,
+    .span_exit
   );
 `endif
 
@@ -160,16 +167,22 @@ module bervane_model (
     .fb
   );
 
+  span_model monitor (
+    .start, .reference, .pd, .vctrl, .span_low, .span_high
+  );
+
   // ASSERTIONS
   real reset_pulse;
   real range_low;
   real range_high;
+  int range_loads;
   logic ready = 0;
 
   initial begin
     wait (start);
     reset_pulse = parameter_of("pfd_reset");
     control_range(range_low, range_high);
+    range_loads = loads;
     ready = 1;
   end
 
@@ -189,6 +202,10 @@ module bervane_model (
   // vctrl inside the control range in lock
   always @(posedge reference) if (ready && locked) begin
     real level;
+    if (range_loads != loads) begin
+      control_range(range_low, range_high);
+      range_loads = loads;
+    end
     level = value_at(vctrl, seconds($realtime));
     assert (level >= range_low && level <= range_high)
       else $error("vctrl %g V outside the control range %g to %g V in lock", level, range_low, range_high);

@@ -17,6 +17,7 @@ module model_harness;
   logic       locked;
   logic       cal_fail;
   logic       lol;
+  logic       span_exit;
   logic       pd;
   logic       hold;
   logic       kick;
@@ -304,6 +305,7 @@ module model_harness;
         locked_band = int'(band);
       end
     join_none
+    warm_after_lock();
 
     if (length > 0) begin
       #((release_time + length) / PS - $realtime);
@@ -326,6 +328,26 @@ module model_harness;
       $display("cold %.15e %.15e %0d", lock_entry - release_time, locked_at - release_time, locked_band);
     else if (length > 0) $display("unlocked %.15e", seconds($realtime) - release_time);
     else fail("lock held but the phase error is outside 100 ps");
+  endtask
+
+  // A second parameter file replaces the first warm_delay after the first lock: the die
+  // warming, or cooling, after the search.
+  task automatic warm_after_lock();
+    string path;
+    string problem;
+    real delay;
+    if (!$value$plusargs("warm=%s", path)) return;
+    delay = real_arg("warm_delay", 0, 1);
+    if (delay < 0) fail("+warm_delay must not be negative");
+    fork
+      begin
+        @(posedge locked);
+        #(delay / PS);
+        problem = load(path);
+        if (problem != "") fail(problem);
+        $display("warm %.15e", seconds($realtime));
+      end
+    join_none
   endtask
 
   // Bus writes from a file of 'time address data' lines, times from origin
@@ -366,9 +388,9 @@ module model_harness;
     join_none
   endtask
 
-  always @(pd, hold, kick, band, locked, cal_fail, lol) if (scenario == "cold" && start)
-    $display("logic %.15e %0d %0d %0d %0d %0d %0d %0d", seconds($realtime),
-             pd, hold, kick, band, locked, cal_fail, lol);
+  always @(pd, hold, kick, band, locked, cal_fail, lol, span_exit) if (scenario == "cold" && start)
+    $display("logic %.15e %0d %0d %0d %0d %0d %0d %0d %0d", seconds($realtime),
+             pd, hold, kick, band, locked, cal_fail, lol, span_exit);
 
   task automatic run_filter();
     real duration = real_arg("duration", 0, 1);

@@ -47,6 +47,7 @@ package model_pkg;
   } setup_t;
 
   real values[string];
+  int loads = 0;                  // parameter files loaded, a later one replacing the tables
   real pump_v[$];
   real pump_up[$];
   real pump_dn[$];
@@ -96,6 +97,7 @@ package model_pkg;
     end
     $fclose(file);
     if (values.size() == 0) return $sformatf("no parameters in '%s'", path);
+    loads++;
     return build_tables();
   endfunction
 

@@ -12,6 +12,8 @@ module bervane_logic #(
   input  logic [2:0] addr,
   input  logic [7:0] wdata,
   input  logic       we,
+  input  logic       span_low,  // vctrl below its usable span, asynchronous
+  input  logic       span_high, // vctrl above its usable span, asynchronous
   output logic [7:0] rdata,
   output logic       pd,
   output logic       hold,
@@ -22,7 +24,8 @@ module bervane_logic #(
   output logic [1:0] icp,
   output logic       locked,
   output logic       cal_fail,
-  output logic       lol
+  output logic       lol,
+  output logic       span_exit
 );
 
   // Four bits count up to 15 fb edges a reference cycle, well above the fastest ring.
@@ -49,6 +52,8 @@ module bervane_logic #(
   logic                   div_changed;
   logic                   lol_set;
   logic [2:0]             state_code;
+  logic [1:0]             span_synced;
+  logic                   span_set;
 
   bervane_reset_sync reset_sync (
     .clk        (clk),
@@ -100,6 +105,16 @@ module bervane_logic #(
     .lost         (lock_lost),
     .confirmed    (lock_confirmed)
   );
+
+  // SPAN MONITOR
+  bervane_level_sync #(.WIDTH(2)) span_sync (
+    .clk    (clk),
+    .rst_n  (rst_sync_n),
+    .level  ({span_high, span_low}),
+    .synced (span_synced)
+  );
+
+  assign span_set = locked && |span_synced;
 
   // SEQUENCER
   bervane_sequencer #(
@@ -156,11 +171,13 @@ module bervane_logic #(
     .div_accepted  (div_accepted),
     .div_changed   (div_changed),
     .lol_set       (lol_set),
+    .span_set      (span_set),
     .locked        (locked),
     .cal_fail      (cal_fail),
     .band          (band),
     .state_code    (state_code),
-    .lol           (lol)
+    .lol           (lol),
+    .span_exit     (span_exit)
   );
 
 endmodule

@@ -23,11 +23,13 @@ module bervane_registers (
 
   // status
   input  logic       lol_set,
+  input  logic       span_set,
   input  logic       locked,
   input  logic       cal_fail,
   input  logic [2:0] band,
   input  logic [2:0] state_code,
-  output logic       lol
+  output logic       lol,
+  output logic       span_exit
 );
 
   localparam logic [2:0] CTRL   = 3'd0;
@@ -56,6 +58,7 @@ module bervane_registers (
       enable        <= 1'b0;
       band_override <= 1'b0;
       hold_force    <= 1'b0;
+      span_exit     <= 1'b0;
       override_band <= 3'd0;
       m4            <= 1'b1;
       a             <= 2'd0;
@@ -87,6 +90,11 @@ module bervane_registers (
         div_error <= 1'b1;
       else if (status_write)
         div_error <= 1'b0;
+
+      if (span_set)
+        span_exit <= 1'b1;
+      else if (status_write)
+        span_exit <= 1'b0;
     end
   end
 
@@ -97,7 +105,7 @@ module bervane_registers (
       DIV:     rdata = {5'd0, a, m4};
       BAND:    rdata = {5'd0, band};
       ICP:     rdata = {6'd0, icp};
-      STATUS:  rdata = {1'b0, state_code, div_error, lol, cal_fail, locked};
+      STATUS:  rdata = {span_exit, state_code, div_error, lol, cal_fail, locked};
       default: rdata = 8'd0;
     endcase
   end

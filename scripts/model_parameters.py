@@ -12,6 +12,9 @@ from benchlib import svmodel  # noqa: E402
 
 SCRIPT = "scripts/model_parameters.py"
 TARGET = ROOT / "model" / "parameters"
+# signoff/bervane.toml's corners, signoff/bervane_range.toml's crossings and the fourth
+# crossing of signoff/crossings/bervane_crossings.toml
+CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot_low", "ss_hot_low_passives", "ff_high_passives")
 
 
 def source_file(run, corner):
@@ -42,7 +45,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Copy the model bench's parameters of one corner into model/parameters.")
     parser.add_argument("source", help="signoff's output folder of the model run, or its model_params.json")
-    parser.add_argument("--corner", required=True, choices=("tt", "ss", "ff"))
+    parser.add_argument("--corner", required=True, choices=CORNERS)
     parser.add_argument("--run", required=True,
                         help="the run, as the command and the commit it ran on")
     arguments = parser.parse_args(argv)

@@ -281,6 +281,12 @@ class Stall(unittest.TestCase):
         self.assertEqual(bands.next_probe([0.5, 0.55, 0.8], [0, 1, 1], 0.5), 0.525)
         self.assertIsNone(bands.next_probe([0.5, 0.525, 0.8], [0, 1, 1], 0.5))
 
+    def test_long_walk_down_doubles_then_halves(self):
+        self.assertEqual(bands.next_probe([0.45, 0.475, 0.5, 0.8], [1, 1, 1, 1], 0.5), 0.4)
+        self.assertEqual(bands.next_probe([0.4, 0.45, 0.475, 0.5, 0.8], [1, 1, 1, 1, 1], 0.5), 0.3)
+        self.assertEqual(bands.next_probe([0.3, 0.4, 0.45, 0.5, 0.8], [0, 1, 1, 1, 1], 0.5), 0.35)
+        self.assertEqual(bands.next_probe([0.1, 0.3, 0.4, 0.5, 0.8], [0, 1, 1, 1, 1], 0.5), 0.2)
+
     def test_first_probe_from_the_curve(self):
         v = numpy.arange(0.8, 1.4, 0.1)
         expected = V0 + (20e6 / SCALE) ** (1 / POWER)

@@ -177,34 +177,72 @@ class FilterValues(unittest.TestCase):
 
 class Hold(unittest.TestCase):
     lpf = (4.7e3, 160e-12, 5.3e-12)
+    known = {"start": 0.3e-6, "slew": 1.5e6, "r_c1": 900.0, "r_vctrl": 6000.0, "target": 0.9846}
+
+    def synthetic(self):
+        t = numpy.linspace(0, 1.75e-6, 900)
+        values = self.known
+        vctrl, c1 = characterise.hold_response(t, values["start"], values["slew"], values["r_c1"],
+                                               values["r_vctrl"], values["target"], *self.lpf)
+        return t, vctrl, c1
 
     def test_response_ends_at_the_target(self):
-        vctrl, c1 = characterise.hold_response([0.0, 0.2e-6, 10e-6], 0.2e-6, 700, 0.99, *self.lpf)
+        vctrl, c1 = characterise.hold_response([0.0, 0.2e-6, 10e-6], 0.2e-6, 2e6, 700, 4000, 0.99,
+                                               *self.lpf)
         numpy.testing.assert_allclose([vctrl[0], vctrl[1], c1[1]], 0, atol=1e-12)
         numpy.testing.assert_allclose([vctrl[2], c1[2]], 0.99, atol=1e-9)
 
-    def test_single_time_constant(self):
-        # With R shorted, both capacitors charge together through both source resistances.
-        t = numpy.array([0.3e-6])
-        _, c1 = characterise.hold_response(t, 0.2e-6, 700, 1.0, 1e-3, 160e-12, 5.3e-12)
-        self.assertAlmostEqual(c1[0], 1 - math.exp(-0.1e-6 / (350 * 165.3e-12)), places=6)
+    def test_slew_then_single_time_constant(self):
+        # With R shorted, both capacitors move at the slew until 2 (1 - c1) / 700 falls to the
+        # slew current, and then charge together through both resistances.
+        total = 165.3e-12
+        gap = 1e6 * total * 350
+        knee = 0.2e-6 + (1 - gap) / 1e6
+        t = numpy.array([0.5e-6, knee + 0.1e-6])
+        _, c1 = characterise.hold_response(t, 0.2e-6, 1e6, 700, 700, 1.0, 1e-3, 160e-12, 5.3e-12)
+        self.assertAlmostEqual(c1[0], 0.3, places=9)
+        self.assertAlmostEqual(c1[1], 1 - gap * math.exp(-0.1e-6 / (350 * total)), places=6)
 
     def test_fit_finds_known_values(self):
+        fit = characterise.fit_hold(*self.synthetic(), *self.lpf)
+        self.assertAlmostEqual(fit["hold_slew"] / self.known["slew"], 1, delta=0.01)
+        self.assertAlmostEqual(fit["hold_start"] * 1e9, self.known["start"] * 1e9, delta=5)
+        self.assertAlmostEqual(fit["hold_r_c1"] / self.known["r_c1"], 1, delta=0.05)
+        self.assertAlmostEqual(fit["hold_r_vctrl"] / self.known["r_vctrl"], 1, delta=0.05)
+        self.assertAlmostEqual(fit["target"], self.known["target"], delta=1e-4)
+
+    def test_fit_tells_the_resistances_apart(self):
+        t, vctrl, c1 = self.synthetic()
+        swapped = characterise.hold_response(t, self.known["start"], self.known["slew"],
+                                             self.known["r_vctrl"], self.known["r_c1"],
+                                             self.known["target"], *self.lpf)
+        fit = characterise.fit_hold(t, *swapped, *self.lpf)
+        self.assertAlmostEqual(fit["hold_r_c1"] / self.known["r_vctrl"], 1, delta=0.05)
+        self.assertAlmostEqual(fit["hold_r_vctrl"] / self.known["r_c1"], 1, delta=0.05)
+
+    def test_vctrl_through_r_alone(self):
+        # vctrl's own resistance is barely seen here, and the fit must stay in its range.
         t = numpy.linspace(0, 1.75e-6, 900)
-        vctrl, c1 = characterise.hold_response(t, 0.45e-6, 740, 0.9846, *self.lpf)
+        vctrl, c1 = characterise.hold_response(t, 0.3e-6, 1.5e6, 900, 1e12, 0.9846, *self.lpf)
         fit = characterise.fit_hold(t, vctrl, c1, *self.lpf)
-        self.assertAlmostEqual(fit["hold_r"] / 740, 1, delta=0.02)
-        self.assertAlmostEqual(fit["hold_start"] * 1e9, 450, delta=5)
-        self.assertAlmostEqual(fit["target"], 0.9846, delta=1e-4)
+        self.assertAlmostEqual(fit["hold_r_c1"] / 900, 1, delta=0.05)
+        self.assertGreater(fit["hold_r_vctrl"], 1e5)
+        self.assertLessEqual(fit["hold_r_vctrl"], characterise.HOLD_RESISTANCE[1])
+        model, _ = characterise.hold_response(t, fit["hold_start"], fit["hold_slew"], fit["hold_r_c1"],
+                                              fit["hold_r_vctrl"], fit["target"], *self.lpf)
+        numpy.testing.assert_allclose(model, vctrl, atol=1e-4)
 
     def test_undriven_or_garbled_hold_raises(self):
-        t = numpy.linspace(0, 1.75e-6, 900)
-        with self.assertRaises(wave.MeasurementError):
-            characterise.fit_hold(t, numpy.zeros_like(t), numpy.zeros_like(t), *self.lpf)
-        vctrl, c1 = characterise.hold_response(t, 0.45e-6, 740, 0.9846, *self.lpf)
-        c1[100] = float("nan")
-        with self.assertRaises(wave.MeasurementError):
-            characterise.fit_hold(t, vctrl, c1, *self.lpf)
+        t, vctrl, c1 = self.synthetic()
+        cases = {"undriven": (t, numpy.zeros_like(t), numpy.zeros_like(t)),
+                 "not a number": (t, vctrl, numpy.where(t > 1e-6, numpy.nan, c1)),
+                 "cut short": (t, vctrl, c1[:-1]),
+                 "empty": (t[:0], vctrl[:0], c1[:0]),
+                 "falling": (t, vctrl[::-1], c1[::-1]),
+                 "ends on the ramp": (t[t < 0.6e-6], vctrl[t < 0.6e-6], c1[t < 0.6e-6])}
+        for name, waves in cases.items():
+            with self.subTest(name), self.assertRaises(wave.MeasurementError):
+                characterise.fit_hold(*waves, *self.lpf)
 
 
 class Search(unittest.TestCase):

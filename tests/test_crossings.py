@@ -35,7 +35,7 @@ class Parse(unittest.TestCase):
             crossings.parse("hold ss_cold: error_mv 9.5\n", "hold", "ss_cold")
 
     def test_failed_run_is_listed(self):
-        text = crossings.table([{"bench": "hold", "corner": "ss_cold", "error": "no figures"}], "x")
+        text = crossings.table([{"bench": "hold", "corner": "ff_high_passives", "error": "no figures"}], "x")
         self.assertIn("hold: did not finish (no figures)", text)
 
 

@@ -6,6 +6,7 @@ import unittest
 
 from tests import context
 import logic
+from benchlib import linear
 
 _spec = importlib.util.spec_from_file_location("model_parameters",
                                                context.ROOT / "scripts" / "model_parameters.py")
@@ -29,17 +30,18 @@ def parameters(at_vmid=None):
         "pump_dn": pump, "icp_ratio": [0.75, 1.0, 1.25, 1.5], "pump_up_sens": 0.3, "pump_dn_sens": 0.3,
         "pfd_delay": 4e-10, "pfd_reset": 3e-10, "pfd_sens": -3e-10, "pfd_fb_delay": 4e-10,
         "pfd_fb_sens": -3e-10, "lpf_r": 4.7e3,
-        "lpf_c1": 160e-12, "lpf_c2": 5.3e-12, "hold_r": 750.0, "hold_start": 4e-7,
+        "lpf_c1": 160e-12, "lpf_c2": 5.3e-12, "hold_start": 2e-7, "hold_slew": 1.8e6,
+        "hold_r_c1": 660.0, "hold_r_vctrl": 9e3,
         "reg_pole": 38e6, "ring_v": GRID, "ring_f": rows, "kvs": 1.7e9,
         "psr_f": [1e5, 1e7], "psr_mag": [2e-3, 1e-2], "psr_phase": [0.0, -1.0],
         "div_delay": 4e-10, "div_sens": -4e-10, "buf_delay": 4e-10, "buf_sens": -4e-10,
     }
 
 
-def line(time, state=0, band=0, locked=0, cal_fail=0, lol=0, div_error=0, m4=1, a=0, icp=1,
-         pump_icp=1, addr=0, we=0, rdata=0, vctrl=VMID):
-    return (f"{time:.12e} {state} {band} {locked} {cal_fail} {lol} {div_error} {m4} {a} {icp} "
-            f"{pump_icp} {addr} {we} {rdata} {vctrl:.6f}")
+def line(time, state=0, band=0, locked=0, cal_fail=0, lol=0, div_error=0, span_exit=0, m4=1, a=0,
+         icp=1, pump_icp=1, addr=0, we=0, rdata=0, vctrl=VMID):
+    return (f"{time:.12e} {state} {band} {locked} {cal_fail} {lol} {div_error} {span_exit} {m4} {a} "
+            f"{icp} {pump_icp} {addr} {we} {rdata} {vctrl:.6f}")
 
 
 def cold_trace(lock_at=7.7e-6, band=5, end=20e-6, lost_at=None):
@@ -163,6 +165,105 @@ class Plan(unittest.TestCase):
         problems = {case.name: case.problem for case in logic.cases(tables) if case.problem}
         self.assertIn("ring_offset_up", problems)
         self.assertIn("never runs at 640 MHz", problems["ring_offset_up"])
+
+
+class LoopGain(unittest.TestCase):
+    # Band 5 rises 2.5 f5 per volt everywhere, 20 uA and 4.7 kohm, Kn taken at N fref
+    F5 = 400e6 * 1.09 ** 5
+    GAIN = 20e-6 * 4.7e3 * 2.5 * F5 / (16 * FREF)
+
+    def test_gain_and_bandwidth_at_a_lock_point(self):
+        gain, bandwidth = logic.Tables(parameters()).loop_gain(5, VMID, 16)
+        self.assertAlmostEqual(gain, self.GAIN, places=9)
+        loop = linear.Loop(20e-6, 4.7e3, 160e-12, 5.3e-12, 2.5 * self.F5, 38e6, 16, FREF)
+        self.assertAlmostEqual(bandwidth, linear.bandwidth(loop)[0], delta=1.0)
+
+    def test_steeper_band_doubles_the_gain(self):
+        values = parameters()
+        values["ring_f"][5] = [2 * f for f in values["ring_f"][5]]
+        gain, bandwidth = logic.Tables(values).loop_gain(5, 1.05, 16)
+        self.assertAlmostEqual(gain, 2 * self.GAIN, places=9)
+        self.assertGreater(bandwidth, 1.5 * logic.Tables(parameters()).loop_gain(5, 1.05, 16)[1])
+
+    def test_stalled_band_fails(self):
+        with self.assertRaises(logic.BenchError):
+            logic.Tables(parameters()).loop_gain(5, 0.45, 16)
+
+
+class Warming(unittest.TestCase):
+    def run_with(self, final, warm=9.7e-6):
+        lines = [line(-1e-7), line(0.0, state=logic.POWER), line(1.5e-6, state=logic.SEARCH, band=4),
+                 line(4.5e-6, state=logic.ACQUIRE, band=5),
+                 line(7.7e-6, state=logic.LOCKED, band=5, locked=1)] + final
+        trace = logic.parse_probe("\n".join(lines) + "\n", 0.0, 45e-6)
+        return logic.Run(0.0, 7e-6, 5, trace, warm)
+
+    def judge(self, final, warm=9.7e-6, resistor=4.7e3):
+        values = dict(parameters(), lpf_r=resistor)
+        return logic.judge_warming(16, logic.Tables(values))(self.run_with(final, warm), {})
+
+    def test_inside_the_window_passes(self):
+        verdict = self.judge([line(12e-6, state=logic.LOCKED, band=5, locked=1, vctrl=VMID + 0.05)])
+        self.assertTrue(verdict.passed, verdict.reason)
+        self.assertAlmostEqual(verdict.figures["g"], round(LoopGain.GAIN, 3))
+        self.assertIsNone(verdict.figures["span_exit_us"])
+
+    def test_outside_passes_only_when_flagged_in_lock(self):
+        # R 1.5 times larger puts G at 0.34
+        final = [line(12e-6, state=logic.LOCKED, band=5, locked=1, vctrl=VMID + 0.05)]
+        verdict = self.judge(final, resistor=7.05e3)
+        self.assertFalse(verdict.passed)
+        self.assertEqual(verdict.reason, "inside_or_flagged")
+        self.assertAlmostEqual(verdict.figures["g"], round(1.5 * LoopGain.GAIN, 3))
+        flagged = final + [line(13e-6, state=logic.LOCKED, band=5, locked=1, span_exit=1, vctrl=VMID + 0.05)]
+        verdict = self.judge(flagged, resistor=7.05e3)
+        self.assertTrue(verdict.passed, verdict.reason)
+        self.assertEqual(verdict.figures["span_exit_us"], 13.0)
+        unlocked = final + [line(13e-6, state=logic.PRECHARGE, band=5, span_exit=1),
+                            line(14e-6, state=logic.SEARCH, band=4, span_exit=1)]
+        verdict = self.judge(unlocked, resistor=7.05e3)
+        self.assertFalse(verdict.passed)
+        self.assertIn("locked", verdict.reason)
+
+    def test_bandwidth_is_judged(self):
+        final = [line(12e-6, state=logic.LOCKED, band=5, locked=1, vctrl=VMID + 0.05)]
+        original = logic.BANDWIDTH_MAX
+        try:
+            logic.BANDWIDTH_MAX = 2e6
+            verdict = self.judge(final)
+        finally:
+            logic.BANDWIDTH_MAX = original
+        self.assertGreater(verdict.figures["bw_mhz"], 2)
+        self.assertFalse(verdict.passed)
+
+    def test_no_warming_fails(self):
+        verdict = self.judge([line(12e-6, state=logic.LOCKED, band=5, locked=1)], warm=None)
+        self.assertFalse(verdict.passed)
+
+    def test_plan_and_missing_parameters(self):
+        files = {corner: f"{corner}.txt" for corner in logic.CORNERS + logic.CROSSINGS}
+        tables = {corner: logic.Tables(parameters()) for corner in logic.CORNERS}
+        plan = logic.warming_cases(tables, files)
+        self.assertEqual(len(plan), 15)
+        self.assertTrue(all("ss_cold" in case.problem for case in plan))
+        tables.update({corner: logic.Tables(parameters()) for corner in logic.CROSSINGS})
+        plan = logic.warming_cases(tables, files)
+        self.assertEqual(len({case.name for case in plan}), 15)
+        self.assertEqual([case.problem for case in plan if case.problem], [])
+        hot = [case for case in plan if case.name == "warm_cold_to_hot_n12"][0]
+        self.assertEqual((hot.corner, hot.hooks["warm"]), ("ss_cold", "ss_hot_low_passives.txt"))
+        back = [case for case in plan if case.name == "warm_hot_to_cold_n16"][0]
+        self.assertEqual((back.corner, back.hooks["warm"]), ("ss_hot_low_passives", "ss_cold.txt"))
+
+    def test_monitor_thresholds(self):
+        values = logic.with_monitor(parameters(), "ss_cold")
+        self.assertEqual((values["span_below"], values["span_above"]), logic.SPAN_MONITOR["ss_cold"])
+        values = logic.with_monitor(parameters(), "tt")
+        self.assertEqual((values["span_below"], values["span_above"]), logic.SPAN_MONITOR["tt"])
+        own = dict(parameters(), span_below=0.01, span_above=0.02)
+        self.assertEqual(logic.with_monitor(own, "tt")["span_below"], 0.01)
+        with self.assertRaises(logic.BenchError):
+            logic.with_monitor(parameters(), "sf")
 
 
 class Judges(unittest.TestCase):

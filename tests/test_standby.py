@@ -77,11 +77,12 @@ class StandbyCurrents(unittest.TestCase):
         flat = numpy.ones_like(self.t)
         self.currents = {"bias": 1e-9 * flat, "pfd": 0.1e-6 + pulses(self.t, 20e-15),
                          "pump": 2e-9 * flat, "regulator": 40e-9 * flat, "buffers": 20e-9 * flat,
-                         "divider": 5e-9 * flat, "samplers": 17e-6 * flat}
+                         "divider": 5e-9 * flat, "span_monitor": 1e-9 * flat,
+                         "samplers": 17e-6 * flat}
 
     def test_ip_leaves_out_the_samplers(self):
         means = standby.standby_currents(self.t, self.currents, 0.0, 1e-6)
-        self.assertAlmostEqual(means["ip"] / 0.968e-6, 1.0, places=4)
+        self.assertAlmostEqual(means["ip"] / 0.969e-6, 1.0, places=4)
         self.assertAlmostEqual(means["samplers"], 17e-6, delta=1e-12)
         self.assertAlmostEqual(means["regulator"], 40e-9, delta=1e-15)
 
@@ -152,6 +153,7 @@ class SplitCore(unittest.TestCase):
         "xbuffer0 vdd vss vs pd p0 out0 tap0 phase_buffer",
         "xprescaler vdd vss tap0 mc out prescaler",
         "xsampler0 vdd vss out0 sampler_load",
+        "xspan vdd vss pd vctrl vmid span_low span_high span_monitor",
         "Cw_out0 out0 vss 10f",
         ".ends bervane_core",
     ])
@@ -160,7 +162,8 @@ class SplitCore(unittest.TestCase):
         text, ports = standby.split_core(self.CORE)
         lines = text.splitlines()
         self.assertEqual(ports, ["vdd_bias", "vdd_pfd", "vdd_pump", "vdd_regulator", "vdd_buffers",
-                                 "vdd_divider", "vdd_samplers", "vss", "ref", "pd", "out0"])
+                                 "vdd_divider", "vdd_span_monitor", "vdd_samplers", "vss", "ref",
+                                 "pd", "out0"])
         self.assertEqual(lines[0], ".subckt bervane_core_split " + " ".join(ports))
         self.assertIn("xbias vdd_bias vss pd ib bias", lines)
         self.assertIn("xbuffer0 vdd_buffers vss vs pd p0 out0 tap0 phase_buffer", lines)
@@ -172,7 +175,8 @@ class SplitCore(unittest.TestCase):
 
     def test_the_core_on_file_splits(self):
         text, ports = standby.split_core((context.ROOT / "circuits" / "bervane_core.spice").read_text())
-        self.assertEqual(ports[:8], [f"vdd_{group}" for group, _ in standby.GROUPS] + ["vss"])
+        self.assertEqual(ports[:9], [f"vdd_{group}" for group, _ in standby.GROUPS] + ["vss"])
+        self.assertEqual(ports[-2:], ["span_low", "span_high"])
         self.assertEqual(text.count("vdd_buffers vss vs pd"), 8)
         self.assertEqual(text.count("vdd_samplers"), 9)
 

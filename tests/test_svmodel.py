@@ -36,7 +36,8 @@ def parameters():
         "icp_ratio": [0.75, 1.0, 1.25, 1.5], "pump_up_sens": 0.5, "pump_dn_sens": 0.5,
         "pfd_delay": 150e-12, "pfd_reset": 200e-12, "pfd_sens": -50e-12,
         "pfd_fb_delay": 150e-12, "pfd_fb_sens": -50e-12,
-        "lpf_r": R, "lpf_c1": C1, "lpf_c2": C2, "hold_r": 2e3, "hold_start": 0.2e-6,
+        "lpf_r": R, "lpf_c1": C1, "lpf_c2": C2, "hold_start": 0.2e-6, "hold_slew": 2e6,
+        "hold_r_c1": 2e3, "hold_r_vctrl": 6e3,
         "reg_pole": REG_POLE, "ring_v": list(ring_v), "ring_f": bands, "kvs": 1.5e9,
         "psr_f": [1e4, 1e5, 1e6, 3e6, 2e7, 1e8, 1e9],
         "psr_mag": [10 ** (level / 20) for level in psr_db],
@@ -61,12 +62,12 @@ def expm(matrix):
     return result
 
 
-def filter_state(v, u, current, time, hold_conductance=0.0, vmid=VMID):
-    """vctrl and c1 after time, from the network's state equations."""
-    g = hold_conductance
+def filter_state(v, u, current, time, g_c1=0.0, g_vctrl=0.0, vmid=VMID):
+    """vctrl and c1 after time, from the network's state equations, with the hold buffer at
+    vmid behind conductances g_c1 and g_vctrl."""
     system = numpy.array([
-        [-(1 / R + g) / C2, 1 / (R * C2), (current + g * vmid) / C2],
-        [1 / (R * C1), -(1 / R + g) / C1, g * vmid / C1],
+        [-(1 / R + g_vctrl) / C2, 1 / (R * C2), (current + g_vctrl * vmid) / C2],
+        [1 / (R * C1), -(1 / R + g_c1) / C1, g_c1 * vmid / C1],
         [0, 0, 0]])
     return (expm(system * time) @ numpy.array([v, u, 1.0]))[:2]
 
@@ -135,6 +136,21 @@ class ParameterText(unittest.TestCase):
         refused(self, parameters, cases)
 
 
+class SpanThresholds(unittest.TestCase):
+    def test_written_when_both_given(self):
+        self.assertNotIn("span_below", svmodel.parameter_text(parameters()))
+        values = dict(parameters(), span_below=0.055, span_above=0.15)
+        pairs = dict(line.split() for line in svmodel.parameter_text(values).splitlines())
+        self.assertEqual(float(pairs["span_below"]), 0.055)
+        self.assertEqual(float(pairs["span_above"]), 0.15)
+
+    def test_one_alone_or_not_positive_fails(self):
+        for extra in ({"span_below": 0.05}, {"span_above": 0.05},
+                      {"span_below": 0.0, "span_above": 0.1}, {"span_below": 0.05, "span_above": "x"}):
+            with self.subTest(extra=extra), self.assertRaises(svmodel.ModelError):
+                svmodel.parameter_text(dict(parameters(), **extra))
+
+
 class SupplyPaths(unittest.TestCase):
     def supplied(self):
         values = parameters()
@@ -201,14 +217,23 @@ class Model(unittest.TestCase):
         self.assertGreater(rows[-1, 2] - 0.4, 20e-3)
 
     def test_hold_from_discharged(self):
-        hold_start = parameters()["hold_start"]
+        # Both nodes slew until (vmid - v) / 1.5 kohm falls to 2 V/us (C1 + C2), then relax.
+        values = parameters()
+        g_c1, g_vctrl = 1 / values["hold_r_c1"], 1 / values["hold_r_vctrl"]
+        level = VMID - values["hold_slew"] * (C1 + C2) / (g_c1 + g_vctrl)
+        knee = values["hold_start"] + level / values["hold_slew"]
         rows = self.model.filter(self.nominal, 0.0, 0.0, 0.0, 1.2e-6, hold=True, samples=4,
                                  name="filter_hold")
+        self.assertLess(rows[0, 0], knee)
+        self.assertGreater(rows[1, 0], knee)
         for time, vctrl, c1 in rows:
-            expected = filter_state(0, 0, 0, time - hold_start, hold_conductance=1 / 2e3)
+            if time < knee:
+                expected = [values["hold_slew"] * (time - values["hold_start"])] * 2
+            else:
+                expected = filter_state(level, level, 0, time - knee, g_c1, g_vctrl)
             self.assertAlmostEqual(vctrl, expected[0], delta=1e-3 * expected[0])
             self.assertAlmostEqual(c1, expected[1], delta=1e-3 * expected[1])
-        self.assertLess(rows[0, 2], 0.9 * VMID)
+        self.assertLess(rows[1, 2], 0.99 * VMID)
 
     def step(self, parameter_file, name):
         times, errors = self.model.step(parameter_file, LOCK_BAND, N, VMID, 10e-9, 1e-9, 24,
@@ -307,6 +332,35 @@ class Model(unittest.TestCase):
         _, nominal = self.step(self.nominal, "step_wide_grid")
         _, narrow = self.step(self.write("narrow_grid.txt", values), "step_narrow_grid")
         numpy.testing.assert_allclose(narrow, nominal, rtol=0, atol=1e-15)
+
+    def test_span_exit_from_the_thresholds(self):
+        # N = 15 locks in band 3, 11 mV above vmid, so a 1 mV window sets span_exit in lock
+        # and a 1 V window never does.
+        for window, expected in ((1e-3, 1), (1.0, 0)):
+            with self.subTest(window=window):
+                values = dict(parameters(), span_below=window, span_above=window)
+                result = self.model.cold(self.write(f"span_{window}.txt", values), 15,
+                                         name=f"span_{window}", length=20e-6)
+                locked = [row["time"] for row in result["trace"] if row["locked"]]
+                flagged = [row["time"] for row in result["trace"] if row["span_exit"]]
+                self.assertTrue(locked)
+                self.assertEqual(bool(flagged), bool(expected))
+                if flagged:
+                    self.assertGreaterEqual(flagged[0], locked[0])
+
+    def test_warm_parameters_load_after_the_first_lock(self):
+        # The ring 3 % slower from 1 us after the first lock, and the loop locked at the end
+        slow = parameters()
+        slow["ring_f"] = [[f * 0.97 for f in row] for row in slow["ring_f"]]
+        options = {"length": 25e-6, "warm_delay": 1e-6}
+        result = self.model.cold(self.nominal, 16, name="warm", warm=self.write("slow.txt", slow),
+                                 **options)
+        first = [row["time"] for row in result["trace"] if row["locked"]][0]
+        self.assertAlmostEqual(result["warm"], first + 1e-6, delta=30e-9)
+        self.assertEqual(result["trace"][-1]["locked"], 1)
+        with self.assertRaises(svmodel.ModelError):
+            self.model.cold(self.nominal, 16, name="warm_missing",
+                            warm=self.folder / "none.txt", **options)
 
     def test_cold_start(self):
         self.assertTrue(self.model.logic, "the model was built without rtl/bervane_logic.sv")

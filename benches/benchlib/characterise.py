@@ -49,8 +49,11 @@ IDLE_LATCHES = ("v({pfd}.up_set)=0 v({pfd}.dn_set)=0 v({pfd}.up_latch)={vdd} "
 LPF_FREQUENCY = 100e3
 
 # hold
-HOLD_WINDOW = 0.99          # the fit starts where c1 first reaches this share of its end
+HOLD_RAMP = (0.2, 0.6)      # c1's slew is timed between these shares of its end
+HOLD_WINDOW = 0.99          # the resistances are fitted from where c1 first reaches this share of its end
 HOLD_AGREEMENT = 1e-3       # V, fit against the hold bench at the first count
+HOLD_ITERATIONS = 100
+HOLD_RESISTANCE = (10.0, 1e8)   # ohm, range of the fitted resistances
 
 # ring tables
 # Two levels in every band bracket vmid and the lock points near it. The model holds a
@@ -62,15 +65,16 @@ WINDOW = 32                 # reference cycles of the logic's band count
 COUNT_MARGIN = 0.005        # share of the target either side of the count's edges
 
 # ring, buffers and dividers at 640 MHz
-BUFFER_STOP = 18e-9
+BUFFER_STOP = 34e-9
 BUFFER_STEP = 30e-12
-BUFFER_START = 8e-9         # vs and the ring frequency are read after this time
+# vs, the ring frequency and the delays are read after this time. From the old start
+# levels the first stages' gates came within 3 mV of their running level 25 to 30 ns in.
+BUFFER_START = 24e-9
 KICK_END = 1e-9
-# The buffers' input stages run at 40 % duty, and their self-biased first stages at 60 %, so
-# the coupling capacitors run with their input side near 0.4 vs and their gate side near
-# 0.57 to 0.59 vdd (tt, ss and ff). Benches start them there.
-INPUT_SHARE = 0.4
-GATE_SHARE = 0.58
+# The buffers' coupling capacitors run with their input side near 0.48 vs (tt) to 0.39 vs
+# (ss, 1.71 V, -40 C) and their gate side near 0.50 vdd. Benches start them there.
+INPUT_SHARE = 0.44
+GATE_SHARE = 0.50
 RING_CHECK = 0.02           # largest relative error of the ring from its target in that run
 CLOCK_EDGE = 60e-12
 CLOCK_DELAY = 0.5e-9
@@ -157,6 +161,17 @@ def trim_ratios(currents):
         up, dn = currents[f"code{code}"]
         ratios.append((up / base[0] + dn / base[1]) / 2)
     return ratios
+
+
+def icp_r(currents, r):
+    """Pump current at the reset code, the mean of up and dn, times the filter's R (V)."""
+    base = currents.get(f"code{RESET_CODE}")
+    if base is None or len(base) != 2:
+        raise MeasurementError("no up and dn current at the reset code")
+    up, dn = (float(current) for current in base)
+    if not all(math.isfinite(value) and value > 0 for value in (up, dn, r)):
+        raise MeasurementError(f"Icp R needs positive currents and R: up {up!r}, dn {dn!r}, R {r!r}")
+    return (up + dn) / 2 * r
 
 
 def relative_slope(low, high, step):
@@ -431,63 +446,100 @@ def filter_cell(env, bias):
 
 # HOLD
 
-def hold_response(t, start, resistance, target, r, c1, c2):
-    """vctrl and c1 when a source at target drives both nodes through resistance from start.
+def hold_response(t, start, slew, r_c1, r_vctrl, target, r, c1, c2):
+    """vctrl and c1 from a discharged filter when the hold buffer drives them from start.
 
-    The filter starts discharged: C2 on vctrl, C1 on c1, and R between them.
+    Both nodes rise at slew while the buffer's drive through r_c1 into c1 and r_vctrl into
+    vctrl would take more current than slew moves on C1 + C2. From there they relax to
+    target through those resistances, with R between them.
     """
     t = numpy.asarray(t, dtype=float)
-    leak = 1 / resistance + 1 / r
-    matrix = numpy.array([[-leak / c2, 1 / (r * c2)], [1 / (r * c1), -leak / c1]])
+    level = max(target - slew * (c1 + c2) / (1 / r_c1 + 1 / r_vctrl), 0.0)
+    knee = start + level / slew
+    matrix = numpy.array([[-(1 / r + 1 / r_vctrl) / c2, 1 / (r * c2)],
+                          [1 / (r * c1), -(1 / r + 1 / r_c1) / c1]])
     rates, modes = numpy.linalg.eig(matrix)
-    weights = numpy.linalg.solve(modes, [-target, -target])
-    elapsed = numpy.maximum(t - start, 0.0)
-    decay = numpy.exp(numpy.outer(elapsed, rates.real)) * weights.real
-    deviation = decay @ modes.real.T
-    return target + deviation[:, 0], target + deviation[:, 1]
+    weights = numpy.linalg.solve(modes, [level - target, level - target])
+    decay = numpy.exp(numpy.outer(numpy.maximum(t - knee, 0.0), rates.real)) * weights.real
+    relaxed = target + decay @ modes.real.T
+    ramp = slew * numpy.clip(t - start, 0.0, knee - start)
+    after = t >= knee
+    return numpy.where(after, relaxed[:, 0], ramp), numpy.where(after, relaxed[:, 1], ramp)
 
 
 def fit_hold(t, vctrl, c1_node, r, c1, c2):
-    """hold_r, hold_start and the target that fit c1 once it nears its end.
+    """hold_slew and hold_start from c1's ramp, then hold_r_c1, hold_r_vctrl and the target
+    that fit both nodes once c1 nears its end.
 
-    The buffer slews at first, which a resistance can't follow, so the fit starts where c1
-    first reaches HOLD_WINDOW of its last value, and the start time absorbs the slew. c1
-    holds nearly all the charge. vctrl has its own narrow switch, so with one resistance
-    to both nodes the fitted vctrl leads the transistors' until it meets c1.
+    vctrl has its own narrow switch, so its resistance is fitted apart from c1's.
     """
     t, vctrl, c1_node = (numpy.asarray(x, dtype=float) for x in (t, vctrl, c1_node))
     if not (t.ndim == 1 and t.size > 10 and vctrl.shape == t.shape and c1_node.shape == t.shape):
         raise MeasurementError("hold waveforms must be equal 1-D arrays")
-    if not (numpy.all(numpy.isfinite(vctrl)) and numpy.all(numpy.isfinite(c1_node))):
+    if not (numpy.all(numpy.isfinite(t)) and numpy.all(numpy.isfinite(vctrl))
+            and numpy.all(numpy.isfinite(c1_node))):
         raise MeasurementError("hold waveform holds a value that is not a number")
-    if not c1_node[-1] > 0.1:
-        raise MeasurementError(f"c1 ends at {c1_node[-1]:.3g} V: the hold buffer did not drive")
-    first = numpy.nonzero(c1_node >= HOLD_WINDOW * c1_node[-1])[0][0]
+    end = c1_node[-1]
+    if not end > 0.1:
+        raise MeasurementError(f"c1 ends at {end:.3g} V: the hold buffer did not drive")
+
+    # slew from c1's ramp
+    low, high = (wave.crossings(t, c1_node, share * end) for share in HOLD_RAMP)
+    if low.size == 0 or high.size == 0 or not high[0] > low[0]:
+        raise MeasurementError("c1 does not ramp up to its end")
+    slew = (HOLD_RAMP[1] - HOLD_RAMP[0]) * end / (high[0] - low[0])
+    start = max(low[0] - (HOLD_RAMP[0] * end - c1_node[0]) / slew, t[0])
+
+    # resistances and target from the tail
+    first = numpy.nonzero(c1_node >= HOLD_WINDOW * end)[0][0]
     if t.size - first < 10:
         raise MeasurementError("c1 reaches its end too late in the run to fit")
     window = slice(first, None)
 
-    def error(start, resistance):
-        _, basis = hold_response(t[window], start, resistance, 1.0, r, c1, c2)
-        target = float(basis @ c1_node[window] / (basis @ basis))
-        return float(numpy.sum((c1_node[window] - target * basis) ** 2)), target
+    def residual(point):
+        r_c1, r_vctrl, target = math.exp(point[0]), math.exp(point[1]), point[2]
+        model = hold_response(t[window], start, slew, r_c1, r_vctrl, target, r, c1, c2)
+        return numpy.concatenate([model[0] - vctrl[window], model[1] - c1_node[window]])
 
-    starts = numpy.linspace(0.0, t[first], 33)
-    resistances = numpy.logspace(1, 6, 41)
+    # coarse grid, then Levenberg-Marquardt steps on log resistances and the target
+    # Where a node settles through R alone its own resistance is barely seen, and a step
+    # along that flat direction would run off, so both stay inside HOLD_RESISTANCE.
+    low_bound = numpy.array([math.log(HOLD_RESISTANCE[0])] * 2 + [end - 0.1])
+    high_bound = numpy.array([math.log(HOLD_RESISTANCE[1])] * 2 + [end + 0.1])
     best = None
-    for _ in range(5):
-        for start in starts:
-            for resistance in resistances:
-                cost, target = error(start, resistance)
+    for r_c1 in numpy.logspace(1, 6, 31):
+        for r_vctrl in numpy.logspace(1, 7, 37):
+            for target in numpy.linspace(end - 0.03, end + 0.03, 13):
+                point = numpy.array([math.log(r_c1), math.log(r_vctrl), target])
+                cost = float(numpy.sum(residual(point) ** 2))
                 if best is None or cost < best[0]:
-                    best = (cost, start, resistance, target)
-        _, start, resistance, _ = best
-        span = starts[1] - starts[0]
-        starts = numpy.linspace(max(start - span, 0.0), start + span, 11)
-        ratio = resistances[1] / resistances[0]
-        resistances = numpy.logspace(math.log10(resistance / ratio), math.log10(resistance * ratio), 11)
-    _, start, resistance, target = best
-    return {"hold_r": float(resistance), "hold_start": float(start), "target": target}
+                    best = (cost, point)
+    cost, point = best
+    damping = 1e-3
+    steps = numpy.array([1e-6, 1e-6, 1e-7])
+    for _ in range(HOLD_ITERATIONS):
+        base = residual(point)
+        jacobian = numpy.stack([(residual(point + step * unit) - base) / step
+                                for step, unit in zip(steps, numpy.eye(3))], axis=1)
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ base
+        scale = numpy.diag(numpy.maximum(numpy.diag(normal), 1e-9 * numpy.max(numpy.diag(normal)) + 1e-300))
+        while damping < 1e12:
+            trial = point - numpy.linalg.solve(normal + damping * scale, gradient)
+            trial = numpy.clip(trial, low_bound, high_bound - steps)
+            trial_cost = float(numpy.sum(residual(trial) ** 2))
+            if trial_cost < cost:
+                break
+            damping *= 4
+        else:
+            break
+        settled = numpy.all(numpy.abs(trial - point) < steps)
+        point, cost, damping = trial, trial_cost, max(damping / 3, 1e-9)
+        if settled:
+            break
+    r_c1, r_vctrl, target = math.exp(point[0]), math.exp(point[1]), float(point[2])
+    return {"hold_slew": float(slew), "hold_start": float(start), "hold_r_c1": r_c1,
+            "hold_r_vctrl": r_vctrl, "target": target}
 
 
 def hold_run(env, lpf):
@@ -498,7 +550,8 @@ def hold_run(env, lpf):
     r, c1, c2 = lpf
     fit = fit_hold(t, data["v(vctrl)"], data["v(c1)"], r, c1, c2)
     bench = hold.error_at(t, data["v(vctrl)"], data["v(vmid)"], hold.COUNT_START)
-    model_vctrl, _ = hold_response([hold.COUNT_START], fit["hold_start"], fit["hold_r"], fit["target"], r, c1, c2)
+    model_vctrl, _ = hold_response([hold.COUNT_START], fit["hold_start"], fit["hold_slew"], fit["hold_r_c1"],
+                                   fit["hold_r_vctrl"], fit["target"], r, c1, c2)
     vmid = numpy.interp(hold.COUNT_START, t, data["v(vmid)"])
     model = 1e3 * abs(model_vctrl[0] - vmid)
     if abs(model - bench) > 1e3 * HOLD_AGREEMENT:
@@ -1139,7 +1192,8 @@ def assemble(env, block, rings, locks, paths):
         "pfd_reset": reset,
         "pfd_offset": near["offset"], "pfd_gain": near["gain"],
         "lpf_r": block["lpf"][0], "lpf_c1": block["lpf"][1], "lpf_c2": block["lpf"][2],
-        "hold_r": held["hold_r"], "hold_start": held["hold_start"],
+        "hold_start": held["hold_start"], "hold_slew": held["hold_slew"],
+        "hold_r_c1": held["hold_r_c1"], "hold_r_vctrl": held["hold_r_vctrl"],
         "hold_error": held["error_mv"] * 1e-3, "hold_fit_error": held["fit_error_mv"] * 1e-3,
         "reg_pole": supply["reg_pole"], "output_pole": supply["output_pole"],
         "ring_count": len(grid), "ring_v": grid, "ring_f": frequencies,

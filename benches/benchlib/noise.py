@@ -21,8 +21,11 @@ BASIS = ("estimate from simulated impulse sensitivity and .noise device noise th
 JOBS = 2
 
 # RING KICKS
-KICKS = 20                     # kick phases, evenly over the cycle
-STRIDE = 17                    # phase step between kicks, in 1/KICKS of a cycle
+# At 20 phases the double kicks missed the single kicks' interpolated sensitivity by 6.5 %
+# at ss, where band 7 locks at vs near 1.02 V, whatever the charge or the step: the
+# sensitivity's peaks fell between the phases. 40 phases read 1.7 % there.
+KICKS = 40                     # kick phases, evenly over the cycle
+STRIDE = 37                    # phase step between kicks, in 1/KICKS of a cycle
 CHECKS = 3                     # phases kicked again with twice the charge
 CHARGE = 10e-15                # C, twice the first ring's kick for the ring at twice its width
 KICK_WIDTH = 10e-12            # half width of the triangular current pulse

@@ -14,17 +14,21 @@ RTL = ROOT / "rtl"
 LOGIC = RTL / "bervane_logic.sv"
 SOURCES = ["model_pkg.sv", "pfd_model.sv", "pump_model.sv", "filter_model.sv",
            "regulator_model.sv", "ring_model.sv", "buffer_model.sv", "divider_model.sv",
-           "bervane_model.sv", "model_harness.sv"]
+           "span_model.sv", "bervane_model.sv", "model_harness.sv"]
 
 SCALARS = ("fref", "vmid", "pump_up_sens", "pump_dn_sens", "pfd_delay", "pfd_reset", "pfd_sens",
            "pfd_fb_delay", "pfd_fb_sens", "lpf_r",
-           "lpf_c1", "lpf_c2", "hold_r", "hold_start", "reg_pole", "kvs", "div_delay",
-           "div_sens", "buf_delay", "buf_sens")
-POSITIVE = ("fref", "vmid", "pfd_reset", "lpf_r", "lpf_c1", "lpf_c2", "hold_r", "reg_pole")
+           "lpf_c1", "lpf_c2", "hold_start", "hold_slew", "hold_r_c1", "hold_r_vctrl", "reg_pole",
+           "kvs", "div_delay", "div_sens", "buf_delay", "buf_sens")
+POSITIVE = ("fref", "vmid", "pfd_reset", "lpf_r", "lpf_c1", "lpf_c2", "hold_slew", "hold_r_c1",
+            "hold_r_vctrl", "reg_pole")
 TABLES = {"pump": ("pump_v", "pump_up", "pump_dn"), "psr": ("psr_f", "psr_mag", "psr_phase")}
 # The ring against vdd at a held vs and vdd into vctrl, on the psr grid; the ripple runs need
 # them, the logic bench's parameter files predate them
 SUPPLY = ("kvdd", "kvdd_slow", "kvdd_pole", "ctrl_mag", "ctrl_phase")
+# The span monitor's thresholds under and over vmid (V); without them the model takes the
+# circuit's at tt
+SPAN = ("span_below", "span_above")
 BANDS = 8
 ICP_CODES = 4
 
@@ -33,8 +37,8 @@ PATHS = {"ring": 1, "buffer": 2, "divider": 4, "pfd": 8, "pump": 16, "load": 32,
 
 # Output lines of the harness and their count of numbers
 LINES = {"edge": 2, "preset": 2, "ripple": 3, "release": 1, "cold": 3, "unlocked": 1,
-         "logic": 8, "filter": 3, "end": 1}
-TRACE = ("time", "pd", "hold", "kick", "band", "locked", "cal_fail", "lol")
+         "logic": 9, "filter": 3, "warm": 1, "end": 1}
+TRACE = ("time", "pd", "hold", "kick", "band", "locked", "cal_fail", "lol", "span_exit")
 FINISH = re.compile(r"- \S+:\d+: Verilog \$finish")
 
 # Everything is compiled at -O0 into one file beside Verilator's runtime. Split output nearly
@@ -118,6 +122,15 @@ def parameter_text(parameters):
             raise ModelError(f"missing parameter {name}")
         value = _number(name, parameters[name])
         if name in POSITIVE and value <= 0:
+            raise ModelError(f"parameter {name} = {value} must be positive")
+        lines.append(f"{name} {value!r}")
+
+    span = [name for name in SPAN if name in parameters]
+    if span and len(span) != len(SPAN):
+        raise ModelError("the span monitor needs " + " and ".join(SPAN))
+    for name in span:
+        value = _number(name, parameters[name])
+        if value <= 0:
             raise ModelError(f"parameter {name} = {value} must be positive")
         lines.append(f"{name} {value!r}")
 
@@ -285,8 +298,9 @@ class Model:
         outputs at each change (times from pd release).
 
         options are the harness's plusargs: length (a fixed run, which may end unlocked),
-        lock_hold, bus (a file of writes) and the ring hooks ring_cap, ring_scale, ring_offset
-        and ring_drift.
+        lock_hold, bus (a file of writes), the ring hooks ring_cap, ring_scale, ring_offset
+        and ring_drift, and warm with warm_delay (a parameter file that replaces the first
+        that long after the first lock; its time from pd release is returned as warm).
         """
         if not self.logic:
             raise ModelError("the cold start needs the control logic, which this build lacks")
@@ -296,7 +310,9 @@ class Model:
             raise ModelError(f"{name}: pd was never released")
         trace = [dict(zip(TRACE, [values[0] - release[0]] + [int(v) for v in values[1:]]))
                  for kind, values in lines if kind == "logic"]
-        result = {"lock_time": None, "locked_at": None, "band": None, "trace": trace}
+        warm = [values[0] - release[0] for kind, values in lines if kind == "warm"]
+        result = {"lock_time": None, "locked_at": None, "band": None, "trace": trace,
+                  "warm": warm[0] if warm else None}
         for kind, values in lines:
             if kind == "cold":
                 result.update(lock_time=values[0], locked_at=values[1], band=int(values[2]))

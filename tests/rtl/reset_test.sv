@@ -2,7 +2,7 @@
 
 module reset_test;
 
-  localparam int OUTPUT_BITS = 22;
+  localparam int OUTPUT_BITS = 23;
   localparam int RELEASE_CYCLES = 8;
 
   typedef struct packed {
@@ -17,6 +17,7 @@ module reset_test;
     logic       locked;
     logic       cal_fail;
     logic       lol;
+    logic       span_exit;
   } outputs_t;
 
   logic clk = 1'b0;
@@ -28,32 +29,38 @@ module reset_test;
   logic [2:0] known_addr;
   logic [7:0] known_wdata;
   logic       known_we;
+  logic       known_span_low;
+  logic       known_span_high;
   outputs_t   known_out;
 
   bervane_logic known (
     .clk (clk), .rst_n (known_rst_n), .fb (known_fb),
     .addr (known_addr), .wdata (known_wdata), .we (known_we),
+    .span_low (known_span_low), .span_high (known_span_high),
     .rdata (known_out.rdata), .pd (known_out.pd), .hold (known_out.hold),
     .kick (known_out.kick), .band (known_out.band), .m4 (known_out.m4), .a (known_out.a),
     .icp (known_out.icp), .locked (known_out.locked), .cal_fail (known_out.cal_fail),
-    .lol (known_out.lol)
+    .lol (known_out.lol), .span_exit (known_out.span_exit)
   );
 
-  // IDLE BUS, ADDRESS, DATA AND FB UNKNOWN
+  // IDLE BUS, ADDRESS, DATA, FB AND COMPARATORS UNKNOWN
   logic       idle_rst_n;
   logic       idle_fb;
   logic [2:0] idle_addr;
   logic [7:0] idle_wdata;
   logic       idle_we;
+  logic       idle_span_low;
+  logic       idle_span_high;
   outputs_t   idle_out;
 
   bervane_logic idle (
     .clk (clk), .rst_n (idle_rst_n), .fb (idle_fb),
     .addr (idle_addr), .wdata (idle_wdata), .we (idle_we),
+    .span_low (idle_span_low), .span_high (idle_span_high),
     .rdata (idle_out.rdata), .pd (idle_out.pd), .hold (idle_out.hold),
     .kick (idle_out.kick), .band (idle_out.band), .m4 (idle_out.m4), .a (idle_out.a),
     .icp (idle_out.icp), .locked (idle_out.locked), .cal_fail (idle_out.cal_fail),
-    .lol (idle_out.lol)
+    .lol (idle_out.lol), .span_exit (idle_out.span_exit)
   );
 
   logic [OUTPUT_BITS-1:0] known_unknown = '0;
@@ -82,19 +89,20 @@ module reset_test;
   initial begin
     for (int i = 0; i < 8; i++)
       names[OUTPUT_BITS - 8 + i] = $sformatf("rdata[%0d]", i);
-    names[13] = "pd";
-    names[12] = "hold";
-    names[11] = "kick";
+    names[14] = "pd";
+    names[13] = "hold";
+    names[12] = "kick";
     for (int i = 0; i < 3; i++)
-      names[8 + i] = $sformatf("band[%0d]", i);
-    names[7] = "m4";
-    names[5] = "a[0]";
-    names[6] = "a[1]";
-    names[3] = "icp[0]";
-    names[4] = "icp[1]";
-    names[2] = "locked";
-    names[1] = "cal_fail";
-    names[0] = "lol";
+      names[9 + i] = $sformatf("band[%0d]", i);
+    names[8] = "m4";
+    names[6] = "a[0]";
+    names[7] = "a[1]";
+    names[4] = "icp[0]";
+    names[5] = "icp[1]";
+    names[3] = "locked";
+    names[2] = "cal_fail";
+    names[1] = "lol";
+    names[0] = "span_exit";
 
     // RESET
     known_rst_n = 1'b0;
@@ -102,11 +110,15 @@ module reset_test;
     known_addr  = 3'd0;
     known_wdata = 8'd0;
     known_we    = 1'b0;
+    known_span_low  = 1'b0;
+    known_span_high = 1'b0;
     idle_rst_n  = 1'b0;
     idle_fb     = 1'bx;
     idle_addr   = 3'bx;
     idle_wdata  = 8'bx;
     idle_we     = 1'b0;
+    idle_span_low  = 1'bx;
+    idle_span_high = 1'bx;
     repeat (5) @(negedge clk);
 
     // RELEASE

@@ -44,6 +44,8 @@ module unit_bench;
   logic [2:0] addr  = 3'd0;
   logic [7:0] wdata = 8'd0;
   logic       we    = 1'b0;
+  logic       span_low  = 1'b0;
+  logic       span_high = 1'b0;
   logic [7:0] rdata;
   logic       pd;
   logic       hold;
@@ -55,6 +57,7 @@ module unit_bench;
   logic       locked;
   logic       cal_fail;
   logic       lol;
+  logic       span_exit;
 
   bervane_logic dut (.*);
 
@@ -189,6 +192,7 @@ module unit_bench;
   logic [2:0] last_state;
   logic [2:0] last_band;
   logic       last_hold_force;            // hold follows hold_force one cycle later
+  logic       last_span_exit;
   int         state_cycles;
 
   function automatic bit allowed(logic [2:0] from, logic [2:0] to);
@@ -249,10 +253,13 @@ module unit_bench;
         monitor_error("locked with hold asserted");
       if (locked)
         locked_cycles++;
+      if (span_exit && !last_span_exit && last_state != LOCKED)
+        monitor_error($sformatf("span_exit set from state %0d", last_state));
 
       last_state      = state;
       last_band       = band;
       last_hold_force = dut.registers.hold_force;
+      last_span_exit  = span_exit;
     end
   end
 
@@ -318,6 +325,8 @@ module unit_bench;
     monitor_on     = 1'b0;
     forced_mhz     = 0.0;
     forced_aligned = 1'b0;
+    span_low       = 1'b0;
+    span_high      = 1'b0;
     low_ratio      = 0.6;
     high_ratio     = 1.44;
     cap_mhz        = 1.0e6;
@@ -333,6 +342,7 @@ module unit_bench;
     last_state    = dut.state_code;
     last_band     = band;
     last_hold_force = dut.registers.hold_force;
+    last_span_exit  = span_exit;
     state_cycles  = 0;
     locked_cycles = 0;
     searches      = 0;
@@ -380,7 +390,8 @@ module unit_bench;
     check(value == 8'd0 && band == 3'd0, $sformatf("BAND reads %0d", value));
     read(STATUS, value);
     check(value == 8'd0, $sformatf("STATUS reads %b", value));
-    check(pd && hold && kick && !locked && !cal_fail && !lol, "outputs not at their reset levels");
+    check(pd && hold && kick && !locked && !cal_fail && !lol && !span_exit,
+          "outputs not at their reset levels");
     write(ICP, 8'd3);
     read(ICP, value);
     check(value == 8'd3 && icp == 2'd3, $sformatf("ICP reads %0d after writing 3", value));
@@ -587,6 +598,113 @@ module unit_bench;
     end_case();
   endtask
 
+  // A comparator level high for one cycle from the next negative edge. The synchronizer makes
+  // span_set high at exactly one rising edge, the one that samples a write started on the
+  // second negative edge after the pulse begins.
+  task automatic span_pulse(bit high_side);
+    @(negedge clk);
+    if (high_side) span_high = 1'b1;
+    else span_low = 1'b1;
+    @(negedge clk);
+    span_high = 1'b0;
+    span_low  = 1'b0;
+  endtask
+
+  task automatic expect_status(logic [7:0] expected, string what);
+    logic [7:0] value;
+    read(STATUS, value);
+    check(value == expected, $sformatf("%s: STATUS reads %b, expected %b", what, value, expected));
+  endtask
+
+  task automatic case_span_exit();
+    int waited;
+    start_case("span_exit_in_lock");
+    span_low = 1'b1;
+    write(CTRL, ENABLE);
+    expect_state(ACQUIRE, POWER_CYCLES + SEARCH_CYCLES + 4, "search with span_low asserted", waited);
+    check(!span_exit, "span_exit set before LOCKED");
+    expect_state(LOCKED, ACQUIRE_TIMEOUT + 4, "lock with span_low asserted", waited);
+    if (waited >= 0) begin
+      wait_cycles(3);
+      check(span_exit, "span_exit not set 3 cycles into LOCKED with span_low asserted");
+      span_low = 1'b0;
+      wait_cycles(50);
+      check(span_exit, "span_exit not sticky");
+      expect_status({1'b1, LOCKED, 4'b0001}, "span_exit set");
+
+      // cleared on write
+      write(STATUS, 8'h00);
+      expect_status({1'b0, LOCKED, 4'b0001}, "after clearing");
+
+      // one cycle of span_high
+      span_pulse(1'b1);
+      wait_cycles(3);
+      expect_status({1'b1, LOCKED, 4'b0001}, "one cycle of span_high");
+
+      // set in the cycle of the write
+      write(STATUS, 8'h00);
+      expect_status({1'b0, LOCKED, 4'b0001}, "cleared again");
+      fork
+        span_pulse(1'b0);
+        begin
+          repeat (2) @(negedge clk);
+          write(STATUS, 8'h00);
+        end
+      join
+      wait_cycles(3);
+      expect_status({1'b1, LOCKED, 4'b0001}, "set in the cycle of the write");
+
+      // set one cycle before the write, which clears it
+      write(STATUS, 8'h00);
+      fork
+        span_pulse(1'b0);
+        begin
+          repeat (3) @(negedge clk);
+          write(STATUS, 8'h00);
+        end
+      join
+      wait_cycles(3);
+      expect_status({1'b0, LOCKED, 4'b0001}, "set one cycle before the write");
+
+      // and one cycle after it, which the write does not touch
+      fork
+        span_pulse(1'b1);
+        begin
+          repeat (1) @(negedge clk);
+          write(STATUS, 8'h00);
+        end
+      join
+      wait_cycles(3);
+      expect_status({1'b1, LOCKED, 4'b0001}, "set one cycle after the write");
+      write(STATUS, 8'h00);
+
+      // outside LOCKED the inputs are ignored
+      span_high = 1'b1;
+      write(CTRL, ENABLE | RESTART);
+      expect_state(PRECHARGE, 2, "restart", waited);
+      write(STATUS, 8'h00);
+      expect_state(ACQUIRE, PRECHARGE_CYCLES + SEARCH_CYCLES + 4, "search with span_high asserted",
+                   waited);
+      check(!span_exit, "span_exit set outside LOCKED");
+      span_high = 1'b0;
+      expect_state(LOCKED, ACQUIRE_TIMEOUT + 4, "lock after the restart", waited);
+      wait_cycles(20);
+      check(!span_exit, "span_exit set in LOCKED with both inputs low");
+    end
+    end_case();
+  endtask
+
+  task automatic case_span_exit_calibration_failure();
+    start_case("span_exit_in_cal_fail");
+    span_low  = 1'b1;
+    span_high = 1'b1;
+    write(BAND, 8'd0);
+    write(CTRL, ENABLE | BAND_OVERRIDE);
+    expect_calibration_failure(OVERRIDE_LIMIT, "band 0 at N = 16 with both span inputs asserted");
+    check(!span_exit, "span_exit set without a lock");
+    end_case();
+  endtask
+
   initial begin
     case_reset();
     case_counter("count_half_rate", 0.5, 1'b0);
@@ -607,6 +725,8 @@ module unit_bench;
     case_refused_divide();
     case_divide_steps();
     case_restart_and_disable();
+    case_span_exit();
+    case_span_exit_calibration_failure();
     $display("failures = %0d", failures);
     $display("unreachable_cases = %0d", unreachable_cases);
     $display("end");

@@ -97,3 +97,76 @@ These are screening-bench figures.
 
 The slow figure at ss (0.19 ps/mV on the falling edge) is now the closest to the target.
 The larger first stage (3/7.5 um against 2/5 um) bought the last 8 % for 8 % more buffer power. Larger full-swing stages behind it gained another 3 % for 11 % more power, so we stopped there.
+
+## Input stage at ss, 1.71 V and -40 C
+
+The input stage on the copy of vs (Supply paths to the phases, under The ring's frequency followed vdd at a held vs) took the ring's load off vdd, but at ss, 1.71 V and -40 C the buffer delay read 557 ps and moved 1.29 ps/mV, against 0.22 ps/mV at tt.
+Two things starved the first stage's pull-up there.
+
+- The input stage ran at 40 % duty (32 % at ss and -40 C), and the self-bias puts g at the mean of a, so g sat high in its swing. Its lowest level was 0.45 V on a rail of 1.57 V.
+- The self-bias switch was a lone NMOS. It opens on the upper half of g's swing, so it conducts in one direction only, and the rectified current held g a further 0.23 V above the mean of a at tt (one buffer driven by a 640 MHz trapezoid).
+
+The standard PMOS of the first stage (about 1 V of threshold when cold) was left with 0.1 to 0.2 V of overdrive at the bottom of g's swing, so the rising edge of a took about 190 ps and followed the rail.
+
+We made four changes, and the ports, the quiet rail and the power-down behaviour stay as they were.
+
+- The input stage is 11/0.15 and 6.6/0.35 um (was 14/0.15 and 4/0.35). Its gate charge per ring edge is 26.86 fF against 26.78 fF at tt, and it runs at 48 % duty at tt (39 % at ss and -40 C).
+- The self-bias switch is a transmission gate of low-threshold devices, 1 um each. g then sits 60 to 80 mV above the mean of a at tt (0.12 V with 0.42 um devices).
+- The first stage's PMOS is low-threshold, 8/0.35 um, with a 5/0.15 um NMOS.
+- The coupling capacitor is 150 fF (was 295 fF). It passes 0.82 of pin's swing to g and halves the self-bias time constant to about 9 ns, at no cost in delay.
+
+### Results
+
+Sensitivity and delay are characterise.buffers itself (two runs with the supplies swapped, 24 to 34 ns), called from a scratch script at the lock point of N = 16 that the model bench found at each corner, with the extracted ring. The ring frequency is from the same runs at that fixed vctrl.
+
+| corner | delay (ps), before / after | ps/mV, before / after | ring at fixed vctrl (MHz), before / after |
+|---|---|---|---|
+| tt | 257 / 222 | 0.221 / 0.073 | 640.42 / 640.03 |
+| ss_cold | 557 / 289 | 1.291 / 0.278 | 640.91 / 643.23 |
+| ss | 270 / 263 | 0.110 / 0.115 | 640.91 / 639.97 |
+| ff | 192 / 167 | 0.171 / 0.061 | 640.28 / 640.36 |
+| ff_hot_low | 201 / 202 | 0.101 / 0.063 | 640.11 / 638.26 |
+| ss_hot_low_passives | 258 / 259 | 0.143 / 0.120 | 640.47 / 639.46 |
+
+The same script on a later tree, with other blocks changed and the same lock points, read 0.209 and 0.068 ps/mV at tt and 1.294 and 0.260 ps/mV at ss and -40 C (old and new buffer).
+A model bench run at ss_cold on the old buffer read 1.39 ps/mV. The model bench was not run on the new buffer.
+The output duty cycle in the same runs is 50.2 to 51.1 % at every corner, where the old buffer read 38.6 to 41.2 % at ss and -40 C.
+The ring's load moves the ring by -0.3 to +0.4 % at a fixed vctrl, which is about 4 % of the buffers' input charge. At ss and -40 C that charge reads 21.90 fF against 22.77 fF.
+
+In one run of 80 ns at the lock point, the eight buffers drew 2631 uW at tt (2576 uW before, +2.1 %) and 2014 uW at ss and -40 C (1913 uW before, +5.3 %), not counting their sampler and divider loads.
+From the benches' start (pin at 0.4 vs, g at 0.58 vdd), every g came within 3 mV of its final level 29.7 ns in at tt and 24.9 ns in at ss and -40 C (26.5 and 28.1 ns before), and every pin 15.6 and 15.5 ns in.
+g settles near 0.50 vdd at both corners, and pin near 0.48 vs at tt and 0.39 vs at ss and -40 C, so start levels of 0.50 vdd and about 0.44 vs would let the buffers settle sooner.
+
+The standby bench at tt reads 0.98 uA (buffers 0.093 uA), against 0.91 uA (0.023 uA) before.
+The low-threshold first-stage PMOS leaks in power-down, because it sits with no gate drive between the rail and a.
+The standby run of the bench at ss reads 4.72 uA (buffers 1.52 uA) against 3.63 uA (0.43 uA), and at ff, 1.71 V and 125 C the buffers draw 53.5 uA against 23.5 uA. That crossing has no standby row.
+The same PMOS at 10/0.5 um leaks no more than the old one, but it slowed the buffer to 254 ps at tt and 360 ps at ss and -40 C, and the sensitivity there rose to 0.35 ps/mV.
+
+### Attempts
+
+Every attempt is the characterisation above at tt and at ss and -40 C. Power is the eight buffers with their loads at the lock point (2851 and 2125 uW for the old buffer).
+
+| attempt | change | tt ps/mV | tt delay (ps) | ss_cold ps/mV | ss_cold delay (ps) | tt power (uW) |
+|---|---|---|---|---|---|---|
+| 0 | old buffer | 0.221 | 257 | 1.291 | 557 | 2851 |
+| 1 | input stage 10/0.15 and 6/0.35 um | 0.212 | 254 | 0.977 | 492 | 2786 |
+| 2 | input stage 8/0.15 and 7/0.35 um (input charge -12 %) | 0.205 | 258 | 0.887 | 474 | 2766 |
+| 3 | 1, and a standard PMOS beside the switch | 0.112 | 229 | 0.911 | 469 | 2775 |
+| 4 | 0, and a standard PMOS beside the switch | 0.164 | 230 | 1.230 | 542 | 2809 |
+| 5 | 1, low-threshold transmission gate, 1 um | 0.136 | 225 | 0.684 | 403 | 2829 |
+| 6 | 5, first-stage PMOS low-threshold 10/0.35 um | 0.086 | 228 | 0.225 | 293 | 3029 |
+| 7 | 5, that PMOS at 15/0.35 um | 0.060 | 225 | 0.220 | 281 | 3259 |
+| 8 | 6, coupling capacitor 150 fF | 0.086 | 224 | 0.198 | 289 | 3054 |
+| 9 | 6, self-bias 23 kohm | 0.083 | 221 | 0.245 | 291 | 3195 |
+| 10 | 6, coupling capacitor 100 fF | 0.094 | 221 | 0.255 | 287 | 3090 |
+| 11 | 8, input stage 11/0.15 and 6.6/0.35 um | 0.097 | 221 | 0.203 | 285 | 3063 |
+| 12 | 11, first-stage PMOS 8/0.35 um | 0.075 | 224 | 0.302 | 295 | 2965 |
+| 13 | 12, first-stage NMOS 5/0.15 um (kept) | 0.073 | 222 | 0.278 | 289 | 2911 |
+| 14 | 13, standard NMOS in the switch | 0.064 | 221 | 0.248 | 287 | 2907 |
+| 15 | 14, first-stage PMOS 10/0.5 um | 0.100 | 254 | 0.349 | 360 | 2880 |
+
+- Attempts 1 and 2 gained little alone, because the switch still held g high.
+- Attempt 6 missed the spacing bench's settling check (4.2 and 4.4 mV of drift against 3 mV in seeds 1 and 2), with 295 fF behind 46 kohm and the start levels above.
+- Attempt 7 cost 14 % in power for 2 % in sensitivity, and attempt 9 cost 5 %.
+- Attempt 11 restored the ring's load, which attempt 1 had cut by 8 %.
+- Attempt 14 leaked the same as 13 in power-down, so the switch was not the leak.

@@ -44,3 +44,23 @@ The design keeps attempt 3, which has the lowest spread of the three. The CI run
 What remains is the ring's NMOS legs at minimum length, which the start-up at ss needs (314.8 MHz against 300 MHz in the same run). A longer NMOS leg at the same current (w and l both 1.4 times, twice the area) would double the NMOS gate capacitance on every ring node, which by hand is a fifth to a third more load on the node and more than that 5 % margin; it was not simulated. A ring at three times the first width, with the regulator scaled with it, would add about half of the 4.2 mW that the doubling cost, near 12 mW at tt against the 14 mW limit, and was not tried.
 
 The doubling's cost in the CI run: power at tt 9.97 mW (5.73 mW before; the 9 mW stretch goal is missed), the ring core 13,706 um2 (8,604 before), rejection at ss -37.2 dB (-38.7 dB before) with the output pole at 29.4 MHz (27.8 MHz before). Random jitter fell to 5.0 to 6.0 ps (6.2 to 7.2 before) and the ripple jitter at ss to 28.6 ps (37.5 before).
+
+## Input stage
+
+The phase buffers' input stage on the copy of vs brought the spacing bench to 3.0 to 22.8 ps over the 30 seeds (mean 10.4 ps), and a follower four times wider gave only 20.3 ps at worst in eight seeds.
+In the worst seed the input stage's delay was the same in every buffer within 1.7 ps. The spread of 22 ps was from g to the output, and it followed the level that g settled at (0.970 to 1.023 V).
+The input stage ran at 40 % duty, and the self-bias switch (a lone NMOS) rectified g's swing, so g sat high and the first stage's PMOS pulled a up from its quiet rail with little overdrive. The rising edge of a was slow, and the mismatch of the rail follower and of the first stage moved it by many picoseconds.
+
+The input stage now runs near 50 % duty with the same gate charge, the self-bias switch is a transmission gate, the first stage's PMOS is low-threshold, and the coupling capacitor is 150 fF (Phase buffer supply sensitivity, under Input stage at ss, 1.71 V and -40 C).
+
+| run | design | worst (ps) | over 6 ps | mean (ps) | worst duty (%) |
+|---|---|---|---|---|---|
+| first 8 seeds, spacing bench at tt, before | 295 fF input stage | 23.93 | 8 | 12.19 | 1.81 |
+| first 8 seeds, the bench's script run directly on the earlier tree | new buffer | 5.09 | 0 | 3.61 | 1.24 |
+| 30 seeds, spacing bench at tt | new buffer | 5.76 | 0 | 3.60 | 1.44 |
+
+The ring's own phases read 0.9 to 3.6 ps in the same seeds.
+Other blocks of the tree changed between the first row and the last, and seeds 1 to 3 of the old buffer on the later tree read 7.77, 11.01 and 8.95 ps, where the new buffer reads 4.93, 5.76 and 3.02 ps.
+The capacitor's size was not the cause. With the other changes in place, 295 fF read 5.26 and 5.44 ps in seeds 1 and 2 and 150 fF read 5.59 and 4.97 ps (Phase buffer supply sensitivity, attempts 6 and 8), but 295 fF drifted 4.2 to 4.4 mV in the timed cycles and missed the bench's 3 mV settling check.
+
+In the 30-seed run seed 1 gave no value. Its timed run ran at 646.51 MHz, 1.02 % from 640 MHz, against the bench's 1 % check. The search had stopped at 642.5 MHz, inside its 0.5 % tolerance, and the timed run reads 0.4 to 0.6 % above its search point. The old buffer reads 645.04 MHz in that seed on the same tree, and 645.8 MHz on the earlier one, so the check was already close there.

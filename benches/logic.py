@@ -49,9 +49,9 @@ WARM_DELAY = 2e-6            # from the first lock to the other corner's paramet
 
 # span_monitor's balance points under and over vmid (V), from a slow vctrl ramp on the
 # schematic at each corner (see the span monitor's design note)
-SPAN_MONITOR = {"tt": (0.0569, 0.1507), "ss": (0.0552, 0.1461), "ff": (0.0595, 0.1577),
-                "ss_cold": (0.0494, 0.1309), "ss_hot_low_passives": (0.0537, 0.1425),
-                "ff_hot_low": (0.0565, 0.1485)}
+SPAN_MONITOR = {"tt": (0.0921, 0.2109), "ss": (0.0884, 0.2035), "ff": (0.0966, 0.2210),
+                "ss_cold": (0.0802, 0.1835), "ss_hot_low_passives": (0.0857, 0.1983),
+                "ff_hot_low": (0.0897, 0.2064)}
 
 
 class BenchError(RuntimeError):

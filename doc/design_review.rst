@@ -10,8 +10,7 @@ faults between the parts still to be built (SR1 to SR5); the review of the first
 SR6 and SR7 from simulations of the landed design. A third reading, at the review of the logic,
 the model and the ring's layout, added TR1 to TR9 from the crossings, the area script, the
 layout script and transistor runs with a disturbance on vdd. Each fault below has been worked
-into the plan, and the last column names the bench or test that covers it today; TR4, TR5,
-TR7 and TR9 belong to the range work and are not built yet.
+into the plan, and the last column names the bench or test that covers it today.
 
 .. list-table::
    :header-rows: 1
@@ -238,13 +237,20 @@ TR7 and TR9 belong to the range work and are not built yet.
      - major
      - The search level follows the ring; a status bit for vctrl leaving the usable span;
        the model at every crossing.
-     - not built yet (range work).
+     - bias (vmid from two lvt diodes at the ring's length, under a ceiling of the hold
+       switches' reach); bands bench (search_span_margin_mv, every N, at every corner of
+       both configurations); span_monitor and span_exit (RTL unit bench, logic bench's
+       warming cases on the ss_cold, ss and ss_hot_low_passives parameters); model bench at
+       every corner of both configurations; design notes Search level and Span monitor.
    * - TR5
      - The crossings and the spacing samples take CI to 72 to 80 minutes.
      - major
      - CI within 75 minutes on 8 cores with both configurations; buffers start at their
        settled charge; the longest benches first.
-     - the README's CPU table; the second configuration is not built yet (range work).
+     - the README's CPU table of both configurations from a whole CI run; the buffers'
+       start levels (characterise.buffer_start) from their running charge at tt and at ss,
+       1.71 V, -40 °C. signoff starts benches in the order of the locked rows, so the
+       longest benches can't be put first.
    * - TR6
      - With 20 mV at 3 MHz on vdd the transistor loop moved out0 by 52 to 55 ps peak to peak
        where the model gave 18.9 ps: the ring slowed 17 ppm/mV at a held vs through the
@@ -259,7 +265,9 @@ TR7 and TR9 belong to the range work and are not built yet.
      - Three rows miss at crossings inside the specified range.
      - critical
      - A second configuration with three crossings in CI.
-     - not built yet (range work); signoff/bervane_range.limits.toml is in place.
+     - signoff/bervane_range.toml in make ci (bands, startup, hold, divider, psr, model and
+       loop at ss_cold, ff_hot_low and ss_hot_low_passives); its misses are rows of
+       signoff/pending under bervane_range:spec.
    * - TR8
      - The area script counted one unit of each multiplied device.
      - major
@@ -272,7 +280,8 @@ TR7 and TR9 belong to the range work and are not built yet.
      - major
      - The pump's reference is a voltage over a res_high_po resistor matched to R;
        bandwidth 2.0 MHz ±10 % at tt.
-     - not built yet (range work).
+     - bias (vdd / 7 over seven units of R's resistor); model bench (icp_r_v, bandwidth and
+       peaking rows at every corner of both configurations); design note Pump reference.
 
 Figures against the fixes
 -------------------------

@@ -128,10 +128,11 @@ to STATUS. The logic takes no action of its own, because a new search leaves the
 unusable for several microseconds. The receiver reads span_exit and asks for a search (a
 restart) in an idle gap of its own.
 
-The thresholds lie inside the usable span of every band at tt, ss and ff, except below
-vmid at ss, where the spans of this design start 6 to 11 mV under vmid. Every lock point that the
-search gives at those corners lies between them. The design note Span monitor gives the
-figures. Outside LOCKED the comparators are ignored, so the travel of vctrl through
+The thresholds sit about 90 mV under and 210 mV over vmid at tt (80 to 97 and 184 to 221 mV
+over the corners and crossings). Every lock point that the search gives at tt, ss, ff and the
+three crossings of the range configuration lies between them, but the usable spans do not
+follow vmid exactly, so at some corners vctrl can leave a span by tens of millivolts before a
+comparator trips. The design note Span monitor gives the figures. Outside LOCKED the comparators are ignored, so the travel of vctrl through
 PRECHARGE and ACQUIRE sets nothing.
 
 Control

@@ -49,9 +49,9 @@ WARM_DELAY = 2e-6            # from the first lock to the other corner's paramet
 
 # span_monitor's balance points under and over vmid (V), from a slow vctrl ramp on the
 # schematic at each corner (see the span monitor's design note)
-SPAN_MONITOR = {"tt": (0.0921, 0.2109), "ss": (0.0884, 0.2035), "ff": (0.0966, 0.2210),
-                "ss_cold": (0.0802, 0.1835), "ss_hot_low_passives": (0.0857, 0.1983),
-                "ff_hot_low": (0.0897, 0.2064)}
+SPAN_MONITOR = {"tt": (0.0421, 0.1505), "ss": (0.0410, 0.1462), "ff": (0.0439, 0.1570),
+                "ss_cold": (0.0369, 0.1315), "ss_hot_low_passives": (0.0399, 0.1427),
+                "ff_hot_low": (0.0417, 0.1479)}
 
 
 class BenchError(RuntimeError):

@@ -77,20 +77,30 @@ Xrr5 vr5 vr6 vss sky130_fd_pr__res_high_po_1p41 l=16.85
 Xrr6 vr6 vss vss sky130_fd_pr__res_high_po_1p41 l=16.85
 
 * SEARCH LEVEL
-* Two lvt NMOS diodes at the ring's length, in weak inversion on 10 uA from the core,
-* set vmid. They fall with temperature and with a faster process about as far as the
-* ring's usable spans do (near 0.3 V from -40 to 125 C at ss and at ff). The current
-* reaches them through two copies of the pump's hold switches with their gates at vdd,
-* so vmid stays below what those switches can pass to vctrl in hold. At ss, 1.71 V and
-* -40 C the diodes alone give 1.25 V, and hold would stop near 1.0 V.
-* In power-down the core's sinks are off, and this branch with them.
-Xvsk lgate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of Xn1, 10 uA
-Xvdi lgate lgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xp1, long for mirror accuracy
-Xvo lfeed lgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xvdi
-Xvc1 lfeed vdd lswitch vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the hold switches' device and length at minimum width, for the largest drop
-Xvc2 lswitch vdd vmid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a second in series puts the ceiling near 0.94 V at ss and -40 C, where hold settles within 10 mV
-Xvd1 vmid vmid ldiode vss sky130_fd_pr__nfet_01v8_lvt w=49.92 l=0.15 nf=16 ad=8.143 as=8.143 pd=8.34 ps=8.34 $ the ring's device, length and finger width; 16 fingers put vmid near 0.77 V at ff, 1.71 V and 125 C, the middle of the levels whose search stays 50 mV inside the spans there
-Xvd2 ldiode ldiode vss vss sky130_fd_pr__nfet_01v8_lvt w=49.92 l=0.15 nf=16 ad=8.143 as=8.143 pd=8.34 ps=8.34 $ matched to Xvd1
+* One lvt NMOS diode at the ring's length, in moderate inversion, over a fixed drop.
+* Band 0's 300 MHz point moves with process about as a threshold does, but little with
+* temperature, because the ring runs near the devices' zero-temperature bias; a diode
+* at this density moves the same way (weak inversion fell 0.3 V from -40 to 125 C).
+* The current is vref over seven units of Rref, so the drop over Rvs is vref and
+* moves with vdd alone. In power-down aout is held low, and this branch is off.
+Xfvm vfd aout vvm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ one unit of Xfol, so vvm sits at vr
+Xrvm0 vvm vvm1 vss sky130_fd_pr__res_high_po_1p41 l=16.85 $ seven units of Rref, the pump's reference current, 8.8 uA at tt
+Xrvm1 vvm1 vvm2 vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xrvm2 vvm2 vvm3 vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xrvm3 vvm3 vvm4 vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xrvm4 vvm4 vvm5 vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xrvm5 vvm5 vvm6 vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xrvm6 vvm6 vss vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xvmd vfd vfd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for mirror accuracy
+Xvmo vmid vfd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xvmd; 0.7 V of headroom at ss_cold
+Xrvs0 vmid vs1 vss sky130_fd_pr__res_high_po_1p41 l=16.85 $ seven units of Rref, so the drop is vref (0.257 V at 1.8 V)
+Xrvs1 vs1 vs2 vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xrvs2 vs2 vs3 vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xrvs3 vs3 vs4 vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xrvs4 vs4 vs5 vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xrvs5 vs5 vs6 vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xrvs6 vs6 ldiode vss sky130_fd_pr__res_high_po_1p41 l=16.85
+Xvd ldiode ldiode vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ the ring's device and length; 0.8 um puts vmid at 0.945 V at ss and 0.837 V at ff, 1.71 V, 125 C, low passives, where band 0 runs above 300 MHz and band 7 locks inside its span
 Cwl ldiode vss 2f $ wire estimate
 Cwm vmid vss 10f $ wire estimate, 80 um met2 to the pump
 .ends bias

@@ -17,7 +17,7 @@ Xnbc nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 * Balanced at vctrl = vmid - Ib Rlow, with Ib through each input device.
 Xlt ltail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 2 Ib
 Xl1 ld vmid ls vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, room for the tail at ss and -40 C
-Xrlow ls ltail vss sky130_fd_pr__res_high_po_0p35 l=43 $ dL, 2.1 mV per um at tt
+Xrlow ls ltail vss sky130_fd_pr__res_high_po_0p35 l=19 $ dL, 2.1 mV per um at tt
 Xl2 lo vctrl ltail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xl3 ld ld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, the standard PMOS needs about 1.1 V at 2 uA
 Xl4 lo ld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,7 +37,7 @@ Xl12 span_low lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 Xht htail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 2 Ib
 Xh1 hd vmid htail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, room for the tail at ss and -40 C
 Xh2 ho vctrl hs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrhigh hs htail vss sky130_fd_pr__res_high_po_0p35 l=100 $ dH, 2.1 mV per um at tt
+Xrhigh hs htail vss sky130_fd_pr__res_high_po_0p35 l=71 $ dH, 2.1 mV per um at tt
 Xh3 hd hd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, the standard PMOS needs about 1.1 V at 2 uA
 Xh4 ho hd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xh5 hg ho vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to Xh3 at Ib, no systematic offset

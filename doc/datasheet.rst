@@ -16,7 +16,8 @@ fb counts, releases the loop and reports lock.
            ▲           ▲ hold, icp             ▲ band           ▲ band, kick          │ (tap0)
            │           vmid                                                          ▼
            └──── fb ◄── swallow (M, A) ◄── mc/out ──► prescaler (4/5, TSPC) ◄────────┘
-   bias (constant gm) ─► cp, regulator, vmid            logic at 40 MHz ─► pd, hold, kick, band, m4, a, icp
+   bias (vdd/7 over R's units; constant gm) ─► cp, regulator, vmid    logic ─► pd, hold, kick, band, m4, a, icp
+   span_monitor (vctrl against vmid) ─► span_low, span_high ─► logic
 
 The IP is two parts that are delivered together: the analog core (bervane_core, a SPICE
 subcircuit of the kit's devices) and the control logic (bervane_logic, synthesisable
@@ -55,6 +56,8 @@ icp0, icp1  in         pump current trim, from the logic
 m4, a0, a1  in         division ratio, from the logic
 fb          out        divider output to the logic's fb counter
 vctrl, vs   analog     filter voltage and ring supply, brought out for test only
+span_low,   out        vctrl below vmid - 42 mV or above vmid + 150 mV (at tt), from two
+span_high              comparators, to the logic's span inputs; low in power-down
 ==========  =========  ==============================================================
 
 Control logic (bervane_logic):
@@ -71,7 +74,9 @@ rdata[7:0]                out        register read data
 pd, hold, kick,           out        to the analog core, each from a flop
 band[2:0], m4, a[1:0],
 icp[1:0]
-locked, cal_fail, lol     out        status, also in the STATUS register
+span_low, span_high       in         the span monitor's outputs, synchronised by two flops
+locked, cal_fail, lol,    out        status, also in the STATUS register
+span_exit
 ========================  =========  ==================================================
 
 Registers
@@ -88,15 +93,19 @@ address  name    fields                                                  reset
 1        DIV     [0] m4, [2:1] a; N = 4 (3 + m4) + a                     m4 = 1, a = 0
                                                                          (N = 16)
 2        BAND    [2:0] override band on write, band in use on read       0
-3        ICP     [1:0] pump current 0.75, 1, 1.25, 1.5 × 20 µA           1
+3        ICP     [1:0] pump current 0.75, 1, 1.25, 1.5 × Icp             1
 4        STATUS  [0] locked, [1] cal_fail, [2] lol, [3] div_error,       0
-                 [6:4] state
+                 [6:4] state, [7] span_exit
 5 to 7   none    read 0
 =======  ======  ======================================================  ===============
 
-A DIV write that gives N outside 12 to 16 is refused and sets div_error. lol and div_error
-are sticky and are cleared by any write to STATUS. The benches and the model run at the ICP
-reset code.
+A DIV write that gives N outside 12 to 16 is refused and sets div_error. lol, div_error and
+span_exit are sticky and are cleared by any write to STATUS. span_exit is set in LOCKED when
+either span monitor output is high: vctrl has left the band's usable span (within the
+monitor's thresholds), and the receiver may ask for a new search (restart) in an idle gap.
+Icp is vdd / 7 over seven units of the filter's resistor, times two, so Icp × R is 2 vdd / 49
+(72 mV at 1.8 V) at every process, temperature and passives corner; Icp is 17.4 µA at tt. The
+benches and the model run at the ICP reset code.
 
 Modes
 -----
@@ -114,7 +123,7 @@ SEARCH     3      vctrl held at vmid; three steps of 8 settling and 32 counting 
 ACQUIRE    4      hold released; lock is declared after four good 32-cycle windows; after
                   512 cycles a second search, then CAL_FAIL
 LOCKED     5      lock and slip detection run; a loss of lock sets lol and starts a new
-                  search through PRECHARGE
+                  search through PRECHARGE; vctrl leaving its span sets span_exit
 CAL_FAIL   6      vctrl held at vmid in the last band, cal_fail set; left by restart or a
                   DIV write
 =========  =====  ==========================================================================
@@ -122,6 +131,9 @@ CAL_FAIL   6      vctrl held at vmid in the last band, cal_fail set; left by res
 Setting enable starts the sequence from OFF. A DIV write that changes N, a restart or a loss
 of lock goes through PRECHARGE to a new search. band_override makes SEARCH take the BAND
 register's value. hold_force holds vctrl at vmid in every state, which opens the loop.
+vmid, the search and hold level, is an lvt NMOS diode at the ring's device length in moderate
+inversion over a drop of vdd / 7, so that it follows band 0's 300 MHz point with process: 0.959 V
+at tt and 0.955 V at ss (bands bench runs, design note Search level).
 doc/logic.rst describes the sequencer, the lock rules and the logic's own tests.
 
 Performance

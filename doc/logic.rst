@@ -128,7 +128,7 @@ to STATUS. The logic takes no action of its own, because a new search leaves the
 unusable for several microseconds. The receiver reads span_exit and asks for a search (a
 restart) in an idle gap of its own.
 
-The thresholds sit about 90 mV under and 210 mV over vmid at tt (80 to 97 and 184 to 221 mV
+The thresholds sit about 42 mV under and 150 mV over vmid at tt (37 to 44 and 131 to 157 mV
 over the corners and crossings). Every lock point that the search gives at tt, ss, ff and the
 three crossings of the range configuration lies between them, but the usable spans do not
 follow vmid exactly, so at some corners vctrl can leave a span by tens of millivolts before a

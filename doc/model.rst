@@ -51,6 +51,10 @@ ring_model        f = F_band(v + offset) scale + kvs vs_ripple, from the band ta
 buffer_model      out0 follows the ring after buf_delay + buf_sens dv.
 divider_model     fb rises div_delay + div_sens dv after every Nth out0 rising edge, with
                   N = 4 (3 + m4) + a loaded at each wrap, and falls half a count later.
+span_model        span_low is high while vctrl lies below vmid - span_below and span_high while
+                  it lies above vmid + span_above; both are low in pd. The thresholds come from
+                  the parameter file, or the logic bench gives the span monitor's figures at
+                  the corner.
 bervane_model     The blocks around bervane_logic, with the supply tone routed to each path.
 ================  =============================================================================
 
@@ -97,7 +101,13 @@ step        band, n, vctrl, first_fb, shift, cycles, aligned,      ``edge`` time
 cold        n, lock_hold (2 µs), length, bus                       ``release``, a ``logic`` line at
                                                                    each output change, then
                                                                    ``cold`` (lock time, lock flag
-                                                                   time, band) or ``unlocked``
+                                                                   time, band) or ``unlocked``;
+                                                                   with warm and warm_delay, a
+                                                                   second parameter file replaces
+                                                                   the first that long after the
+                                                                   first lock (the filter keeps
+                                                                   its R and C) and ``warm`` says
+                                                                   when
 ripple      amplitude, frequency, settle, periods (1), n (16),     ``preset`` band and vctrl, then
             band, paths (31)                                       ``ripple`` peak-to-peak TIE,
                                                                    window and out0 edge count

@@ -4,8 +4,8 @@
 module span_model #(
   // span_monitor's balance points at tt from its own deck, used when the parameter file
   // gives none
-  parameter real BELOW = 0.0921,  // V under vmid
-  parameter real ABOVE = 0.2109   // V over vmid
+  parameter real BELOW = 0.0421,  // V under vmid
+  parameter real ABOVE = 0.1505   // V over vmid
 ) (
   input  logic                 start,
   input  logic                 reference,

@@ -20,7 +20,8 @@ around that same logic in Verilator.
          ▲           ▲ hold, icp             ▲ band           ▲ band, kick          │ (tap0)
          │           vmid                                                          ▼
          └──── fb ◄── swallow (M, A) ◄── mc/out ──► prescaler (4/5, TSPC) ◄────────┘
- bias (constant gm) ─► cp, regulator, vmid            logic at 40 MHz ─► pd, hold, kick, band, m4, a, icp
+ bias (vdd/7 over R's units; constant gm) ─► cp, regulator, vmid    logic ─► pd, hold, kick, band, m4, a, icp
+ span_monitor (vctrl against vmid) ─► span_low, span_high ─► logic (span_exit)
 ```
 
 The loop calibrates itself: the logic (rtl/, doc/logic.rst) powers the core up, holds vctrl
@@ -259,7 +260,7 @@ On a fresh machine with the tools below, from the repository's root:
     make loop          # the closed loop at tt: signoff sim signoff/bervane.toml loop --corner tt
     make ci            # the tests, then signoff run of every configuration in signoff/, then the pending list
     make plots         # the three plots in doc/plots, from the bands, loop and model benches at tt
-    make crossings     # the crossings, outside CI; writes doc/crossings.rst
+    make crossings     # the fourth crossing (ff, 1.89 V, -40 °C), outside CI; writes doc/crossings.rst
     make ring-rc       # a resistive extraction of the ring core and the spacing bench's nominal run on it, outside CI
 
 `bash .ci/run` installs what CI needs (apt packages if missing, and a venv with
@@ -279,7 +280,8 @@ requirements.txt) and runs its test command, `make ci`. One bench at one corner 
 - OpenROAD-flow-scripts under $FLOW_HOME (platform sky130hd) with Yosys and OpenROAD, for
   the logic's flow (flow/, benches/flow.py); its `make lvs` is not used.
 - `signoff`, the project's sign-off command. It runs every bench at tt, ss and ff and holds
-  each figure to the specification's limits in signoff/bervane.limits.toml. Its last line is
+  each figure to the specification's limits in signoff/bervane.limits.toml, and the range
+  benches at three crossings to signoff/bervane_range.limits.toml. Its last line is
   the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
   failed is on signoff/pending.
 
@@ -323,10 +325,10 @@ cycles would take about 35 minutes a corner. The loop bench therefore uses the t
 | layout/ | ring_core.py, the klayout.db script of the ring core |
 | flow/ | config.mk, constraint.sdc and corners.tcl of the logic's stock OpenROAD flow, which benches/flow.py runs |
 | rtl/ | the control logic, one module a file (doc/logic.rst) |
-| model/ | the real-number model, one module a block, and its harness (doc/model.rst); model/parameters holds the model bench's parameters of tt, ss and ff for the logic bench, written by scripts/model_parameters.py |
+| model/ | the real-number model, one module a block, and its harness (doc/model.rst); model/parameters holds the model bench's parameters of tt, ss, ff and the four crossings for the logic bench, written by scripts/model_parameters.py |
 | benches/ | the bench scripts that signoff runs and their library (benchlib) |
 | benches/decks/loop_behavioural.sp | the behavioural loop that set the first Icp, R, C1 and C2 |
-| signoff/ | the configurations (bervane, and ring_core for the drawn ring alone), the locked limits and the pending list; signoff/crossings holds the crossings' corners for `make crossings` |
+| signoff/ | the configurations (bervane; bervane_range, the same rows at three crossings of the specification's range; ring_core for the drawn ring alone), the locked limits and the pending list; signoff/crossings holds the fourth crossing for `make crossings` |
 | tests/ | unit tests of the measurement code; tests/rtl the RTL reset test in Icarus and the logic's unit bench; tests/faults the planted faults' patches |
 | doc/ | the datasheet, design review, logic and model descriptions, crossings, design notes and plots |
 | scripts/ | plots.py, phase_noise_plot.py and layout_plot.py (doc/plots), crossings.py (doc/crossings.rst), model_parameters.py (model/parameters), merge_fingers.py (the extracted ring with joined fingers), area_estimate.py (the IP's area) |

@@ -95,7 +95,7 @@ In the regulator:
 Xrg's drop is not fixed. Xsg carries Xbm's copy of the bias, and Xbm runs 1.5 times Xbd's current at tt because its drain sits about 0.6 V lower, so the tail is about 470 µA at tt and not the 320 µA of the design.
 The same ratio held before this change.
 
-The psr bench on the changed files (`signoff sim signoff/bervane.toml psr --samples 0` at tt, ss and ff, runs /tmp/h6/psr_tt, psr_ss and psr_ff; `signoff sim signoff/bervane_range.toml psr` at each crossing, runs /tmp/h6/psr_ss_cold, psr_ff_hot_low and psr_ss_hot_low_passives) reads:
+The psr bench on the changed files (`signoff sim signoff/bervane.toml psr --samples 0` at tt, ss and ff; `signoff sim signoff/bervane_range.toml psr` at each crossing) reads:
 
 | corner | supply_rejection (≤ -35 dB) | worst at | output_pole (≥ 25 MHz) | before |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ The psr bench on the changed files (`signoff sim signoff/bervane.toml psr --samp
 Every row is met, but ss and ss_hot_low_passives keep only 0.86 dB, both near the replica loop's crossover (30 to 100 MHz), where the amplifier has less current at ss with high resistors.
 The bench's transient check agrees with .ac within 0.01 dB in every run.
 
-The replica loop's overshoot comes from the screening decks of the runs in /tmp/h5 (their ring stand-ins and vctrl, a 10 mV step on vctrl, overshoot on vrep), with the regulator as it was on the old bias and as it is now:
+The replica loop's overshoot comes from screening decks of our own (their ring stand-ins and vctrl, a 10 mV step on vctrl, overshoot on vrep), with the regulator as it was on the old bias and as it is now:
 
 | corner, point | before | now |
 |---|---|---|
@@ -122,6 +122,6 @@ The replica loop's overshoot comes from the screening decks of the runs in /tmp/
 
 The wide load with 8 pF and 300 Ω overshot by 22 % at tt and 34 % at ff, and a larger Xcc with a smaller Xrz brought it down, at a cost of about 1 dB near 30 MHz at ss.
 
-On the changed files the standby bench at tt reads 0.91 µA (run /tmp/h6/standby_tt, regulator 0.04 µA), and the model bench at tt (run /tmp/h6/model_tt) reads regulator_nv_1mhz = 6.58 nV/√Hz, ripple_jitter 37.7 ps at 2.47 MHz with 18.6 ps through the regulator, and rj 5.86 ps.
+On the changed files the standby bench at tt reads 0.91 µA (regulator 0.04 µA), and the model bench at tt reads regulator_nv_1mhz = 6.58 nV/√Hz, ripple_jitter 37.7 ps at 2.47 MHz with 18.6 ps through the regulator, and rj 5.86 ps.
 The same model run reads bandwidth 3.13 to 3.18 MHz and Kn 2.92 to 2.96 /V, which we did not separate from the pump reference's own change.
 The loop bench, the other benches at the crossings and the mismatch samples were not run on this version.

@@ -2,7 +2,7 @@
 
 The logic holds vctrl at vmid and binary-searches the band there, and the loop then locks from vmid.
 vmid came from a resistor divider at 0.55 vdd.
-It now comes from a replica of the ring's NMOS threshold in the bias cell, limited to what the pump's hold switches can pass.
+It now comes from a replica of the ring's NMOS in the bias cell: first a diode pair in weak inversion under a ceiling of what the hold switches pass (the Fix and Results below), then one diode in moderate inversion over a fixed drop, for the start-up row (the last section).
 
 ## Symptom
 
@@ -16,7 +16,7 @@ A span's low end is where the ring's Kn reaches the top of the loop-gain window,
 From -40 to 125 °C they fall by about 0.3 V at ss and at ff, and at 125 °C the ff spans end about 0.15 V under the ss spans.
 A share of vdd stays put.
 
-## Fix
+## Fix (first generator)
 
 vmid is the voltage of two lvt NMOS diodes in series, at the ring's length (0.15 µm) and finger width, on 10 µA from the constant-gm core.
 In weak inversion the pair falls with temperature and with a faster process about as far as the spans do.
@@ -33,7 +33,7 @@ search_span_margin_mv is the smallest margin over N.
 The psr bench now searches at the bias cell's vmid, read from a DC sweep, where it used 0.55 vdd.
 The stall probes' walk down now doubles its step and ends by halving, because at ff, 1.71 V and 125 °C the ring runs down to 0.29 V, 0.2 V under the first estimate, and eight rounds of 25 mV steps never reached it.
 
-## Results
+## Results (first generator)
 
 Bands bench, run on 2026-12-22 as `signoff sim CONFIG bands --corner CORNER --samples 0` with signoff/bervane.toml at tt, ss and ff, signoff/bervane_range.toml at the three crossings and signoff/crossings/bervane_crossings.toml at ff_high_passives, one corner at a time, all on the same netlists (filter R 4.15 kohm, pump reference vdd / 7):
 
@@ -55,9 +55,50 @@ Hold bench on the same netlists, error_mv at the first count: 0.04 mV at tt, 1.3
 Standby bench at tt: 0.98 µA, of which the bias cell draws 0.4 nA.
 The psr bench at tt (an earlier netlist with the diodes at 24 fingers) read vmid 0.935 V from the bias cell and met both rows (-44.6 dB, 32.1 MHz).
 
-## Open
+## Open (first generator)
 
 At ss, 1.71 V and -40 °C the margin is still negative.
 Every band runs below 480 MHz at any vmid that hold can reach there, so N = 12 ends in band 7 and locks 1.5 mV under its span.
 On that run's tuning points the searched band would lock at least 40 mV inside its span with vmid between 1.04 and 1.21 V, which needs a hold path to vctrl and C1 that reaches 1.2 V at 1.71 V and -40 °C (for example an lvt PMOS beside each NMOS switch).
 That is a change to the pump, and the ceiling's copies here would then be removed.
+
+## Start-up against the search level, and the second generator
+
+The start-up row reads the ring in band 0 with vctrl at vmid 1 µs after power-up, so band 0
+must run at 300 MHz or more at vmid. On the tuning points above, band 0 reaches 300 MHz near
+0.89 V at tt, 0.94 V at ss and at ss_hot_low_passives, 1.02 V at ss_cold, 0.80 V at ff_hot_low
+and 0.85 V at ff. With the diode pair above the range configuration's start-up bench read
+197.2, 290.1 and 220.1 MHz at ss_cold, ff_hot_low and ss_hot_low_passives (run on d6b2606),
+and ss would have read near 220 MHz, where 0.55 vdd had given 311.6 MHz.
+
+Band 0's 300 MHz point moves with process about as a threshold does, but only about 0.08 V
+from -40 to 125 °C, because the ring runs near its devices' zero-temperature bias. The pair
+in weak inversion fell 0.3 V over the same range, and its process spread between ss and ff at
+125 °C was 30 to 50 mV where the 300 MHz points lie 0.14 V apart. Operating-point runs of the
+bias cell alone at the seven corners with other variants (4 and 1 fingers; an lvt NMOS over an
+lvt PMOS diode) showed the same.
+
+The generator is now one lvt NMOS diode (0.8 µm, at the ring's length) in moderate inversion,
+on the pump reference's current (vref over seven units of Rref, 8.8 µA at tt), under a drop of
+seven units of Rref, which is vref and moves with vdd alone. The ceiling's copies are gone,
+and the pump's hold switches have an lvt PMOS beside each NMOS (circuits/cp.spice), because the
+NMOS alone stop near 1.0 V at ss_cold; the hold buffer's tail went from 60 to 90 sink units so
+that C1 reaches the higher level at ss_cold by the first count.
+
+Runs on these netlists (`signoff sim` of each bench alone at each corner, 2026-12-22):
+
+| corner | vmid (V), bands bench | ring_startup (MHz) | hold_settling (mV) | search_span_margin_mv (N) |
+|---|---|---|---|---|
+| tt | 0.959 | 367.1 | 1.42 | 143.8 (16) |
+| ss | 0.955 | 319.3 | 2.51 | 9.8 (12) |
+| ff | see CI | see CI | 0.22 | see CI |
+| ss_cold | see CI | see CI | 6.93 | see CI |
+| ff_hot_low | 0.846 | 346.1 | 1.90 | -28.6 (12) |
+| ss_hot_low_passives | 0.976 | 334.5 | 3.88 | 9.2 (12) |
+
+At ff_hot_low the two needs leave almost no room: band 0 needs vmid above about 0.80 V, and
+the searched bands' lock points stay inside their spans (which end at 0.86 V) only below about
+0.817 V. The level there is 0.846 V, so the start-up row holds and the lock points of every N
+lie 4 to 29 mV above their spans. A level with a wider spread between slow and fast devices at
+the same temperature (a replica stage that also carries the PMOS, or a current that tracks the
+ring's drive) is the next step.

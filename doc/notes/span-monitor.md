@@ -44,44 +44,40 @@ Both thresholds must be checked again on the new vmid, with the bands bench's sp
 
 ## Thresholds on the search level that follows the ring
 
-Once vmid followed the ring (design note Search level) the spans moved against vmid, and the
-first thresholds (57 and 150 mV) flagged the lock points of N = 15 and 16 at ss, which lie
-155 and 185 mV above vmid inside band 7's span. The bands bench's span ends and lock points on
-the new level (runs of the bands bench in the search-level work, on the final filter and pump
-reference) were:
+Once vmid followed the ring (design note Search level) the spans moved against vmid. On the
+final level the bands bench (runs of each corner alone on the final netlists) read:
 
-| corner | vmid (V) | lowest span end minus vmid (mV) | highest span end minus vmid (mV) | lock points about vmid, N = 12 to 16 (mV) |
+| corner | vmid (V) | lowest span end minus vmid (mV) | highest span end minus vmid (mV) | lock points |
 |---|---|---|---|---|
-| tt | 0.951 | -134 to -137 | +182 to +191 | +19 to +29 |
-| ss | 0.814 | -87 to -100 | +201 to +208 | +64 to +185 |
-| ff | 1.041 | -167 to -173 | +146 to +155 | -56 to +56 |
-| ss, 1.71 V, -40 °C | 0.939 | +61 to +63 | +332 to +356 | +59 to +132 |
-| ff, 1.71 V, 125 °C, low passives | 0.768 | -70 to -88 | +91 to +93 | +16 to +77 |
-| ss, 1.71 V, 125 °C, low passives | 0.814 | -87 to -100 | +198 to +203 | +64 to +184 |
+| tt | 0.959 | -145 | +174 | inside, 144 mV or more from the ends |
+| ss | 0.955 | -228 | +60 | inside, 10 mV or more from the ends |
+| ff | 0.952 | -87 | +241 | inside, 84 mV or more from the ends |
+| ss, 1.71 V, -40 °C | 1.026 | -23 | +243 | inside, 27 mV or more from the ends |
+| ff, 1.71 V, 125 °C, low passives | 0.846 | -150 | +14 | 4 to 29 mV above the spans' tops |
+| ss, 1.71 V, 125 °C, low passives | 0.976 | -250 | +37 | inside, 9 mV or more from the ends |
 
-No pair of fixed offsets from vmid matches every span end. Rlow is now 43 um and Rhigh 100 um,
-so that no lock point of any N sets span_exit at any of these corners, with dH above the
-highest lock point (+185 mV at ss) and dL below the lowest (-56 mV at ff). Our deck (below)
-read:
+No pair of fixed offsets from vmid matches every span end: the lock points at ff reach about
+130 mV above vmid inside their span, where the span at ss ends 60 mV above it. Rlow is 19 um
+and Rhigh 71 um, so that no lock point inside its span sets span_exit at any corner, with the
+lower threshold 14 mV beyond the nearest lower span end (ss_cold). Our deck (below, with the search
+level's final circuit) read:
 
 | corner | dL (mV) | dH (mV) | mean supply over the ramps (uA) |
 |---|---|---|---|
-| tt | 92.1 | 210.9 | 11.35 |
-| ss | 88.4 | 203.5 | 9.78 |
-| ff | 96.6 | 221.0 | 13.48 |
-| ss, 1.71 V, -40 °C | 80.2 | 183.5 | 9.32 |
-| ss, 1.71 V, 125 °C, low passives | 85.7 | 198.3 | 12.71 |
-| ff, 1.71 V, 125 °C, low passives | 89.7 | 206.4 | 12.81 |
+| tt | 42.1 | 150.5 | 11.41 |
+| ss | 41.0 | 146.2 | 9.43 |
+| ff | 43.9 | 157.0 | 13.99 |
+| ss, 1.71 V, -40 °C | 36.9 | 131.5 | 9.13 |
+| ss, 1.71 V, 125 °C, low passives | 39.9 | 142.7 | 12.20 |
+| ff, 1.71 V, 125 °C, low passives | 41.7 | 147.9 | 12.62 |
 
-What this leaves unflagged: at ff, 1.71 V, 125 °C with low passives vctrl can leave band 7's span
-at its top (+91 mV) and travel 115 mV further before span_high trips, and at ss, 1.71 V, -40 °C
-the spans start 61 mV above vmid, above dL, so leaving them downwards is not flagged there; at
-ff the upper threshold lies 66 mV beyond the span's top. At ss_cold the search itself ends
-below the span at N = 12 (design note Search level). These are the limits of a monitor whose
-thresholds follow vmid rather than the ring's gain; the logic bench's warming cases judge what
-they do to the loop.
+What this leaves unflagged: above the span at ss and ss_hot_low_passives vctrl can travel 86
+and 106 mV past the span's top before span_high trips, and at ff_hot_low the lock points
+already lie above the spans' tops and are not flagged; below, the gaps are 14 mV at ss_cold and 43 to 210 mV at the other corners. These are the limits of a monitor whose thresholds follow
+vmid rather than the ring's gain; the logic bench's warming cases judge what they do to the
+loop.
 
-The figures below are those of the first thresholds.
+The figures below are those of the first thresholds, on the first search level.
 
 ## Figures
 

@@ -27,22 +27,22 @@ Xcn ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * OUTPUT SINKS
 Xfrg ib_reg aout vrg vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ two units of Xfol near its current density, so vrg sits near vr
-* Pairs of units of Rref's kind and width at l = 15.2, so about 20 uA at tt; the
+* Pairs of units of Rref's kind and width at l = 13.2, so about 22 uA at tt; the
 * regulator's own drops are units of the same kind, so they hold a fixed share of vref
-Xrrg0a vrg vrg1 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg0b vrg vrg1 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg1a vrg1 vrg2 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg1b vrg1 vrg2 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg2a vrg2 vrg3 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg2b vrg2 vrg3 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg3a vrg3 vrg4 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg3b vrg3 vrg4 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg4a vrg4 vrg5 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg4b vrg4 vrg5 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg5a vrg5 vrg6 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg5b vrg5 vrg6 vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg6a vrg6 vss vss sky130_fd_pr__res_high_po_1p41 l=15.2
-Xrrg6b vrg6 vss vss sky130_fd_pr__res_high_po_1p41 l=15.2
+Xrrg0a vrg vrg1 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg0b vrg vrg1 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg1a vrg1 vrg2 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg1b vrg1 vrg2 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg2a vrg2 vrg3 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg2b vrg2 vrg3 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg3a vrg3 vrg4 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg3b vrg3 vrg4 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg4a vrg4 vrg5 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg4b vrg4 vrg5 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg5a vrg5 vrg6 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg5b vrg5 vrg6 vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg6a vrg6 vss vss sky130_fd_pr__res_high_po_1p41 l=13.2
+Xrrg6b vrg6 vss vss sky130_fd_pr__res_high_po_1p41 l=13.2
 
 * PUMP REFERENCE
 * ib_cp sinks vref over Rref, and the pump gives twice ib_cp at code 1, so Icp R is

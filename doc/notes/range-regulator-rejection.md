@@ -125,3 +125,15 @@ The wide load with 8 pF and 300 Ω overshot by 22 % at tt and 34 % at ff, and a 
 On the changed files the standby bench at tt reads 0.91 µA (regulator 0.04 µA), and the model bench at tt reads regulator_nv_1mhz = 6.58 nV/√Hz, ripple_jitter 37.7 ps at 2.47 MHz with 18.6 ps through the regulator, and rj 5.86 ps.
 The same model run reads bandwidth 3.13 to 3.18 MHz and Kn 2.92 to 2.96 /V, which we did not separate from the pump reference's own change.
 The loop bench, the other benches at the crossings and the mismatch samples were not run on this version.
+
+## After the pump reference moved to vdd / 7
+
+With the pump reference at vdd / 7 instead of 2/13 vdd the regulator's sink fell from about 20.9
+to 19.6 µA at tt, and the whole CI run's psr bench read -33.91 dB at ss (29.9 MHz, the 480 MHz
+point in band 0 at vctrl 1.168 V), under the -35 dB row. The sink's units are now 13.2 µm long
+instead of 15.2 µm (about 14 % more current, still pairs of Rref's kind and width, so the
+regulator's drops keep their share of vref). The psr bench, each corner run alone on those
+netlists, then read -43.20 / -36.08 / -46.84 dB at tt / ss / ff and -43.21 / -39.37 / -35.88 dB
+at ss_cold / ff_hot_low / ss_hot_low_passives, with the output pole at 32.1 / 29.0 / 41.4 and
+33.3 / 41.6 / 35.5 MHz. The margin at ss and ss_hot_low_passives is 0.9 to 1.1 dB.
+

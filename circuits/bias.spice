@@ -93,6 +93,8 @@ Xrvm5 vvm5 vvm6 vss sky130_fd_pr__res_high_po_1p41 l=16.85
 Xrvm6 vvm6 vss vss sky130_fd_pr__res_high_po_1p41 l=16.85
 Xvmd vfd vfd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for mirror accuracy
 Xvmo vmid vfd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xvmd; 0.7 V of headroom at ss_cold
+Xvmoff vfd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the mirror off in power-down, so that no node floats
+Xvmpd ldiode pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the diode's node at vss in power-down, where it floated and the standby bench found no operating point at ff
 Xrvs0 vmid vs1 vss sky130_fd_pr__res_high_po_1p41 l=16.85 $ seven units of Rref, so the drop is vref (0.257 V at 1.8 V)
 Xrvs1 vs1 vs2 vss sky130_fd_pr__res_high_po_1p41 l=16.85
 Xrvs2 vs2 vs3 vss sky130_fd_pr__res_high_po_1p41 l=16.85

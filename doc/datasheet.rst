@@ -139,7 +139,7 @@ doc/logic.rst describes the sequencer, the lock rules and the logic's own tests.
 Performance
 -----------
 
-Every figure below comes from one run, the CI run of 2026-12-22 on 56b022e (`bash .ci/run`
+Every figure below comes from one run, the CI run of 2026-12-22 on 80d3e0b (`bash .ci/run`
 on a clean clone), unless its line says otherwise. tt is 1.8 V and 25 °C; ss is 1.71 V and
 125 °C with high resistors and capacitors; ff is 1.89 V and -40 °C with low ones. The
 source column says what was simulated: the ring core is always its Magic extraction
@@ -149,27 +149,27 @@ source column says what was simulated: the ring core is always its Magic extract
 ================================  ==========  =================  ========  ========  ========  ========================================
 row                               limit       figure             tt        ss        ff        source
 ================================  ==========  =================  ========  ========  ========  ========================================
-band_low                          ≤ 480       MHz                330.2     304.9     350.5     bands bench, transistors
-band_high                         ≥ 640       MHz                1306      1204      1470      bands bench, transistors
-band_overlap                      ≥ 10        %                  91.3      91.9      91.8      bands bench, transistors
-supply_rejection                  ≤ -35       dB                 -44.1     -37.3     -44.3     psr bench, transistor .ac
-supply_rejection_mismatch         ≤ -35       dB, 30 seeds       -42.1                         psr bench, transistor .ac
-output_pole                       ≥ 25        MHz                32.1      29.3      41.4      psr bench, transistor .ac
-phase_spacing                     ≤ 6         ps, 30 seeds       22.78                         spacing bench, transistors; **missed**
-duty_cycle                        ≤ 3         %, 30 seeds        2.33                          spacing bench, transistors
-ring_startup                      ≥ 300       MHz                397.9     311.6     553.7     startup bench, transistors
-hold_settling                     ≤ 10        mV                 1.07      2.10      0.20      hold bench, transistors
-divider_margin                    ≥ 1.1                          2.0       2.0       2.0       divider bench, transistors
+band_low                          ≤ 480       MHz                227.8     159.0     327.1     ands bench, transistors
+band_high                         ≥ 640       MHz                988       657       1387      ands bench, transistors
+band_overlap                      ≥ 10        %                  92.3      89.5      92.2      ands bench, transistors
+supply_rejection                  ≤ -35       dB                 -43.2     -36.1     -46.8     sr bench, transistor .ac
+supply_rejection_mismatch         ≤ -35       dB, 30 seeds       -42.2                         sr bench, transistor .ac
+output_pole                       ≥ 25        MHz                32.1      29.0      41.4      sr bench, transistor .ac
+phase_spacing                     ≤ 6         ps, 30 seeds       5.87                          spacing bench, transistors
+duty_cycle                        ≤ 3         %, 30 seeds        1.40                          pacing bench, transistors
+ring_startup                      ≥ 300       MHz                367.1     319.1     434.2     tartup bench, transistors
+hold_settling                     ≤ 10        mV                 1.42      2.51      0.22      old bench, transistors
+divider_margin                    ≥ 1.1                          2.00      2.00      2.00      ivider bench, transistors
 ripple_jitter                     ≤ 60        ps peak to peak    35.4      28.3      47.3      model
-random_jitter                     ≤ 15        ps rms             5.52      5.73      4.94      model, estimate
+random_jitter                     ≤ 15        ps rms             6.13      7.04      5.31      odel, estimate
 bandwidth_low                     ≥ 1.2       MHz                2.54      2.84      1.94      model
 bandwidth_high                    ≤ 3.6       MHz                2.71      3.12      2.32      model
 peaking                           ≤ 2         dB                 1.06      0.90      1.51      model
 lock_time                         ≤ 15        µs                 7.58      8.95      6.80      model
-lock_typical, lock_all_corners    ≤ 100       ps                 8.8       32.8      11.0      loop bench, settling run
-lock_step                         ≥ 500       ps                 1199      1089      1234      loop bench, settling run
-model_agreement                   ≤ 20        %                  1.7       1.7       2.2       loop bench, model against transistors
-power                             ≤ 14 at tt  mW                 10.60     10.83     11.75     loop bench, every block on transistors
+lock_typical, lock_all_corners    ≤ 100       ps                 7.0       18.5      8.3       oop bench, settling run
+lock_step                         ≥ 500       ps                 1223      1083      1188      oop bench, settling run
+model_agreement                   ≤ 20        %                  1.9       0.9       1.9       oop bench, model against transistors
+power                             ≤ 14 at tt  mW                 10.47     10.71     11.19     oop bench, every block on transistors
 ================================  ==========  =================  ========  ========  ========  ========================================
 
 - The three rows over 30 seeds are mismatch runs at tt alone, each seed judged, the worst
@@ -188,27 +188,26 @@ power                             ≤ 14 at tt  mW                 10.60     10.
   20 mV of ripple on vdd, compared edge by edge with it over the second ripple period
   (ripple_transistor_ps, and ripple_agreement against the model's figure at that frequency).
 - The phase spacing is the worst single cycle of 16 with the prescaler and counters running,
-  untrimmed. 25 of the 30 seeds miss the limit (mean 10.4 ps) while the ring's own phases
-  read 0.9 to 3.6 ps: the phase buffers' input stage, which keeps supply ripple off the ring,
-  drives the coupling capacitor slowly and its mismatch moves both edges of a phase. Before it
-  the worst seed read 7.37 ps. The row is on the pending list (doc/notes/supply-paths.md,
-  doc/notes/phase-spacing-mismatch.md).
+  untrimmed; every seed is under the limit (mean 3.25 ps).
 - Two rows are the project's own: ripple_agreement (at most 20 %) holds the model's ripple
   figure against the transistor loop with 20 mV on vdd near the loop bandwidth, and reads
-  23.6, 2.6 and 76.4 % (missed at tt and ff, on the pending list); standby_current (at most
-  10 µA, pd asserted with the reference running, samplers not counted) reads 0.91, 3.58 and
-  0.86 µA.
+  40.3, 4.9 and 8.3 % (missed at tt, on the pending list); standby_current (at most 10 µA,
+  pd asserted with the reference running, samplers not counted) reads 0.98 and 4.76 µA at tt
+  and ss, and 0.87 µA at ff in a run of the bench alone after a fix to the search level's
+  power-down (the CI run found no operating point there).
+- The crossings of the specification's range are in the README (section Range) and on the
+  pending list.
 
 The logic:
 
 ==============================  =========  ======================================  ==================================
 row                             limit      figure                                  source
 ==============================  =========  ======================================  ==================================
-logic_bench                     0          0 failures                              logic bench around the model
+logic_bench                     0          5 failures (warming cases)              logic bench around the model; **missed**
 logic_unreachable               ≥ 1        7 cases                                 logic bench around the model
 logic_reset                     0          0 unknown outputs                       reset test in Icarus
-flow_setup                      ≥ 0 ns     12.07 ns                                stock OpenROAD flow, routed
-flow_hold                       ≥ 0 ns     0.092 ns                                stock OpenROAD flow, routed
+flow_setup                      ≥ 0 ns     11.86 ns                                stock OpenROAD flow, routed
+flow_hold                       ≥ 0 ns     0.099 ns                                stock OpenROAD flow, routed
 flow_routing                    0          0 violations                            stock OpenROAD flow, routed
 flow_derate                     ≥ 5 %      5.0 %                                   stock OpenROAD flow, read back
 ==============================  =========  ======================================  ==================================
@@ -226,9 +225,9 @@ Two rows are goals that gate nothing.
 ================  ==========  =========  =========  =========  ==========================================
 row               limit       tt         ss         ff         source
 ================  ==========  =========  =========  =========  ==========================================
-reference_spur    ≤ -35 dBc   -80.8      -85.5      -78.1      pump bench, transistors, with the ring's
+reference_spur    ≤ -35 dBc   -75.4      -87.1      -68.1      pump bench, transistors, with the ring's
                                                                gain and the regulator's response measured
-power_stretch     ≤ 9 mW      10.60                            loop bench; **missed**
+power_stretch     ≤ 9 mW      10.47                            loop bench; **missed**
 ================  ==========  =========  =========  =========  ==========================================
 
 The spur comes from the pump's event each reference cycle and is set by its first harmonic;
@@ -298,7 +297,7 @@ and the model from the same preset and 1 ns step.
 
 .. image:: plots/phase_noise_tt.png
 
-The model bench's phase noise by source at tt (CI run), an estimate; 5.53 ps rms from 10 kHz
+The model bench's phase noise by source at tt (CI run), an estimate; 6.13 ps rms from 10 kHz
 to 20 MHz.
 
 .. image:: plots/ring_core_layout.png
@@ -309,24 +308,14 @@ columns with the NMOS below and the PMOS above the phase bus.
 Range
 -----
 
-The specification binds from -40 to 125 °C at 1.8 V ± 5 %. CI holds every row at tt, ss and
-ff. Four crossings of the range (ss at 1.71 V and -40 °C; ff at 1.71 V and 125 °C with low
-passives; ss at 1.71 V and 125 °C with low passives; ff at 1.89 V and -40 °C with high
-passives) were run outside CI by `make crossings` on 2026-12-21, before the ring, regulator
-and buffers were doubled, and were not rerun on this design. doc/crossings.rst has every
-figure of that run. It missed:
-
-- ring_startup at ss, 1.71 V, -40 °C: band 0 starts at 187.5 MHz (limit 300);
-- ripple_jitter at ff, 1.71 V, 125 °C, low passives: 102.9 ps (limit 60), through the
-  regulator's rejection below 3 MHz;
-- supply_rejection at ss, 1.71 V, 125 °C, low passives: -30.5 dB at 100 MHz (limit -35),
-  and bandwidth_high there at 4.13 MHz (limit 3.6);
-- at the same crossing the ring did not run in band 7 with vctrl at vdd, so the divider
-  margin was not measured;
-- the model bench stopped on its hold-path check at two crossings, so their model rows were
-  not measured.
-
-Each is on the pending list.
+The specification binds from -40 to 125 °C at 1.8 V ± 5 %. A second configuration,
+signoff/bervane_range.toml, holds the band, regulator, start-up, hold, divider, model and loop
+rows at three crossings of that range in CI: ss_cold (ss, 1.71 V, -40 °C, high passives),
+ff_hot_low (ff, 1.71 V, 125 °C, low passives) and ss_hot_low_passives (ss, 1.71 V, 125 °C,
+low passives). Its figures and misses are in the README (section Range) and on the pending
+list. The fourth crossing (ff, 1.89 V, -40 °C, high passives) runs outside CI by
+`make crossings`; doc/crossings.rst still holds its run of 2026-12-21 on the design before
+the ring, regulator and buffers were doubled.
 
 What was not run
 ----------------

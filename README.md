@@ -51,76 +51,81 @@ simulated in the same run at that corner.
 
 | row | figure | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|---|
-| band_low | lowest frequency of the usable spans | ≤ 480 MHz | 330.2 | 304.9 | 350.5 | bands | schematic with the extracted ring |
-| band_high | highest frequency of the usable spans | ≥ 640 MHz | 1306 | 1204 | 1470 | bands | schematic with the extracted ring |
-| band_overlap | smallest overlap of adjacent usable spans | ≥ 10 % | 91.3 | 91.9 | 91.8 | bands | schematic with the extracted ring |
-| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -44.1 | -37.3 | -44.3 | psr | schematic with the extracted ring |
-| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -45.55 to -42.09 | | | psr | schematic with the extracted ring |
-| output_pole | regulator output pole | ≥ 25 MHz | 32.1 | 29.3 | 41.4 | psr | schematic with the extracted ring |
-| phase_spacing | worst single-cycle spacing error at 640 MHz, 30 mismatch seeds at tt | ≤ 6 ps | 3.03 to 22.78 (missed in 25 seeds) | | | spacing | schematic with the extracted ring |
-| duty_cycle | worst single-cycle duty error, the same seeds | ≤ 3 % | 1.59 to 2.33 | | | spacing | schematic with the extracted ring |
-| ring_startup | lowest ring frequency 1 µs after the power-up state | ≥ 300 MHz | 397.9 | 311.6 | 553.7 | startup | schematic with the extracted ring |
-| hold_settling | vctrl from vmid at the first band count | ≤ 10 mV | 1.07 | 2.10 | 0.20 | hold | schematic with the extracted ring |
-| divider_margin | top clock that every N divides, over band 7 at vctrl = vdd | ≥ 1.1 | 2.0 | 2.0 | 2.0 | divider | schematic with the extracted ring |
-| ripple_jitter | peak-to-peak jitter from 20 mV on vdd, 100 kHz to 50 MHz | ≤ 60 ps | 35.4 | 28.3 | 47.3 | model | model, parameters from the schematic with the extracted ring |
-| random_jitter | rms jitter 10 kHz to 20 MHz at 640 MHz (estimate) | ≤ 15 ps | 5.52 | 5.73 | 4.94 | model | model, parameters from the schematic with the extracted ring |
-| bandwidth_low | smallest bandwidth, N = 12 to 16 | ≥ 1.2 MHz | 2.54 | 2.84 | 1.94 | model | model, parameters from the schematic with the extracted ring |
-| bandwidth_high | largest bandwidth, N = 12 to 16 | ≤ 3.6 MHz | 2.71 | 3.12 | 2.32 | model | model, parameters from the schematic with the extracted ring |
-| peaking | largest closed-loop peaking | ≤ 2 dB | 1.06 | 0.90 | 1.51 | model | model, parameters from the schematic with the extracted ring |
-| lock_time | cold start to lock, band search included, worst N | ≤ 15 µs | 7.58 | 8.95 | 6.80 | model | model, parameters from the schematic with the extracted ring |
-| lock_typical, lock_all_corners | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 8.8 | 32.8 | 11.0 | loop | schematic, extracted ring, fitted ring and divider |
-| lock_step | phase error at the step | ≥ 500 ps | 1199 | 1089 | 1234 | loop | schematic, extracted ring, fitted ring and divider |
-| model_agreement | rms model minus transistors over 20 cycles, over rms transistors | ≤ 20 % | 1.7 | 1.7 | 2.2 | loop | model against the schematic with the extracted ring |
-| power | supply power at 640 MHz in lock | ≤ 14 mW at tt | 10.60 | 10.83 | 11.75 | loop | schematic with the extracted ring |
-| power_stretch | the same, stretch goal (gates nothing) | ≤ 9 mW at tt | 10.60 (missed) | | | loop | schematic with the extracted ring |
-| reference_spur | reference spur at 640 MHz, stretch goal (gates nothing) | ≤ -35 dBc | -80.8 | -85.5 | -78.1 | pump | schematic with the extracted ring's measured gain |
-| ripple_agreement (project) | the model's ripple against the transistor loop's, 20 mV near the loop bandwidth | ≤ 20 % | 23.6 (missed) | 2.6 | 76.4 (missed) | loop | model against the schematic with the extracted ring |
-| standby_current (project) | supply current with pd asserted, reference running, samplers not counted | ≤ 10 µA | 0.91 | 3.58 | 0.86 | standby | schematic with the extracted ring |
-| logic_bench, logic_unreachable | failed checks; cases where calibration can't succeed | 0; ≥ 1 | 0; 7 | | | logic | RTL around the model |
+| band_low | lowest frequency of the usable spans | ≤ 480 MHz | 227.8 | 159.0 | 327.1 | bands | schematic with the extracted ring |
+| band_high | highest frequency of the usable spans | ≥ 640 MHz | 988 | 657 | 1387 | bands | schematic with the extracted ring |
+| band_overlap | smallest overlap of adjacent usable spans | ≥ 10 % | 92.3 | 89.5 | 92.2 | bands | schematic with the extracted ring |
+| supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -43.2 | -36.1 | -46.8 | psr | schematic with the extracted ring |
+| supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -44.01 to -42.22 |  |  | psr | schematic with the extracted ring |
+| output_pole | regulator output pole | ≥ 25 MHz | 32.1 | 29.0 | 41.4 | psr | schematic with the extracted ring |
+| phase_spacing | worst single-cycle spacing error at 640 MHz, 30 mismatch seeds at tt | ≤ 6 ps | 1.50 to 5.87 |  |  | spacing | schematic with the extracted ring |
+| duty_cycle | worst single-cycle duty error, the same seeds | ≤ 3 % | 1.05 to 1.40 |  |  | spacing | schematic with the extracted ring |
+| ring_startup | lowest ring frequency 1 µs after the power-up state | ≥ 300 MHz | 367.1 | 319.1 | 434.2 | startup | schematic with the extracted ring |
+| hold_settling | vctrl from vmid at the first band count | ≤ 10 mV | 1.42 | 2.51 | 0.22 | hold | schematic with the extracted ring |
+| divider_margin | top clock that every N divides, over band 7 at vctrl = vdd | ≥ 1.1 | 2.00 | 2.00 | 2.00 | divider | schematic with the extracted ring |
+| ripple_jitter | peak-to-peak jitter from 20 mV on vdd, 100 kHz to 50 MHz | ≤ 60 ps | 18.5 | 25.4 | 25.8 | model | model, parameters from the schematic with the extracted ring |
+| random_jitter | rms jitter 10 kHz to 20 MHz at 640 MHz (estimate) | ≤ 15 ps | 6.13 | 7.04 | 5.31 | model | model, parameters from the schematic with the extracted ring |
+| bandwidth_low | smallest bandwidth, N = 12 to 16 | ≥ 1.2 MHz | 1.92 | 1.38 | 2.15 | model | model, parameters from the schematic with the extracted ring |
+| bandwidth_high | largest bandwidth, N = 12 to 16 | ≤ 3.6 MHz | 1.99 | 1.51 | 2.43 | model | model, parameters from the schematic with the extracted ring |
+| peaking | largest closed-loop peaking | ≤ 2 dB | 1.25 | 1.23 | 1.47 | model | model, parameters from the schematic with the extracted ring |
+| lock_time | cold start to lock, band search included, worst N | ≤ 15 µs | 7.20 | 8.30 | 6.60 | model | model, parameters from the schematic with the extracted ring |
+| lock_typical, lock_all_corners | phase error over the last ten of 80 cycles, N = 16 | ≤ 100 ps | 7.0 | 18.5 | 8.3 | loop | schematic, extracted ring, fitted ring and divider |
+| lock_step | phase error at the step | ≥ 500 ps | 1223 | 1083 | 1188 | loop | schematic, extracted ring, fitted ring and divider |
+| model_agreement | rms model minus transistors over 20 cycles, over rms transistors | ≤ 20 % | 1.9 | 0.9 | 1.9 | loop | model against the schematic with the extracted ring |
+| power | supply power at 640 MHz in lock | ≤ 14 mW at tt | 10.47 | 10.71 | 11.19 | loop | schematic with the extracted ring |
+| power_stretch | the same, stretch goal (gates nothing) | ≤ 9 mW at tt | 10.47 (missed) | | | loop | schematic with the extracted ring |
+| reference_spur | reference spur at 640 MHz, stretch goal (gates nothing) | ≤ -35 dBc | -75.4 | -87.1 | -68.1 | pump | schematic with the extracted ring's measured gain |
+| ripple_agreement (project) | the model's ripple against the transistor loop's, 20 mV near the loop bandwidth | ≤ 20 % | 40.3 (missed) | 4.9 | 8.3 | loop | model against the schematic with the extracted ring |
+| standby_current (project) | supply current with pd asserted, reference running, samplers not counted | ≤ 10 µA | 0.98 | 4.76 | 0.87 (run alone, below) | standby | schematic with the extracted ring |
+| logic_bench, logic_unreachable | failed checks; cases where calibration can't succeed | 0; ≥ 1 | 5 (missed); 7 | | | logic | RTL around the model |
 | logic_reset | outputs unknown after reset in Icarus | 0 | 0 | | | logic | RTL |
-| flow_setup, flow_hold | worst slack at the slow and fast corners, 5 % derate | ≥ 0 ns | 12.07; 0.092 | | | flow | routed logic, stock flow |
+| flow_setup, flow_hold | worst slack at the slow and fast corners, 5 % derate | ≥ 0 ns | 11.86; 0.099 | | | flow | routed logic, stock flow |
 | flow_routing, flow_derate | violations after detailed routing; derate applied | 0; ≥ 5 % | 0; 5.0 | | | flow | routed logic, stock flow |
-| (none) | cycles until the error stays within 100 ps: fitted run |  | 7 | 7 | 30 | loop | schematic, extracted ring, fitted ring and divider |
-| (none) | the same, model from its lock point |  | 20 | 6 | 34 | loop | model, parameters from the schematic with the extracted ring |
-| (none) | phase buffer delay against vdd (ps/mV) | plan: ≤ 0.25 | 0.260 | 0.173 | 0.188 | model | model, parameters from the schematic with the extracted ring |
+| (none) | cycles until the error stays within 100 ps: fitted run |  | 9 | 12 | 23 | loop | schematic, extracted ring, fitted ring and divider |
+| (none) | the same, model from its lock point |  | 30 | 39 | 28 | loop | model, parameters from the schematic with the extracted ring |
+| (none) | phase buffer delay against vdd (ps/mV) | plan: ≤ 0.25 | 0.070 | 0.112 | 0.063 | model | model, parameters from the schematic with the extracted ring |
 | (none) | divider delay against vdd (ps/mV) |  | 0.124 | 0.147 | 0.070 | model | model, parameters from the schematic with the extracted ring |
-| (none) | ripple: worst frequency (MHz) |  | 2.03 | 39.26 | 0.77 | model | model, parameters from the schematic with the extracted ring |
-| (none) | ripple: model in time against the linear figure (%) | plan: within ±20 | -10.6 | -2.8 | -2.4 | model | model, parameters from the schematic with the extracted ring |
-| (none) | ripple on transistors at the loop bench's frequency, and the model there (ps; MHz) |  | 32.3 against 40.0 (1.35) | 24.6 against 25.3 (2.68) | 26.8 against 47.3 (1.01) | loop | schematic with the extracted ring, and the model |
-| (none) | Kn at the lock point of N = 16 (/V) |  | 2.61 | 2.09 | 2.51 | loop | schematic with the extracted ring |
-| (none) | band in lock at N = 16 |  | 5 | 7 | 1 | loop | schematic with the extracted ring |
+| (none) | ripple: worst frequency (MHz) |  | 39.48 | 39.71 | 0.80 | model | model, parameters from the schematic with the extracted ring |
+| (none) | ripple: model in time against the linear figure (%) | plan: within ±20 | -3.1 | -2.9 | -2.5 | model | model, parameters from the schematic with the extracted ring |
+| (none) | ripple on transistors at the loop bench's frequency, and the model there (ps; MHz) |  | 36.8 against 22.0 (0.98) | 25.7 against 24.5 (3.36) | 23.7 against 25.7 (1.18) | loop | schematic with the extracted ring, and the model |
+| (none) | Kn at the lock point of N = 16 (/V) |  | 2.75 | 2.09 | 3.08 | loop | schematic with the extracted ring |
+| (none) | band in lock at N = 16 |  | 6 | 7 | 4 | loop | schematic with the extracted ring |
+| (none) | Icp × R at trim code 1 (V) |  | 0.0722 | 0.0690 | 0.0756 | model | schematic |
+| (none) | search level vmid (V); smallest distance of a searched band's lock point inside its usable span, N = 12 to 16 (mV) |  | 0.959; 142.0 | 0.955; 10.0 | 0.952; 83.7 | bands | schematic with the extracted ring |
 
 The flow rows are timed on the routed logic with the kit's ss_100C_1v60 and ff_n40C_1v95
 libraries, which lie beyond the project's corners in supply because the kit has no Liberty at
 1.71 V and 1.89 V; both corners are timed on one nominal-RC extraction.
 
 Each path's share of the ripple jitter at the worst frequency (model bench, same run, ps peak
-to peak, tt / ss / ff): the ring through the regulator 23.6 / 4.5 / 34.0, the ring's load
-against vdd 4.3 / 0.3 / 8.2, vdd into vctrl 4.2 / 0.9 / 2.5, phase buffers 12.4 / 14.6 / 5.0,
-divider 4.4 / 6.5 / 3.2, PFD 1.8 / 4.9 / 0.5, pump 0.1 at every corner. The worst frequency
-is 2.0, 39.3 and 0.77 MHz. doc/notes/supply-paths.md describes every path and how the model
-bench measures it, and what it does not resolve: the model's ripple misses the transistor
-loop's by 23.6 % at tt and 76 % at ff (too high at both), and agrees within 2.6 % at ss.
-The random jitter's largest parts are the filter resistor (4.00 / 4.00 / 3.43 ps) and the
-regulator (3.56 / 3.84 / 3.37 ps), whose output noise reads 6.7 / 8.6 / 6.2 nV/√Hz at 1 MHz.
+to peak, tt / ss / ff): the ring through the regulator 6.7 / 10.6 / 15.8, the ring's load
+against vdd 0.2 / 0.4 / 4.2, vdd into vctrl 2.0 / 1.3 / 3.7, phase buffers 6.0 / 9.6 / 1.5,
+divider 5.7 / 6.8 / 3.2, PFD 1.6 / 4.3 / 1.2, pump 0.1 at every corner. The worst frequency
+is 39.5, 39.7 and 0.80 MHz. doc/notes/supply-paths.md describes every path and how the model
+bench measures it, and what it does not resolve: at tt the loop bench's ripple frequency
+(0.98 MHz, half the loop bandwidth) gives 36.8 ps on transistors against the model's 22.0 ps
+(40.3 %), while ss and ff agree within 4.9 and 8.3 %.
+The random jitter's largest parts are the filter resistor (4.40 / 4.86 / 3.76 ps) and the
+regulator (4.00 / 4.49 / 3.56 ps), whose output noise reads 6.7 / 8.2 / 5.8 nV/√Hz at 1 MHz.
+The pump's reference is vdd / 7 over seven units of the filter's resistor, so Icp × R reads
+72.2 / 69.0 / 75.6 mV (a fixed share of vdd) and the bandwidth at tt is 1.92 to 1.99 MHz
+(doc/notes/pump-reference.md).
 
 ### Phase spacing
 
 The spacing bench runs the regulator, the extracted ring and the eight buffers with their
 sampler loads at 640 MHz, with the prescaler and counters dividing by 16 behind buffer 0's
 tap, and judges every one of 16 consecutive cycles, untrimmed, over the 30 mismatch seeds.
-It reads 3.03 to 22.78 ps, 25 seeds over the 6 ps limit, mean 10.4 ps, while the ring's own
-phases read 0.9 to 3.6 ps in the same seeds. This is a regression that the buffers' input
-stage brought with it: the small inverter on the copy of vs drives the 295 fF coupling
-capacitor from about 1 V, so its edges are slow and its drive mismatch moves both edges of
-a phase together (the falling-edge error reads the same). Before it the bench read 7.37 ps in
-one seed and 5.07 ps or less in the rest, mean 3.0 ps, after the ring core, the regulator and
-the buffers were doubled for it (doc/notes/phase-spacing-mismatch.md). A follower four times
-wider moved the worst of eight seeds only from 22.8 to 20.3 ps. A smaller coupling capacitor
-and a stronger input stage were not tried; the row is on the pending list with these figures.
+It reads 1.50 to 5.87 ps, mean 3.25 ps, with every seed under the 6 ps limit, and the duty
+error 1.05 to 1.40 % (CI run above). The buffers' input stage (an inverter on a native
+follower's copy of vs, which keeps vdd off the ring's load) had taken the worst seed to
+22.8 ps: the first stage's standard PMOS pulled its node up with 0.1 to 0.2 V of overdrive
+from a gate that the self-bias held high, so its slow edge turned every mismatch into
+spacing. The first stage's PMOS is now lvt, the self-bias switch a transmission gate, the
+input stage 11/6.6 µm and the coupling capacitor 150 fF, with the ring's load within 0.3 % at
+tt (doc/notes/phase-spacing-mismatch.md, doc/notes/buffer-supply-sensitivity.md).
 
 Random jitter is an estimate from simulated sensitivities and device noise (the ring's
-impulse sensitivity from 20 charge kicks in one transient, and .noise of each source through
+impulse sensitivity from 40 charge kicks in one transient, and .noise of each source through
 the linear loop, 10 kHz to 20 MHz at 640 MHz), not a noise transient.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
@@ -146,13 +151,17 @@ in all).
 
 | part | tt | ss | ff | source |
 |---|---|---|---|---|
-| analog core at 640 MHz in lock, with the eight sampler loads | 10.60 mW | 10.83 mW | 11.75 mW | loop bench, every block on transistors, same CI run |
-| analog core with pd asserted, reference running, samplers not counted | 0.91 µA | 3.58 µA | 0.86 µA | standby bench, same CI run |
-| logic | | 0.267 mW (slow corner) | 0.385 mW (fast corner) | flow bench, report_power on the routed logic with OpenSTA's default activity, same CI run |
+| analog core at 640 MHz in lock, with the eight sampler loads | 10.47 mW | 10.71 mW | 11.19 mW | loop bench, every block on transistors, same CI run |
+| analog core with pd asserted, reference running, samplers not counted | 0.98 µA | 4.76 µA | 0.87 µA | standby bench, same CI run at tt and ss; ff run alone after the search level's power-down fix (below) |
+| logic | | | 0.375 mW (the larger of the flow's two corners) | flow bench, report_power on the routed logic with OpenSTA's default activity, same CI run |
 
-The logic was not timed or powered at tt; its figure at the fast corner is the larger one.
-The power row (14 mW at tt) holds with the logic's larger figure added. The stretch goal of
-9 mW is missed: the doubled ring, regulator and buffers added about 4.2 mW. In standby nearly
+The logic was not timed or powered at tt. The power row (14 mW at tt) holds with the logic's
+figure added. The stretch goal of 9 mW is missed: the doubled ring, regulator and buffers
+added about 4.2 mW. The standby bench at ff found no DC operating point in the CI run
+(ngspice fell back to a pseudo-transient at the bench's second gmin), because the search
+level's diode node floated in power-down; an NMOS now holds it at vss in pd, and the bench
+then read 0.87 µA at ff (`signoff sim signoff/bervane.toml standby --corner ff`, run alone on
+the committed netlists). In standby nearly
 all of the current at tt and ff is the detector's input buffers switching on the reference,
 and at ss the regulator's (doc/notes/standby-current.md); after pd rises from a running core
 the divider draws up to 38 µA at tt for some hundreds of microseconds while its floating
@@ -193,15 +202,15 @@ on it, outside CI (doc/notes/ring-rails.md).
 | wire on each phase node | 95.1 to 95.4 fF | Magic extraction, capacitance only |
 | all wiring capacitance (ring_core.wiring_fF) | 2771 fF | signoff pex |
 | transistors | 164 (588 fingers) | Magic extraction |
-| logic | 5004 µm² of cells in a 115.5 × 115.5 µm die at 30 % utilisation, 542 cells | flow bench, CI run above |
-| estimated area of the analog core | 0.238 mm² | scripts/area_estimate.py (below) |
+| logic | 5134 µm² of cells in a 115.5 × 115.5 µm die, 538 cells | flow bench, CI run above |
+| estimated area of the analog core | 0.247 mm² | scripts/area_estimate.py (below) |
 
 The analog core's area is an estimate, not a layout: `python3 scripts/area_estimate.py
 13706` adds the drawn ring core to the devices of every undrawn block, every unit of a
 device with m counted (each MIM capacitor with 0.5 µm around it, each resistor with its
-heads, each transistor's fingers with 0.3 µm around), 149,693 µm² in all, half again for
-wiring. The filter is 87,424 µm² of it (C1 is 88 MIM units), the regulator 38,705 µm² and
-the eight phase buffers 20,267 µm². A
+heads, each transistor's fingers with 0.3 µm around), 155,670 µm² in all, half again for
+wiring. The filter is 86,482 µm² of it (C1 is 88 MIM units), the regulator 43,213 µm², the
+eight phase buffers 19,591 µm² and the span monitor 974 µm². A
 MIM capacitor sits between metal 3 and metal 4 and may be placed over other circuits, which
 the estimate does not assume. The sampler loads are the receiver's and are left out.
 

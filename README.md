@@ -38,16 +38,20 @@ with its source and run.
 
 ## Results
 
-Every figure in the table comes from one run, "CI of 2026-12-22 on 56b022e": `bash .ci/run`
-on a clean clone with an empty HOME, which took 42 min 40 s on 8 cores (signoff's spec checks
-2145 s, the planted faults 379 s). It ended SIGNOFF OPEN with 29 of 31 rows met and
-SIGNOFF PASS for the ring core alone. The rows missed are phase_spacing, which the phase
-buffers' new input stage made worse (below), and ripple_agreement at tt and ff, a row of the
-project's own; both are on signoff/pending. The four planted faults were caught. tt is 1.8 V and
-25 °C, ss is 1.71 V and 125 °C with high resistors and capacitors, ff is 1.89 V and -40 °C
-with low ones. Every bench simulates the ring core's Magic extraction; the other blocks are
-schematics. Rows marked model are the real-number model on parameters that the model bench
-simulated in the same run at that corner.
+Every figure in the table comes from one run, "CI of 2026-12-22 on 80d3e0b": `bash .ci/run`
+on a clean clone with an empty HOME, which took 80 min 58 s on 8 cores, over the plan's 75
+minutes (section CPU). signoff/bervane.toml ended with 28 of 31 spec items met, the range
+configuration with 14 of 17 and the ring core with SIGNOFF PASS. The main configuration's
+misses are ripple_agreement at tt (a row of the project's own), logic_bench (five warming
+cases of the span monitor, so the planted fault lock_without_slip can't be judged either) and
+standby_current at ff, where the bench found no operating point until the search level's
+diode node got a power-down pull-down (committed after that run, and run alone since). Every
+miss is on signoff/pending. tt is 1.8 V and 25 °C, ss is 1.71 V and 125 °C with high
+resistors and capacitors, ff is 1.89 V and -40 °C with low ones. Every bench simulates the
+ring core's Magic extraction; the other blocks are schematics. Rows marked model are the
+real-number model on parameters that the model bench simulated in the same run at that
+corner. The logic bench in that run read the earlier parameter files (one failure); the
+committed files come from this run's model benches, on which the logic bench reads five.
 
 | row | figure | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|---|
@@ -168,19 +172,57 @@ the divider draws up to 38 µA at tt for some hundreds of microseconds while its
 nodes drift, which is on the pending list. The start-up bench does not record a supply
 current profile.
 
-### Crossings
+### Range
 
-`make crossings` runs each block's shortest bench and the model bench once at four crossings
-of the specification's ranges (ss and ff devices with the other supply end, temperature end
-or passives), outside CI. Its last run (2026-12-21) was made before the ring, regulator and
-buffers were doubled, on the extracted ring and the resized regulator, and it was not rerun
-on this design. doc/crossings.rst has every miss as it came: at ss, 1.71 V and -40 °C band 0
-starts at 187.5 MHz (ring_startup, limit 300 MHz); at ff, 1.71 V, 125 °C with low passives
-the ripple jitter reads 102.9 ps (limit 60 ps); at ss, 1.71 V, 125 °C with low passives the
-rejection reads -30.5 dB at 100 MHz (limit -35 dB), the bandwidth 3.64 to 4.13 MHz (limit
-3.6 MHz), and the ring did not run in band 7 with vctrl at vdd, so the divider bench measured
-nothing; and the model bench stops on its hold-path check at two crossings. Each is a row of
-signoff/pending.
+The specification binds over 1.8 V ± 5 % and -40 to 125 °C. signoff/bervane_range.toml holds
+the band, regulator, start-up, hold, divider, model and loop rows of
+signoff/bervane_range.limits.toml at three crossings of that range, on the same netlists and
+benches as signoff/bervane.toml, with no planted faults and no mismatch samples; `make ci`
+runs it after bervane.toml. ss_cold is ss at 1.71 V and -40 °C with high passives (the
+slowest ring), ff_hot_low is ff at 1.71 V and 125 °C with low passives (the least regulator
+headroom), and ss_hot_low_passives is ss at 1.71 V and 125 °C with low passives (the smallest
+bypass capacitor). Figures from the same CI run:
+
+| row | limit | ss_cold | ff_hot_low | ss_hot_low_passives | bench |
+|---|---|---|---|---|---|
+| band_low | ≤ 480 MHz | 276.0 | 214.0 | 153.3 | bands |
+| band_high | ≥ 640 MHz | 1106 | 674 | 653 | bands |
+| band_overlap | ≥ 10 % | 91.9 | 81.4 | 89.7 | bands |
+| supply_rejection | ≤ -35 dB | -43.2 | -39.4 | -35.9 | psr |
+| output_pole | ≥ 25 MHz | 33.3 | 41.6 | 35.5 | psr |
+| ring_startup | ≥ 300 MHz | 296.2 | 346.9 | 334.4 | startup |
+| hold_settling | ≤ 10 mV | 6.94 | 1.90 | 3.88 | hold |
+| divider_margin | ≥ 1.1 | 1.67 | 2.00 | 2.00 | divider |
+| ripple_jitter | ≤ 60 ps | 87.9 | 69.1 | 30.5 | model |
+| random_jitter | ≤ 15 ps | 6.58 | 6.11 | 6.22 | model |
+| bandwidth_low | ≥ 1.2 MHz | 2.49 | 1.32 | 1.41 | model |
+| bandwidth_high | ≤ 3.6 MHz | 3.08 | 1.47 | 1.43 | model |
+| peaking | ≤ 2 dB | 0.93 | 1.88 | 1.84 | model |
+| lock_time | ≤ 15 µs | 8.25 | 6.85 | 6.28 | model |
+| lock_all_corners | ≤ 100 ps | 35.0 | 129.9 | 37.2 | loop |
+| lock_step | ≥ 500 ps | 779 | 1082 | 1069 | loop |
+| model_agreement | ≤ 20 % | 6.6 | 1.4 | 1.9 | loop |
+| (search level vmid (V)) | | 1.026 | 0.846 | 0.976 | bands |
+| (smallest lock-point distance inside the searched span (mV)) | | 26.4 | -29.1 | 8.1 | bands |
+| (Icp × R (mV)) | | 67.8 | 68.5 | 68.6 | model |
+
+The range misses four rows, each on signoff/pending: lock_all_corners at ff_hot_low (129.9 ps,
+where the lock points lie above the searched spans and the loop is slowest), ring_startup at
+ss_cold (296.2 MHz,
+where the search level sits at band 0's 300 MHz point; a higher level would push the search
+past the spans at ff_hot_low, doc/notes/search-level.md), and ripple_jitter at ss_cold and
+ff_hot_low (87.9 and 69.1 ps near 0.5 MHz, mostly the ring's supply through the regulator
+where its loop gain is lowest). At ff_hot_low the lock points of every N lie 4 to 29 mV above
+the searched band's usable span, a project row of the pending list. The regulator's
+rejection held at every crossing once its bias came from the pump's reference
+(doc/notes/range-regulator-rejection.md), the ring runs in band 7 with vctrl at vdd at all
+three (doc/notes/ring-band7-top.md), and the model bench runs at all of them since its hold
+path follows the buffer's slew and creep (doc/notes/model-hold-slew.md).
+
+`make crossings` runs each block's shortest bench and the model bench at the fourth crossing
+(ff, 1.89 V, -40 °C, high passives), outside CI. It was not rerun on this design, so
+doc/crossings.rst still holds its run of 2026-12-21 at all four crossings, on the design before
+the ring, regulator and buffers were doubled.
 
 ## Layout
 
@@ -233,30 +275,35 @@ a time on the 8 cores and several benches ran their own simulations side by side
 therefore reads above its time alone. The allowances are the plan's, for a bench alone at
 tt.
 
-| bench | tt | ss | ff | allowance (alone at tt) |
-|---|---|---|---|---|
-| bands | 178 | 205 | 209 | 600 s |
-| startup | 351 | 263 | 1776 | 600 s |
-| hold | 1 | 1 | 1 | 600 s |
-| divider | 171 | 160 | 200 | 600 s |
-| psr | 29 | 24 | 41 | 600 s |
-| model | 305 | 291 | 474 | 480 s |
-| loop | 1611 | 863 | 2530 | 1500 s |
-| pump | 82 | 81 | 88 | 600 s |
-| standby | 95 | 88 | 106 | 600 s |
-| logic | 27 |  |  | 300 s |
-| flow | 99 |  |  | 300 s |
-| psr, 30 mismatch samples at tt | 893 in all, 35 at most | | | 90 s a sample |
-| spacing, 30 mismatch samples at tt | 1336 in all, 53 at most | | | 90 s a sample |
+| bench | tt | ss | ff | ss_cold | ff_hot_low | ss_hot_low_passives | allowance (alone at tt) |
+|---|---|---|---|---|---|---|---|
+| bands | 178 | 263 | 215 | 261 | 403 | 228 | 600 s |
+| startup | 359 | 277 | 1515 | 335 | 387 | 320 | 600 s |
+| hold | 2 | 2 | 2 | 2 | 2 | 2 | 600 s |
+| divider | 184 | 143 | 194 | 490 | 155 | 137 | 600 s |
+| psr | 34 | 27 | 46 | 48 | 32 | 34 | 600 s |
+| model | 392 | 392 | 640 | 444 | 376 | 382 | 480 s |
+| loop | 2397 | 888 | 2589 | 1926 | 2856 | 2721 | 1500 s |
+| pump | 96 | 91 | 99 |  |  |  | 600 s |
+| standby | 115 | 96 |  |  |  |  | 600 s |
+| logic | 45 |  |  |  |  |  | 300 s |
+| flow | 96 |  |  |  |  |  | 300 s |
+| psr, 30 mismatch samples at tt | 977 in all, 34 at most | | | | | | 90 s a sample |
+| spacing, 30 mismatch samples at tt | 1448 in all, 58 at most | | | | | | 90 s a sample |
 
-The whole run took 42 min 40 s against the plan's 75 minutes; signoff's spec checks took
-2145 s of it. The loop bench now runs the whole transistor loop twice for two periods of its
-ripple frequency (1.0 to 2.7 MHz), which took its CPU from 323 to 1611 s at tt. Alone at tt
-it read 1437 s in a run before the last regulator change (allowance 1500 s); in CI it read
-1611 s under load, and 2530 s at ff, where the ripple frequency is lowest. The start-up
-bench at ff, whose buffers at -40 °C hold every step near 50 ps, is the other long bench.
-The other benches were not timed alone at tt on this design; each read under its allowance
-at tt in the run above, under load.
+The whole run took 80 min 58 s against the plan's 75 minutes, so the budget is missed:
+signoff's spec checks took 2283 s for signoff/bervane.toml and 1962 s for
+signoff/bervane_range.toml, and the planted faults 568 s. The loop bench is the tail of
+both configurations. It runs the whole transistor loop twice for two periods of its ripple
+frequency, which lies at half the loop bandwidth, and the bandwidth's move from 2.6 to
+2.0 MHz at tt lowered that frequency to 0.98 MHz and doubled the run: 2397 s of CPU at tt in
+CI, over its 1500 s allowance (not timed alone on this design). signoff starts benches in the
+order of the locked rows, so the loop bench, whose rows come last, starts about ten minutes
+into each configuration and can't be moved first. The buffers' coupling capacitors start near
+their running charge (characterise.buffer_start, 0.44 vs and 0.50 vdd); one ring run per
+mismatch sample for both rejection and spacing was not built, because the two rows name two
+benches. Shortening the ripple run (a transient of the model under the same stimulus over a
+shorter window, or one ripple period) is the next step.
 
 ## Commands
 

@@ -68,12 +68,13 @@ Xbout vbuf bmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8
 Xcbuf vbuf vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF, takes the sp and sn charge with a dip of a few mV
 
 * HOLD BUFFER
-* Unity-gain follower of vmid, on only in hold. The tail is 90 sink units, which
-* slew the 160 pF of C1 at about 1.7 V/us.
+* Unity-gain follower of vmid, on only in hold. The tail is 90 sink units. At 60 the
+* hold bench showed C1 slewing about 1.2 V/us at ss, 1.71 V, -40 C; 90 should give
+* about 1.7 V/us (scaled, not measured).
 Xhgn nb hold hgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static bias switch
 Xhgp nb holdb hgate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static bias switch
 Xhgoff hgate holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, tail off out of hold
-Xhtail htail hgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=90 mult=90 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 90 sink units, about 400 uA for the 160 pF of C1, so that C1 reaches the search level at ss, 1.71 V, -40 C by the first count
+Xhtail htail hgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=90 mult=90 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 90 sink units, about 400 uA (scaled from the sink unit, not measured), so that C1 reaches the search level at ss, 1.71 V, -40 C by the first count
 Xhin hmir vmid htail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ lvt, leaves 0.2 V on the tail, long for gain
 Xhfb hout hout htail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ matches Xhin
 Xhmir hmir hmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ diode sits near vmid at 150 uA, long for gain

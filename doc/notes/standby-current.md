@@ -32,3 +32,25 @@ It is on the pending list (standby_divider_drift).
 Giving those nodes a level in power-down, or parking the prescaler's clock where its stages are driven, would remove it; neither was tried.
 
 The regulator's current falls roughly as 1/t after pd (about 2.7 uA at 1 to 2 us and 0.18 uA at 20 us at tt) as ib_reg creeps toward vdd, and the pump's the same way.
+
+## No operating point at ff with the second search level
+
+### Symptom
+
+In the CI run of 2026-12-22 on 80d3e0b the standby bench at ff stopped with "no DC operating
+point: ngspice fell back to a pseudo-transient". Its second operating point, at gmin 1e-16 S,
+failed gmin stepping and source stepping; tt and ss passed.
+
+### Cause
+
+Reruns of that saved deck with one block at a time taken back to its earlier netlist, or one
+device removed, converged only with the old bias cell, and then with the search level's mirror
+output removed. In power-down the mirror is off and the reference current is zero, so the
+diode's node under the seven resistor units was held by nothing but leakage at -40 °C.
+
+### Fix
+
+An NMOS (Xvmpd) holds that node at vss while pd is high, and a PMOS (Xvmoff) holds the
+mirror's gate at vdd. The saved deck then converged, and the bench alone on the committed
+netlists read 0.98 / 4.70 / 0.87 µA at tt / ss / ff; the hold bench at ss, 1.71 V, -40 °C
+read 6.94 mV, as before the change.

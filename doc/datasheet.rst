@@ -149,27 +149,27 @@ source column says what was simulated: the ring core is always its Magic extract
 ================================  ==========  =================  ========  ========  ========  ========================================
 row                               limit       figure             tt        ss        ff        source
 ================================  ==========  =================  ========  ========  ========  ========================================
-band_low                          ≤ 480       MHz                227.8     159.0     327.1     ands bench, transistors
-band_high                         ≥ 640       MHz                988       657       1387      ands bench, transistors
-band_overlap                      ≥ 10        %                  92.3      89.5      92.2      ands bench, transistors
-supply_rejection                  ≤ -35       dB                 -43.2     -36.1     -46.8     sr bench, transistor .ac
-supply_rejection_mismatch         ≤ -35       dB, 30 seeds       -42.2                         sr bench, transistor .ac
-output_pole                       ≥ 25        MHz                32.1      29.0      41.4      sr bench, transistor .ac
-phase_spacing                     ≤ 6         ps, 30 seeds       5.87                          spacing bench, transistors
-duty_cycle                        ≤ 3         %, 30 seeds        1.40                          pacing bench, transistors
-ring_startup                      ≥ 300       MHz                367.1     319.1     434.2     tartup bench, transistors
-hold_settling                     ≤ 10        mV                 1.42      2.51      0.22      old bench, transistors
-divider_margin                    ≥ 1.1                          2.00      2.00      2.00      ivider bench, transistors
+band_low                          ≤ 480       MHz                227.8     159.0     327.1     bands bench, transistors
+band_high                         ≥ 640       MHz                988       657       1387      bands bench, transistors
+band_overlap                      ≥ 10        %                  92.3      89.5      92.2      bands bench, transistors
+supply_rejection                  ≤ -35       dB                 -43.2     -36.1     -46.8     psr bench, transistor .ac
+supply_rejection_mismatch         ≤ -35       dB, 30 seeds       -42.2                         psr bench, transistor .ac
+output_pole                       ≥ 25        MHz                32.1      29.0      41.4      psr bench, transistor .ac
+phase_spacing                     ≤ 6         ps, 30 seeds       6.42                          spacing bench, transistors; **missed** (1)
+duty_cycle                        ≤ 3         %, 30 seeds        1.40                          spacing bench, transistors
+ring_startup                      ≥ 300       MHz                367.1     319.1     434.2     startup bench, transistors
+hold_settling                     ≤ 10        mV                 1.42      2.51      0.22      hold bench, transistors
+divider_margin                    ≥ 1.1                          2.00      2.00      2.00      divider bench, transistors
 ripple_jitter                     ≤ 60        ps peak to peak    35.4      28.3      47.3      model
-random_jitter                     ≤ 15        ps rms             6.13      7.04      5.31      odel, estimate
+random_jitter                     ≤ 15        ps rms             6.13      7.04      5.31      model, estimate
 bandwidth_low                     ≥ 1.2       MHz                2.54      2.84      1.94      model
 bandwidth_high                    ≤ 3.6       MHz                2.71      3.12      2.32      model
 peaking                           ≤ 2         dB                 1.06      0.90      1.51      model
 lock_time                         ≤ 15        µs                 7.58      8.95      6.80      model
-lock_typical, lock_all_corners    ≤ 100       ps                 7.0       18.5      8.3       oop bench, settling run
-lock_step                         ≥ 500       ps                 1223      1083      1188      oop bench, settling run
-model_agreement                   ≤ 20        %                  1.9       0.9       1.9       oop bench, model against transistors
-power                             ≤ 14 at tt  mW                 10.47     10.71     11.19     oop bench, every block on transistors
+lock_typical, lock_all_corners    ≤ 100       ps                 7.0       18.5      8.3       loop bench, settling run
+lock_step                         ≥ 500       ps                 1223      1083      1188      loop bench, settling run
+model_agreement                   ≤ 20        %                  1.9       0.9       1.9       loop bench, model against transistors
+power                             ≤ 14 at tt  mW                 10.47     10.71     11.19     loop bench, every block on transistors
 ================================  ==========  =================  ========  ========  ========  ========================================
 
 - The three rows over 30 seeds are mismatch runs at tt alone, each seed judged, the worst
@@ -188,7 +188,9 @@ power                             ≤ 14 at tt  mW                 10.47     10.
   20 mV of ripple on vdd, compared edge by edge with it over the second ripple period
   (ripple_transistor_ps, and ripple_agreement against the model's figure at that frequency).
 - The phase spacing is the worst single cycle of 16 with the prescaler and counters running,
-  untrimmed; every seed is under the limit (mean 3.25 ps).
+  untrimmed. (1) In the CI run of 2026-12-22 on 1d1b88c one seed of 30 read 6.42 ps and the
+  others 1.08 to 5.87 ps (mean 3.71 ps), the same seed for seed in a run of the bench alone on
+  that tree; the row is on the pending list (doc/notes/phase-spacing-mismatch.md).
 - Two rows are the project's own: ripple_agreement (at most 20 %) holds the model's ripple
   figure against the transistor loop with 20 mV on vdd near the loop bandwidth, and reads
   40.3, 4.9 and 8.3 % (missed at tt, on the pending list); standby_current (at most 10 µA,

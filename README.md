@@ -61,7 +61,7 @@ committed files come from this run's model benches, on which the logic bench rea
 | supply_rejection | worst rejection, 100 kHz to 100 MHz | ≤ -35 dB | -43.2 | -36.1 | -46.8 | psr | schematic with the extracted ring |
 | supply_rejection_mismatch | the same over 30 mismatch seeds at tt | ≤ -35 dB | -44.01 to -42.22 |  |  | psr | schematic with the extracted ring |
 | output_pole | regulator output pole | ≥ 25 MHz | 32.1 | 29.0 | 41.4 | psr | schematic with the extracted ring |
-| phase_spacing | worst single-cycle spacing error at 640 MHz, 30 mismatch seeds at tt | ≤ 6 ps | 1.50 to 5.87 |  |  | spacing | schematic with the extracted ring |
+| phase_spacing | worst single-cycle spacing error at 640 MHz, 30 mismatch seeds at tt | ≤ 6 ps | 1.50 to 5.87 (1.08 to 6.42 in the CI run on 1d1b88c: missed, pending) |  |  | spacing | schematic with the extracted ring |
 | duty_cycle | worst single-cycle duty error, the same seeds | ≤ 3 % | 1.05 to 1.40 |  |  | spacing | schematic with the extracted ring |
 | ring_startup | lowest ring frequency 1 µs after the power-up state | ≥ 300 MHz | 367.1 | 319.1 | 434.2 | startup | schematic with the extracted ring |
 | hold_settling | vctrl from vmid at the first band count | ≤ 10 mV | 1.42 | 2.51 | 0.22 | hold | schematic with the extracted ring |

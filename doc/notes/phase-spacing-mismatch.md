@@ -64,3 +64,11 @@ Other blocks of the tree changed between the first row and the last, and seeds 1
 The capacitor's size was not the cause. With the other changes in place, 295 fF read 5.26 and 5.44 ps in seeds 1 and 2 and 150 fF read 5.59 and 4.97 ps (Phase buffer supply sensitivity, attempts 6 and 8), but 295 fF drifted 4.2 to 4.4 mV in the timed cycles and missed the bench's 3 mV settling check.
 
 In the 30-seed run seed 1 gave no value. Its timed run ran at 646.51 MHz, 1.02 % from 640 MHz, against the bench's 1 % check. The search had stopped at 642.5 MHz, inside its 0.5 % tolerance, and the timed run reads 0.4 to 0.6 % above its search point. The old buffer reads 645.04 MHz in that seed on the same tree, and 645.8 MHz on the earlier one, so the check was already close there.
+
+## The tail after the bias cell's power-down devices
+
+The CI run of 2026-12-22 on 80d3e0b read 1.50 to 5.87 ps over the 30 seeds. The next commit added two minimum-size power-down devices to the bias cell (the search level's mirror and diode node), and the CI run of 2026-12-22 on 1d1b88c read 1.08 to 6.42 ps, with seed 24 over the limit; `signoff sim signoff/bervane.toml spacing --corner tt --samples 30` on the same tree read the same figures seed for seed (seed 24: 6.42 ps, worst phase 7, in band 6; seed 22: 5.87 ps; duty 1.06 to 1.41 %).
+
+In seed 24 the ring's own phases read 1.12 ps, so the buffers carry most of the error. Both devices are off in operation; whether seed 24 moved through what the seed now draws or through a small shift of the search level (each sample's search lands in band 5, 6 or 7 at tt) was not separated. Either way the design's tail sits within about 0.6 ps of the limit, so a redraw can take it over or under.
+
+Not tried: the buffers' second-stage NMOS and first-stage PMOS at twice their area again, the largest buffer shares in the split above. Each would add load on the ring or on the first stage and power, and needs the whole CI to judge (start-up at ss, duty, ripple jitter, power). phase_spacing is on signoff/pending with the figure of seed 24.

@@ -189,7 +189,7 @@ power                             ≤ 14 at tt  mW                 10.47     10.
   (ripple_transistor_ps, and ripple_agreement against the model's figure at that frequency).
 - The phase spacing is the worst single cycle of 16 with the prescaler and counters running,
   untrimmed. (1) In the CI run of 2026-12-22 on 1d1b88c one seed of 30 read 6.42 ps and the
-  others 1.08 to 5.87 ps (mean 3.71 ps), the same seed for seed in a run of the bench alone on
+  others 1.08 to 5.87 ps (mean 3.71 ps), the same seed for seed in signoff sim of the bench on
   that tree; the row is on the pending list (doc/notes/phase-spacing-mismatch.md).
 - Two rows are the project's own: ripple_agreement (at most 20 %) holds the model's ripple
   figure against the transistor loop with 20 mV on vdd near the loop bandwidth, and reads

@@ -291,6 +291,11 @@ tt.
 | psr, 30 mismatch samples at tt | 977 in all, 34 at most | | | | | | 90 s a sample |
 | spacing, 30 mismatch samples at tt | 1448 in all, 58 at most | | | | | | 90 s a sample |
 
+The next whole run (CI of 2026-12-22 on 1d1b88c) took 77 min 19 s; only its verdicts and the
+spacing figures were kept, so the table stays on the run before it. A whole run on 5db85d7 was
+stopped unfinished: the machine ran about three times slower that day (a spacing sample took
+190 to 224 s of CPU) and the model bench at tt timed out, so it gave no figures.
+
 The whole run took 80 min 58 s against the plan's 75 minutes, so the budget is missed:
 signoff's spec checks took 2283 s for signoff/bervane.toml and 1962 s for
 signoff/bervane_range.toml, and the planted faults 568 s. The loop bench is the tail of

@@ -48,8 +48,8 @@ Cwf fg vss 1f $ wire estimate, 10 um met1
 Cwr rail vss 2f $ wire estimate, 20 um met1
 
 * FULL SWING
-Xn2 b a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the largest share of the phases' mismatch at 4 um; at 8 um the worst of 30 seeds fell from 6.42 to 5.97 ps and the duty error from 1.41 to 0.95 %
-Xp2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS
+Xn2 b a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fan-out of 1.5 into the output stage and the tap, twice the first size for matching
+Xp2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS
 Xn3 out b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the sampler and 10 fF of route
 Xp3 out b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three times the NMOS, centres the duty cycle
 Cwb b vss 2f $ wire estimate, 20 um met1

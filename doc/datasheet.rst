@@ -160,12 +160,12 @@ duty_cycle                        ≤ 3         %, 30 seeds        1.40         
 ring_startup                      ≥ 300       MHz                367.1     319.1     434.2     startup bench, transistors
 hold_settling                     ≤ 10        mV                 1.42      2.51      0.22      hold bench, transistors
 divider_margin                    ≥ 1.1                          2.00      2.00      2.00      divider bench, transistors
-ripple_jitter                     ≤ 60        ps peak to peak    35.4      28.3      47.3      model
+ripple_jitter                     ≤ 60        ps peak to peak    18.5      25.4      25.8      model
 random_jitter                     ≤ 15        ps rms             6.13      7.04      5.31      model, estimate
-bandwidth_low                     ≥ 1.2       MHz                2.54      2.84      1.94      model
-bandwidth_high                    ≤ 3.6       MHz                2.71      3.12      2.32      model
-peaking                           ≤ 2         dB                 1.06      0.90      1.51      model
-lock_time                         ≤ 15        µs                 7.58      8.95      6.80      model
+bandwidth_low                     ≥ 1.2       MHz                1.92      1.38      2.15      model
+bandwidth_high                    ≤ 3.6       MHz                1.99      1.51      2.43      model
+peaking                           ≤ 2         dB                 1.25      1.23      1.47      model
+lock_time                         ≤ 15        µs                 7.20      8.30      6.60      model
 lock_typical, lock_all_corners    ≤ 100       ps                 7.0       18.5      8.3       loop bench, settling run
 lock_step                         ≥ 500       ps                 1223      1083      1188      loop bench, settling run
 model_agreement                   ≤ 20        %                  1.9       0.9       1.9       loop bench, model against transistors
@@ -190,7 +190,10 @@ power                             ≤ 14 at tt  mW                 10.47     10.
 - The phase spacing is the worst single cycle of 16 with the prescaler and counters running,
   untrimmed. (1) In the CI run of 2026-12-22 on 1d1b88c one seed of 30 read 6.42 ps and the
   others 1.08 to 5.87 ps (mean 3.71 ps), the same seed for seed in signoff sim of the bench on
-  that tree; the row is on the pending list (doc/notes/phase-spacing-mismatch.md).
+  that tree; the row is on the pending list (doc/notes/phase-spacing-mismatch.md). The
+  buffers' second stage at twice its width read 5.97 ps at worst in the CI run of 2026-12-22
+  on fdf1461, but raised the ripple on transistors at tt from 35.5 to 46.2 ps, so it was
+  not kept.
 - Two rows are the project's own: ripple_agreement (at most 20 %) holds the model's ripple
   figure against the transistor loop with 20 mV on vdd near the loop bandwidth, and reads
   40.3, 4.9 and 8.3 % (missed at tt, on the pending list); standby_current (at most 10 µA,
@@ -244,15 +247,15 @@ Other figures
 ==============================================  =========  =========  =========  =======================
 figure                                          tt         ss         ff         source
 ==============================================  =========  =========  =========  =======================
-band in lock at 640 MHz                         5          7          1          loop bench
-Kn at that lock point (/V)                      2.61       2.09       2.51       loop bench
-phase buffer delay against vdd (ps/mV)          0.260      0.173      0.188      model bench
+band in lock at 640 MHz                         6          7          4          loop bench
+Kn at that lock point (/V)                      2.75       2.09       3.08       loop bench
+phase buffer delay against vdd (ps/mV)          0.070      0.112      0.063      model bench
 divider delay against vdd (ps/mV)               0.124      0.147      0.070      model bench
-worst ripple frequency (MHz)                    2.03       39.3       0.77       model
-ripple on transistors at the loop's frequency   32.3       24.6       26.8       loop bench, ps
-regulator output noise at 1 MHz (nV/√Hz)        6.7        8.6        6.2        model bench, .noise
-standby current, pd asserted (µA)               0.91       3.58       0.86       standby bench
-cycles until the error stays within 100 ps      7          7          30         loop bench, settling run
+worst ripple frequency (MHz)                    39.5       39.7       0.80       model
+ripple on transistors at the loop's frequency   36.8       25.7       23.7       loop bench, ps
+regulator output noise at 1 MHz (nV/√Hz)        6.7        8.2        5.8        model bench, .noise
+standby current, pd asserted (µA)               0.98       4.76       0.87       standby bench
+cycles until the error stays within 100 ps      9          12         23         loop bench, settling run
 ==============================================  =========  =========  =========  =======================
 
 Power and area
@@ -261,15 +264,15 @@ Power and area
 ==========================================================  ==========  ==========  ==========
 analog core at 640 MHz in lock, eight sampler loads         tt          ss          ff
 ==========================================================  ==========  ==========  ==========
-supply power                                                9.97 mW     10.24 mW    11.02 mW
+supply power                                                10.47 mW    10.71 mW    11.19 mW
 ==========================================================  ==========  ==========  ==========
 
 The analog figure is the supply power of the transistor run of the loop bench, every block
-on transistors, averaged from its first to its last reference edge (20 reference cycles
-from the preset, the 1 ns step among them). The logic reads 0.27 mW at the
-flow's slow corner (ss, 100 °C, 1.60 V) and 0.39 mW at its fast corner (ff, -40 °C, 1.95 V),
+on transistors, averaged from its first to its last reference edge (83 reference periods
+at tt from the preset, the 1 ns step among them). The logic reads 0.375 mW at the
+larger of the flow's two corners (ss, 100 °C, 1.60 V and ff, -40 °C, 1.95 V),
 from report_power on the routed logic with OpenSTA's default activity; it was not powered at
-tt. With the larger logic figure the IP draws 10.4 mW at tt, against 14 mW.
+tt. With the larger logic figure the IP draws 10.9 mW at tt, against 14 mW.
 
 ======================================  ==================  ===========================================
 area                                    figure              source

@@ -120,7 +120,10 @@ The spacing bench runs the regulator, the extracted ring and the eight buffers w
 sampler loads at 640 MHz, with the prescaler and counters dividing by 16 behind buffer 0's
 tap, and judges every one of 16 consecutive cycles, untrimmed, over the 30 mismatch seeds.
 It reads 1.50 to 5.87 ps, mean 3.25 ps, with every seed under the 6 ps limit, and the duty
-error 1.05 to 1.40 % (CI run above). The buffers' input stage (an inverter on a native
+error 1.05 to 1.40 % (CI run above). In the CI run on 1d1b88c seed 24 read 6.42 ps, and the row is
+on the pending list. The buffers' second stage at twice its width (CI run of 2026-12-22 on
+fdf1461) read 5.97 ps at worst, but raised the ripple on transistors at tt from 35.5 to
+46.2 ps, so it was not kept. The buffers' input stage (an inverter on a native
 follower's copy of vs, which keeps vdd off the ring's load) had taken the worst seed to
 22.8 ps: the first stage's standard PMOS pulled its node up with 0.1 to 0.2 V of overdrive
 from a gate that the self-bias held high, so its slow edge turned every mismatch into
@@ -302,13 +305,17 @@ signoff/bervane_range.toml, and the planted faults 568 s. The loop bench is the 
 both configurations. It runs the whole transistor loop twice for two periods of its ripple
 frequency, which lies at half the loop bandwidth, and the bandwidth's move from 2.6 to
 2.0 MHz at tt lowered that frequency to 0.98 MHz and doubled the run: 2397 s of CPU at tt in
-CI, over its 1500 s allowance (not timed alone on this design). signoff starts benches in the
+CI, over its 1500 s allowance (and 2552 s alone, below). signoff starts benches in the
 order of the locked rows, so the loop bench, whose rows come last, starts about ten minutes
 into each configuration and can't be moved first. The buffers' coupling capacitors start near
 their running charge (characterise.buffer_start, 0.44 vs and 0.50 vdd); one ring run per
 mismatch sample for both rejection and spacing was not built, because the two rows name two
 benches. Shortening the ripple run (a transient of the model under the same stimulus over a
-shorter window, or one ripple period) is the next step.
+shorter window, or one ripple period) was looked at next. Alone at tt on 556fe92 the loop
+bench took 2552 s of CPU and 21 min 12 s, 19 minutes of it the two whole-core runs side by
+side. Those runs are bound by the truncation error rather than the step ceiling, and the
+ripple run's first period is about two of the loop's slowest time constants, so neither
+could be shortened without changing the figure (doc/notes/ci-time.md).
 
 ## Commands
 

@@ -75,3 +75,26 @@ The gear runs were `signoff sim signoff/bervane.toml startup --corner X --sample
 With the coarse span on gear and the ring points without the buffers' loads (note ring-runs-without-buffer-loads), the whole CI took 42 min 2 s (spec 1958 s, faults 489 s; CI of 2026-12-21 on the resized regulator).
 The bands bench at ff fell from 1600 s to 476 s of CPU, the rejection samples from 3650 s to 2130 s in all, and the start-up bench at ff from 3868 s to 2466 s, each in CI under load.
 Alone at tt the start-up bench took 519 s of CPU (allowance 600 s), and one rejection sample 34 s (allowance 90 s).
+
+## The loop bench alone at tt
+
+`signoff sim signoff/bervane.toml loop --corner tt --samples 0` on 556fe92 took 21 min 12 s and 2552 s of CPU, against the plan's 1500 s. The spacing bench ran beside it on four of the eight cores. The blocks, ring points and preset took the first two minutes. The two whole-core runs with and without ripple then ran side by side for 19 minutes, each 2.10 us long and about 1,080 s of CPU.
+
+We looked for a shorter run that reads the same figure.
+
+- The run is bound by the truncation error, not by the 30 ps ceiling on the step. The mean step was 24 ps. The first 0.4 us of the same deck took 240 s of CPU with the 30 ps ceiling and 263 s with 60 ps.
+- The ripple run's first period is its settling. The slowest closed-loop pole at tt sits at 0.50 us (the filter's zero with the loop gain, from the bench's own parameters), and the difference between the rippled and quiet edges strays from a sine at the ripple frequency by 8 to 15 ps in the first 0.6 us against 3 to 6 ps after it. A window from 0.6 us read 38.8 ps where the bench's window from 1.02 us reads 35.5 ps. One period at 0.98 MHz is two of those time constants, so the settling can't be cut at tt.
+- In the range configuration the ripple lies at 0.49 to 0.57 MHz and the runs are 3.5 to 4.1 us long. A settling of three time constants would shorten the run at ff_hot_low by a quarter but not at ss_cold, whose slowest pole (about 0.7 us) sets that configuration's last bench, so it was not built.
+- The quiet run is the ripple run's baseline over the same window. Without it the preset's pull-in (the core ran 642.95 MHz at its preset) and the step's tail would stay in the difference.
+
+The loop bench therefore stays over its allowance, and the whole run over its 75 minutes, on the pending list under ci_budget.
+
+## A run that timed out
+
+The CI run after 556fe92 did not finish within its 120 minutes. The model bench at tt timed out after 60 minutes, where it takes 4 min 53 s alone (`signoff sim signoff/bervane.toml model --corner tt` on the same tree, the next day). On that day a spacing sample took 190 to 224 s of CPU against 63 to 65 s now, so the machine ran several times slower, and nothing in the tree was found to hang. One ngspice process of the whole core holds about 500 MB, and the next whole run logged the memory in use every 30 s.
+
+## Priority
+
+The whole run on fdf1461 (2026-12-22, with the buffers' second stage at twice its width, since undone) took 3006 s for the spec checks of signoff/bervane.toml and 709 s for its planted faults, against 2283 s and 568 s on 80d3e0b. Over the spec checks the load average, logged every 30 s, ran from 2 to 19 on the 8 cores (median 9). The loop benches started 17 to 19 minutes in, behind the mismatch samples, and took 16 to 31 minutes, and at tt the bench read 2981 s of CPU against 2552 s alone. While the start-up, divider and model benches ran beside them, the loop's whole-core runs got less than a core each. The range configuration was not run, because the tree changed.
+
+The loop bench now runs its simulations at normal priority and every other bench at nice 5 (benchlib/spice.py), so the whole-core runs that end each configuration take a core each while the rest share what is left. Nothing is simulated differently, and the figures do not depend on the order in which the runs finish.

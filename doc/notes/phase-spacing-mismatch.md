@@ -37,7 +37,7 @@ Each attempt is the whole spacing bench at tt over the same 30 seeds, on the ext
 - Attempt 2 ran 20 % faster than the first ring at a held vs (the fixed wire and buffer load became a smaller share), so 640 MHz moved from band 5 to band 3, where fewer band legs are on and the legs match worse.
 - Attempt 3 pulls the two edge chains together and slows the ring back to 5 % above the first ring (ring bench: 1158.6, 825.6 and 1620.8 MHz at tt, ss and ff), so 640 MHz is in band 5 again. The mean fell by 15 %, and 29 of 30 samples read under 5.1 ps, but one sample reads 7.37 ps. In that sample phase 0 comes about 3 ps early and every other phase is measured from it. Removing the mismatch of the ring's NMOS legs (every leg, in a copy of the run) takes its worst phase from 6.98 to 2.04 ps and the common 3 ps with it; removing the PMOS legs' or the latches' leaves 6.15 and 7.10 ps, and the buffers' 5.67 ps.
 
-## Status
+## Status after attempt 3
 
 The design keeps attempt 3, which has the lowest spread of the three. The CI run of 2026-12-21 on 66ebda2 read the same figures seed for seed (worst 7.37 ps, the other 29 seeds at 5.07 ps or less, duty 0.45 to 0.72 %), and phase_spacing stays on signoff/pending with them.
 
@@ -71,4 +71,32 @@ The CI run of 2026-12-22 on 80d3e0b read 1.50 to 5.87 ps over the 30 seeds. The 
 
 In seed 24 the ring's own phases read 1.12 ps, so the buffers carry most of the error. Both devices are off in operation; whether seed 24 moved through what the seed now draws or through a small shift of the search level (each sample's search lands in band 5, 6 or 7 at tt) was not separated. Either way the design's tail sits within about 0.6 ps of the limit, so a redraw can take it over or under.
 
-Not tried: the buffers' second-stage NMOS and first-stage PMOS at twice their area again, the largest buffer shares in the split above. Each would add load on the ring or on the first stage and power, and needs the whole CI to judge (start-up at ss, duty, ripple jitter, power). phase_spacing is on signoff/pending with the figure of seed 24.
+The buffers' second-stage NMOS and first-stage PMOS, the largest buffer shares in the split above, were enlarged next (below).
+
+## The buffers' second stage
+
+We took the two largest buffer shares of the split above, each over the same 30 seeds with `signoff sim signoff/bervane.toml spacing --corner tt --samples 30` on 556fe92 with only the buffer changed. A rerun of that tree as it stood read the CI figures seed for seed.
+
+| attempt | design | worst (ps) | over 6 ps | mean (ps) | worst duty (%) |
+|---|---|---|---|---|---|
+| before | as in the CI run on 1d1b88c | 6.42 (seed 24) | 1 | 3.71 | 1.41 |
+| 4 | second stage at twice its width (Xn2 8 um, Xp2 16 um) | 5.97 (seed 24) | 0 | 3.83 | 0.95 |
+| 5 | as 4, with the first stage, the rail follower and the rail capacitor also doubled | 7.48 (seed 22) | 4 | 4.73 | 2.35 |
+
+- Attempt 4 took seeds 22 and 24 down by 0.42 and 0.45 ps and the duty error to 0.61 to 0.95 %. Other seeds rose (seed 11 from 2.43 to 3.89 ps, seed 6 from 4.82 to 5.59 ps), so the spread did not shrink. The wider second stage loads the first stage's output, and that stage's own mismatch counts for more.
+- Attempt 5 moved the input stage's mean offset from about -20 mV to about -52 mV and the duty error to 2.0 to 2.35 %. The larger first stage loads g behind the 150 fF coupling capacitor, which passes less of the swing. That cause was not simulated on its own.
+
+Attempt 4 then went through the whole CI (2026-12-22 on fdf1461). The spacing bench read the same 30 figures seed for seed, and start-up and rejection moved by less than 0.1 MHz and 0.1 dB. The cost was on the supply.
+
+| figure (tt / ss / ff) | before | attempt 4 |
+|---|---|---|
+| buffer delay against vdd, model bench (ps/mV) | 0.070 / 0.112 / 0.063 | 0.100 / 0.123 / 0.069 |
+| ripple on transistors at the loop bench's frequency (ps) | 35.5 / 25.7 / 23.7 | 46.2 / 31.0 / 27.3 |
+| the model there (ps) | 22.0 / 24.5 / 25.7 | 19.4 / 24.6 / 48.4 |
+| ripple_agreement (%) | 38.0 / 4.9 / 8.3 | 58.1 / 20.5 / 77.3 |
+| ripple_jitter, model (ps) | 18.5 / 25.4 / 25.8 | 24.3 / 26.0 / 46.3 |
+| power (mW) | 10.47 / 10.71 / 11.19 | 10.82 / 11.05 / 11.57 |
+
+The before column is the CI run on 80d3e0b, except the tt ripple on transistors, which is the loop bench alone on 556fe92. The second stage runs on vdd and its input comes from the quiet rail, so a ripple on vdd moves its trip point against a's swing, and a's slower edge into the wider stage turns that into more delay. Well inside the loop bandwidth the loop takes out the delay that out and tap share, but at 1 MHz, half the bandwidth at tt, it takes out little of it. The model did not follow the change at tt and ff, so the ripple_jitter row would rest on a model that misses the transistors by 58 to 77 %.
+
+The design keeps the buffer as it was before attempt 4. Attempt 4 put the worst seed 0.03 ps under the limit, less than the 0.12 ps by which a halved time step moves the bench's figure, and its mean rose. It bought that with a third more ripple on transistors at tt. phase_spacing stays on signoff/pending with seed 24 at 6.42 ps. The phases' spread is set by the ring's NMOS legs and the buffers' first stage as much as by the second stage, and none of the five attempts has brought the mean below 3 ps. A first stage with a larger coupling capacitor to drive a wider second stage, or a longer NMOS leg in the ring, are the next candidates. Neither was simulated.

@@ -444,7 +444,6 @@ class BandTable:
 
 
 def main():
-    spice.PRIORITY = 0
     env = spice.Environment()
     before = spice.cpu_seconds()
     # The model builds, the supply paths run beside the preset, and the whole core runs

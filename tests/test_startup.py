@@ -221,27 +221,6 @@ class Run(unittest.TestCase):
             with self.assertRaises(startup.spice.SimulationError):
                 startup.spice.run(self.env, "case", "", ["v(out0)"], core=False)
 
-    def test_simulations_run_at_the_bench_priority(self):
-        self.assertEqual(startup.spice.command("deck.sp"), ["nice", "-n", "5", "ngspice", "-b", "deck.sp"])
-        with mock.patch.object(startup.spice, "PRIORITY", 0):
-            self.assertEqual(startup.spice.command("deck.sp"), ["ngspice", "-b", "deck.sp"])
-        for wrong in (-5, 20, "5", None):
-            with mock.patch.object(startup.spice, "PRIORITY", wrong):
-                with self.assertRaises(startup.spice.SimulationError):
-                    startup.spice.command("deck.sp")
-
-    def test_the_stub_sees_the_priority(self):
-        seen = []
-
-        def call(arguments, cwd, stdout, stderr):
-            seen.append(arguments)
-            (pathlib.Path(cwd) / "data.txt").write_text(self.TABLE)
-            return 0
-
-        with mock.patch.object(startup.spice.subprocess, "call", side_effect=call):
-            startup.spice.run(self.env, "case", "", ["v(out0)"], core=False)
-        self.assertEqual(seen, [["nice", "-n", "5", "ngspice", "-b", "deck.sp"]])
-
 
 if __name__ == "__main__":
     unittest.main()

@@ -25,12 +25,6 @@ BENIGN = re.compile(r"(warning: can't find the initialization file|"
                     r"note: can't find the initialization file)", re.IGNORECASE)
 
 
-# Scheduling priority (nice) of every simulation. signoff runs eight benches at once and
-# each runs several simulations, so the cores are shared two to three ways; the loop bench,
-# which ends each configuration, sets 0 so that its whole-core runs are not slowed by the rest.
-PRIORITY = 5
-
-
 class SimulationError(RuntimeError):
     pass
 
@@ -124,21 +118,14 @@ def launch(env, name, body, control, title=None, core=True):
                                ".control", *control, ".endc", ".end", ""]))
     log = folder / "deck.log"
     with open(log, "w") as out:
-        code = subprocess.call(command(deck.name), cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder,
+                               stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if FATAL.search(line) and not BENIGN.search(line)]
     if code != 0 or bad:
         raise SimulationError(f"{deck}: exit {code}; " + "; ".join(bad[:5]))
     return folder
-
-
-def command(deck):
-    """ngspice in batch mode on the deck, at PRIORITY."""
-    if not (isinstance(PRIORITY, int) and 0 <= PRIORITY <= 19):
-        raise SimulationError(f"priority {PRIORITY!r} must be a nice level from 0 to 19")
-    batch = ["ngspice", "-b", deck]
-    return batch if PRIORITY == 0 else ["nice", "-n", str(PRIORITY), *batch]
 
 
 def read_table(path, count):

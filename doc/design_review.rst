@@ -250,8 +250,8 @@ into the plan, and the last column names the bench or test that covers it today.
      - the README's CPU table of both configurations from a whole CI run; the buffers'
        start levels (characterise.buffer_start) from their running charge at tt and at ss,
        1.71 V, -40 °C. signoff starts benches in the order of the locked rows, so the
-       longest benches can't be put first; the loop bench's simulations run at normal
-       priority and the others at nice 5 instead. The loop bench alone at tt (2552 s of CPU
+       longest benches can't be put first, and running the others at a lower priority
+       did not shorten the loop benches. The loop bench alone at tt (2552 s of CPU
        against 1500 s) and the reasons its two whole-core runs were not shortened are in
        the design note "CI over its 60 minutes". Not met: on the pending list as ci_budget.
    * - TR6

@@ -315,9 +315,9 @@ shorter window, or one ripple period) was looked at next. Alone at tt on 556fe92
 bench took 2552 s of CPU and 21 min 12 s, 19 minutes of it the two whole-core runs side by
 side. Those runs are bound by the truncation error rather than the step ceiling, and the
 ripple run's first period is about two of the loop's slowest time constants, so neither
-could be shortened without changing the figure (doc/notes/ci-time.md). The loop bench's
-simulations now run at normal priority and every other bench's at nice 5, so that its
-whole-core runs, which end each configuration, are not slowed by the benches beside them.
+could be shortened without changing the figure (doc/notes/ci-time.md). The model bench's
+time-out is 45 minutes: it takes 4 min 53 s alone at tt, but ran past its earlier 20 minutes
+under load at tt in the CI run after 556fe92 and at ff in a run on 17c048e.
 
 ## Commands
 

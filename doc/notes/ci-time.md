@@ -89,12 +89,12 @@ We looked for a shorter run that reads the same figure.
 
 The loop bench therefore stays over its allowance, and the whole run over its 75 minutes, on the pending list under ci_budget.
 
-## A run that timed out
+## The model bench's time-out
 
-The CI run after 556fe92 did not finish within its 120 minutes. The model bench at tt timed out after 60 minutes, where it takes 4 min 53 s alone (`signoff sim signoff/bervane.toml model --corner tt` on the same tree, the next day). On that day a spacing sample took 190 to 224 s of CPU against 63 to 65 s now, so the machine ran several times slower, and nothing in the tree was found to hang. One ngspice process of the whole core holds about 500 MB, and the next whole run logged the memory in use every 30 s.
+The CI run after 556fe92 did not finish within its 120 minutes, and the model bench at tt gave no figures there: it had not finished within its time-out of 20 minutes. Alone on the same tree it takes 4 min 53 s (`signoff sim signoff/bervane.toml model --corner tt`, the next day), and in the CI run on fdf1461 it took 16 minutes at ff. Its longest single simulation, the ring's 40 charge kicks in one transient, runs alone for about 150 s and is slowed most by the benches beside it. On the day of that CI run a spacing sample also took 190 to 224 s of CPU against 63 to 65 s since, so the machine was slower as well. The model bench's time-out is now 45 minutes in both configurations.
 
 ## Priority
 
-The whole run on fdf1461 (2026-12-22, with the buffers' second stage at twice its width, since undone) took 3006 s for the spec checks of signoff/bervane.toml and 709 s for its planted faults, against 2283 s and 568 s on 80d3e0b. Over the spec checks the load average, logged every 30 s, ran from 2 to 19 on the 8 cores (median 9). The loop benches started 17 to 19 minutes in, behind the mismatch samples, and took 16 to 31 minutes, and at tt the bench read 2981 s of CPU against 2552 s alone. While the start-up, divider and model benches ran beside them, the loop's whole-core runs got less than a core each. The range configuration was not run, because the tree changed.
+The whole run on fdf1461 (2026-12-22, with the buffers' second stage at twice its width, since undone) took 3006 s for the spec checks of signoff/bervane.toml and 709 s for its planted faults, against 2283 s and 568 s on 80d3e0b. Over the spec checks the load average, logged every 30 s, ran from 2 to 19 on the 8 cores (median 9). The loop benches started 16 to 19 minutes in, behind the mismatch samples, and took 16 to 32 minutes. At tt the bench read 2981 s of CPU against 2552 s alone.
 
-The loop bench now runs its simulations at normal priority and every other bench at nice 5 (benchlib/spice.py), so the whole-core runs that end each configuration take a core each while the rest share what is left. Nothing is simulated differently, and the figures do not depend on the order in which the runs finish.
+We then ran every simulation but the loop bench's at nice 5 (17c048e). The loop benches took 29 and 30 minutes at tt and ff against 32 and 31, and the spec checks 2981 s, so the loop's runs had not been short of cores. They were slower than alone because of the benches beside them on the same cores. The model bench at ff, at nice 5, ran past its 20 minutes and the run failed. The priorities were taken out again.

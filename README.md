@@ -297,7 +297,10 @@ tt.
 The next whole run (CI of 2026-12-22 on 1d1b88c) took 77 min 19 s; only its verdicts and the
 spacing figures were kept, so the table stays on the run before it. A whole run on 5db85d7 was
 stopped unfinished: the machine ran about three times slower that day (a spacing sample took
-190 to 224 s of CPU) and the model bench at tt timed out, so it gave no figures.
+190 to 224 s of CPU) and the model bench at tt timed out, so it gave no figures. The run on
+15c55b1 spent 2984 s in the main configuration's spec checks and 780 s in its planted faults,
+so the main configuration alone ended after about 65 minutes; the loop benches read 3267,
+1270 and 3307 s of CPU at tt, ss and ff there.
 
 The whole run took 80 min 58 s against the plan's 75 minutes, so the budget is missed:
 signoff's spec checks took 2283 s for signoff/bervane.toml and 1962 s for

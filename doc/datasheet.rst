@@ -172,6 +172,9 @@ model_agreement                   ≤ 20        %                  1.9       0.9
 power                             ≤ 14 at tt  mW                 10.47     10.71     11.19     loop bench, every block on transistors
 ================================  ==========  =================  ========  ========  ========  ========================================
 
+- lock_time runs from pd release to the reference edge at which the phase error last enters
+  ±100 ps, in the model at the worst N. The locked flag rises later, at the end of the
+  fourth good 32-cycle window.
 - The three rows over 30 seeds are mismatch runs at tt alone, each seed judged, the worst
   printed.
 - The bands rows are judged on each band's usable span: vctrl inside the pump's control
@@ -199,7 +202,11 @@ power                             ≤ 14 at tt  mW                 10.47     10.
   40.3, 4.9 and 8.3 % (missed at tt, on the pending list); standby_current (at most 10 µA,
   pd asserted with the reference running, samplers not counted) reads 0.98 and 4.76 µA at tt
   and ss, and 0.87 µA at ff in a run of the bench alone after a fix to the search level's
-  power-down (the CI run found no operating point there).
+  power-down (the CI run found no operating point there). These figures hold once standby
+  has settled. Just after pd rises the divider's floating nodes drift through mid-rail, and
+  the divider draws up to 38 µA at tt for some hundreds of microseconds and 21 µA at ss for
+  a few microseconds (runs of the standby deck outside the bench, 2026-12-21, at tt and ss,
+  not at ff; design note "Standby current", pending row standby_divider_drift).
 - The crossings of the specification's range are in the README (section Range) and on the
   pending list.
 
@@ -254,7 +261,8 @@ divider delay against vdd (ps/mV)               0.124      0.147      0.070     
 worst ripple frequency (MHz)                    39.5       39.7       0.80       model
 ripple on transistors at the loop's frequency   36.8       25.7       23.7       loop bench, ps
 regulator output noise at 1 MHz (nV/√Hz)        6.7        8.2        5.8        model bench, .noise
-standby current, pd asserted (µA)               0.98       4.76       0.87       standby bench
+standby current, pd asserted, settled (µA)      0.98       4.76       0.87       standby bench
+divider current just after pd (µA)              38         21         not run    standby deck, 2026-12-21
 cycles until the error stays within 100 ps      9          12         23         loop bench, settling run
 ==============================================  =========  =========  =========  =======================
 
@@ -333,8 +341,6 @@ What was not run
 - The crossings on this design (above).
 - A noise transient: random jitter and phase noise are estimates.
 - The reference's own phase noise, which is outside the IP.
-- The divider's current in the hundreds of microseconds after pd rises, except in two runs
-  outside the standby bench (doc/notes/standby-current.md).
 - The logic at tt in the flow, and its gate-level simulation.
 - The logic's bench runs on model parameters written from model bench runs of an earlier
   schematic ring (model/parameters); it was not rerun on this design's parameters.

@@ -9,8 +9,9 @@ in the plan read the specification, the plan and the loop's measured figures and
 faults between the parts still to be built (SR1 to SR5); the review of the first loop added
 SR6 and SR7 from simulations of the landed design. A third reading, at the review of the logic,
 the model and the ring's layout, added TR1 to TR9 from the crossings, the area script, the
-layout script and transistor runs with a disturbance on vdd. Each fault below has been worked
-into the plan, and the last column names the bench or test that covers it today.
+layout script and transistor runs with a disturbance on vdd. L1 came from a DC operating
+point of the pump and is not fixed. Every other fault below has been worked into the plan,
+and the last column names the bench or test that covers it today.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +286,12 @@ into the plan, and the last column names the bench or test that covers it today.
        bandwidth 2.0 MHz ±10 % at tt.
      - bias (vdd / 7 over seven units of R's resistor); model bench (icp_r_v, bandwidth and
        peaking rows at every corner of both configurations); design note Pump reference.
+   * - L1
+     - Out of hold at ff and 125 °C the lvt PMOS hold switches leak about 94 nA into vctrl
+       and C1 at every vctrl, about 130 ps of static phase offset.
+     - major
+     - None yet.
+     - pending row pump_leak_top_hot.
 
 Figures against the fixes
 -------------------------

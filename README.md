@@ -209,18 +209,20 @@ bypass capacitor). Figures from the same CI run:
 | (smallest lock-point distance inside the searched span (mV)) | | 26.4 | -29.1 | 8.1 | bands |
 | (Icp × R (mV)) | | 67.8 | 68.5 | 68.6 | model |
 
-The range misses four rows, each on signoff/pending: lock_all_corners at ff_hot_low (129.9 ps,
-where the lock points lie above the searched spans and the loop is slowest), ring_startup at
-ss_cold (296.2 MHz,
-where the search level sits at band 0's 300 MHz point; a higher level would push the search
-past the spans at ff_hot_low, doc/notes/search-level.md), and ripple_jitter at ss_cold and
-ff_hot_low (87.9 and 69.1 ps near 0.5 MHz, mostly the ring's supply through the regulator
-where its loop gain is lowest). At ff_hot_low the lock points of every N lie 4 to 29 mV above
-the searched band's usable span, a project row of the pending list. The regulator's
-rejection held at every crossing once its bias came from the pump's reference
-(doc/notes/range-regulator-rejection.md), the ring runs in band 7 with vctrl at vdd at all
-three (doc/notes/ring-band7-top.md), and the model bench runs at all of them since its hold
-path follows the buffer's slew and creep (doc/notes/model-hold-slew.md).
+The range misses four rows, each on signoff/pending: lock_all_corners at ff_hot_low
+(129.9 ps), ring_startup at ss_cold (296.2 MHz, where the search level sits at band 0's
+300 MHz point; a higher level would push the search past the spans at ff_hot_low,
+doc/notes/search-level.md), and ripple_jitter at ss_cold and ff_hot_low (87.9 and 69.1 ps
+near 0.5 MHz, mostly the ring's supply through the regulator where its loop gain is lowest).
+The lock error at ff_hot_low is most likely a static phase offset. At ff and 125 °C the lvt
+PMOS hold switches leak into vctrl and C1 out of hold at every vctrl, whatever the band
+(pending row pump_leak_top_hot, doc/notes/cp-hot-leakage.md). The same leak is present at
+ff, 1.89 V, 125 °C, a crossing that neither configuration runs. At ff_hot_low the lock
+points of every N lie 4 to 29 mV above the searched band's usable span, a project row of the
+pending list. The regulator's rejection held at every crossing once its bias came from the
+pump's reference (doc/notes/range-regulator-rejection.md), the ring runs in band 7 with
+vctrl at vdd at all three (doc/notes/ring-band7-top.md), and the model bench runs at all of
+them since its hold path follows the buffer's slew and creep (doc/notes/model-hold-slew.md).
 
 `make crossings` runs each block's shortest bench and the model bench at the fourth crossing
 (ff, 1.89 V, -40 °C, high passives), outside CI. It was not rerun on this design, so

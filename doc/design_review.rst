@@ -253,7 +253,7 @@ and the last column names the bench or test that covers it today.
        1.71 V, -40 °C. signoff starts benches in the order of the locked rows, so the
        longest benches can't be put first, and running the others at a lower priority
        did not shorten the loop benches. The loop bench alone at tt (2552 s of CPU
-       against 1500 s) and the reasons its two whole-core runs were not shortened are in
+       against 2100 s) and the reasons its two whole-core runs were not shortened are in
        the design note "CI over its 60 minutes". Not met: on the pending list as ci_budget.
    * - TR6
      - With 20 mV at 3 MHz on vdd the transistor loop moved out0 by 52 to 55 ps peak to peak

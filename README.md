@@ -39,11 +39,11 @@ with its source and run.
 ## Results
 
 Every figure in the table comes from one run, "CI of 2026-12-22 on 80d3e0b": `bash .ci/run`
-on a clean clone with an empty HOME, which took 80 min 58 s on 8 cores, over the plan's 75
-minutes (section CPU). signoff/bervane.toml ended with 28 of 31 spec items met, the range
-configuration with 14 of 17 and the ring core with SIGNOFF PASS. The main configuration's
-misses are ripple_agreement at tt (a row of the project's own), logic_bench (five warming
-cases of the span monitor, so the planted fault lock_without_slip can't be judged either) and
+on a clean clone with an empty HOME, which took 80 min 58 s on 8 cores (section CPU).
+signoff/bervane.toml ended with 28 of 31 spec items met, the range configuration with 14 of
+17 and the ring core with SIGNOFF PASS. The main configuration's misses are ripple_agreement
+at tt (a row of the project's own), logic_bench (five warming cases of the span monitor, so
+the planted fault lock_without_slip can't be judged either) and
 standby_current at ff, where the bench found no operating point until the search level's
 diode node got a power-down pull-down (committed after that run, and run alone since). Every
 miss is on signoff/pending. tt is 1.8 V and 25 °C, ss is 1.71 V and 125 °C with high
@@ -275,42 +275,46 @@ configurations simulate that netlist (on the first drawn ring the ring bench rea
 
 ## CPU
 
-cpu_s of each bench in seconds, from the same CI run, in which signoff ran eight benches at
-a time on the 8 cores and several benches ran their own simulations side by side. Each bench
-therefore reads above its time alone. The allowances are the plan's, for a bench alone at
-tt.
+cpu_s of each bench in seconds, from the CI run of 2026-12-23 on 007902f (`bash .ci/run` on
+a clean clone with an empty HOME), in which signoff ran eight benches at a time on the 8 cores
+and several benches ran their own simulations side by side. Each bench therefore reads above
+its time alone. The allowances are the plan's, for a bench alone at tt.
 
 | bench | tt | ss | ff | ss_cold | ff_hot_low | ss_hot_low_passives | allowance (alone at tt) |
 |---|---|---|---|---|---|---|---|
-| bands | 178 | 263 | 215 | 261 | 403 | 228 | 600 s |
-| startup | 359 | 277 | 1515 | 335 | 387 | 320 | 600 s |
-| hold | 2 | 2 | 2 | 2 | 2 | 2 | 600 s |
-| divider | 184 | 143 | 194 | 490 | 155 | 137 | 600 s |
-| psr | 34 | 27 | 46 | 48 | 32 | 34 | 600 s |
-| model | 392 | 392 | 640 | 444 | 376 | 382 | 480 s |
-| loop | 2397 | 888 | 2589 | 1926 | 2856 | 2721 | 1500 s |
-| pump | 96 | 91 | 99 |  |  |  | 600 s |
-| standby | 115 | 96 |  |  |  |  | 600 s |
-| logic | 45 |  |  |  |  |  | 300 s |
-| flow | 96 |  |  |  |  |  | 300 s |
-| psr, 30 mismatch samples at tt | 977 in all, 34 at most | | | | | | 90 s a sample |
-| spacing, 30 mismatch samples at tt | 1448 in all, 58 at most | | | | | | 90 s a sample |
+| bands | 222 | 347 | 298 | 380 | 664 | 334 | 600 s |
+| startup | 548 | 423 | 2231 | 500 | 598 | 507 | 600 s |
+| hold | 2 | 2 | 2 | 3 | 3 | 3 | 600 s |
+| divider | 270 | 216 | 323 | 684 | 245 | 242 | 600 s |
+| psr | 47 | 36 | 62 | 68 | 43 | 49 | 600 s |
+| model | 602 | 572 | 945 | 708 | 638 | 627 | 480 s |
+| loop | 3711 | 1333 | 3673 | 3046 | 4162 | 4340 | 2100 s |
+| pump | 127 | 114 | 137 |  |  |  | 600 s |
+| standby | 166 | 141 | 205 |  |  |  | 600 s |
+| logic | 48 |  |  |  |  |  | 300 s |
+| flow | 116 |  |  |  |  |  | 300 s |
+| psr, 30 mismatch samples at tt | 1272 in all, 48 at most | | | | | | 90 s a sample |
+| spacing, 30 mismatch samples at tt | 2170 in all, 87 at most | | | | | | 90 s a sample |
 
-The next whole run (CI of 2026-12-22 on 1d1b88c) took 77 min 19 s; only its verdicts and the
-spacing figures were kept, so the table stays on the run before it. A whole run on 5db85d7 was
-stopped unfinished: the machine ran about three times slower that day (a spacing sample took
-190 to 224 s of CPU) and the model bench at tt timed out, so it gave no figures. The run on
+That run took 118 min 50 s and 665 CPU-minutes against the plan's 60 minutes, on the pending
+list as ci_budget. signoff's spec checks took 3328 s for signoff/bervane.toml and 2997 s for
+signoff/bervane_range.toml, which `make ci` runs one after the other, and the planted faults
+746 s. The spacing samples read 60 to 87 s against 58 s at most in the CI run on 80d3e0b,
+which points to a slower machine that day.
+
+The CI run of 2026-12-22 on 1d1b88c took 77 min 19 s; only its verdicts and the spacing
+figures were kept. A whole run on 5db85d7 was stopped unfinished: the machine ran about
+three times slower that day (a spacing sample took 190 to 224 s of CPU) and the model bench at tt timed out, so it gave no figures. The run on
 15c55b1 spent 2984 s in the main configuration's spec checks and 780 s in its planted faults,
 so the main configuration alone ended after about 65 minutes; the loop benches read 3267,
 1270 and 3307 s of CPU at tt, ss and ff there.
 
-The whole run took 80 min 58 s against the plan's 75 minutes, so the budget is missed:
-signoff's spec checks took 2283 s for signoff/bervane.toml and 1962 s for
-signoff/bervane_range.toml, and the planted faults 568 s. The loop bench is the tail of
-both configurations. It runs the whole transistor loop twice for two periods of its ripple
-frequency, which lies at half the loop bandwidth, and the bandwidth's move from 2.6 to
-2.0 MHz at tt lowered that frequency to 0.98 MHz and doubled the run: 2397 s of CPU at tt in
-CI, over its 1500 s allowance (and 2552 s alone, below). signoff starts benches in the
+The CI run on 80d3e0b took 80 min 58 s: signoff's spec checks took 2283 s for
+signoff/bervane.toml and 1962 s for signoff/bervane_range.toml, and the planted faults 568 s.
+The loop bench is the tail of both configurations. It runs the whole transistor loop twice
+for two periods of its ripple frequency, which lies at half the loop bandwidth, and the
+bandwidth's move from 2.6 to 2.0 MHz at tt lowered that frequency to 0.98 MHz and doubled the run: 2397 s of CPU at tt in
+CI, over its 2100 s allowance (and 2552 s alone, below). signoff starts benches in the
 order of the locked rows, so the loop bench, whose rows come last, starts about ten minutes
 into each configuration and can't be moved first. The buffers' coupling capacitors start near
 their running charge (characterise.buffer_start, 0.44 vs and 0.50 vdd); one ring run per

@@ -204,9 +204,9 @@ power                             ≤ 14 at tt  mW                 10.47     10.
   and ss, and 0.87 µA at ff in a run of the bench alone after a fix to the search level's
   power-down (the CI run found no operating point there). These figures hold once standby
   has settled. Just after pd rises the divider's floating nodes drift through mid-rail, and
-  the divider draws up to 38 µA at tt for some hundreds of microseconds and 21 µA at ss for
-  a few microseconds (runs of the standby deck outside the bench, 2026-12-21, at tt and ss,
-  not at ff; design note "Standby current", pending row standby_divider_drift).
+  it draws more for some hundreds of microseconds at tt (Other figures, from runs of the
+  standby deck outside the bench; design note "Standby current", pending row
+  standby_divider_drift).
 - The crossings of the specification's range are in the README (section Range) and on the
   pending list.
 
@@ -262,7 +262,7 @@ worst ripple frequency (MHz)                    39.5       39.7       0.80      
 ripple on transistors at the loop's frequency   36.8       25.7       23.7       loop bench, ps
 regulator output noise at 1 MHz (nV/√Hz)        6.7        8.2        5.8        model bench, .noise
 standby current, pd asserted, settled (µA)      0.98       4.76       0.87       standby bench
-divider current just after pd (µA)              38         21         not run    standby deck, 2026-12-21
+divider current after pd rises, peak (µA)       38         21         not run    standby deck, 2026-12-21
 cycles until the error stays within 100 ps      9          12         23         loop bench, settling run
 ==============================================  =========  =========  =========  =======================
 
